@@ -1,0 +1,121 @@
+pi phase step bench
+.include ../build/ckin.spice
+.include ../build/pi.spice
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
+.param edge=15p
+
+* Supply the cells and their bias
+vdd vdd 0 {vdd}
+iclock vdd ibias_clock 20u
+iinterp vdd ibias_interp 20u
+
+* Drive quadrature clocks through 50 ohm, Q lagging by 31.25 ps
+vip srcip 0 pulse(0.3 0.6 0 {edge} {edge} {62.5p-edge} 125p)
+vin srcin 0 pulse(0.6 0.3 0 {edge} {edge} {62.5p-edge} 125p)
+vqp srcqp 0 pulse(0.3 0.6 31.25p {edge} {edge} {62.5p-edge} 125p)
+vqn srcqn 0 pulse(0.6 0.3 31.25p {edge} {edge} {62.5p-edge} 125p)
+rip srcip ckip 50
+rin srcin ckin 50
+rqp srcqp ckqp 50
+rqn srcqn ckqn 50
+
+* Hold the code bits, set per run
+vpi0 pi0 0 0
+vpi1 pi1 0 0
+vpi2 pi2 0 0
+vpi3 pi3 0 0
+vpi4 pi4 0 0
+vpi5 pi5 0 0
+
+* Place the cells with the ckbuf input load
+xckin ckip ckin ckqp ckqn ibias_clock ip in qp qn vdd 0 ckin
+xpi ip in qp qn pi0 pi1 pi2 pi3 pi4 pi5 ibias_interp outp outn vdd 0 pi
+cloadp outp 0 2f
+cloadn outn 0 2f
+
+.control
+* Read the supply for the code levels
+op
+let supply = v(vdd)
+set supplyv = "$&supply"
+setplot new
+set resultplot = $curplot
+let supply = $supplyv
+let phase = vector(64)
+let count = 0
+let failures = 0
+
+* Measure the output phase at every code
+let code = 0
+while code < 64
+  let rest = code
+  let bit = 0
+  while bit < 6
+    let level = supply * (rest - 2*floor(rest/2))
+    alter vpi$&bit dc = $&level
+    let rest = floor(rest/2)
+    let bit = bit + 1
+  end
+  tran 0.5p 400p
+  let reference = v(srcip) - v(srcin)
+  let output = v(outp) - v(outn)
+  let tref = -1
+  let tout = -1
+  meas tran tref when reference=0 rise=1 td=250p
+  meas tran tout when output=0 rise=1 td=250p
+  set trefv = "$&tref"
+  set toutv = "$&tout"
+  set finished = $curplot
+  setplot $resultplot
+  destroy $finished
+  if $trefv < 0 or $toutv < 0
+    echo Error: no output crossing at code $&code
+    let failures = failures + 1
+  else
+    let delay = 1e12*($toutv - $trefv)
+    let value = delay - 125*floor(delay/125)
+    let phase[code] = value
+    let count = count + 1
+    echo code $&code phase_ps $&value
+  end
+  let code = code + 1
+end
+
+* Step through adjacent codes, 63 wrapping to 0
+let largest = 0
+let reversals = 0
+let total = 0
+let index = 0
+while index < 64
+  let next = index + 1 - 64*floor((index + 1)/64)
+  let difference = phase[next] - phase[index]
+  let step = difference - 125*floor((difference + 62.5)/125)
+  let total = total + step
+  if step > largest
+    let largest = step
+  end
+  if step < 0
+    let reversals = reversals + 1
+    if -step > largest
+      let largest = -step
+    end
+  end
+  let index = index + 1
+end
+
+* Reject a sweep with a missing code or a phase that does not wrap once
+echo codes = $&count
+if failures > 0
+  echo Error: $&failures codes were not measured
+  quit 1
+end
+if abs(total - 125) > 1
+  echo Error: the phase moved $&total ps over the 64 codes, not 125
+  quit 1
+end
+echo max_step_ps = $&largest
+echo reversals = $&reversals
+quit 0
+.endc
+.end

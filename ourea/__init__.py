@@ -1,0 +1,1 @@
+"""ourea-rx lane benches, channel and measurements"""

@@ -1,0 +1,170 @@
+"""Lane bench"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from ourea import measure, transmitter, waveform
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 62.5e-12
+PERIOD = 2 * UI
+SETTLE = 2.4e-9
+TAIL = 1.6e-9
+SLICERS = ("region0", "region1", "region2", "candidate0", "candidate1", "error")
+BUS = [f"{kind}{index}" for kind in ("msb", "lsb", "err") for index in range(4)]
+
+
+def bits(value, width, signed=False):
+    """Code bits, LSB first; a signed code is two's complement."""
+    low, high = (-(1 << (width - 1)), (1 << (width - 1)) - 1) if signed else (0, (1 << width) - 1)
+    if not low <= value <= high:
+        raise ValueError(f"code {value} does not fit {width} {'signed ' if signed else ''}bits")
+    return [(value >> i) & 1 for i in range(width)]
+
+
+def code_levels(codes):
+    """Every code pin of rx_top with its logic level."""
+    pins = {}
+    for name, width, signed, key in (("ctle", 3, False, "ctle"), ("vga", 4, False, "vga"), ("vofs", 6, True, "vga_offset"),
+                                     ("d", 6, False, "d"), ("h", 6, False, "h1"), ("e", 7, True, "error"), ("pi", 6, False, "pi")):
+        for index, bit in enumerate(bits(codes[key], width, signed)):
+            pins[f"{name}{index}"] = bit
+    pins["zero"] = int(codes.get("zero", 0))
+    for phase in ("a", "b"):
+        trims = codes["trim"][phase]
+        if len(trims) != len(SLICERS):
+            raise ValueError(f"trim.{phase} needs {len(SLICERS)} codes, one for each of {', '.join(SLICERS)}")
+        for slicer, value in zip(SLICERS, trims):
+            for index, bit in enumerate(bits(value, 6, signed=True)):
+                pins[f"trim_{phase}_{slicer}_{index}"] = bit
+    return pins
+
+
+def top_ports():
+    text = (ROOT / "spice" / "rx_top.sp").read_text().replace("\n+", " ")
+    match = re.search(r"(?m)^\.subckt rx_top (.*)$", text)
+    return match[1].split()
+
+
+def deck(header, cells, channel, source, codes, stop, clock_delay):
+    """The lane deck: transmitter, channel, clocks, codes and the receiver."""
+    pins = code_levels(codes)
+    ports = top_ports()
+    header, cells, channel = (Path(path).resolve() for path in (header, cells, channel))
+    lines = ["* ourea-rx lane", f".include {header}", f".include {cells}",
+             f".include {ROOT / 'spice' / 'rx_phase.sp'}", f".include {ROOT / 'spice' / 'rx_top.sp'}",
+             f".include {channel}", f".include {source}", ""]
+
+    # Transmitter, coupling and channel
+    lines += ["Rtxp txp txp_out 50", "Rtxn txn txn_out 50",
+              "Ccouplep txp_out linep 100n", "Ccouplen txn_out linen 100n",
+              f"Xchannel linep linen rxp rxn {Path(channel).stem}", ""]
+
+    # Quadrature clocks through 50 ohm
+    for name, delay, high in (("ckip", 0, True), ("ckin", 0, False), ("ckqp", UI / 2, True), ("ckqn", UI / 2, False)):
+        first, second = (0.3, 0.6) if high else (0.6, 0.3)
+        lines.append(f"V{name} {name}_source 0 PULSE({first} {second} {clock_delay + delay:.4e} 15p 15p 47.5p 125p)")
+        lines.append(f"R{name} {name}_source {name} 50")
+    lines.append("")
+
+    # Codes
+    for pin, bit in pins.items():
+        lines.append(f"V{pin} {pin} 0 {{{'vdd' if bit else '0'}}}")
+    lines += ["vdd vdd 0 {vdd}", ""]
+
+    missing = [port for port in ports if port not in pins and port not in ("rxp", "rxn", "ckip", "ckin", "ckqp", "ckqn", "vdd", "vss")
+               and not re.fullmatch(r"[ab]_(msb|lsb|err)\d|clk2g_[ab]|clk1g", port)]
+    if missing:
+        raise ValueError(f"rx_top ports with no code: {', '.join(missing)}")
+    lines.append("Xrx " + " ".join("0" if port == "vss" else port for port in ports) + " rx_top")
+    for port in ports:
+        if re.fullmatch(r"[ab]_(msb|lsb|err)\d|clk2g_[ab]|clk1g", port):
+            lines.append(f"Cload_{port} {port} 0 1f")
+    saved = [f"v({phase}_{name})" for phase in "ab" for name in BUS] + ["v(clk2g_a)", "v(clk2g_b)", "v(clk1g)", "i(vdd)",
+             "v(xrx.vgap)", "v(xrx.vgan)", "v(xrx.ck_a)", "v(xrx.xphase_a.heldp)", "v(xrx.xphase_a.heldn)",
+             "v(xrx.xphase_b.heldp)", "v(xrx.xphase_b.heldn)"]
+    lines += ["", f".tran 0.5p {stop:.4e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "save " + " ".join(saved), "run", "wrdata lane.txt " + " ".join(saved), "echo lane_finished", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(folder, text):
+    (folder / "lane.sp").write_text(text)
+    print(f"lane: running ngspice in {folder}", flush=True)
+    done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = done.stdout + done.stderr
+    (folder / "lane.log").write_text(log)
+
+    # ngspice can abort with exit code 0, so the run must reach its own last line
+    problems = re.findall(r"(?m)^.*(?:Error|ERROR|Fatal|aborted|Timestep too small|singular matrix).*$", log)
+    if done.returncode != 0 or problems or "lane_finished" not in log:
+        detail = problems[0] if problems else f"exit code {done.returncode}, no end marker"
+        sys.exit(f"lane: ngspice failed ({detail}); see {folder / 'lane.log'}")
+
+
+def evaluate(folder, sent, clock_delay, stop, vdd):
+    waves = waveform.read_wrdata(folder / "lane.txt")
+    streams = []
+    for phase in "ab":
+        streams.append(measure.bus_symbols(waves, f"v(clk2g_{phase})", [f"v({phase}_msb{i})" for i in range(4)],
+                                           [f"v({phase}_lsb{i})" for i in range(4)], threshold=vdd / 2, delay=150e-12,
+                                           symbol_period=PERIOD, start=0.0))
+    received = measure.merge(*streams)
+    settled = [level for time, level in received if time > SETTLE]
+    result = measure.compare(settled, sent, skip=0, count=len(sent))
+    print(f"lane: offset {result.offset}, {result.errors} errors in {result.compared}, at {result.positions[:20]}", flush=True)
+    times = [time for time, _ in received if time > SETTLE][:result.compared]
+    start, end = times[0], times[0] + result.compared * UI
+    energy = measure.energy_pj_per_bit(waves.time, waves["i(vdd)"], vdd, start, end, 2 * result.compared)
+    return result, energy
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the receiver lane on a PRBS7 pattern and compare the symbols.")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--cells", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--channel", default=str(ROOT / "build" / "channel" / "channel_10db.sp"))
+    parser.add_argument("--codes", default=str(ROOT / "benches" / "lane_codes.toml"))
+    parser.add_argument("--pi", type=int, help="interpolator code in place of the codes file's")
+    parser.add_argument("--clock-delay", type=float, default=0.0, help="bench clock delay in s")
+    args = parser.parse_args()
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import corner
+
+    folder = Path(args.dir or ROOT / "build" / "lane" / args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not args.header:
+        args.header = folder / "header.spice"
+        Path(args.header).write_text(corner.header(args.corner))
+        corner.spiceinit(folder)
+        os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    if not args.cells:
+        sys.exit("lane: no cells: give --cells or run under signoff")
+    vdd = corner.corners()[args.corner]["vdd"] if not os.environ.get("SIGNOFF_VDD") else float(os.environ["SIGNOFF_VDD"])
+
+    codes = tomllib.loads(Path(args.codes).read_text())
+    if args.pi is not None:
+        codes["pi"] = args.pi
+    sent = transmitter.pattern()
+    stop = SETTLE + len(sent) * UI + TAIL
+    count = int(stop / UI) + 2
+    levels = [sent[i % len(sent)] for i in range(count)]
+    transmitter.write_source(folder / "transmitter.sp", levels)
+    print(f"lane: {args.corner}, {len(sent)}-symbol pattern, {stop * 1e9:.2f} ns, codes from {args.codes}", flush=True)
+    simulate(folder, deck(args.header, args.cells, args.channel, folder / "transmitter.sp", codes, stop, args.clock_delay))
+
+    result, energy = evaluate(folder, sent, args.clock_delay, stop, vdd)
+    print(f"symbol_errors = {result.errors}")
+    print(f"symbols_compared = {result.compared}")
+    print(f"energy_pj_per_bit = {energy:.5f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,38 @@
+#!/usr/bin/env python3
+"""Corner header for the project's own runs"""
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def corners():
+    table = tomllib.loads((ROOT / "signoff" / "rx.limits.toml").read_text())
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def header(name):
+    """The lines that signoff puts ahead of a deck at this corner, for runs made outside it."""
+    corner = corners()[name]
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = [f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
+             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder):
+    """Write the .spiceinit that loads the FinFET models, and return the folder for SPICE_USERINIT_DIR."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    return folder
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in corners():
+        sys.exit(f"usage: corner.py {{{'|'.join(corners())}}}")
+    sys.stdout.write(header(sys.argv[1]))
