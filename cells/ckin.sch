@@ -21,18 +21,18 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {mirror diode, 10 uA a fin} 130 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 500 0 0 0 {name=Ntaili model=nmos_slvt l=20n nfin=44}
+C {nfet.sym} 500 0 0 0 {name=Ntaili model=nmos_slvt l=20n nfin=47}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=taili}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=vss}
-T {I tail near 0.4 mA} 630 -10 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 0 0 0 {name=Ntailq model=nmos_slvt l=20n nfin=44}
+T {I tail near 0.43 mA} 630 -10 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 0 0 0 {name=Ntailq model=nmos_slvt l=20n nfin=47}
 C {lab_pin.sym} 1020 -30 0 1 {name=l9 lab=tailq}
 C {lab_pin.sym} 980 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 1020 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1020 0 0 1 {name=l12 lab=vss}
-T {Q tail near 0.4 mA} 1130 -10 0 0 0.2 0.2 {}
+T {Q tail near 0.43 mA} 1130 -10 0 0 0.2 0.2 {}
 C {nfet.sym} 1500 0 0 0 {name=Nipair model=nmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 1520 -30 0 1 {name=l13 lab=in}
 C {lab_pin.sym} 1480 0 0 0 {name=l14 lab=ckip}

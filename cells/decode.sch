@@ -299,25 +299,25 @@ C {lab_pin.sym} 20 2170 0 1 {name=l177 lab=qsb}
 C {lab_pin.sym} -20 2200 0 0 {name=l178 lab=qheld}
 C {lab_pin.sym} 20 2230 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 20 2200 0 1 {name=l180 lab=vss}
-T {drives sb of the other phase and two refsels} 130 2190 0 0 0.2 0.2 {}
+T {drives sb of the other decode} 130 2190 0 0 0.2 0.2 {}
 C {pfet.sym} 500 2200 0 0 {name=Nqlp3 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 520 2170 0 1 {name=l181 lab=qsb}
 C {lab_pin.sym} 480 2200 0 0 {name=l182 lab=qheld}
 C {lab_pin.sym} 520 2230 0 1 {name=l183 lab=vdd}
 C {lab_pin.sym} 520 2200 0 1 {name=l184 lab=vdd}
-T {drives sb of the other phase and two refsels} 630 2190 0 0 0.2 0.2 {}
+T {drives sb of the other decode} 630 2190 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 2200 0 0 {name=Nqln5 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1020 2170 0 1 {name=l185 lab=qs}
 C {lab_pin.sym} 980 2200 0 0 {name=l186 lab=qheld_b}
 C {lab_pin.sym} 1020 2230 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 1020 2200 0 1 {name=l188 lab=vss}
-T {drives s of the other phase and two refsels} 1130 2190 0 0 0.2 0.2 {}
+T {drives s of the other decode} 1130 2190 0 0 0.2 0.2 {}
 C {pfet.sym} 1500 2200 0 0 {name=Nqlp5 model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1520 2170 0 1 {name=l189 lab=qs}
 C {lab_pin.sym} 1480 2200 0 0 {name=l190 lab=qheld_b}
 C {lab_pin.sym} 1520 2230 0 1 {name=l191 lab=vdd}
 C {lab_pin.sym} 1520 2200 0 1 {name=l192 lab=vdd}
-T {drives s of the other phase and two refsels} 1630 2190 0 0 0.2 0.2 {}
+T {drives s of the other decode} 1630 2190 0 0 0.2 0.2 {}
 C {nfet.sym} 0 2400 0 0 {name=Nqln4 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 2370 0 1 {name=l193 lab=qsb}
 C {lab_pin.sym} -20 2400 0 0 {name=l194 lab=ckdb}

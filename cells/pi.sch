@@ -289,46 +289,46 @@ C {lab_pin.sym} -20 2200 0 0 {name=l178 lab=pi4b}
 C {lab_pin.sym} 20 2230 0 1 {name=l179 lab=bn}
 C {lab_pin.sym} 20 2200 0 1 {name=l180 lab=vdd}
 T {quadrant mux, low R into the pair gates} 130 2190 0 0 0.2 0.2 {}
-C {nfet.sym} 500 2200 0 0 {name=Napair model=nmos_slvt l=20n nfin=64}
-C {lab_pin.sym} 520 2170 0 1 {name=l181 lab=outn}
-C {lab_pin.sym} 480 2200 0 0 {name=l182 lab=ap}
-C {lab_pin.sym} 520 2230 0 1 {name=l183 lab=taila}
-C {lab_pin.sym} 520 2200 0 1 {name=l184 lab=vss}
-T {carries up to 1.3 mA} 630 2190 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 2200 0 0 {name=Nanpair model=nmos_slvt l=20n nfin=64}
-C {lab_pin.sym} 1020 2170 0 1 {name=l185 lab=outp}
-C {lab_pin.sym} 980 2200 0 0 {name=l186 lab=an}
-C {lab_pin.sym} 1020 2230 0 1 {name=l187 lab=taila}
-C {lab_pin.sym} 1020 2200 0 1 {name=l188 lab=vss}
-T {carries up to 1.3 mA} 1130 2190 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 2200 0 0 {name=Nbppair model=nmos_slvt l=20n nfin=64}
-C {lab_pin.sym} 1520 2170 0 1 {name=l189 lab=outn}
-C {lab_pin.sym} 1480 2200 0 0 {name=l190 lab=bp}
-C {lab_pin.sym} 1520 2230 0 1 {name=l191 lab=tailb}
-C {lab_pin.sym} 1520 2200 0 1 {name=l192 lab=vss}
-T {matches the A pair} 1630 2190 0 0 0.2 0.2 {}
-C {nfet.sym} 0 2400 0 0 {name=Nbnpair model=nmos_slvt l=20n nfin=64}
-C {lab_pin.sym} 20 2370 0 1 {name=l193 lab=outp}
-C {lab_pin.sym} -20 2400 0 0 {name=l194 lab=bn}
-C {lab_pin.sym} 20 2430 0 1 {name=l195 lab=tailb}
-C {lab_pin.sym} 20 2400 0 1 {name=l196 lab=vss}
-T {matches the A pair} 130 2390 0 0 0.2 0.2 {}
-C {res.sym} 500 2400 0 0 {name=Routp value="\{300*rscale\}" m=1}
-C {lab_pin.sym} 500 2370 0 0 {name=l197 lab=vdd}
-C {lab_pin.sym} 500 2430 0 0 {name=l198 lab=outp}
-T {0.36 V drop, 0.51 V common mode} 630 2390 0 0 0.2 0.2 {}
-C {res.sym} 1000 2400 0 0 {name=Routn value="\{300*rscale\}" m=1}
-C {lab_pin.sym} 1000 2370 0 0 {name=l199 lab=vdd}
-C {lab_pin.sym} 1000 2430 0 0 {name=l200 lab=outn}
-T {0.36 V drop, 0.51 V common mode} 1130 2390 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 2400 0 0 {name=Nunit model=nmos_slvt l=20n nfin=16}
-C {lab_pin.sym} 1520 2370 0 1 {name=l201 lab=taila}
-C {lab_pin.sym} 1480 2400 0 0 {name=l202 lab=ibias}
-C {lab_pin.sym} 1520 2430 0 1 {name=l203 lab=vss}
+C {res.sym} 500 2200 0 0 {name=Routp value="\{300*rscale\}" m=1}
+C {lab_pin.sym} 500 2170 0 0 {name=l181 lab=vdd}
+C {lab_pin.sym} 500 2230 0 0 {name=l182 lab=outp}
+T {0.36 V drop, 0.51 V common mode} 630 2190 0 0 0.2 0.2 {}
+C {res.sym} 1000 2200 0 0 {name=Routn value="\{300*rscale\}" m=1}
+C {lab_pin.sym} 1000 2170 0 0 {name=l183 lab=vdd}
+C {lab_pin.sym} 1000 2230 0 0 {name=l184 lab=outn}
+T {0.36 V drop, 0.51 V common mode} 1130 2190 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 2200 0 0 {name=Napair model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1520 2170 0 1 {name=l185 lab=outn}
+C {lab_pin.sym} 1480 2200 0 0 {name=l186 lab=ap}
+C {lab_pin.sym} 1520 2230 0 1 {name=l187 lab=tailc}
+C {lab_pin.sym} 1520 2200 0 1 {name=l188 lab=vss}
+T {8 fins a unit in every slice for even weights} 1630 2190 0 0 0.2 0.2 {}
+C {nfet.sym} 0 2400 0 0 {name=Nanpair model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 20 2370 0 1 {name=l189 lab=outp}
+C {lab_pin.sym} -20 2400 0 0 {name=l190 lab=an}
+C {lab_pin.sym} 20 2430 0 1 {name=l191 lab=tailc}
+C {lab_pin.sym} 20 2400 0 1 {name=l192 lab=vss}
+T {8 fins a unit in every slice for even weights} 130 2390 0 0 0.2 0.2 {}
+C {nfet.sym} 500 2400 0 0 {name=Nunit model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 520 2370 0 1 {name=l193 lab=tailc}
+C {lab_pin.sym} 480 2400 0 0 {name=l194 lab=ibias}
+C {lab_pin.sym} 520 2430 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 520 2400 0 1 {name=l196 lab=vss}
+T {constant A unit, 80 uA} 630 2390 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 2400 0 0 {name=Nappair0 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1020 2370 0 1 {name=l197 lab=outn}
+C {lab_pin.sym} 980 2400 0 0 {name=l198 lab=ap}
+C {lab_pin.sym} 1020 2430 0 1 {name=l199 lab=taila0}
+C {lab_pin.sym} 1020 2400 0 1 {name=l200 lab=vss}
+T {8 fins a unit in every slice for even weights} 1130 2390 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 2400 0 0 {name=Nanpair0 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1520 2370 0 1 {name=l201 lab=outp}
+C {lab_pin.sym} 1480 2400 0 0 {name=l202 lab=an}
+C {lab_pin.sym} 1520 2430 0 1 {name=l203 lab=taila0}
 C {lab_pin.sym} 1520 2400 0 1 {name=l204 lab=vss}
-T {constant A unit, 80 uA} 1630 2390 0 0 0.2 0.2 {}
+T {8 fins a unit in every slice for even weights} 1630 2390 0 0 0.2 0.2 {}
 C {nfet.sym} 0 2600 0 0 {name=Nunita0 model=nmos_slvt l=20n nfin=16}
-C {lab_pin.sym} 20 2570 0 1 {name=l205 lab=taila}
+C {lab_pin.sym} 20 2570 0 1 {name=l205 lab=taila0}
 C {lab_pin.sym} -20 2600 0 0 {name=l206 lab=gatea0}
 C {lab_pin.sym} 20 2630 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 20 2600 0 1 {name=l208 lab=vss}
@@ -338,136 +338,220 @@ C {lab_pin.sym} 520 2570 0 1 {name=l209 lab=ibias}
 C {lab_pin.sym} 480 2600 0 0 {name=l210 lab=pi0}
 C {lab_pin.sym} 520 2630 0 1 {name=l211 lab=gatea0}
 C {lab_pin.sym} 520 2600 0 1 {name=l212 lab=vdd}
-T {passes the bias, no current} 630 2590 0 0 0.2 0.2 {}
+T {passes the bias while pi0 is low} 630 2590 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 2600 0 0 {name=Nswitcha0n model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 1020 2570 0 1 {name=l213 lab=gatea0}
 C {lab_pin.sym} 980 2600 0 0 {name=l214 lab=pi0}
 C {lab_pin.sym} 1020 2630 0 1 {name=l215 lab=vss}
 C {lab_pin.sym} 1020 2600 0 1 {name=l216 lab=vss}
 T {grounds the unit gate} 1130 2590 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 2600 0 0 {name=Nunitb0 model=nmos_slvt l=20n nfin=16}
-C {lab_pin.sym} 1520 2570 0 1 {name=l217 lab=tailb}
-C {lab_pin.sym} 1480 2600 0 0 {name=l218 lab=gateb0}
-C {lab_pin.sym} 1520 2630 0 1 {name=l219 lab=vss}
+C {nfet.sym} 1500 2600 0 0 {name=Nbppair0 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1520 2570 0 1 {name=l217 lab=outn}
+C {lab_pin.sym} 1480 2600 0 0 {name=l218 lab=bp}
+C {lab_pin.sym} 1520 2630 0 1 {name=l219 lab=tailb0}
 C {lab_pin.sym} 1520 2600 0 1 {name=l220 lab=vss}
-T {B weight 1, 80 uA} 1630 2590 0 0 0.2 0.2 {}
-C {pfet.sym} 0 2800 0 0 {name=Nswitchb0p model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 20 2770 0 1 {name=l221 lab=ibias}
-C {lab_pin.sym} -20 2800 0 0 {name=l222 lab=pi0b}
-C {lab_pin.sym} 20 2830 0 1 {name=l223 lab=gateb0}
-C {lab_pin.sym} 20 2800 0 1 {name=l224 lab=vdd}
-T {passes the bias, no current} 130 2790 0 0 0.2 0.2 {}
-C {nfet.sym} 500 2800 0 0 {name=Nswitchb0n model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 520 2770 0 1 {name=l225 lab=gateb0}
-C {lab_pin.sym} 480 2800 0 0 {name=l226 lab=pi0b}
+T {8 fins a unit in every slice for even weights} 1630 2590 0 0 0.2 0.2 {}
+C {nfet.sym} 0 2800 0 0 {name=Nbnpair0 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 20 2770 0 1 {name=l221 lab=outp}
+C {lab_pin.sym} -20 2800 0 0 {name=l222 lab=bn}
+C {lab_pin.sym} 20 2830 0 1 {name=l223 lab=tailb0}
+C {lab_pin.sym} 20 2800 0 1 {name=l224 lab=vss}
+T {8 fins a unit in every slice for even weights} 130 2790 0 0 0.2 0.2 {}
+C {nfet.sym} 500 2800 0 0 {name=Nunitb0 model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 520 2770 0 1 {name=l225 lab=tailb0}
+C {lab_pin.sym} 480 2800 0 0 {name=l226 lab=gateb0}
 C {lab_pin.sym} 520 2830 0 1 {name=l227 lab=vss}
 C {lab_pin.sym} 520 2800 0 1 {name=l228 lab=vss}
-T {grounds the unit gate} 630 2790 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 2800 0 0 {name=Nunita1 model=nmos_slvt l=20n nfin=32}
-C {lab_pin.sym} 1020 2770 0 1 {name=l229 lab=taila}
-C {lab_pin.sym} 980 2800 0 0 {name=l230 lab=gatea1}
-C {lab_pin.sym} 1020 2830 0 1 {name=l231 lab=vss}
-C {lab_pin.sym} 1020 2800 0 1 {name=l232 lab=vss}
-T {A weight 2, 160 uA} 1130 2790 0 0 0.2 0.2 {}
-C {pfet.sym} 1500 2800 0 0 {name=Nswitcha1p model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 1520 2770 0 1 {name=l233 lab=ibias}
-C {lab_pin.sym} 1480 2800 0 0 {name=l234 lab=pi1}
-C {lab_pin.sym} 1520 2830 0 1 {name=l235 lab=gatea1}
-C {lab_pin.sym} 1520 2800 0 1 {name=l236 lab=vdd}
-T {passes the bias, no current} 1630 2790 0 0 0.2 0.2 {}
-C {nfet.sym} 0 3000 0 0 {name=Nswitcha1n model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 20 2970 0 1 {name=l237 lab=gatea1}
-C {lab_pin.sym} -20 3000 0 0 {name=l238 lab=pi1}
-C {lab_pin.sym} 20 3030 0 1 {name=l239 lab=vss}
+T {B weight 1, 80 uA} 630 2790 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 2800 0 0 {name=Nswitchb0p model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1020 2770 0 1 {name=l229 lab=ibias}
+C {lab_pin.sym} 980 2800 0 0 {name=l230 lab=pi0b}
+C {lab_pin.sym} 1020 2830 0 1 {name=l231 lab=gateb0}
+C {lab_pin.sym} 1020 2800 0 1 {name=l232 lab=vdd}
+T {passes the bias while pi0 is high} 1130 2790 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 2800 0 0 {name=Nswitchb0n model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1520 2770 0 1 {name=l233 lab=gateb0}
+C {lab_pin.sym} 1480 2800 0 0 {name=l234 lab=pi0b}
+C {lab_pin.sym} 1520 2830 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 1520 2800 0 1 {name=l236 lab=vss}
+T {grounds the unit gate} 1630 2790 0 0 0.2 0.2 {}
+C {nfet.sym} 0 3000 0 0 {name=Nappair1 model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 20 2970 0 1 {name=l237 lab=outn}
+C {lab_pin.sym} -20 3000 0 0 {name=l238 lab=ap}
+C {lab_pin.sym} 20 3030 0 1 {name=l239 lab=taila1}
 C {lab_pin.sym} 20 3000 0 1 {name=l240 lab=vss}
-T {grounds the unit gate} 130 2990 0 0 0.2 0.2 {}
-C {nfet.sym} 500 3000 0 0 {name=Nunitb1 model=nmos_slvt l=20n nfin=32}
-C {lab_pin.sym} 520 2970 0 1 {name=l241 lab=tailb}
-C {lab_pin.sym} 480 3000 0 0 {name=l242 lab=gateb1}
-C {lab_pin.sym} 520 3030 0 1 {name=l243 lab=vss}
+T {8 fins a unit in every slice for even weights} 130 2990 0 0 0.2 0.2 {}
+C {nfet.sym} 500 3000 0 0 {name=Nanpair1 model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 520 2970 0 1 {name=l241 lab=outp}
+C {lab_pin.sym} 480 3000 0 0 {name=l242 lab=an}
+C {lab_pin.sym} 520 3030 0 1 {name=l243 lab=taila1}
 C {lab_pin.sym} 520 3000 0 1 {name=l244 lab=vss}
-T {B weight 2, 160 uA} 630 2990 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 3000 0 0 {name=Nswitchb1p model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 1020 2970 0 1 {name=l245 lab=ibias}
-C {lab_pin.sym} 980 3000 0 0 {name=l246 lab=pi1b}
-C {lab_pin.sym} 1020 3030 0 1 {name=l247 lab=gateb1}
-C {lab_pin.sym} 1020 3000 0 1 {name=l248 lab=vdd}
-T {passes the bias, no current} 1130 2990 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 3000 0 0 {name=Nswitchb1n model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 1520 2970 0 1 {name=l249 lab=gateb1}
-C {lab_pin.sym} 1480 3000 0 0 {name=l250 lab=pi1b}
-C {lab_pin.sym} 1520 3030 0 1 {name=l251 lab=vss}
-C {lab_pin.sym} 1520 3000 0 1 {name=l252 lab=vss}
-T {grounds the unit gate} 1630 2990 0 0 0.2 0.2 {}
-C {nfet.sym} 0 3200 0 0 {name=Nunita2 model=nmos_slvt l=20n nfin=64}
-C {lab_pin.sym} 20 3170 0 1 {name=l253 lab=taila}
-C {lab_pin.sym} -20 3200 0 0 {name=l254 lab=gatea2}
+T {8 fins a unit in every slice for even weights} 630 2990 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 3000 0 0 {name=Nunita1 model=nmos_slvt l=20n nfin=32}
+C {lab_pin.sym} 1020 2970 0 1 {name=l245 lab=taila1}
+C {lab_pin.sym} 980 3000 0 0 {name=l246 lab=gatea1}
+C {lab_pin.sym} 1020 3030 0 1 {name=l247 lab=vss}
+C {lab_pin.sym} 1020 3000 0 1 {name=l248 lab=vss}
+T {A weight 2, 160 uA} 1130 2990 0 0 0.2 0.2 {}
+C {pfet.sym} 1500 3000 0 0 {name=Nswitcha1p model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1520 2970 0 1 {name=l249 lab=ibias}
+C {lab_pin.sym} 1480 3000 0 0 {name=l250 lab=pi1}
+C {lab_pin.sym} 1520 3030 0 1 {name=l251 lab=gatea1}
+C {lab_pin.sym} 1520 3000 0 1 {name=l252 lab=vdd}
+T {passes the bias while pi1 is low} 1630 2990 0 0 0.2 0.2 {}
+C {nfet.sym} 0 3200 0 0 {name=Nswitcha1n model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 20 3170 0 1 {name=l253 lab=gatea1}
+C {lab_pin.sym} -20 3200 0 0 {name=l254 lab=pi1}
 C {lab_pin.sym} 20 3230 0 1 {name=l255 lab=vss}
 C {lab_pin.sym} 20 3200 0 1 {name=l256 lab=vss}
-T {A weight 4, 320 uA} 130 3190 0 0 0.2 0.2 {}
-C {pfet.sym} 500 3200 0 0 {name=Nswitcha2p model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 520 3170 0 1 {name=l257 lab=ibias}
-C {lab_pin.sym} 480 3200 0 0 {name=l258 lab=pi2}
-C {lab_pin.sym} 520 3230 0 1 {name=l259 lab=gatea2}
-C {lab_pin.sym} 520 3200 0 1 {name=l260 lab=vdd}
-T {passes the bias, no current} 630 3190 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 3200 0 0 {name=Nswitcha2n model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 1020 3170 0 1 {name=l261 lab=gatea2}
-C {lab_pin.sym} 980 3200 0 0 {name=l262 lab=pi2}
-C {lab_pin.sym} 1020 3230 0 1 {name=l263 lab=vss}
+T {grounds the unit gate} 130 3190 0 0 0.2 0.2 {}
+C {nfet.sym} 500 3200 0 0 {name=Nbppair1 model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 520 3170 0 1 {name=l257 lab=outn}
+C {lab_pin.sym} 480 3200 0 0 {name=l258 lab=bp}
+C {lab_pin.sym} 520 3230 0 1 {name=l259 lab=tailb1}
+C {lab_pin.sym} 520 3200 0 1 {name=l260 lab=vss}
+T {8 fins a unit in every slice for even weights} 630 3190 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 3200 0 0 {name=Nbnpair1 model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 1020 3170 0 1 {name=l261 lab=outp}
+C {lab_pin.sym} 980 3200 0 0 {name=l262 lab=bn}
+C {lab_pin.sym} 1020 3230 0 1 {name=l263 lab=tailb1}
 C {lab_pin.sym} 1020 3200 0 1 {name=l264 lab=vss}
-T {grounds the unit gate} 1130 3190 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 3200 0 0 {name=Nunitb2 model=nmos_slvt l=20n nfin=64}
-C {lab_pin.sym} 1520 3170 0 1 {name=l265 lab=tailb}
-C {lab_pin.sym} 1480 3200 0 0 {name=l266 lab=gateb2}
+T {8 fins a unit in every slice for even weights} 1130 3190 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 3200 0 0 {name=Nunitb1 model=nmos_slvt l=20n nfin=32}
+C {lab_pin.sym} 1520 3170 0 1 {name=l265 lab=tailb1}
+C {lab_pin.sym} 1480 3200 0 0 {name=l266 lab=gateb1}
 C {lab_pin.sym} 1520 3230 0 1 {name=l267 lab=vss}
 C {lab_pin.sym} 1520 3200 0 1 {name=l268 lab=vss}
-T {B weight 4, 320 uA} 1630 3190 0 0 0.2 0.2 {}
-C {pfet.sym} 0 3400 0 0 {name=Nswitchb2p model=pmos_slvt l=20n nfin=1}
+T {B weight 2, 160 uA} 1630 3190 0 0 0.2 0.2 {}
+C {pfet.sym} 0 3400 0 0 {name=Nswitchb1p model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 20 3370 0 1 {name=l269 lab=ibias}
-C {lab_pin.sym} -20 3400 0 0 {name=l270 lab=pi2b}
-C {lab_pin.sym} 20 3430 0 1 {name=l271 lab=gateb2}
+C {lab_pin.sym} -20 3400 0 0 {name=l270 lab=pi1b}
+C {lab_pin.sym} 20 3430 0 1 {name=l271 lab=gateb1}
 C {lab_pin.sym} 20 3400 0 1 {name=l272 lab=vdd}
-T {passes the bias, no current} 130 3390 0 0 0.2 0.2 {}
-C {nfet.sym} 500 3400 0 0 {name=Nswitchb2n model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 520 3370 0 1 {name=l273 lab=gateb2}
-C {lab_pin.sym} 480 3400 0 0 {name=l274 lab=pi2b}
+T {passes the bias while pi1 is high} 130 3390 0 0 0.2 0.2 {}
+C {nfet.sym} 500 3400 0 0 {name=Nswitchb1n model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 520 3370 0 1 {name=l273 lab=gateb1}
+C {lab_pin.sym} 480 3400 0 0 {name=l274 lab=pi1b}
 C {lab_pin.sym} 520 3430 0 1 {name=l275 lab=vss}
 C {lab_pin.sym} 520 3400 0 1 {name=l276 lab=vss}
 T {grounds the unit gate} 630 3390 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 3400 0 0 {name=Nunita3 model=nmos_slvt l=20n nfin=128}
-C {lab_pin.sym} 1020 3370 0 1 {name=l277 lab=taila}
-C {lab_pin.sym} 980 3400 0 0 {name=l278 lab=gatea3}
-C {lab_pin.sym} 1020 3430 0 1 {name=l279 lab=vss}
+C {nfet.sym} 1000 3400 0 0 {name=Nappair2 model=nmos_slvt l=20n nfin=32}
+C {lab_pin.sym} 1020 3370 0 1 {name=l277 lab=outn}
+C {lab_pin.sym} 980 3400 0 0 {name=l278 lab=ap}
+C {lab_pin.sym} 1020 3430 0 1 {name=l279 lab=taila2}
 C {lab_pin.sym} 1020 3400 0 1 {name=l280 lab=vss}
-T {A weight 8, 640 uA} 1130 3390 0 0 0.2 0.2 {}
-C {pfet.sym} 1500 3400 0 0 {name=Nswitcha3p model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 1520 3370 0 1 {name=l281 lab=ibias}
-C {lab_pin.sym} 1480 3400 0 0 {name=l282 lab=pi3}
-C {lab_pin.sym} 1520 3430 0 1 {name=l283 lab=gatea3}
-C {lab_pin.sym} 1520 3400 0 1 {name=l284 lab=vdd}
-T {passes the bias, no current} 1630 3390 0 0 0.2 0.2 {}
-C {nfet.sym} 0 3600 0 0 {name=Nswitcha3n model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 20 3570 0 1 {name=l285 lab=gatea3}
-C {lab_pin.sym} -20 3600 0 0 {name=l286 lab=pi3}
+T {8 fins a unit in every slice for even weights} 1130 3390 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 3400 0 0 {name=Nanpair2 model=nmos_slvt l=20n nfin=32}
+C {lab_pin.sym} 1520 3370 0 1 {name=l281 lab=outp}
+C {lab_pin.sym} 1480 3400 0 0 {name=l282 lab=an}
+C {lab_pin.sym} 1520 3430 0 1 {name=l283 lab=taila2}
+C {lab_pin.sym} 1520 3400 0 1 {name=l284 lab=vss}
+T {8 fins a unit in every slice for even weights} 1630 3390 0 0 0.2 0.2 {}
+C {nfet.sym} 0 3600 0 0 {name=Nunita2 model=nmos_slvt l=20n nfin=64}
+C {lab_pin.sym} 20 3570 0 1 {name=l285 lab=taila2}
+C {lab_pin.sym} -20 3600 0 0 {name=l286 lab=gatea2}
 C {lab_pin.sym} 20 3630 0 1 {name=l287 lab=vss}
 C {lab_pin.sym} 20 3600 0 1 {name=l288 lab=vss}
-T {grounds the unit gate} 130 3590 0 0 0.2 0.2 {}
-C {nfet.sym} 500 3600 0 0 {name=Nunitb3 model=nmos_slvt l=20n nfin=128}
-C {lab_pin.sym} 520 3570 0 1 {name=l289 lab=tailb}
-C {lab_pin.sym} 480 3600 0 0 {name=l290 lab=gateb3}
-C {lab_pin.sym} 520 3630 0 1 {name=l291 lab=vss}
-C {lab_pin.sym} 520 3600 0 1 {name=l292 lab=vss}
-T {B weight 8, 640 uA} 630 3590 0 0 0.2 0.2 {}
-C {pfet.sym} 1000 3600 0 0 {name=Nswitchb3p model=pmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 1020 3570 0 1 {name=l293 lab=ibias}
-C {lab_pin.sym} 980 3600 0 0 {name=l294 lab=pi3b}
-C {lab_pin.sym} 1020 3630 0 1 {name=l295 lab=gateb3}
-C {lab_pin.sym} 1020 3600 0 1 {name=l296 lab=vdd}
-T {passes the bias, no current} 1130 3590 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 3600 0 0 {name=Nswitchb3n model=nmos_slvt l=20n nfin=1}
-C {lab_pin.sym} 1520 3570 0 1 {name=l297 lab=gateb3}
-C {lab_pin.sym} 1480 3600 0 0 {name=l298 lab=pi3b}
-C {lab_pin.sym} 1520 3630 0 1 {name=l299 lab=vss}
+T {A weight 4, 320 uA} 130 3590 0 0 0.2 0.2 {}
+C {pfet.sym} 500 3600 0 0 {name=Nswitcha2p model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 520 3570 0 1 {name=l289 lab=ibias}
+C {lab_pin.sym} 480 3600 0 0 {name=l290 lab=pi2}
+C {lab_pin.sym} 520 3630 0 1 {name=l291 lab=gatea2}
+C {lab_pin.sym} 520 3600 0 1 {name=l292 lab=vdd}
+T {passes the bias while pi2 is low} 630 3590 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 3600 0 0 {name=Nswitcha2n model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1020 3570 0 1 {name=l293 lab=gatea2}
+C {lab_pin.sym} 980 3600 0 0 {name=l294 lab=pi2}
+C {lab_pin.sym} 1020 3630 0 1 {name=l295 lab=vss}
+C {lab_pin.sym} 1020 3600 0 1 {name=l296 lab=vss}
+T {grounds the unit gate} 1130 3590 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 3600 0 0 {name=Nbppair2 model=nmos_slvt l=20n nfin=32}
+C {lab_pin.sym} 1520 3570 0 1 {name=l297 lab=outn}
+C {lab_pin.sym} 1480 3600 0 0 {name=l298 lab=bp}
+C {lab_pin.sym} 1520 3630 0 1 {name=l299 lab=tailb2}
 C {lab_pin.sym} 1520 3600 0 1 {name=l300 lab=vss}
-T {grounds the unit gate} 1630 3590 0 0 0.2 0.2 {}
+T {8 fins a unit in every slice for even weights} 1630 3590 0 0 0.2 0.2 {}
+C {nfet.sym} 0 3800 0 0 {name=Nbnpair2 model=nmos_slvt l=20n nfin=32}
+C {lab_pin.sym} 20 3770 0 1 {name=l301 lab=outp}
+C {lab_pin.sym} -20 3800 0 0 {name=l302 lab=bn}
+C {lab_pin.sym} 20 3830 0 1 {name=l303 lab=tailb2}
+C {lab_pin.sym} 20 3800 0 1 {name=l304 lab=vss}
+T {8 fins a unit in every slice for even weights} 130 3790 0 0 0.2 0.2 {}
+C {nfet.sym} 500 3800 0 0 {name=Nunitb2 model=nmos_slvt l=20n nfin=64}
+C {lab_pin.sym} 520 3770 0 1 {name=l305 lab=tailb2}
+C {lab_pin.sym} 480 3800 0 0 {name=l306 lab=gateb2}
+C {lab_pin.sym} 520 3830 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 520 3800 0 1 {name=l308 lab=vss}
+T {B weight 4, 320 uA} 630 3790 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 3800 0 0 {name=Nswitchb2p model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1020 3770 0 1 {name=l309 lab=ibias}
+C {lab_pin.sym} 980 3800 0 0 {name=l310 lab=pi2b}
+C {lab_pin.sym} 1020 3830 0 1 {name=l311 lab=gateb2}
+C {lab_pin.sym} 1020 3800 0 1 {name=l312 lab=vdd}
+T {passes the bias while pi2 is high} 1130 3790 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 3800 0 0 {name=Nswitchb2n model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1520 3770 0 1 {name=l313 lab=gateb2}
+C {lab_pin.sym} 1480 3800 0 0 {name=l314 lab=pi2b}
+C {lab_pin.sym} 1520 3830 0 1 {name=l315 lab=vss}
+C {lab_pin.sym} 1520 3800 0 1 {name=l316 lab=vss}
+T {grounds the unit gate} 1630 3790 0 0 0.2 0.2 {}
+C {nfet.sym} 0 4000 0 0 {name=Nappair3 model=nmos_slvt l=20n nfin=64}
+C {lab_pin.sym} 20 3970 0 1 {name=l317 lab=outn}
+C {lab_pin.sym} -20 4000 0 0 {name=l318 lab=ap}
+C {lab_pin.sym} 20 4030 0 1 {name=l319 lab=taila3}
+C {lab_pin.sym} 20 4000 0 1 {name=l320 lab=vss}
+T {8 fins a unit in every slice for even weights} 130 3990 0 0 0.2 0.2 {}
+C {nfet.sym} 500 4000 0 0 {name=Nanpair3 model=nmos_slvt l=20n nfin=64}
+C {lab_pin.sym} 520 3970 0 1 {name=l321 lab=outp}
+C {lab_pin.sym} 480 4000 0 0 {name=l322 lab=an}
+C {lab_pin.sym} 520 4030 0 1 {name=l323 lab=taila3}
+C {lab_pin.sym} 520 4000 0 1 {name=l324 lab=vss}
+T {8 fins a unit in every slice for even weights} 630 3990 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 4000 0 0 {name=Nunita3 model=nmos_slvt l=20n nfin=128}
+C {lab_pin.sym} 1020 3970 0 1 {name=l325 lab=taila3}
+C {lab_pin.sym} 980 4000 0 0 {name=l326 lab=gatea3}
+C {lab_pin.sym} 1020 4030 0 1 {name=l327 lab=vss}
+C {lab_pin.sym} 1020 4000 0 1 {name=l328 lab=vss}
+T {A weight 8, 640 uA} 1130 3990 0 0 0.2 0.2 {}
+C {pfet.sym} 1500 4000 0 0 {name=Nswitcha3p model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 1520 3970 0 1 {name=l329 lab=ibias}
+C {lab_pin.sym} 1480 4000 0 0 {name=l330 lab=pi3}
+C {lab_pin.sym} 1520 4030 0 1 {name=l331 lab=gatea3}
+C {lab_pin.sym} 1520 4000 0 1 {name=l332 lab=vdd}
+T {passes the bias while pi3 is low} 1630 3990 0 0 0.2 0.2 {}
+C {nfet.sym} 0 4200 0 0 {name=Nswitcha3n model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 20 4170 0 1 {name=l333 lab=gatea3}
+C {lab_pin.sym} -20 4200 0 0 {name=l334 lab=pi3}
+C {lab_pin.sym} 20 4230 0 1 {name=l335 lab=vss}
+C {lab_pin.sym} 20 4200 0 1 {name=l336 lab=vss}
+T {grounds the unit gate} 130 4190 0 0 0.2 0.2 {}
+C {nfet.sym} 500 4200 0 0 {name=Nbppair3 model=nmos_slvt l=20n nfin=64}
+C {lab_pin.sym} 520 4170 0 1 {name=l337 lab=outn}
+C {lab_pin.sym} 480 4200 0 0 {name=l338 lab=bp}
+C {lab_pin.sym} 520 4230 0 1 {name=l339 lab=tailb3}
+C {lab_pin.sym} 520 4200 0 1 {name=l340 lab=vss}
+T {8 fins a unit in every slice for even weights} 630 4190 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 4200 0 0 {name=Nbnpair3 model=nmos_slvt l=20n nfin=64}
+C {lab_pin.sym} 1020 4170 0 1 {name=l341 lab=outp}
+C {lab_pin.sym} 980 4200 0 0 {name=l342 lab=bn}
+C {lab_pin.sym} 1020 4230 0 1 {name=l343 lab=tailb3}
+C {lab_pin.sym} 1020 4200 0 1 {name=l344 lab=vss}
+T {8 fins a unit in every slice for even weights} 1130 4190 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 4200 0 0 {name=Nunitb3 model=nmos_slvt l=20n nfin=128}
+C {lab_pin.sym} 1520 4170 0 1 {name=l345 lab=tailb3}
+C {lab_pin.sym} 1480 4200 0 0 {name=l346 lab=gateb3}
+C {lab_pin.sym} 1520 4230 0 1 {name=l347 lab=vss}
+C {lab_pin.sym} 1520 4200 0 1 {name=l348 lab=vss}
+T {B weight 8, 640 uA} 1630 4190 0 0 0.2 0.2 {}
+C {pfet.sym} 0 4400 0 0 {name=Nswitchb3p model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 20 4370 0 1 {name=l349 lab=ibias}
+C {lab_pin.sym} -20 4400 0 0 {name=l350 lab=pi3b}
+C {lab_pin.sym} 20 4430 0 1 {name=l351 lab=gateb3}
+C {lab_pin.sym} 20 4400 0 1 {name=l352 lab=vdd}
+T {passes the bias while pi3 is high} 130 4390 0 0 0.2 0.2 {}
+C {nfet.sym} 500 4400 0 0 {name=Nswitchb3n model=nmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 520 4370 0 1 {name=l353 lab=gateb3}
+C {lab_pin.sym} 480 4400 0 0 {name=l354 lab=pi3b}
+C {lab_pin.sym} 520 4430 0 1 {name=l355 lab=vss}
+C {lab_pin.sym} 520 4400 0 1 {name=l356 lab=vss}
+T {grounds the unit gate} 630 4390 0 0 0.2 0.2 {}

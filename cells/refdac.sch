@@ -628,71 +628,71 @@ C {res.sym} 1000 5400 0 0 {name=Rlevel23n value="\{100*rscale\}" m=1}
 C {lab_pin.sym} 1000 5370 0 0 {name=l347 lab=low0}
 C {lab_pin.sym} 1000 5430 0 0 {name=l348 lab=level23n}
 T {separates ports on one tap} 1130 5390 0 0 0.2 0.2 {}
-C {capa.sym} 1500 5400 0 0 {name=Chigh0 value="\{40f*cscale\}" m=1}
+C {capa.sym} 1500 5400 0 0 {name=Chigh0 value="\{150f*cscale\}" m=1}
 C {lab_pin.sym} 1500 5370 0 0 {name=l349 lab=high0}
 C {lab_pin.sym} 1500 5430 0 0 {name=l350 lab=vss}
-T {absorbs switching charge} 1630 5390 0 0 0.2 0.2 {}
-C {capa.sym} 0 5600 0 0 {name=Chigh1 value="\{40f*cscale\}" m=1}
+T {holds the tap within 1 mV of a switched slicer input} 1630 5390 0 0 0.2 0.2 {}
+C {capa.sym} 0 5600 0 0 {name=Chigh1 value="\{150f*cscale\}" m=1}
 C {lab_pin.sym} 0 5570 0 0 {name=l351 lab=high1}
 C {lab_pin.sym} 0 5630 0 0 {name=l352 lab=vss}
-T {absorbs switching charge} 130 5590 0 0 0.2 0.2 {}
-C {capa.sym} 500 5600 0 0 {name=Chigh value="\{40f*cscale\}" m=1}
+T {holds the tap within 1 mV of a switched slicer input} 130 5590 0 0 0.2 0.2 {}
+C {capa.sym} 500 5600 0 0 {name=Chigh value="\{150f*cscale\}" m=1}
 C {lab_pin.sym} 500 5570 0 0 {name=l353 lab=high}
 C {lab_pin.sym} 500 5630 0 0 {name=l354 lab=vss}
-T {absorbs switching charge} 630 5590 0 0 0.2 0.2 {}
-C {capa.sym} 1000 5600 0 0 {name=Chigh2 value="\{40f*cscale\}" m=1}
+T {holds the tap within 1 mV of a switched slicer input} 630 5590 0 0 0.2 0.2 {}
+C {capa.sym} 1000 5600 0 0 {name=Chigh2 value="\{150f*cscale\}" m=1}
 C {lab_pin.sym} 1000 5570 0 0 {name=l355 lab=high2}
 C {lab_pin.sym} 1000 5630 0 0 {name=l356 lab=vss}
-T {absorbs switching charge} 1130 5590 0 0 0.2 0.2 {}
-C {capa.sym} 1500 5600 0 0 {name=Chigh3 value="\{40f*cscale\}" m=1}
+T {holds the tap within 1 mV of a switched slicer input} 1130 5590 0 0 0.2 0.2 {}
+C {capa.sym} 1500 5600 0 0 {name=Chigh3 value="\{150f*cscale\}" m=1}
 C {lab_pin.sym} 1500 5570 0 0 {name=l357 lab=high3}
 C {lab_pin.sym} 1500 5630 0 0 {name=l358 lab=vss}
-T {absorbs switching charge} 1630 5590 0 0 0.2 0.2 {}
-C {capa.sym} 0 5800 0 0 {name=Cmid0 value="\{40f*cscale\}" m=1}
+T {holds the tap within 1 mV of a switched slicer input} 1630 5590 0 0 0.2 0.2 {}
+C {capa.sym} 0 5800 0 0 {name=Cmid0 value="\{150f*cscale\}" m=1}
 C {lab_pin.sym} 0 5770 0 0 {name=l359 lab=mid0}
 C {lab_pin.sym} 0 5830 0 0 {name=l360 lab=vss}
-T {absorbs switching charge} 130 5790 0 0 0.2 0.2 {}
-C {capa.sym} 500 5800 0 0 {name=Cmid1 value="\{40f*cscale\}" m=1}
+T {holds the tap within 1 mV of a switched slicer input} 130 5790 0 0 0.2 0.2 {}
+C {capa.sym} 500 5800 0 0 {name=Cmid1 value="\{150f*cscale\}" m=1}
 C {lab_pin.sym} 500 5770 0 0 {name=l361 lab=mid1}
 C {lab_pin.sym} 500 5830 0 0 {name=l362 lab=vss}
-T {absorbs switching charge} 630 5790 0 0 0.2 0.2 {}
-C {capa.sym} 1000 5800 0 0 {name=Cmid value="\{40f*cscale\}" m=1}
+T {holds the tap within 1 mV of a switched slicer input} 630 5790 0 0 0.2 0.2 {}
+C {capa.sym} 1000 5800 0 0 {name=Cmid value="\{150f*cscale\}" m=1}
 C {lab_pin.sym} 1000 5770 0 0 {name=l363 lab=mid}
 C {lab_pin.sym} 1000 5830 0 0 {name=l364 lab=vss}
-T {absorbs switching charge} 1130 5790 0 0 0.2 0.2 {}
-C {capa.sym} 1500 5800 0 0 {name=Cmid2 value="\{40f*cscale\}" m=1}
+T {holds the tap within 1 mV of a switched slicer input} 1130 5790 0 0 0.2 0.2 {}
+C {capa.sym} 1500 5800 0 0 {name=Cmid2 value="\{150f*cscale\}" m=1}
 C {lab_pin.sym} 1500 5770 0 0 {name=l365 lab=mid2}
 C {lab_pin.sym} 1500 5830 0 0 {name=l366 lab=vss}
-T {absorbs switching charge} 1630 5790 0 0 0.2 0.2 {}
-C {capa.sym} 0 6000 0 0 {name=Cmid3 value="\{40f*cscale\}" m=1}
+T {holds the tap within 1 mV of a switched slicer input} 1630 5790 0 0 0.2 0.2 {}
+C {capa.sym} 0 6000 0 0 {name=Cmid3 value="\{150f*cscale\}" m=1}
 C {lab_pin.sym} 0 5970 0 0 {name=l367 lab=mid3}
 C {lab_pin.sym} 0 6030 0 0 {name=l368 lab=vss}
-T {absorbs switching charge} 130 5990 0 0 0.2 0.2 {}
-C {capa.sym} 500 6000 0 0 {name=Clow0 value="\{40f*cscale\}" m=1}
+T {holds the tap within 1 mV of a switched slicer input} 130 5990 0 0 0.2 0.2 {}
+C {capa.sym} 500 6000 0 0 {name=Clow0 value="\{150f*cscale\}" m=1}
 C {lab_pin.sym} 500 5970 0 0 {name=l369 lab=low0}
 C {lab_pin.sym} 500 6030 0 0 {name=l370 lab=vss}
-T {absorbs switching charge} 630 5990 0 0 0.2 0.2 {}
-C {capa.sym} 1000 6000 0 0 {name=Clow1 value="\{40f*cscale\}" m=1}
+T {holds the tap within 1 mV of a switched slicer input} 630 5990 0 0 0.2 0.2 {}
+C {capa.sym} 1000 6000 0 0 {name=Clow1 value="\{150f*cscale\}" m=1}
 C {lab_pin.sym} 1000 5970 0 0 {name=l371 lab=low1}
 C {lab_pin.sym} 1000 6030 0 0 {name=l372 lab=vss}
-T {absorbs switching charge} 1130 5990 0 0 0.2 0.2 {}
-C {capa.sym} 1500 6000 0 0 {name=Clow value="\{40f*cscale\}" m=1}
+T {holds the tap within 1 mV of a switched slicer input} 1130 5990 0 0 0.2 0.2 {}
+C {capa.sym} 1500 6000 0 0 {name=Clow value="\{150f*cscale\}" m=1}
 C {lab_pin.sym} 1500 5970 0 0 {name=l373 lab=low}
 C {lab_pin.sym} 1500 6030 0 0 {name=l374 lab=vss}
-T {absorbs switching charge} 1630 5990 0 0 0.2 0.2 {}
-C {capa.sym} 0 6200 0 0 {name=Clow2 value="\{40f*cscale\}" m=1}
+T {holds the tap within 1 mV of a switched slicer input} 1630 5990 0 0 0.2 0.2 {}
+C {capa.sym} 0 6200 0 0 {name=Clow2 value="\{150f*cscale\}" m=1}
 C {lab_pin.sym} 0 6170 0 0 {name=l375 lab=low2}
 C {lab_pin.sym} 0 6230 0 0 {name=l376 lab=vss}
-T {absorbs switching charge} 130 6190 0 0 0.2 0.2 {}
-C {capa.sym} 500 6200 0 0 {name=Clow3 value="\{40f*cscale\}" m=1}
+T {holds the tap within 1 mV of a switched slicer input} 130 6190 0 0 0.2 0.2 {}
+C {capa.sym} 500 6200 0 0 {name=Clow3 value="\{150f*cscale\}" m=1}
 C {lab_pin.sym} 500 6170 0 0 {name=l377 lab=low3}
 C {lab_pin.sym} 500 6230 0 0 {name=l378 lab=vss}
-T {absorbs switching charge} 630 6190 0 0 0.2 0.2 {}
+T {holds the tap within 1 mV of a switched slicer input} 630 6190 0 0 0.2 0.2 {}
 C {capa.sym} 1000 6200 0 0 {name=Cerrorp value="\{40f*cscale\}" m=1}
 C {lab_pin.sym} 1000 6170 0 0 {name=l379 lab=errorp}
 C {lab_pin.sym} 1000 6230 0 0 {name=l380 lab=vss}
-T {absorbs switching charge} 1130 6190 0 0 0.2 0.2 {}
+T {absorbs slicer kickback} 1130 6190 0 0 0.2 0.2 {}
 C {capa.sym} 1500 6200 0 0 {name=Cerrorn value="\{40f*cscale\}" m=1}
 C {lab_pin.sym} 1500 6170 0 0 {name=l381 lab=errorn}
 C {lab_pin.sym} 1500 6230 0 0 {name=l382 lab=vss}
-T {absorbs switching charge} 1630 6190 0 0 0.2 0.2 {}
+T {absorbs slicer kickback} 1630 6190 0 0 0.2 0.2 {}

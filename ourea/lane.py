@@ -50,7 +50,7 @@ def top_ports():
     return match[1].split()
 
 
-def deck(header, cells, channel, source, codes, stop, clock_delay):
+def deck(header, cells, channel, source, codes, stop, clock_delay, common_mode, start):
     """The lane deck: transmitter, channel, clocks, codes and the receiver."""
     pins = code_levels(codes)
     ports = top_ports()
@@ -59,10 +59,15 @@ def deck(header, cells, channel, source, codes, stop, clock_delay):
              f".include {ROOT / 'spice' / 'rx_phase.sp'}", f".include {ROOT / 'spice' / 'rx_top.sp'}",
              f".include {channel}", f".include {source}", ""]
 
-    # Transmitter, coupling and channel
-    lines += ["Rtxp txp txp_out 50", "Rtxn txn txn_out 50",
-              "Ccouplep txp_out linep 100n", "Ccouplen txn_out linen 100n",
-              f"Xchannel linep linen rxp rxn {Path(channel).stem}", ""]
+    # Transmitter, channel and coupling
+    # The coupling capacitors sit at the receiver end, so the pads take their common mode from the
+    # termination alone and not through the fitted channel's approximate DC path
+    # A source in series holds each capacitor's starting charge, so a transient operating point starts
+    # charged as well
+    lines += ["Rtxp txp linep 50", "Rtxn txn linen 50",
+              f"Xchannel linep linen farp farn {Path(channel).stem}",
+              "Ccouplep farp chargep 100n", "Ccouplen farn chargen 100n",
+              f"Vchargep chargep rxp {-common_mode:.6f}", f"Vchargen chargen rxn {-common_mode:.6f}", ""]
 
     # Quadrature clocks through 50 ohm
     for name, delay, high in (("ckip", 0, True), ("ckin", 0, False), ("ckqp", UI / 2, True), ("ckqn", UI / 2, False)):
@@ -87,9 +92,55 @@ def deck(header, cells, channel, source, codes, stop, clock_delay):
     saved = [f"v({phase}_{name})" for phase in "ab" for name in BUS] + ["v(clk2g_a)", "v(clk2g_b)", "v(clk1g)", "i(vdd)",
              "v(xrx.vgap)", "v(xrx.vgan)", "v(xrx.ck_a)", "v(xrx.xphase_a.heldp)", "v(xrx.xphase_a.heldn)",
              "v(xrx.xphase_b.heldp)", "v(xrx.xphase_b.heldn)"]
-    lines += ["", f".tran 0.5p {stop:.4e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+    lines += ["", *(f".ic v({name})={value:.6f}" for name, value in start.items())]
+    lines += ["", f".tran 0.5p {stop:.4e} 0 1p uic", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(saved), "run", "wrdata lane.txt " + " ".join(saved), "echo lane_finished", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def pad_common_mode(folder, header, cells):
+    """The termination's common mode at this corner, from an operating point of the term cell."""
+    text = "\n".join(["* pad common mode", f".include {Path(header).resolve()}", f".include {Path(cells).resolve()}",
+                      "vdd vdd 0 {vdd}", "Xterm rxp rxn vcm vdd 0 term", ".control", "op", "print v(vcm)", ".endc", ".end", ""])
+    (folder / "common_mode.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "common_mode.sp"], cwd=folder, capture_output=True, text=True)
+    match = re.search(r"(?m)^v\(vcm\) = (\S+)", done.stdout)
+    if done.returncode != 0 or not match:
+        sys.exit(f"lane: the operating point of the termination failed; see {folder / 'common_mode.sp'}")
+    return float(match[1])
+
+
+def slow_nodes(folder, header, cells, codes):
+    """Operating point of the termination, bias, front end and reference levels, which settle in nanoseconds.
+
+    The lane starts from these node voltages (uic), because the whole lane's latches and dividers give its
+    operating point many solutions, which ngspice fails to find.
+    """
+    pins = code_levels(codes)
+    levels = "region0p region0n region1p region1n region2p region2n " + " ".join(
+        f"level{b}{c}p level{b}{c}n" for b in range(3) for c in range(4)) + " errorp errorn"
+    dac = " ".join([f"d{i}" for i in range(6)] + [f"h{i}" for i in range(6)] + [f"e{i}" for i in range(7)])
+    lines = ["* slow nodes of the lane", f".include {Path(header).resolve()}", f".include {Path(cells).resolve()}",
+             "vdd vdd 0 {vdd}", "Xterm rxp rxn vcm vdd 0 term",
+             "Xctle rxp rxn ctlep ctlen ctle0 ctle1 ctle2 ib_ctle vdd 0 ctle",
+             "Xvga ctlep ctlen vgap vgan vga0 vga1 vga2 vga3 vofs0 vofs1 vofs2 vofs3 vofs4 vofs5 zero ib_vga vdd 0 vga",
+             "Xbias ib_ctle ib_vga ib_refdac ib_ckin ib_pi ib_ckbuf vdd 0 bias",
+             f"Xrefdac {dac} ib_refdac {levels} vdd 0 refdac"]
+    lines += [f"V{pin} {pin} 0 {{{'vdd' if bit else '0'}}}" for pin, bit in pins.items() if not pin.startswith("trim")]
+    lines += [".control", "op", "print all", ".endc", ".end", ""]
+    (folder / "slow_nodes.sp").write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", "slow_nodes.sp"], cwd=folder, capture_output=True, text=True)
+    found = dict(re.findall(r"(?m)^(\S+) = (\S+)$", done.stdout))
+    if done.returncode != 0 or "vcm" not in found:
+        sys.exit(f"lane: the operating point of the reference levels failed; see {folder / 'slow_nodes.sp'}")
+
+    # Name each node as the lane does: global level nets as they are, the rest inside rx_top
+    nodes = {}
+    for name, value in found.items():
+        if "#" in name or name in pins or name in ("vdd", "rxp", "rxn", "ib_ckin", "ib_pi", "ib_ckbuf"):
+            continue
+        nodes[name if name in levels.split() else f"xrx.{name}"] = float(value)
+    return nodes
 
 
 def simulate(folder, text):
@@ -101,7 +152,8 @@ def simulate(folder, text):
     (folder / "lane.log").write_text(log)
 
     # ngspice can abort with exit code 0, so the run must reach its own last line
-    problems = re.findall(r"(?m)^.*(?:Error|ERROR|Fatal|aborted|Timestep too small|singular matrix).*$", log)
+    problems = re.findall(r"(?m)^\s*(?:(?:Error|ERROR|Fatal|FATAL)\b(?!\s*=).*|.*(?:simulation\(s\) aborted|interrupted due to error"
+                          r"|Timestep too small|Unable to open input file|Too (?:few|many) parameters for subcircuit).*)$", log)
     if done.returncode != 0 or problems or "lane_finished" not in log:
         detail = problems[0] if problems else f"exit code {done.returncode}, no end marker"
         sys.exit(f"lane: ngspice failed ({detail}); see {folder / 'lane.log'}")
@@ -158,7 +210,12 @@ def main():
     levels = [sent[i % len(sent)] for i in range(count)]
     transmitter.write_source(folder / "transmitter.sp", levels)
     print(f"lane: {args.corner}, {len(sent)}-symbol pattern, {stop * 1e9:.2f} ns, codes from {args.codes}", flush=True)
-    simulate(folder, deck(args.header, args.cells, args.channel, folder / "transmitter.sp", codes, stop, args.clock_delay))
+    common_mode = pad_common_mode(folder, args.header, args.cells)
+    print(f"lane: pad common mode {common_mode:.4f} V", flush=True)
+    start = slow_nodes(folder, args.header, args.cells, codes)
+    print(f"lane: {len(start)} slow nodes start at their operating point", flush=True)
+    simulate(folder, deck(args.header, args.cells, args.channel, folder / "transmitter.sp", codes, stop, args.clock_delay,
+                          common_mode, start))
 
     result, energy = evaluate(folder, sent, args.clock_delay, stop, vdd)
     print(f"symbol_errors = {result.errors}")

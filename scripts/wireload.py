@@ -23,10 +23,17 @@ def nets_of(lines):
 def main():
     source, target = sys.argv[1], sys.argv[2]
     lines = open(source).read().split("\n")
-    head = next((line for line in lines if line.startswith("**.subckt ")), None)
-    if head is None:
+    start = next((index for index, line in enumerate(lines) if line.startswith("**.subckt ")), None)
+    if start is None:
         sys.exit(f"wireload: {source} has no subcircuit line")
-    body = [line for line in lines if line and not line.startswith("**") and line.strip() != ".end"]
+
+    # xschem wraps a long port list onto '*+' lines
+    head = lines[start]
+    for line in lines[start + 1:]:
+        if not line.startswith("*+"):
+            break
+        head += " " + line[2:].strip()
+    body = [line for line in lines if line and not line.startswith("**") and not line.startswith("*+") and line.strip() != ".end"]
     devices = [line for line in body if not line.startswith("*")]
     nets = nets_of(devices)
 

@@ -4,8 +4,8 @@ capture timing of a(k) at the demux, phase A decode with phase B feeding its sel
 .include $ROOT/build/decode.spice
 .include $ROOT/build/demux.spice
 
-* supplies
-Vvdd vdd 0 {vdd}
+* supplies, ramped over the first 40 ps because the operating point of the closed latches fails to converge at ff
+Vvdd vdd 0 pwl(0 0 40p {vdd})
 Vvss vss 0 0
 
 * clocks of the plan, 15 ps edges, times at the mid-swing
@@ -99,7 +99,7 @@ Xprobe probe_setup probe_hold vss ckd_a ckdb_a vss probe_msb0 probe_msb1 probe_m
 .control
 echo running 41 cycles of both phases
 tran 1p 5185p 0 1p
-let vsupply = v(vdd)[0]
+let vsupply = vecmax(v(vdd))
 let half = vsupply/2
 let failures = 0
 
@@ -199,7 +199,7 @@ end
 set checks = "$&failures"
 linearize
 let failures = $checks
-let vsupply = v(vdd)[0]
+let vsupply = vecmax(v(vdd))
 let phase = time - 500p*floor((time - 575p)/500p + 1e-6) - 575p
 let sample = (abs(phase - 250p) lt 0.5p) * (time gt 500p) * (time lt 5000p)
 let samples = mean(sample)*length(sample)

@@ -143,6 +143,8 @@ foreach name a0 a1 b0 b1
   let phase = 62.5p*floor(number/2)
   let number = number + 1
   let worstname = 0
+
+  * Skip three symbols while the pair pattern starts
   let k = 3
   while k lt 28
     let boundary = 2*(k - 2*floor(k/2) eq 0)
@@ -197,7 +199,7 @@ echo result threshold_error $&worst V over $&count edges, limit 3 mV, within $&w
 echo result enable_delay $&worstdelay s from the thermometer edge to half the supply
 echo result enable_settle $&worstsettle s from the thermometer edge to 10 and 90 percent
 echo result enable_errors $&wrong at the ckd edge, judged at half the supply
-echo result static_power $power W
+echo result supply_power $power W for the reference, four selectors and four slicers
 echo reference selection: done
 .endc
 .end

@@ -1,0 +1,67 @@
+# Design failures
+
+Each entry is a failure met while the lane was built, with its cause and the fix. Figures are from schematic
+runs (build/*.spice with wire loads) unless an entry says otherwise.
+
+## Lane bench and integration
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Every node called vdd inside rx_top read as an unknown node `{vdd}`, so the supply reached no cell | ngspice takes at most 100 ports on a subcircuit and silently mis-reads a longer list; rx_top had 146 and rx_phase 106 | The reference levels and the slicer trims reach the phases as global nets declared in rx_top.sp; rx_top now has 74 ports and rx_phase 74 |
+| slicer_candidate was instantiated with one port too many | xschem wraps a long port list onto a `*+` line, which the wire-load step dropped | scripts/wireload.py joins the `*+` lines into the subcircuit line |
+| Pads sat at 0.27 V instead of the 0.5 V termination common mode | The coupling capacitors were at the transmitter end, so the pads took their DC level through the vector-fitted channel, whose DC path is only approximate with an open far end | The coupling capacitors sit at the receiver end of the channel |
+| With behavioural cells in the deck the operating point failed and the transient start left the 100 nF coupling capacitors uncharged, so the CTLE input sat at 0.26 V | A transient operating point charges 100 nF through the 7 kOhm divider far too slowly | A source in series with each coupling capacitor holds its starting charge, set from an operating point of the termination at the corner |
+| The first compared symbols were garbage | The comparison window opened at 1.0 ns, before the first symbol had crossed the 1.5 ns channel | The window opens at 2.4 ns |
+| The lane bench reported ngspice failures on a good run | Its error filter matched node names such as trim_a_error_0 and the operating point's singular-matrix warnings | The filter matches only ngspice's error lines |
+
+## Channel
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The vector fit of the delay-removed S21 was off by 0.9 to 1.2 dB at 8 GHz | A bare sqrt(f) resistance and a constant loss tangent are not causal, so the magnitude falls with almost no phase | The skin term is Rs sqrt(f) (1 + j), and the dielectric is a wideband Debye (Djordjevic-Sarkar) model with tan delta 0.02 at 8 GHz; the fit error is now about 1e-3 |
+| scikit-rf passivity enforcement wrecked the model (loss near -60 dB at 8 GHz) | Not found; the violation it corrected was about 1e-4 | Enforcement is skipped, and the writer checks the singular values from DC to 1 THz and stops above 1.001 |
+| Forcing the DC point cost 0.03 dB at 8 GHz | enforce_dc | DC enters as a data point with enforce_dc off; the model is 0.003 to 0.006 dB off at 8 GHz |
+| SPICE and Python disagreed by 0.02 to 0.03 dB | The fitted circuit used 1 F state capacitors with resistors down to 8.8e-13 Ohm, which ngspice raises to 1e-12 Ohm with only a warning | The writer scales each state network to 1 pF nodes |
+| The transmitter-side pad could not go inside the fit | Its reflection would have to return before the line delay | It is a capacitor ahead of the delay line |
+| The received levels were offset by 384 mV | The transmitter's first PWL point was the first symbol's level, which charged the coupling capacitors at the operating point | The transmitter rests at 0 V until its first edge |
+| The vector fit took 33 CPU minutes | 4000 frequency points, with the maths library's threads competing | 421 points on one thread, about 3 s |
+
+## Front end (term, ctle, vga, bias)
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The CTLE operating point was NaN | The switched Cs went source, capacitor, switch, capacitor, source, leaving the middle nodes floating | Each source has its own capacitor to a switch on vss |
+| Input devices gave too little current at 0.35 V of gate drive | lvt and rvt fins carry 6.4 and 1.8 uA against 11.4 uA for slvt | slvt at low current density |
+| The CTLE expanded the PAM4 levels (outer over inner 3.43) | At +-400 mV on the gates the low-side source fell to 58 mV and its tail left saturation | A 1k/2k input attenuator with 60 fF bypass; the ratio is now 2.95 |
+| The zero switch left 20 percent of the signal | An NMOS alone has 0.32 V of drive at a 0.37 V output | An NMOS and PMOS pair of 64 fins at the output and a 32-fin PMOS short at the input; 5.5 percent is left |
+| The VGA common mode would have followed rscale by +-20 percent of its 0.32 V drop | Fixed tail current into corner-scaled loads | The tail current comes from a local resistor into a diode; 0.371 to 0.384 V over corners |
+| The VGA gain span was 3.5 dB | Switch on-resistance ate the top codes | Fixed Rs 900 Ohm and switches doubled; 6.6 dB |
+
+## Track-and-hold and slicers
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The slicer stuck at one decision at 20 mV overdrive | 32-fin input pairs outran the 4-fin latch NMOS, so the difference was lost before regeneration | Latch NMOS of 8 fins and a 16-fin tail |
+| A NAND SR latch driven directly gave 20 mV of hysteresis | The NAND's gate load on the StrongARM outputs depends on its state | Both outputs drive equal inverter loads, with rvt keepers |
+| Long-channel trim devices (l=200n) did not follow the code | Their channel capacitance on the integrating nodes outweighed the trim current | 20 nm weights gated by a diode bias |
+| Trim through a floating bias had almost no effect | The integrating nodes kicked the bias by 0.45 V, and the weights ran deep in subthreshold | A diode bias near 0.45 V (15 kOhm and a 1-fin rvt diode) with 20 fF of decoupling; bit switches between the weights and the tail, and a 1-fin dummy for equal drain load |
+| Switches on the integrating nodes gave -16 mV of offset at code 0 | Unequal drain capacitance on the two sides | The arrangement above |
+| The T/H time constant at ss was 12.1 ps | 8-fin switches | 14-fin switches and 7-fin dummies; 6.5 ps |
+
+## Decision logic and demultiplexer
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first decode took 54 to 82 ps from q to the Gray outputs at tt | A five-stage path fed from the loaded qs and p outputs | The Gray gates read the latch storage nodes through single inverting gates |
+| The pair-2 lsb came an inverter late (32 ps) | Only the complement of q was stored | A second, true copy of q with its own AOI22 and pass gate |
+| Demux capture at ss had 6.8 ps of setup against 81 ps of hold | The shift register took the ckd fall directly | Four rvt inverters of delay on ckd and ckdb inside the demux |
+| The capture bench did not converge at ff | The cross-coupled decode latches have no unique operating point | The bench ramps the supply over the first 40 ps |
+
+## Clock input and interpolator
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The pi output swing at ss was 258 mVppd | 4-fin pass gates in series, the NMOS nearly off at 0.5 V, made an RC with the pair gates | 12-fin pass gates |
+| Max step 6.0 ps at ff | The pairs saturated, so the output crossing jumped from the I edge to the Q edge | ckin capacitors from 30 to 40 fF and retuned pair density |
+| Max step 3.6 ps at ss at the quadrant ends | A shared pair's current density changed with the code | One pair per weight slice with 8 fins per unit; ss 2.84 ps, ff 3.58 ps |
+| ckin rise at ff on the 35 ps limit | 600 Ohm and 40 fF | 800 Ohm and 40 fF; 40.7 ps |
