@@ -120,6 +120,7 @@ foreach side a b
   let delayed_rise = -1
   let delayed_fall = -1
   let hold_start = -1
+  let hold_start_b = -1
   let track_start = -1
   meas tran clock_rise when v(ck_$side)=$&half rise=1 td=$&t_in
   meas tran clock_fall when v(ck_$side)=$&half fall=1 td=$&clock_rise
@@ -127,16 +128,18 @@ foreach side a b
   meas tran delayed_fall when v(ckd_$side)=$&half fall=1 td=$&clock_fall
   let start = clock_rise - 30p
   meas tran hold_start when v(trk_$side)=$&half fall=1 td=$&start
+  meas tran hold_start_b when v(trkb_$side)=$&half rise=1 td=$&start
   meas tran track_start when v(trk_$side)=$&half rise=1 td=$&clock_fall
-  if clock_rise < 0 or clock_fall < 0 or delayed_rise < 0 or delayed_fall < 0 or hold_start < 0 or track_start < 0
+  if clock_rise < 0 or clock_fall < 0 or delayed_rise < 0 or delayed_fall < 0 or hold_start < 0 or hold_start_b < 0 or track_start < 0
     echo "FAIL: delays of phase $side not found"
     let failures = failures + 1
   else
     let ckd_rise_ps = (delayed_rise - clock_rise) * 1e12
     let ckd_fall_ps = (delayed_fall - clock_fall) * 1e12
     let hold_ps = (hold_start - clock_rise) * 1e12
+    let hold_b_ps = (hold_start_b - clock_rise) * 1e12
     let track_ps = (track_start - clock_fall) * 1e12
-    echo "delay $side ckd rise $&ckd_rise_ps ckd fall $&ckd_fall_ps hold start $&hold_ps track start $&track_ps"
+    echo "delay $side ckd rise $&ckd_rise_ps ckd fall $&ckd_fall_ps hold start $&hold_ps trkb $&hold_b_ps track start $&track_ps"
   end
 end
 

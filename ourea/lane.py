@@ -50,7 +50,7 @@ def top_ports():
     return match[1].split()
 
 
-def deck(header, cells, channel, source, codes, stop, clock_delay, common_mode, start):
+def deck(header, cells, channel, source, codes, stop, clock_delay, common_mode, start, probes=()):
     """The lane deck: transmitter, channel, clocks, codes and the receiver."""
     pins = code_levels(codes)
     ports = top_ports()
@@ -91,7 +91,7 @@ def deck(header, cells, channel, source, codes, stop, clock_delay, common_mode, 
             lines.append(f"Cload_{port} {port} 0 1f")
     saved = [f"v({phase}_{name})" for phase in "ab" for name in BUS] + ["v(clk2g_a)", "v(clk2g_b)", "v(clk1g)", "i(vdd)",
              "v(xrx.vgap)", "v(xrx.vgan)", "v(xrx.ck_a)", "v(xrx.xphase_a.heldp)", "v(xrx.xphase_a.heldn)",
-             "v(xrx.xphase_b.heldp)", "v(xrx.xphase_b.heldn)"]
+             "v(xrx.xphase_b.heldp)", "v(xrx.xphase_b.heldn)", *(f"v({probe})" for probe in probes)]
     lines += ["", *(f".ic v({name})={value:.6f}" for name, value in start.items())]
     lines += ["", f".tran 0.5p {stop:.4e} 0 1p uic", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(saved), "run", "wrdata lane.txt " + " ".join(saved), "echo lane_finished", ".endc", ".end", ""]
@@ -186,6 +186,7 @@ def main():
     parser.add_argument("--codes", default=str(ROOT / "benches" / "lane_codes.toml"))
     parser.add_argument("--pi", type=int, help="interpolator code in place of the codes file's")
     parser.add_argument("--clock-delay", type=float, default=0.0, help="bench clock delay in s")
+    parser.add_argument("--probe", action="append", default=[], help="another node to save, such as xrx.xphase_a.t0")
     args = parser.parse_args()
     sys.path.insert(0, str(ROOT / "scripts"))
     import corner
@@ -215,7 +216,7 @@ def main():
     start = slow_nodes(folder, args.header, args.cells, codes)
     print(f"lane: {len(start)} slow nodes start at their operating point", flush=True)
     simulate(folder, deck(args.header, args.cells, args.channel, folder / "transmitter.sp", codes, stop, args.clock_delay,
-                          common_mode, start))
+                          common_mode, start, args.probe))
 
     result, energy = evaluate(folder, sent, args.clock_delay, stop, vdd)
     print(f"symbol_errors = {result.errors}")

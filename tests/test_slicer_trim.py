@@ -1,0 +1,138 @@
+# Slicer trim bench
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+import slicer_trim  # noqa: E402
+
+HEADER = ".temp 25\n.param vdd=0.7\n.param rscale=1 cscale=1 cwire=0.15f vt_sigma=0.01\n"
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+# Subcircuit copy
+
+def test_subcircuit_joins_continuation_lines():
+    lines = slicer_trim.subcircuit((CASES / "slicer_trim_cells.spice").read_text(), "slicer")
+    print("\n".join(lines))
+    assert lines[0].split()[-4:] == ["q", "qb", "vdd", "vss"]
+    assert lines[-1] == ".ends slicer"
+    assert any(line.startswith("Ntail") and line.endswith("nfin=16") for line in lines)
+    assert not any(line.startswith("Nup") for line in lines)
+
+
+def test_missing_subcircuit_is_named():
+    with pytest.raises(ValueError, match="no subcircuit slicer"):
+        slicer_trim.subcircuit(".subckt buffer a y vdd vss\n.ends buffer\n", "slicer")
+
+
+def test_every_device_gets_one_shift():
+    lines = slicer_trim.subcircuit((CASES / "slicer_trim_cells.spice").read_text(), "slicer")
+    copy, shifts = slicer_trim.mismatch(lines, "slicer_seed3", 0.01, 3)
+    print("\n".join(copy))
+    devices = [line for line in copy if line[:1] in "Nn"]
+    assert copy[0].split()[1] == "slicer_seed3"
+    assert len(devices) == len(shifts) == 4
+    assert all(len(re.findall(r"delvtrand=", line)) == 1 for line in devices)
+    assert not any("delvtrand" in line for line in copy if line[:1] not in "Nn")
+    values = [float(line.split("delvtrand=")[1]) for line in devices]
+    assert np.allclose(values, shifts, rtol=1e-5)
+
+
+def test_shifts_repeat_for_a_seed():
+    lines = [".subckt cell a vss"] + [f"N{index} a a vss vss nmos_lvt l=20n nfin=1" for index in range(2000)] + [".ends cell"]
+    first = slicer_trim.mismatch(lines, "copy", 0.01, 7)[1]
+    again = slicer_trim.mismatch(lines, "copy", 0.01, 7)[1]
+    other = slicer_trim.mismatch(lines, "copy", 0.01, 8)[1]
+    print(f"standard deviation {np.std(first) * 1000:.3f} mV over {len(first)} devices")
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+    assert np.std(first) == pytest.approx(0.01, rel=0.05)
+    assert abs(np.mean(first)) < 0.001
+
+
+def test_shift_already_present_is_refused():
+    lines = [".subckt cell a vss", "N1 a a vss vss nmos_lvt l=20n nfin=1 delvtrand=0.01", ".ends cell"]
+    with pytest.raises(ValueError, match="already"):
+        slicer_trim.mismatch(lines, "copy", 0.01, 1)
+
+
+# Log checks
+
+def test_finished_log_gives_the_results():
+    log = (CASES / "slicer_trim_finished.log").read_text()
+    slicer_trim.check(log, 0)
+    untrimmed, code, residual = slicer_trim.results(log, 0.7)
+    print(f"untrimmed {untrimmed} mV, code {code}, residual {residual} mV")
+    assert code == -1
+    assert untrimmed == pytest.approx(7.76, abs=0.01)
+    assert residual == pytest.approx(-6.88, abs=0.01)
+
+
+@pytest.mark.parametrize("case, message", [("slicer_trim_truncated.log", "no end marker"),
+                                           ("slicer_trim_aborted.log", "Timestep too small")])
+def test_failed_log_is_caught_with_exit_code_zero(case, message):
+    with pytest.raises(slicer_trim.SimulationError, match=message):
+        slicer_trim.check((CASES / case).read_text(), 0)
+
+
+def test_nonzero_exit_code_is_caught():
+    with pytest.raises(slicer_trim.SimulationError, match="exit code 1"):
+        slicer_trim.check(f"{slicer_trim.END_MARKER}\n", 1)
+
+
+def test_missing_decision_is_caught():
+    log = (CASES / "slicer_trim_finished.log").read_text()
+    first = re.search(r"(?m)^decision .*\n", log)
+    with pytest.raises(slicer_trim.SimulationError, match="decisions in the log"):
+        slicer_trim.results(log[:first.start()] + log[first.end():], 0.7)
+
+
+def test_decision_off_the_rails_is_caught():
+    log = re.sub(r"(?m)^(decision search \S+ \S+) \S+$", r"\1 3.5", (CASES / "slicer_trim_finished.log").read_text(), count=1)
+    with pytest.raises(slicer_trim.SimulationError, match="reads 3.5 V"):
+        slicer_trim.results(log, 0.7)
+
+
+# Control logic in ngspice
+
+@needs_ngspice
+def test_trim_bits_follow_twos_complement(tmp_path):
+    codes = (-32, -17, -1, 0, 1, 21, 31)
+    control = [".control", *[f"let {vector} = 0" for vector in slicer_trim.STATE]]
+    for code in codes:
+        control += [f"let code = {code}", *slicer_trim.set_code(0.7, indent=""), "op",
+                    "echo bits $&code " + " ".join(f"$&v(trim{bit})" for bit in range(6)), "destroy $curplot"]
+    lines = ["* trim bits", *[f"vtrim{bit} trim{bit} 0 0\nRtrim{bit} trim{bit} 0 1k" for bit in range(6)],
+             *control, f"echo {slicer_trim.END_MARKER}", ".endc", ".end"]
+    (tmp_path / "bits.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "bits.sp"], cwd=tmp_path, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    slicer_trim.check(log, done.returncode)
+    rows = re.findall(r"(?m)^bits (\S+) (.*)$", log)
+    assert len(rows) == len(codes)
+    for code, levels in rows:
+        expected = [0.7 * (((int(float(code)) + 64) % 64 >> bit) & 1) for bit in range(6)]
+        print(f"code {code}: {levels}")
+        assert np.allclose([float(level) for level in levels.split()], expected, atol=1e-6)
+
+
+@needs_ngspice
+def test_search_on_a_behavioural_slicer(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    cells = CASES / "slicer_trim_behavioural.spice"
+    print("running the trim search on a slicer with a 7.3 mV offset and 2.5 mV steps")
+    untrimmed, code, residual = slicer_trim.run_seed(tmp_path, header, cells, cells.read_text(), 0.7, 0.01, 1)
+    print(f"untrimmed {untrimmed} mV, code {code}, residual {residual} mV")
+    resolution = 1000 * slicer_trim.SPAN / 2 ** slicer_trim.BISECTIONS
+    assert untrimmed == pytest.approx(7.3, abs=resolution)
+    assert code == -3
+    assert residual == pytest.approx(-0.2, abs=resolution)

@@ -57,6 +57,28 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | Demux capture at ss had 6.8 ps of setup against 81 ps of hold | The shift register took the ckd fall directly | Four rvt inverters of delay on ckd and ckdb inside the demux |
 | The capture bench did not converge at ff | The cross-coupled decode latches have no unique operating point | The bench ramps the supply over the first 40 ps |
 
+## Reference levels (refdac, refsel)
+
+| Failure | Cause | Fix |
+|---|---|---|
+| DAC steps compressed about 2 times (2.8 mV at code 1, 1.3 mV at code 63) | Drain-induced barrier lowering in 20 nm sources and mirrors whose drain voltage moves with the code | 80 nm channels; d DNL from 0.60 to 0.21 LSB |
+| A gap at the error code's sign change (DNL 2.3 LSB at ss) | The sign weight used another mirror path than the positive bits | A sign chain identical to the positive one; DNL 0.31 LSB or less |
+| Error range only +-179 mV at ff | Level = fixed current times R, with rscale 0.8 at ff | 4.4 kOhm error resistors, so a 4.4 mV step |
+| Level common mode 0.346 V at ss | Divider ratio 0.54 and a net sink imbalance | Ratio 0.562 |
+| Threshold error 2.6 mV at tt and 3.4 mV at ss in the reference-enable run | Charge from switched slicer inputs on 2 kOhm strings with 40 fF taps | Half the string resistance at twice the current, and 150 fF taps |
+| Enables wrong at ckd in 60 of 300 checks at tt | An AOI22 and inverter for en2 and a 3-fin AOI stack for en0 took 11 to 16 ps | Transmission-gate steering for en2 and a 6-fin AOI for en0 |
+
+## Clock buffers (ckbuf)
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Operating point NaN in the input chain | Every inverter after the self-biased stage sat at its trip point, and the OSDI model has no voltage limiting | The first stage's trip point is offset from the second's (2:3 against 3:4 fins); only partly effective under mismatch, so the lane starts without an operating point |
+| Dynamic divider flip-flops left nodes undriven at the operating point | Both halves are identical there, and ckd_a equals ckdb_a | Static transmission-gate latches with a local clock inverter |
+| An ideal bench current into the bias diode put 1e7 V on ibias at the first Newton step | No DC path but the diode | 50 kOhm in parallel on ibias inside the cell |
+| gmin stepping stalled at 3.3e-7 | Cross-coupled keepers between the two halves made the symmetric point a bifurcation | Keepers removed |
+| The 2 GHz period alternated by +-1.9 ps | The divide-by-2 stage was clocked from the counter node | Its own inverter pair |
+| The first ck edges took 18 to 26 ps | An ASAP7 lvt fin gives about 35 uA against about 0.06 fF of gate, so the drivers were small | ck drivers of 12 fins, ckd 24 fins, clk2g 4 then 12 fins |
+
 ## Clock input and interpolator
 
 | Failure | Cause | Fix |
