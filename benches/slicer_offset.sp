@@ -12,7 +12,7 @@ Einp inp cm diff 0 0.5
 Einn inn cm diff 0 -0.5
 vrefp refp 0 0.375
 vrefn refn 0 0.375
-vck ck 0 pulse(0 {vdd} 40p 10p 10p 52.5p 200p)
+vck ck 0 pulse(0 {vdd} 20p 10p 10p 52.5p 125p)
 
 * trim bits
 vt0 t0 0 0
@@ -31,11 +31,12 @@ let value = v(vdd)
 set supply = $&value
 destroy $curplot
 let supply = $supply
-let codes = vector(9)
-compose codes values (-32) (-16) (-8) (-1) 0 1 8 16 31
-let n = 0
-while n < length(codes)
-  let code = codes[n]
+let code = -32
+let previous = 0
+let stepmax = -1
+let stepmin = 1
+let edges = 0
+while code < 32
   let word = code
   if code < 0
     let word = code + 64
@@ -50,18 +51,27 @@ while n < length(codes)
     let bit = bit + 1
   end
 
-  * bisect the input that flips the decision
+  * bisect the flipping input, near the last code's after the first
+  * Read the fourth decision, because the trim bias takes three cycles to settle after the operating point.
   let low = -0.15
   let high = 0.15
+  let count = 11
+  if code > -32
+    let low = previous - 0.01
+    let high = previous + 0.025
+    let count = 8
+  end
+  let bottom = low
+  let top = high
   let step = 0
-  while step < 11
+  while step < count
     let middle = (low + high) / 2
     alter vdiff dc = $&middle
-    tran 0.5p 100p
-    meas tran decision find v(q) at=95p
+    tran 0.5p 510p
+    meas tran decision find v(q) at=505p
     set decision = $&decision
     destroy $curplot
-    if $decision < 0
+    if $decision < -0.1
       echo measure failed
       quit 1
     end
@@ -72,22 +82,41 @@ while n < length(codes)
     end
     let step = step + 1
   end
-  let offset = 1000 * (low + high) / 2
-  echo offset_mv_at_code_$&code = $&offset
+  let offset = (low + high) / 2
+
+  * flag a result at the window edge, which hides a larger step
+  if high - bottom < 0.0005
+    let edges = edges + 1
+  end
+  if top - low < 0.0005
+    let edges = edges + 1
+  end
+  let millivolts = 1000 * offset
+  echo offset_mv_at_code_$&code = $&millivolts
+  if code > -32
+    let change = 1000 * (offset - previous)
+    if change > stepmax
+      let stepmax = change
+    end
+    if change < stepmin
+      let stepmin = change
+    end
+  else
+    let offsetbottom = millivolts
+  end
   if code = 0
-    let offsetzero = offset
+    let offsetzero = millivolts
   end
-  if code = 31
-    let offsettop = offset
-  end
-  if code = -32
-    let offsetbottom = offset
-  end
-  let n = n + 1
+  let previous = offset
+  let code = code + 1
 end
+let offsettop = 1000 * previous
 let stepsize = (offsettop - offsetbottom) / 63
 echo offset_mv_trim_zero = $&offsetzero
 echo trim_step_mv = $&stepsize
+echo trim_step_max_mv = $&stepmax
+echo trim_step_min_mv = $&stepmin
+echo trim_window_edges = $&edges
 echo trim_range_low_mv = $&offsetbottom
 echo trim_range_high_mv = $&offsettop
 .endc

@@ -26,21 +26,25 @@ Findings of the first review
        region slicers see part of the old held value
      - serious
      - Hold until about 20 ps after ck fall (ckbuf's trk clocks)
-     - Not covered yet: the hold-window run (``make review-hold_window``) is not written.
-       Held in ``signoff/pending`` as ``review-hold-window``.
+     - ``make review-hold_window`` at tt: the T/H reconnects 18.6 ps after ck_b, and the live node at the
+       ck_b instant moves by 0.0001 mV. The ss and ff runs with the present ckd delay are not made yet
+       (``review-corners``).
    * - 2
      - Candidates decide on a different sample from the one the error slicer, LMS and CDR see
      - serious
      - Error slicer on the held node at ckd; VGA output at mid-supply; T/H time constant at most 8 ps at ss
-     - ``make review-held_skew``: held against live skew 7.0 ps (0.11 UI) at tt and 9.5 ps (0.15 UI) at ss,
-       against 0.05 UI. Not met; held in ``signoff/pending`` as ``review-held-skew``. T/H time constant
-       6.5 ps at ss (``benches/slicer_th.sp``).
+     - ``make review-held_skew``, against the region slicers' own sampling instant: -0.82 ps (-0.013 UI) at tt,
+       +0.10 ps at ss and -1.52 ps at ff, against 0.05 UI (3.1 ps), after the hold start was moved to about
+       ck + 10.5 ps. T/H time constant 6.5 ps at ss (``benches/slicer_th.sp``). The CDR lock against the held
+       eye centre is not covered yet (``cell-rx_cdr``).
    * - 3
      - The hold window is fixed while ckd and the candidates slow down at ss
      - serious
      - Hold about 82 ps, tracking at least 40 ps; candidates integrate inside the hold
-     - Not covered yet: the candidate run with 20 mV overdrive and the real reconnect belongs to the
-       hold-window run. Held in ``signoff/pending`` as ``review-hold-window``.
+     - ``make review-hold_window`` at tt, with ckd 50.6 ps after ck: a candidate with 20 mV of overdrive decides
+       75.3 ps after ck, 5.9 ps before the T/H reconnects, with no wrong decision. The lane at tt decides 127
+       symbols with no error (``make lane``). The ss and ff runs with the present ckd delay are not made yet
+       (``review-corners``).
    * - 4
      - The pair sign taken from the other phase's raw level fails whenever 3h1 > d
      - serious
@@ -85,7 +89,9 @@ Findings of the first review
      - moderate
      - Capture on the ckd fall
      - ``make review-capture_timing``: setup margin 45.4 ps and hold margin 44.3 ps at tt (51.0 and 36.1 ps at
-       ss, 44.4 and 49.8 ps at ff), with the plan's clock times.
+       ss, 44.4 and 49.8 ps at ff), with ideal clocks at the plan's times (ckd at ck + 30 ps). The lane at tt,
+       with ckd from ckbuf at ck + 47 ps, captures all 127 symbols right; the bench is not rerun with the
+       present ckd delay (``review-corners``).
    * - 11
      - A 0.25 UI noiseless eye leaves nothing for 0.15 UI of SER margin plus interpolator dither
      - moderate

@@ -58,7 +58,7 @@ Xerror heldp heldn common common vss vss vss vss vss vss vss qe qbe vdd vss slic
 set noaskquit
 
 * Find the ck_a edge near 1 ns
-* Start every run from the supply at full value with uic, because the ckbuf operating point fails at ff.
+* Start every run from the supply at full value with uic, so that no run depends on an operating point of the ckbuf latches.
 echo held_skew: locating the ck_a edge
 tran 0.5p 1.1n 0 0.5p uic
 let supply = v(vdd)[0]

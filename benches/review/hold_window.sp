@@ -79,7 +79,7 @@ Xreference livesourcep livesourcen reference_livep reference_liven ck_a_copy ck_
 set noaskquit
 
 * Run past the ckd_a edge near 1 ns twice, first to align the symbols and measure the held value
-* Start every run from the supply at full value with uic, because the ckbuf operating point fails at ff.
+* Start every run from the supply at full value with uic, so that no run depends on an operating point of the ckbuf latches.
 foreach run 1 2
   echo hold_window: run $run of 2 to 1.13 ns
   tran 0.5p 1.13n 0 0.5p uic

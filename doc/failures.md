@@ -12,6 +12,8 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | Pads sat at 0.27 V instead of the 0.5 V termination common mode | The coupling capacitors were at the transmitter end, so the pads took their DC level through the vector-fitted channel, whose DC path is only approximate with an open far end | The coupling capacitors sit at the receiver end of the channel |
 | With behavioural cells in the deck the operating point failed and the transient start left the 100 nF coupling capacitors uncharged, so the CTLE input sat at 0.26 V | A transient operating point charges 100 nF through the 7 kOhm divider far too slowly | A source in series with each coupling capacitor holds its starting charge, set from an operating point of the termination at the corner |
 | The first compared symbols were garbage | The comparison window opened at 1.0 ns, before the first symbol had crossed the 1.5 ns channel | The window opens at 2.4 ns |
+| The whole transistor lane failed its operating point (all nodes NaN, then 'Transient op failed') | The slicer latches, the cross-coupled decode latches, the dynamic demux and the dividers give the operating point many solutions, and the OSDI model has no voltage limiting | The lane starts with uic from the operating point of the slow nodes alone (termination, bias, front end and reference levels, about 120 nodes), computed in a separate run at the same corner |
+| 24, then 13 symbol errors at tt on transistors | ckd came 25.5 ps after ck, while the boundary enables settled up to 41 ps after ck (region slicer 18 to 25 ps, then refsel), so the candidates fired on the previous symbol's pair | Two slow rvt inverters in each ckd delay line put ckd 47 ps after ck at tt (65 ps at ss, 36 ps at ff); 0 errors in 127 symbols |
 | The lane bench reported ngspice failures on a good run | Its error filter matched node names such as trim_a_error_0 and the operating point's singular-matrix warnings | The filter matches only ngspice's error lines |
 
 ## Channel
@@ -47,6 +49,13 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | Trim through a floating bias had almost no effect | The integrating nodes kicked the bias by 0.45 V, and the weights ran deep in subthreshold | A diode bias near 0.45 V (15 kOhm and a 1-fin rvt diode) with 20 fF of decoupling; bit switches between the weights and the tail, and a 1-fin dummy for equal drain load |
 | Switches on the integrating nodes gave -16 mV of offset at code 0 | Unequal drain capacitance on the two sides | The arrangement above |
 | The T/H time constant at ss was 12.1 ps | 8-fin switches | 14-fin switches and 7-fin dummies; 6.5 ps |
+
+| The T/H held sample lagged the region slicers' sample by 10.2 ps (0.16 UI) at tt | The T/H samples about 5.4 ps before its trk midpoint (switch RC and turn-off), and the region slicers sample 3.75 ps after the ck midpoint | A separate four-inverter delay on the hold-start inputs of the trk gates moves the hold start to about ck + 10.5 ps at tt; skew -0.82 ps at tt, +0.10 ps at ss, -1.52 ps at ff |
+| A two-inverter hold-start delay ending in 1-fin devices moved the track start by 2 ps and split trk from trkb by up to 4 ps | Slow edges on the delayed nodes | Four stages of 4 to 8 fins |
+| trk and trkb 1.9 ps apart at ss | A weak PMOS on the delayed rise | 6/8 fins in the last stage; -0.85 ps |
+| The slicer misses 12 mV after trim (20.9 mV at tt, 21.8 mV at ss) | The two's complement trim jumps 11 to 18 mV from code -1 to 0 and steps back at every fourth code. The trim acts mostly by moving charge at each clock edge, and each bit's weight and switch meet at a node of its own whose fixed 0.15 fF wire load makes the small bits count for too much: with those loads removed, a steered variant's sign-bit step fell from 12.7 to 4.4 mV at tt | Open: see signoff/pending |
+| A trim steered on the drain side reversed, with 10 to 25 mV steps | The bit's internal node capacitance moves to whichever side carries its current | Not kept; steering from below with two weights a bit was better but still jumped 12.7 mV at the sign bit |
+| Trim current returned to ground without a clock gave -42 to -66 mV of offset at code 0 | Not found | Not kept |
 
 ## Decision logic and demultiplexer
 
