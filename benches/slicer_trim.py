@@ -213,26 +213,15 @@ def run_seed(folder, header, netlist, text, vdd, sigma, seed):
 
 def main():
     parser = argparse.ArgumentParser(description="Trim the slicer at fixed mismatch seeds and report the worst residual offset.")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--cells", default=os.environ.get("SIGNOFF_NETLIST"))
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import corner
+
+    corner.signoff_arguments(parser)
     parser.add_argument("--sigma", type=float, default=float(os.environ.get("SIGNOFF_VT_SIGMA", "0.010")),
                         help="threshold sigma in V")
     parser.add_argument("--jobs", type=int, default=1, choices=(1, 2), help="ngspice runs at once")
     args = parser.parse_args()
-    sys.path.insert(0, str(ROOT / "scripts"))
-    import corner
-
-    folder = Path(args.dir or ROOT / "build" / "slicer_trim" / args.corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    if not args.header:
-        args.header = folder / "header.spice"
-        Path(args.header).write_text(corner.header(args.corner))
-        corner.spiceinit(folder)
-        os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    if not args.cells:
-        sys.exit("slicer_trim: no cells: give --cells or run under signoff")
+    folder = corner.run_folder(args, "slicer_trim")
     vdd = supply(args.header)
     text = Path(args.cells).read_text()
     print(f"slicer_trim: {args.corner}, {vdd} V, sigma {args.sigma * 1000:g} mV, {len(SEEDS)} seeds in {folder}", flush=True)

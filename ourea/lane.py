@@ -178,28 +178,17 @@ def evaluate(folder, sent, clock_delay, stop, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description="Run the receiver lane on a PRBS7 pattern and compare the symbols.")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--cells", default=os.environ.get("SIGNOFF_NETLIST"))
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import corner
+
+    corner.signoff_arguments(parser)
     parser.add_argument("--channel", default=str(ROOT / "build" / "channel" / "channel_10db.sp"))
     parser.add_argument("--codes", default=str(ROOT / "benches" / "lane_codes.toml"))
     parser.add_argument("--pi", type=int, help="interpolator code in place of the codes file's")
     parser.add_argument("--clock-delay", type=float, default=0.0, help="bench clock delay in s")
     parser.add_argument("--probe", action="append", default=[], help="another node to save, such as xrx.xphase_a.t0")
     args = parser.parse_args()
-    sys.path.insert(0, str(ROOT / "scripts"))
-    import corner
-
-    folder = Path(args.dir or ROOT / "build" / "lane" / args.corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    if not args.header:
-        args.header = folder / "header.spice"
-        Path(args.header).write_text(corner.header(args.corner))
-        corner.spiceinit(folder)
-        os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    if not args.cells:
-        sys.exit("lane: no cells: give --cells or run under signoff")
+    folder = corner.run_folder(args, "lane")
     vdd = corner.corners()[args.corner]["vdd"] if not os.environ.get("SIGNOFF_VDD") else float(os.environ["SIGNOFF_VDD"])
 
     codes = tomllib.loads(Path(args.codes).read_text())

@@ -32,6 +32,28 @@ def spiceinit(folder):
     return folder
 
 
+def signoff_arguments(parser):
+    """The options of a command bench, defaulting to what signoff sets in the environment."""
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--cells", default=os.environ.get("SIGNOFF_NETLIST"))
+
+
+def run_folder(args, bench):
+    """The bench's run folder; outside signoff, also its corner header and .spiceinit."""
+    folder = Path(args.dir or ROOT / "build" / bench / args.corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if not args.header:
+        args.header = folder / "header.spice"
+        Path(args.header).write_text(header(args.corner))
+        spiceinit(folder)
+        os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    if not args.cells:
+        sys.exit(f"{bench}: no cells: give --cells or run under signoff")
+    return folder
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in corners():
         sys.exit(f"usage: corner.py {{{'|'.join(corners())}}}")

@@ -21,7 +21,26 @@ the measurements are Python in `ourea/`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a schematic run: the leaf cells netlisted from xschem into `build/` with a
+0.15 fF wire load on every net, in ngspice 45 with the ASAP7 BSIM-CMG models. No layout exists, so nothing is
+extracted, and no figure comes from a model yet.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Symbol errors, 127-symbol PRBS7 through the 10 dB channel | LANE_ERRORS | not run yet | not run yet | 0 | lane bench (`make lane`; `signoff run`) |
+| Symbols compared | LANE_COMPARED | | | at least 127 | lane bench |
+| Energy of the analog path with clock buffers | LANE_ENERGY pJ/bit | | | at most 0.6 | lane bench, supply current over the compared symbols |
+| CTLE boost at 8 GHz over DC, code 5 | 9.94 dB | 9.89 dB | 8.31 dB | at least 6 dB | `benches/ctle.sp` |
+| Largest interpolator step | 2.54 ps | 2.84 ps | 3.58 ps | at most 4 ps | `benches/pi.sp` |
+| Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | `benches/pi.sp` |
+| Slicer offset after trim, 20 seeds | 20.9 mV | 21.8 mV | 7.2 mV | at most 12 mV (not met) | `benches/slicer_trim.py` |
+| Channel loss at 8 GHz, SPICE model | 10.003 dB (13.006 dB for the 13 dB channel) | | | 10.0 +- 0.1 dB | `tests/test_channel.py` |
+
+The lane's figures at ss and ff, the eye rows, the model rows, the logic and the flow are not built or not met
+yet; `signoff/pending` lists each with its reason. A lane run of 127 symbols is a short run: it shows those
+symbols decided, and proves no error rate.
+
+The design review runs at tt (`make review-NAME`) are recorded in `doc/design_review.rst`.
 
 ## Set-up
 
