@@ -27,17 +27,17 @@ extracted, and no figure comes from a model yet.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Symbol errors, 127-symbol PRBS7 through the 10 dB channel | LANE_ERRORS | not run yet | not run yet | 0 | lane bench (`make lane`; `signoff run`) |
-| Symbols compared | LANE_COMPARED | | | at least 127 | lane bench |
-| Energy of the analog path with clock buffers | LANE_ENERGY pJ/bit | | | at most 0.6 | lane bench, supply current over the compared symbols |
+| Symbol errors, 127-symbol PRBS7 through the 10 dB channel | 0 | 19 (not met) | 59 (not met) | 0 | lane bench (`make lane`; `signoff run`), codes chosen at tt |
+| Symbols compared | 127 | 127 | 127 | at least 127 | lane bench |
+| Energy of the analog path with clock buffers | 0.172 pJ/bit | 0.132 pJ/bit | 0.236 pJ/bit | at most 0.6 at tt | lane bench, supply current over the compared symbols |
 | CTLE boost at 8 GHz over DC, code 5 | 9.94 dB | 9.89 dB | 8.31 dB | at least 6 dB | `benches/ctle.sp` |
 | Largest interpolator step | 2.54 ps | 2.84 ps | 3.58 ps | at most 4 ps | `benches/pi.sp` |
 | Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | `benches/pi.sp` |
 | Slicer offset after trim, 20 seeds | 20.9 mV | 21.8 mV | 7.2 mV | at most 12 mV (not met) | `benches/slicer_trim.py` |
 | Channel loss at 8 GHz, SPICE model | 10.003 dB (13.006 dB for the 13 dB channel) | | | 10.0 +- 0.1 dB | `tests/test_channel.py` |
 
-The lane's figures at ss and ff, the eye rows, the model rows, the logic and the flow are not built or not met
-yet; `signoff/pending` lists each with its reason. A lane run of 127 symbols is a short run: it shows those
+At ss and ff the lane runs with the codes and interpolator code chosen at tt, and misses. The eye rows, the
+model rows, the logic and the flow are not built yet; `signoff/pending` lists each with its reason. A lane run of 127 symbols is a short run: it shows those
 symbols decided, and proves no error rate.
 
 The design review runs at tt (`make review-NAME`) are recorded in `doc/design_review.rst`.
