@@ -73,6 +73,9 @@ part and review case not met or not built yet, with its reason. CI (`.ci/run`) i
 everything from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`.
 
+The configuration also plants one fault: `tests/faults/ctle_switch_on_wrong_bit.patch` wires the switches of
+the largest CTLE capacitor to the wrong code bit, and the ctle bench must then miss its boost row.
+
 CI_TIME
 
 ## Documents
