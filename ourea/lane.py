@@ -60,10 +60,9 @@ def deck(header, cells, channel, source, codes, stop, clock_delay, common_mode, 
              f".include {channel}", f".include {source}", ""]
 
     # Transmitter, channel and coupling
-    # The coupling capacitors sit at the receiver end, so the pads take their common mode from the
-    # termination alone and not through the fitted channel's approximate DC path
-    # A source in series holds each capacitor's starting charge, so a transient operating point starts
-    # charged as well
+    # The coupling capacitors sit at the receiver end, so the pads take their common mode from the termination
+    # and not through the fitted channel's approximate DC path. A source in series with each holds its starting
+    # charge, because the lane starts without an operating point.
     lines += ["Rtxp txp linep 50", "Rtxn txn linen 50",
               f"Xchannel linep linen farp farn {Path(channel).stem}",
               "Ccouplep farp chargep 100n", "Ccouplen farn chargen 100n",
@@ -96,18 +95,6 @@ def deck(header, cells, channel, source, codes, stop, clock_delay, common_mode, 
     lines += ["", f".tran 0.5p {stop:.4e} 0 1p uic", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(saved), "run", "wrdata lane.txt " + " ".join(saved), "echo lane_finished", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def pad_common_mode(folder, header, cells):
-    """The termination's common mode at this corner, from an operating point of the term cell."""
-    text = "\n".join(["* pad common mode", f".include {Path(header).resolve()}", f".include {Path(cells).resolve()}",
-                      "vdd vdd 0 {vdd}", "Xterm rxp rxn vcm vdd 0 term", ".control", "op", "print v(vcm)", ".endc", ".end", ""])
-    (folder / "common_mode.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "common_mode.sp"], cwd=folder, capture_output=True, text=True)
-    match = re.search(r"(?m)^v\(vcm\) = (\S+)", done.stdout)
-    if done.returncode != 0 or not match:
-        sys.exit(f"lane: the operating point of the termination failed; see {folder / 'common_mode.sp'}")
-    return float(match[1])
 
 
 def slow_nodes(folder, header, cells, codes):
@@ -159,13 +146,15 @@ def simulate(folder, text):
         sys.exit(f"lane: ngspice failed ({detail}); see {folder / 'lane.log'}")
 
 
-def evaluate(folder, sent, clock_delay, stop, vdd):
+def evaluate(folder, sent, vdd):
     waves = waveform.read_wrdata(folder / "lane.txt")
     streams = []
     for phase in "ab":
         streams.append(measure.bus_symbols(waves, f"v(clk2g_{phase})", [f"v({phase}_msb{i})" for i in range(4)],
                                            [f"v({phase}_lsb{i})" for i in range(4)], threshold=vdd / 2, delay=150e-12,
                                            symbol_period=PERIOD, start=0.0))
+    unresolved = sum(len(stream.unresolved) for stream in streams)
+    print(f"lane: {unresolved} bus bits sampled too near the threshold; a compared symbol with one counts as an error", flush=True)
     received = measure.merge(*streams)
     settled = [level for time, level in received if time > SETTLE]
     result = measure.compare(settled, sent, skip=0, count=len(sent))
@@ -200,14 +189,13 @@ def main():
     levels = [sent[i % len(sent)] for i in range(count)]
     transmitter.write_source(folder / "transmitter.sp", levels)
     print(f"lane: {args.corner}, {len(sent)}-symbol pattern, {stop * 1e9:.2f} ns, codes from {args.codes}", flush=True)
-    common_mode = pad_common_mode(folder, args.header, args.cells)
-    print(f"lane: pad common mode {common_mode:.4f} V", flush=True)
     start = slow_nodes(folder, args.header, args.cells, codes)
-    print(f"lane: {len(start)} slow nodes start at their operating point", flush=True)
+    common_mode = start["xrx.vcm"]
+    print(f"lane: {len(start)} slow nodes start at their operating point, pad common mode {common_mode:.4f} V", flush=True)
     simulate(folder, deck(args.header, args.cells, args.channel, folder / "transmitter.sp", codes, stop, args.clock_delay,
                           common_mode, start, args.probe))
 
-    result, energy = evaluate(folder, sent, args.clock_delay, stop, vdd)
+    result, energy = evaluate(folder, sent, vdd)
     print(f"symbol_errors = {result.errors}")
     print(f"symbols_compared = {result.compared}")
     print(f"energy_pj_per_bit = {energy:.5f}")

@@ -10,7 +10,7 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | Every node called vdd inside rx_top read as an unknown node `{vdd}`, so the supply reached no cell | ngspice takes at most 100 ports on a subcircuit and silently mis-reads a longer list; rx_top had 146 and rx_phase 106 | The reference levels and the slicer trims reach the phases as global nets declared in rx_top.sp; rx_top now has 74 ports and rx_phase 74 |
 | slicer_candidate was instantiated with one port too many | xschem wraps a long port list onto a `*+` line, which the wire-load step dropped | scripts/wireload.py joins the `*+` lines into the subcircuit line |
 | Pads sat at 0.27 V instead of the 0.5 V termination common mode | The coupling capacitors were at the transmitter end, so the pads took their DC level through the vector-fitted channel, whose DC path is only approximate with an open far end | The coupling capacitors sit at the receiver end of the channel |
-| With behavioural cells in the deck the operating point failed and the transient start left the 100 nF coupling capacitors uncharged, so the CTLE input sat at 0.26 V | A transient operating point charges 100 nF through the 7 kOhm divider far too slowly | A source in series with each coupling capacitor holds its starting charge, set from an operating point of the termination at the corner |
+| With behavioural cells in the deck the operating point failed and the transient start left the 100 nF coupling capacitors uncharged, so the CTLE input sat at 0.26 V | A transient operating point charges 100 nF through the 7 kOhm divider far too slowly | A source in series with each coupling capacitor holds its starting charge, set from the operating point of the slow nodes at the corner |
 | The first compared symbols were garbage | The comparison window opened at 1.0 ns, before the first symbol had crossed the 1.5 ns channel | The window opens at 2.4 ns |
 | The whole transistor lane failed its operating point (all nodes NaN, then 'Transient op failed') | The slicer latches, the cross-coupled decode latches, the dynamic demux and the dividers give the operating point many solutions, and the OSDI model has no voltage limiting | The lane starts with uic from the operating point of the slow nodes alone (termination, bias, front end and reference levels, about 120 nodes), computed in a separate run at the same corner |
 | 24, then 13 symbol errors at tt on transistors | ckd came 25.5 ps after ck, while the boundary enables settled up to 41 ps after ck (region slicer 18 to 25 ps, then refsel), so the candidates fired on the previous symbol's pair | Two slow rvt inverters in each ckd delay line put ckd 47 ps after ck at tt (65 ps at ss, 36 ps at ff); 0 errors in 127 symbols |
