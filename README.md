@@ -19,11 +19,35 @@ Leaf cells are xschem schematics in `cells/`. The two levels above them are hand
 `spice/rx_phase.sp` (one phase) and `spice/rx_top.sp` (the lane). The bench transmitter, the channels and
 the measurements are Python in `ourea/`.
 
+## Ports
+
+The lane's top level is the subcircuit `rx_top` in `spice/rx_top.sp`. Codes are static logic levels (0 V or
+vdd), LSB first.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| rxp, rxn | in | Pads, after the channel and its coupling capacitors |
+| ckip, ckin, ckqp, ckqn | in | Quadrature 8 GHz clocks from the bench, through 50 Ohm |
+| ctle0..ctle2 | in | CTLE boost code |
+| vga0..vga3, vofs0..vofs5, zero | in | VGA gain code, signed VGA offset trim, calibration short |
+| d0..d5, h0..h5, e0..e6 | in | Reference DAC codes: d, h1, and the signed error level |
+| pi0..pi5 | in | Interpolator code |
+| a_msb0..3, a_lsb0..3, a_err0..3 | out | Phase A's 2 GHz word: Gray MSB, LSB and error bit, index 3 the newest symbol |
+| b_msb0..3, b_lsb0..3, b_err0..3 | out | Phase B's 2 GHz word |
+| clk2g_a, clk2g_b, clk1g | out | The 2 GHz word clocks of each phase and the 1 GHz logic clock |
+| vdd, vss | supply | 0.7 V |
+
+The twelve slicers' signed trim codes (`trim_a_region0_0` and so on) and the sixteen reference levels are
+global nets, because ngspice takes at most 100 ports on a subcircuit.
+
 ## Results
 
 Every figure below comes from a schematic run: the leaf cells netlisted from xschem into `build/` with a
 0.15 fF wire load on every net, in ngspice 45 with the ASAP7 BSIM-CMG models. No layout exists, so nothing is
-extracted, and no figure comes from a model yet.
+extracted, and no figure comes from a model yet. The figures are those of the CI run of 2026-12-20 on a clean
+clone (`signoff run signoff/rx.toml`, `build/signoff/rx/spec/values.csv`), except the energy at ss and ff, which
+comes from `signoff sim signoff/rx.toml lane --corner ss` (and `ff`) on the same netlists, and the channel loss,
+which comes from `make test`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -37,8 +61,8 @@ extracted, and no figure comes from a model yet.
 | Channel loss at 8 GHz, SPICE model | 10.003 dB (13.006 dB for the 13 dB channel) | | | 10.0 +- 0.1 dB | `tests/test_channel.py` |
 
 At ss and ff the lane runs with the codes and interpolator code chosen at tt, and misses. The eye rows, the
-model rows, the logic and the flow are not built yet; `signoff/pending` lists each with its reason. A lane run of 127 symbols is a short run: it shows those
-symbols decided, and proves no error rate.
+model rows, the logic and the flow are not built yet; `signoff/pending` lists each with its reason. A lane run
+of 127 symbols is a short run: it shows those symbols decided, and proves no error rate.
 
 The design review runs at tt (`make review-NAME`) are recorded in `doc/design_review.rst`.
 
@@ -76,8 +100,8 @@ everything from source, runs `make test`, then `signoff run` on every configurat
 The configuration also plants one fault: `tests/faults/ctle_switch_on_wrong_bit.patch` wires the switches of
 the largest CTLE capacitor to the wrong code bit, and the ctle bench must then miss its boost row.
 
-A whole CI run on a clean clone took 1130 s (19 minutes) of wall time on this 8-core machine, most of it the three
-lane runs (one a corner, about 15 minutes each) in parallel.
+A whole CI run on a clean clone took 968 s (16 minutes) of wall time on this 8-core machine, most of it the three
+lane runs (one a corner, about 14 minutes each) in parallel.
 
 ## Documents
 
