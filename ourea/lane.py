@@ -4,10 +4,11 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
-from ourea import measure, transmitter, waveform
+import numpy as np
+
+from ourea import measure, plant, transmitter, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
@@ -27,19 +28,24 @@ def bits(value, width, signed=False):
 
 
 def code_levels(codes):
-    """Every code pin of rx_top with its logic level."""
+    """Every code pin of rx_top with its logic level, from a plant.Codes.
+
+    The candidate slicers have one trim code each today, so each takes the code of its middle reference pair
+    (boundary 0); the other two pairs' codes are not used by the transistor lane.
+    """
+    if not isinstance(codes, plant.Codes):
+        raise TypeError("code_levels takes a plant.Codes; read a codes file with plant.Codes.from_toml")
     pins = {}
-    for name, width, signed, key in (("ctle", 3, False, "ctle"), ("vga", 4, False, "vga"), ("vofs", 6, True, "vga_offset"),
-                                     ("d", 6, False, "d"), ("h", 6, False, "h1"), ("e", 7, True, "error"), ("pi", 6, False, "pi")):
-        for index, bit in enumerate(bits(codes[key], width, signed)):
+    for name, width, signed, value in (("ctle", 3, False, codes.ctle), ("vga", 4, False, codes.vga),
+                                       ("vofs", 6, True, codes.vga_offset), ("d", 6, False, codes.d),
+                                       ("h", 6, False, codes.h1), ("e", 7, True, codes.error), ("pi", 6, False, codes.pi)):
+        for index, bit in enumerate(bits(value, width, signed)):
             pins[f"{name}{index}"] = bit
-    pins["zero"] = int(codes.get("zero", 0))
-    for phase in ("a", "b"):
-        trims = codes["trim"][phase]
-        if len(trims) != len(SLICERS):
-            raise ValueError(f"trim.{phase} needs {len(SLICERS)} codes, one for each of {', '.join(SLICERS)}")
-        for slicer, value in zip(SLICERS, trims):
-            for index, bit in enumerate(bits(value, 6, signed=True)):
+    pins["zero"] = int(codes.zero)
+    for phase in plant.PHASES:
+        for slicer in SLICERS:
+            source = f"{slicer}_pair1" if slicer.startswith("candidate") else slicer
+            for index, bit in enumerate(bits(codes.trim[(phase, source)], 6, signed=True)):
                 pins[f"trim_{phase}_{slicer}_{index}"] = bit
     return pins
 
@@ -50,14 +56,16 @@ def top_ports():
     return match[1].split()
 
 
-def deck(header, cells, channel, source, codes, stop, clock_delay, common_mode, start, probes=()):
-    """The lane deck: transmitter, channel, clocks, codes and the receiver."""
+LEVELS = (ROOT / "spice" / "rx_phase.sp", ROOT / "spice" / "rx_top.sp")
+
+
+def deck(header, cells, channel, source, codes, stop, clock_delay, common_mode, start, probes=(), spice_levels=LEVELS):
+    """The lane deck: transmitter, channel, clocks, codes and the receiver, with spice_levels above the cells."""
     pins = code_levels(codes)
     ports = top_ports()
     header, cells, channel = (Path(path).resolve() for path in (header, cells, channel))
     lines = ["* ourea-rx lane", f".include {header}", f".include {cells}",
-             f".include {ROOT / 'spice' / 'rx_phase.sp'}", f".include {ROOT / 'spice' / 'rx_top.sp'}",
-             f".include {channel}", f".include {source}", ""]
+             *(f".include {Path(level).resolve()}" for level in spice_levels), f".include {channel}", f".include {source}", ""]
 
     # Transmitter, channel and coupling
     # The coupling capacitors sit at the receiver end, so the pads take their common mode from the termination
@@ -90,7 +98,8 @@ def deck(header, cells, channel, source, codes, stop, clock_delay, common_mode, 
             lines.append(f"Cload_{port} {port} 0 1f")
     saved = [f"v({phase}_{name})" for phase in "ab" for name in BUS] + ["v(clk2g_a)", "v(clk2g_b)", "v(clk1g)", "i(vdd)",
              "v(xrx.vgap)", "v(xrx.vgan)", "v(xrx.ck_a)", "v(xrx.xphase_a.heldp)", "v(xrx.xphase_a.heldn)",
-             "v(xrx.xphase_b.heldp)", "v(xrx.xphase_b.heldn)", *(f"v({probe})" for probe in probes)]
+             "v(xrx.xphase_b.heldp)", "v(xrx.xphase_b.heldn)", "v(xrx.ckd_a)", "v(xrx.ckd_b)",
+             *(f"v({probe})" for probe in probes)]
     lines += ["", *(f".ic v({name})={value:.6f}" for name, value in start.items())]
     lines += ["", f".tran 0.5p {stop:.4e} 0 1p uic", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               "save " + " ".join(saved), "run", "wrdata lane.txt " + " ".join(saved), "echo lane_finished", ".endc", ".end", ""]
@@ -162,7 +171,64 @@ def evaluate(folder, sent, vdd):
     times = [time for time, _ in received if time > SETTLE][:result.compared]
     start, end = times[0], times[0] + result.compared * UI
     energy = measure.energy_pj_per_bit(waves.time, waves["i(vdd)"], vdd, start, end, 2 * result.compared)
-    return result, energy
+    return waves, result, energy
+
+
+def held_samples(waves, vdd):
+    """Differential held node of each phase at its ckd rise, merged in time order, after the settling time."""
+    instants, values = [], []
+    for phase in "ab":
+        edges = measure.crossings(waves.time, waves[f"v(xrx.ckd_{phase})"], vdd / 2, rising=True)
+        edges = edges[(edges > SETTLE) & (edges < waves.time[-1] - TAIL / 2)]
+        held = waves[f"v(xrx.xphase_{phase}.heldp)"] - waves[f"v(xrx.xphase_{phase}.heldn)"]
+        instants.extend(edges)
+        values.extend(measure.samples_at(waves.time, held, edges))
+    order = np.argsort(instants)
+    return np.asarray(values)[order]
+
+
+def bus_timing(waves, vdd):
+    """Earliest and latest change of the 2 GHz bus after an edge of the 1 GHz logic clock, in s."""
+    clock = waves["v(clk1g)"]
+    edges = np.sort(np.concatenate([measure.crossings(waves.time, clock, vdd / 2, rising=True),
+                                    measure.crossings(waves.time, clock, vdd / 2, rising=False)]))
+    changes = []
+    for phase in "ab":
+        for name in BUS:
+            wave = waves[f"v({phase}_{name})"]
+            for rising in (True, False):
+                found = measure.crossings(waves.time, wave, vdd / 2, rising=rising)
+                changes.extend(found[found > SETTLE])
+    return measure.change_window(changes, edges, 0.5e-9)
+
+
+def run(folder, header, cells, channel, codes, corner, vdd, h1_mv=None, clock_delay=0.0, probes=(), spice_levels=LEVELS):
+    """The lane at one corner with these codes: figures, and the held-node samples for the model's agreement."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sent = transmitter.pattern()
+    stop = SETTLE + len(sent) * UI + TAIL
+    count = int(stop / UI) + 2
+    levels = [sent[i % len(sent)] for i in range(count)]
+    transmitter.write_source(folder / "transmitter.sp", levels)
+    print(f"lane: {corner}, {len(sent)}-symbol pattern, {stop * 1e9:.2f} ns, interpolator code {codes.pi}", flush=True)
+    start = slow_nodes(folder, header, cells, codes)
+    common_mode = start["xrx.vcm"]
+    print(f"lane: {len(start)} slow nodes start at their operating point, pad common mode {common_mode:.4f} V", flush=True)
+    simulate(folder, deck(header, cells, channel, folder / "transmitter.sp", codes, stop, clock_delay,
+                          common_mode, start, probes, spice_levels))
+
+    waves, result, energy = evaluate(folder, sent, vdd)
+    figures = {"symbol_errors": result.errors, "symbols_compared": result.compared, "energy_pj_per_bit": energy}
+    earliest, latest = bus_timing(waves, vdd)
+    figures["bus_change_earliest_ps"] = earliest * 1e12
+    figures["bus_change_latest_ps"] = latest * 1e12
+    if h1_mv is not None:
+        eye = measure.held_inner_eye(held_samples(waves, vdd) * 1e3, sent, h1_mv)
+        print("lane: held-node inner eyes at the candidates' instant " + ", ".join(f"{height:.1f}" for height in eye.heights)
+              + " mV", flush=True)
+        figures["held_inner_eye_mv"] = eye.worst
+    return figures
 
 
 def main():
@@ -172,33 +238,23 @@ def main():
 
     corner.signoff_arguments(parser)
     parser.add_argument("--channel", default=str(ROOT / "build" / "channel" / "channel_10db.sp"))
-    parser.add_argument("--codes", default=str(ROOT / "benches" / "lane_codes.toml"))
+    parser.add_argument("--codes", required=True, help="codes file, as the training writes it")
     parser.add_argument("--pi", type=int, help="interpolator code in place of the codes file's")
+    parser.add_argument("--h1-step-mv", type=float, help="h1 code step, to measure the held-node eye with the tap")
     parser.add_argument("--clock-delay", type=float, default=0.0, help="bench clock delay in s")
     parser.add_argument("--probe", action="append", default=[], help="another node to save, such as xrx.xphase_a.t0")
     args = parser.parse_args()
     folder = corner.run_folder(args, "lane")
     vdd = corner.corners()[args.corner]["vdd"] if not os.environ.get("SIGNOFF_VDD") else float(os.environ["SIGNOFF_VDD"])
 
-    codes = tomllib.loads(Path(args.codes).read_text())
+    codes = plant.Codes.from_toml(Path(args.codes).read_text())
     if args.pi is not None:
-        codes["pi"] = args.pi
-    sent = transmitter.pattern()
-    stop = SETTLE + len(sent) * UI + TAIL
-    count = int(stop / UI) + 2
-    levels = [sent[i % len(sent)] for i in range(count)]
-    transmitter.write_source(folder / "transmitter.sp", levels)
-    print(f"lane: {args.corner}, {len(sent)}-symbol pattern, {stop * 1e9:.2f} ns, codes from {args.codes}", flush=True)
-    start = slow_nodes(folder, args.header, args.cells, codes)
-    common_mode = start["xrx.vcm"]
-    print(f"lane: {len(start)} slow nodes start at their operating point, pad common mode {common_mode:.4f} V", flush=True)
-    simulate(folder, deck(args.header, args.cells, args.channel, folder / "transmitter.sp", codes, stop, args.clock_delay,
-                          common_mode, start, args.probe))
-
-    result, energy = evaluate(folder, sent, vdd)
-    print(f"symbol_errors = {result.errors}")
-    print(f"symbols_compared = {result.compared}")
-    print(f"energy_pj_per_bit = {energy:.5f}")
+        codes.pi = args.pi
+    print(f"lane: codes from {args.codes}", flush=True)
+    h1_mv = None if args.h1_step_mv is None else codes.h1 * args.h1_step_mv
+    figures = run(folder, args.header, args.cells, args.channel, codes, args.corner, vdd, h1_mv, args.clock_delay, args.probe)
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

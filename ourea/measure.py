@@ -257,3 +257,55 @@ def energy_pj_per_bit(time, current, vdd, start, stop, bits):
         raise ValueError(f"supply takes in {energy:.4e} J over the window, not delivers it; "
                          "pass the source current i(vdd) of the supply")
     return energy / bits * 1e12
+
+
+def samples_at(time, wave, instants):
+    """wave at each instant, interpolated linearly; an instant outside the record raises ValueError."""
+    time, wave = _pair(time, wave)
+    instants = np.asarray(instants, dtype=float)
+    if len(instants) and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise ValueError(f"instants from {instants.min():.4e} to {instants.max():.4e} s fall outside the record")
+    return np.interp(instants, time, wave)
+
+
+def align_samples(values, sent):
+    """Offset o of the cyclic pattern sent under which values[k] best follows sent[(k + o) % len(sent)]."""
+    values = np.asarray(values, dtype=float)
+    sent = np.asarray(sent, dtype=float)
+    if len(values) < len(sent):
+        raise ValueError(f"{len(values)} samples are fewer than one period of {len(sent)} symbols")
+    score = [float(values @ sent[(np.arange(len(values)) + offset) % len(sent)]) for offset in range(len(sent))]
+    return int(np.argmax(score))
+
+
+def held_inner_eye(values, sent, h1):
+    """Inner eye at the candidate slicers' inputs, each sample less the tap h1 * a(k-1) its candidate subtracts.
+
+    values are the held samples in symbol order, sent the cyclic pattern, h1 in the units of values.
+    """
+    values = np.asarray(values, dtype=float)
+    offset = align_samples(values, sent)
+    index = (np.arange(len(values)) + offset) % len(sent)
+    current = np.asarray(sent)[index]
+    previous = np.asarray(sent)[index - 1]
+    corrected = values[1:] - h1 * previous[1:]
+    return inner_eye(corrected, current[1:])
+
+
+def change_window(times, edges, half_period):
+    """Earliest and latest change after the last clock edge of either polarity, in s.
+
+    edges holds the clock's rising and falling edges; a change before the first edge is left out.
+    """
+    times = np.sort(np.asarray(times, dtype=float))
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if len(edges) < 2:
+        raise ValueError("fewer than two clock edges")
+    if half_period <= 0:
+        raise ValueError(f"half period {half_period} must be positive")
+    times = times[(times >= edges[0]) & (times < edges[-1])]
+    if not len(times):
+        raise ValueError("no change between the clock's first and last edge")
+    last = edges[np.searchsorted(edges, times, side="right") - 1]
+    delay = times - last
+    return float(delay.min()), float(delay.max())

@@ -7,11 +7,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "tests" / "cases" / "behavioural_cells.spice"
+CODES = ROOT / "tests" / "cases" / "lane_codes_behavioural.toml"
 
 
 def run_lane(folder, *extra):
     print(f"running the lane on behavioural cells in {folder}", flush=True)
-    return subprocess.run([sys.executable, "-m", "ourea.lane", "--cells", str(CELLS), "--dir", str(folder), "--pi", "8", *extra],
+    return subprocess.run([sys.executable, "-m", "ourea.lane", "--cells", str(CELLS), "--dir", str(folder),
+                           "--codes", str(CODES), "--h1-step-mv", "1.0", *extra],
                           cwd=ROOT, capture_output=True, text=True, timeout=900)
 
 

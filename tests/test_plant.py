@@ -1,0 +1,122 @@
+"""Symbol-rate plant"""
+import json
+
+import numpy as np
+import pytest
+
+from ourea import plant
+
+
+@pytest.fixture(scope="module")
+def quiet():
+    return plant.nominal(noise_mv=0.0, jitter_ui=0.0)
+
+
+def decisions(model, codes, cycles, skip=4):
+    for _ in range(cycles):
+        model.cycle(codes)
+    sent = np.concatenate([entry[0] for entry in model.log[skip:]])
+    decided = np.concatenate([entry[1] for entry in model.log[skip:]])
+    return sent, decided
+
+
+def test_prbs31_first_bits_and_period_start():
+    bits, state = plant.prbs31(40)
+    # From the all-ones seed the first 28 feedback bits are 0 (bit 30 xor bit 27 of ones), then ones follow
+    assert bits[:28].tolist() == [0] * 28
+    assert bits[28:31].tolist() == [1, 1, 1]
+    assert state != 0x7FFFFFFF
+
+
+def test_quiet_plant_decides_every_symbol(quiet):
+    model = plant.Plant(quiet, seed=3)
+    sent, decided = decisions(model, plant.Codes(pi=20), 200)
+    assert np.array_equal(sent, decided)
+
+
+def test_wrong_phase_makes_errors(quiet):
+    # Code 4 samples near the crossing, where h1 is almost half of h0
+    model = plant.Plant(quiet, seed=3)
+    sent, decided = decisions(model, plant.Codes(pi=4), 200)
+    assert np.count_nonzero(sent != decided) > 100
+
+
+def test_bus_words_carry_the_decisions(quiet):
+    model = plant.Plant(quiet, seed=5)
+    codes = plant.Codes(pi=20)
+    for _ in range(10):
+        words = model.cycle(codes)
+    decided = model.log[-1][1]
+    for tick, word in enumerate(words):
+        for i in range(4):
+            for phase, parity in (("a", 0), ("b", 1)):
+                level = decided[8 * tick + 2 * i + parity]
+                assert (word[f"{phase}_msb"] >> i) & 1 == int(level > 0)
+                assert (word[f"{phase}_lsb"] >> i) & 1 == int(abs(level) == 1)
+
+
+def test_error_bit_follows_the_error_level(quiet):
+    # With the error level at zero every positive symbol sets its error bit
+    model = plant.Plant(quiet, seed=5)
+    codes = plant.Codes(pi=20, error=0)
+    for _ in range(6):
+        words = model.cycle(codes)
+    decided = model.log[-1][1]
+    for tick, word in enumerate(words):
+        for i in range(4):
+            assert (word["a_err"] >> i) & 1 == int(decided[8 * tick + 2 * i] > 0)
+
+
+def test_calibration_routes_the_named_slicer(quiet):
+    # Zero switch on, references at zero: the error bit shows the sign of the named slicer's offset plus trim
+    offsets = {"a_candidate1_pair2": 10.0, "b_candidate1_pair2": -10.0}
+    parameters = plant.Parameters(**{**quiet.__dict__, "slicer_offset_mv": offsets, "zero_residual": 0.0})
+    model = plant.Plant(parameters, seed=1)
+    codes = plant.Codes(pi=20, zero=1, d=0, h1=0, error=0, cal_sel=1 + plant.SLICERS.index("candidate1_pair2"))
+    words = model.cycle(codes)
+    assert words[0]["a_err"] == 15 and words[0]["b_err"] == 0
+    codes.trim[("a", "candidate1_pair2")] = -5
+    codes.trim[("b", "candidate1_pair2")] = 5
+    words = model.cycle(codes)
+    assert words[0]["a_err"] == 0 and words[0]["b_err"] == 15
+
+
+def test_cursor_peak_and_tap(quiet):
+    model = plant.Plant(quiet)
+    cursors = model.cursors(20)
+    assert cursors[0] == pytest.approx(50.0, abs=0.5)
+    assert 0 < cursors[1] < cursors[0] / 4
+
+
+def test_codes_file_round_trip():
+    codes = plant.Codes(ctle=3, vga=9, vga_offset=-4, d=22, h1=7, error=-30, pi=63)
+    codes.trim[("b", "candidate0_pair2")] = -17
+    assert plant.Codes.from_toml(codes.to_toml()) == codes
+
+
+def test_codes_file_with_short_trim_fails():
+    with pytest.raises(ValueError, match="trim.a needs 10 codes"):
+        plant.Codes.from_toml("ctle = 5\n[trim]\na = [0, 0, 0, 0, 0, 0]\nb = [0, 0, 0, 0, 0, 0]\n")
+
+
+def test_parameters_round_trip(quiet, tmp_path):
+    quiet.save(tmp_path / "parameters.json")
+    assert plant.Parameters.load(tmp_path / "parameters.json") == quiet
+
+
+def test_parameters_missing_or_garbled(quiet, tmp_path):
+    with pytest.raises(ValueError, match="unreadable"):
+        plant.Parameters.load(tmp_path / "absent.json")
+    (tmp_path / "garbled.json").write_text("{\"corner\": ")
+    with pytest.raises(ValueError, match="unreadable"):
+        plant.Parameters.load(tmp_path / "garbled.json")
+    table = json.loads(json.dumps(quiet.__dict__))
+    del table["pi_time"]
+    (tmp_path / "short.json").write_text(json.dumps(table))
+    with pytest.raises(ValueError, match="incomplete"):
+        plant.Parameters.load(tmp_path / "short.json")
+    table = json.loads(json.dumps(quiet.__dict__))
+    table["pi_time"] = table["pi_time"][:10]
+    (tmp_path / "codes.json").write_text(json.dumps(table))
+    with pytest.raises(ValueError, match="64"):
+        plant.Parameters.load(tmp_path / "codes.json")
