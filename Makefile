@@ -9,7 +9,7 @@ CHANNELS := build/channel/channel_10db.sp build/channel/channel_13db.sp
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 PACKAGES := build/.packages
 
-.PHONY: all netlists channels test lane review-% clean
+.PHONY: all netlists channels test lane review-% crossed-corners clean FORCE
 all: netlists channels
 
 # Python packages the benches and tests import
@@ -42,13 +42,97 @@ doc/channel_loss.png: ourea/channel.py | $(PACKAGES)
 test: $(PACKAGES) netlists channels
 	$(PYTHON) -m pytest -q tests
 
-# The lane on transistors at one corner (default tt)
+# Block runs, training and the lane on transistors at one corner (default tt)
 lane: $(PACKAGES) netlists channels
-	$(PYTHON) -m ourea.lane --corner $(CORNER) --cells build/cells.spice --dir build/lane/$(CORNER)
+	$(PYTHON) -m ourea.bench lane --corner $(CORNER) --cells build/cells.spice --dir build/lane/$(CORNER)
 
 # A design review run at one corner
 review-%: netlists
 	$(PYTHON) scripts/run_deck.py benches/review/$*.sp --corner $(CORNER) --dir build/review/$*-$(CORNER)
 
+# Each block's shortest bench at the crossed corners of scripts/corner.py, outside CI
+CROSSED := ss_cold ff_hot ss_small_rc ff_large_rc
+CROSSED_BENCHES := ctle frontend_sweep pi slicer_decision slicer_th reference_levels reference_settle decode_delay \
+                   decode_demux ckbuf_edges
+CROSSED_DIR ?= build/crossed
+CROSSED_RUNS := $(foreach corner,$(CROSSED),$(CROSSED_BENCHES:%=$(CROSSED_DIR)/$(corner)/%.log))
+
+crossed-corners: $(CROSSED_RUNS)
+	@failed=0; for run in $(CROSSED_RUNS); do \
+	  if [ "$$(cat $${run%.log}.status)" != 0 ]; then echo "FAILED $$run"; failed=$$((failed + 1)); \
+	  elif grep -q 'FAIL' $$run; then echo "MISSED $$run"; failed=$$((failed + 1)); else echo "ran    $$run"; fi; \
+	done; echo "crossed corners: $$failed of $(words $(CROSSED_RUNS)) runs failed or missed a check"; [ $$failed = 0 ]
+
+# Record a failed run and go on, so that every corner runs. The summary above fails instead.
+$(CROSSED_DIR)/%.log: FORCE $(NETLISTS)
+	@mkdir -p $(dir $@)
+	@echo "crossed corners: $(notdir $*) at $(patsubst %/,%,$(dir $*))"
+	@$(PYTHON) scripts/run_deck.py benches/$(notdir $*).sp --corner $(patsubst %/,%,$(dir $*)) --dir $(CROSSED_DIR)/$* \
+	  > $@ 2>&1; echo $$? > $(@:.log=.status)
+
+FORCE:
+
 clean:
 	rm -rf build
+
+# The front end's inner eye at all 64 interpolator codes, at one corner, with a codes file (CODES=...)
+JOBS ?= 5
+.PHONY: eye-scan
+eye-scan: $(PACKAGES) netlists channels
+	$(if $(CODES),,$(error eye-scan needs CODES=FILE, a codes file as the training writes it))
+	$(PYTHON) -m ourea.eye --corner $(CORNER) --cells build/cells.spice --codes $(CODES) --pi-codes all \
+		--jobs $(JOBS) --dir build/eye/scan-$(CORNER)
+
+# Lane at ss with threshold mismatch at one fixed seed, trained on the plant with that seed's offsets
+# Seed 3 puts +33 mV on the front end at VGA code 8. Seed 7 leaves only +0.2 mV there, which would not exercise
+# the VGA offset loop.
+MISMATCH_SEED ?= 3
+MISMATCH_JOBS ?= 1
+.PHONY: lane-mismatch
+lane-mismatch: $(PACKAGES) netlists channels
+	$(PYTHON) -m ourea.mismatch lane --corner ss --seed $(MISMATCH_SEED) --jobs $(MISMATCH_JOBS) --cells build/cells.spice \
+		--dir build/lane_mismatch/ss
+
+RTL := rtl/rx_deser.sv rtl/rx_regs.sv rtl/rx_train.sv rtl/rx_ofscal.sv rtl/rx_lms.sv rtl/rx_cdr.sv rtl/rx_prbs.sv \
+       rtl/rx_logic.sv
+
+# Synthesise the RTL and fail on a latch, an initial value or a delay
+RTL_CHECK := read_slang $(RTL) --top rx_logic; hierarchy -check -top rx_logic; proc; check -assert; \
+             select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr; select -assert-none a:init; \
+             synth -top rx_logic; check -assert; select -assert-none t:$$_DLATCH_* t:$$_DLATCHSR_*
+.PHONY: rtl-check
+rtl-check: $(RTL)
+	@mkdir -p build/logic
+	yosys -q -l build/logic/rtl_check.log -p '$(RTL_CHECK)'
+
+# Record a training run on the nominal plant, then draw its trace
+.PHONY: training-trace
+training-trace: $(RTL) ourea/train.py ourea/plant.py | $(PACKAGES)
+	@mkdir -p build/logic/trace
+	$(PYTHON) -c "from ourea import plant; plant.nominal().save('build/logic/trace/nominal.json')"
+	$(PYTHON) -m ourea.train --parameters build/logic/trace/nominal.json --out build/logic/trace/codes.toml \
+	  --dir build/logic/trace --trace doc/training_trace.csv
+	$(MAKE) doc/training_trace.png
+
+doc/training_trace.png: doc/training_trace.csv scripts/training_trace.py | $(PACKAGES)
+	$(PYTHON) scripts/training_trace.py doc/training_trace.csv $@
+
+# Model plots from the recorded model bench at ss
+.PHONY: model-plots model-record
+MODEL_SS := tests/cases/model_ss.json tests/cases/model_ss_13db.json tests/cases/model_ss_codes.toml
+
+model-plots: doc/model_bathtub_ss.png doc/model_eye_ss.png
+
+doc/model_bathtub_ss.png: $(MODEL_SS) ourea/model.py | $(PACKAGES)
+	$(PYTHON) -m ourea.model --params tests/cases/model_ss.json --params-13db tests/cases/model_ss_13db.json \
+		--codes tests/cases/model_ss_codes.toml --bathtub $@
+
+doc/model_eye_ss.png: $(MODEL_SS) ourea/model.py | $(PACKAGES)
+	$(PYTHON) -m ourea.model --params tests/cases/model_ss.json --codes tests/cases/model_ss_codes.toml --eye $@
+
+# Record one corner's model bench: block runs, the 13 dB pulse and the trained codes (CORNER=ss for the plots)
+model-record: $(PACKAGES) netlists channels
+	$(PYTHON) -m ourea.bench model --corner $(CORNER) --cells build/cells.spice --dir build/model/record-$(CORNER)
+	cp build/model/record-$(CORNER)/blocks/parameters.json tests/cases/model_$(CORNER).json
+	cp build/model/record-$(CORNER)/model/parameters_13db.json tests/cases/model_$(CORNER)_13db.json
+	cp build/model/record-$(CORNER)/train/codes.toml tests/cases/model_$(CORNER)_codes.toml

@@ -3,7 +3,6 @@ CTLE boost through the termination into the VGA
 .include ../build/ctle.spice
 .include ../build/vga.spice
 .include ../build/bias.spice
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 
 * Supply and reference

@@ -1,5 +1,4 @@
 decode delays with the latch open and on the clock
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 .include $ROOT/build/decode.spice
 

@@ -1,5 +1,4 @@
 demux shift and load with a known sequence
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 .include $ROOT/build/demux.spice
 

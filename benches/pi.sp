@@ -1,7 +1,6 @@
 pi phase step bench
 .include ../build/ckin.spice
 .include ../build/pi.spice
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 .param edge=15p
 

@@ -1,5 +1,4 @@
 slicer decision and clock-to-q
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 .param reference=0.1 overdrive=0.02
 .include $ROOT/build/slicer.spice

@@ -1,5 +1,4 @@
 track-and-hold time constant, pedestal and droop
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 .param level=0.075
 .include $ROOT/build/th.spice

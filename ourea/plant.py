@@ -80,7 +80,7 @@ class Parameters:
     d_step_mv: float
     h1_step_mv: float
     error_step_mv: float
-    trim_step_mv: float
+    trim_step_mv: float                # input-referred shift of one trim code, signed: negative on the slicer cell
     noise_mv: float                    # rms at the slicer input, each decision
     jitter_ui: float                   # rms, each sample
     live_gain: float = 1.0             # live node over held node, for the region slicers
@@ -115,9 +115,11 @@ class Parameters:
             raise ValueError(f"vga_gain has {len(self.vga_gain)} codes, not 16")
         if len(self.pulse_mv) < 8 or not all(math.isfinite(value) for value in self.pulse_mv):
             raise ValueError("pulse_mv is too short or holds a value that is not a number")
-        for name in ("pulse_step", "d_step_mv", "error_step_mv", "trim_step_mv"):
+        for name in ("pulse_step", "d_step_mv", "error_step_mv"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"{name} must be positive")
+        if not self.trim_step_mv:
+            raise ValueError("trim_step_mv must not be zero")
 
 
 def ctle_transfer(frequencies, code):
@@ -168,7 +170,7 @@ def nominal(loss_db=10.0, ctle=5, cursor_mv=50.0, lock_code=20, noise_mv=1.5, ji
         pulse_step=step, pulse_mv=[float(value) for value in pulse], pi_time=pi_time, ctle=ctle,
         vga_reference=8, vga_gain=[float(10 ** (0.44 * (code - 8) / 20)) for code in range(16)],
         vga_offset_step_mv=2.44, zero_residual=0.055, compression_mv=0.0, d_step_mv=2.0, h1_step_mv=1.0,
-        error_step_mv=4.4, trim_step_mv=2.5, noise_mv=noise_mv, jitter_ui=jitter_ui,
+        error_step_mv=4.4, trim_step_mv=-2.5, noise_mv=noise_mv, jitter_ui=jitter_ui,
         notes={"noise": "assumed in the nominal equations", "jitter": "assumed in the nominal equations"})
 
 

@@ -7,6 +7,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# Crossed corners, run by make crossed-corners and never by signoff
+CROSSED = {
+    "ss_cold": {"process": "ss", "vdd": 0.665, "temp": 0,
+                "params": {"rscale": 1.2, "cscale": 1.2, "cwire": 0.15e-15, "vt_sigma": 0.010}},
+    "ff_hot": {"process": "ff", "vdd": 0.665, "temp": 105,
+               "params": {"rscale": 0.8, "cscale": 0.8, "cwire": 0.15e-15, "vt_sigma": 0.010}},
+    "ss_small_rc": {"process": "ss", "vdd": 0.665, "temp": 105,
+                    "params": {"rscale": 0.8, "cscale": 0.8, "cwire": 0.15e-15, "vt_sigma": 0.010}},
+    "ff_large_rc": {"process": "ff", "vdd": 0.735, "temp": 0,
+                    "params": {"rscale": 1.2, "cscale": 1.2, "cwire": 0.15e-15, "vt_sigma": 0.010}},
+}
+
 
 def corners():
     table = tomllib.loads((ROOT / "signoff" / "rx.limits.toml").read_text())
@@ -15,7 +27,10 @@ def corners():
 
 def header(name):
     """The lines that signoff puts ahead of a deck at this corner, for runs made outside it."""
-    corner = corners()[name]
+    known = {**CROSSED, **corners()}
+    if name not in known:
+        raise KeyError(f"no corner {name}: use one of {', '.join(known)}")
+    corner = known[name]
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     lines = [f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
@@ -55,6 +70,6 @@ def run_folder(args, bench):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in corners():
-        sys.exit(f"usage: corner.py {{{'|'.join(corners())}}}")
+    if len(sys.argv) != 2 or sys.argv[1] not in {**corners(), **CROSSED}:
+        sys.exit(f"usage: corner.py {{{'|'.join([*corners(), *CROSSED])}}}")
     sys.stdout.write(header(sys.argv[1]))

@@ -32,7 +32,7 @@ def prepare(deck, name, folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", help="a locked corner, or a crossed one from corner.py")
     parser.add_argument("--dir", required=True, help="run folder, outside the repository")
     args = parser.parse_args()
     folder = corner.spiceinit(args.dir)

@@ -75,8 +75,9 @@ def test_calibration_routes_the_named_slicer(quiet):
     codes = plant.Codes(pi=20, zero=1, d=0, h1=0, error=0, cal_sel=1 + plant.SLICERS.index("candidate1_pair2"))
     words = model.cycle(codes)
     assert words[0]["a_err"] == 15 and words[0]["b_err"] == 0
-    codes.trim[("a", "candidate1_pair2")] = -5
-    codes.trim[("b", "candidate1_pair2")] = 5
+    # A positive code raises the threshold on the slicer cell, so the nominal step is negative
+    codes.trim[("a", "candidate1_pair2")] = 5
+    codes.trim[("b", "candidate1_pair2")] = -5
     words = model.cycle(codes)
     assert words[0]["a_err"] == 0 and words[0]["b_err"] == 15
 

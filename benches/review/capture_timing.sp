@@ -1,5 +1,4 @@
 capture timing of a(k) at the demux, phase A decode with phase B feeding its select
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 .include $ROOT/build/decode.spice
 .include $ROOT/build/demux.spice

@@ -1,5 +1,4 @@
 held against live skew of the track-and-hold on the ckbuf clocks
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 .include $ROOT/build/ckbuf.spice
 .include $ROOT/build/th.spice

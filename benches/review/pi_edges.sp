@@ -1,7 +1,6 @@
 pi phase step with 10 ps clock edges
 .include $ROOT/build/ckin.spice
 .include $ROOT/build/pi.spice
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 .param edge=10p
 

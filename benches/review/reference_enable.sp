@@ -1,5 +1,4 @@
 reference selection at the candidate slicer
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 .include $ROOT/build/refdac.spice
 .include $ROOT/build/refsel.spice

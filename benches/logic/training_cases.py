@@ -1,0 +1,203 @@
+"""Training cases around the plant"""
+import json
+import os
+from pathlib import Path
+
+import cocotb
+
+from ourea import plant, train
+
+RESULTS = Path(os.environ.get("LOGIC_RESULTS", "."))
+SEED = 1
+
+
+def nominal(**changes):
+    parameters = plant.nominal(**{key: value for key, value in changes.items() if key in ("loss_db", "ctle")})
+    for key, value in changes.items():
+        if key not in ("loss_db", "ctle"):
+            setattr(parameters, key, value)
+    return parameters
+
+
+def lock_code(parameters):
+    """Interpolator code nearest the phase where h1 = h-1 on the noiseless pulse."""
+    source = plant.Plant(parameters, seed=SEED)
+    best = None
+    for code in range(plant.PI_CODES):
+        cursors = source.cursors(code)
+        if cursors[0] < 0.8 * max(source.cursors(other)[0] for other in range(0, plant.PI_CODES, 4)):
+            continue
+        gap = abs(cursors[1] - cursors[-1])
+        if best is None or gap < best[0]:
+            best = (gap, code)
+    return best[1]
+
+
+def report(name, passed, **figures):
+    print(f"{name}: {'pass' if passed else 'MISS'} {json.dumps(figures)}", flush=True)
+    assert passed, f"{name} missed: {figures}"
+
+
+async def trained(dut, parameters, ppm=0.0, setup=None, limit=None):
+    lane = train.Lane(dut, plant.Plant(parameters, seed=SEED, ppm=ppm))
+    await lane.start()
+    if setup:
+        await setup(lane)
+    status = await lane.train(limit or train.default_limit())
+    return lane, status
+
+
+@cocotb.test()
+async def nominal_training(dut):
+    """Nominal plant to a clean PRBS31 window."""
+    lane, status = await trained(dut, nominal())
+    codes = lane.codes()
+    report("nominal_training", status["state"] == "DONE" and not status["cal_fail"], state=status["state"],
+           cycles=status["cycles"], pi=codes.pi, d=codes.d, h1=codes.h1, vga=codes.vga)
+
+
+@cocotb.test()
+async def calibration_fails(dut):
+    """A slicer offset beyond the trim range."""
+    parameters = nominal(slicer_offset_mv={"b_region1": 120.0})
+    lane, status = await trained(dut, parameters)
+    slicer = (await lane.read(train.STATUS) >> 7) & 0x1F
+    expected = 1 + train.trim_register("b", "region1")
+    report("calibration_fails", status["state"] == "TIMEOUT" and status["stage"] == 1 and status["cal_fail"] == 1
+           and slicer == expected, state=status["state"], stage=status["stage"], cal_fail=status["cal_fail"],
+           failing_slicer=slicer, expected_slicer=expected)
+
+
+@cocotb.test()
+async def channel_beyond_reach(dut):
+    """A 20 dB channel ends in a flagged time-out of the PRBS check."""
+    async def setup(lane):
+        await lane.write(train.TIMEOUT + 4, 2000)
+    lane, status = await trained(dut, nominal(loss_db=20.0), setup=setup)
+    errors = await lane.read(train.PRBS_ERRORS)
+    locked = (await lane.read(train.STATUS) >> 6) & 1
+    report("channel_beyond_reach", status["state"] == "TIMEOUT" and status["stage"] == 5,
+           state=status["state"], stage=status["stage"], cycles=status["cycles"], prbs_locked=locked,
+           prbs_errors=errors)
+
+
+async def offset_case(dut, name, offset_mv):
+    parameters = nominal(front_end_offset_mv=offset_mv)
+    lane, status = await trained(dut, parameters)
+    codes = lane.codes()
+    residual = offset_mv + codes.vga_offset * parameters.vga_offset_step_mv
+    report(name, status["state"] == "DONE" and abs(residual) <= 2 * parameters.vga_offset_step_mv,
+           state=status["state"], vga_offset=codes.vga_offset, residual_mv=round(residual, 2))
+
+
+@cocotb.test()
+async def offset_positive(dut):
+    """A +20 mV front-end offset trimmed out by the VGA offset."""
+    await offset_case(dut, "offset_positive", 20.0)
+
+
+@cocotb.test()
+async def offset_negative(dut):
+    """A -20 mV front-end offset trimmed out by the VGA offset."""
+    await offset_case(dut, "offset_negative", -20.0)
+
+
+@cocotb.test()
+async def lock_holds(dut):
+    """With h-1 > 0 and the LMS running 1e5 cycles, the interpolator stays within one code of h1 = h-1."""
+    parameters = nominal()
+    target = lock_code(parameters)
+    cursors = plant.Plant(parameters).cursors(target)
+    lane, status = await trained(dut, parameters)
+    codes = []
+    for block in range(100):
+        for _ in range(1000):
+            codes.append(lane.codes().pi)
+            await lane.cycle()
+        if block % 20 == 19:
+            print(f"lock_holds: {len(codes)} cycles, interpolator {min(codes)} to {max(codes)}", flush=True)
+    distance = max(min((code - target) % plant.PI_CODES, (target - code) % plant.PI_CODES) for code in codes)
+    report("lock_holds", status["state"] == "DONE" and cursors[-1] > 0 and distance <= 1, state=status["state"],
+           target=target, h_minus1=round(cursors[-1], 2), low=min(codes), high=max(codes), cycles=len(codes))
+
+
+async def ppm_case(dut, name, ppm):
+    lane, status = await trained(dut, nominal(), ppm=ppm)
+    report(name, status["state"] == "DONE", state=status["state"], stage=status["stage"], cycles=status["cycles"])
+
+
+@cocotb.test()
+async def ppm_positive(dut):
+    """Training to DONE at +200 ppm."""
+    await ppm_case(dut, "ppm_positive", 200.0)
+
+
+@cocotb.test()
+async def ppm_negative(dut):
+    """Training to DONE at -200 ppm."""
+    await ppm_case(dut, "ppm_negative", -200.0)
+
+
+async def pinned_case(dut, name, code, value):
+    async def setup(lane):
+        await lane.pin(code, value)
+    lane, status = await trained(dut, nominal(), setup=setup)
+    held = getattr(lane.codes(), code)
+    report(name, status["state"] == "DONE" and held == value, state=status["state"], stage=status["stage"],
+           cycles=status["cycles"], **{code: held})
+
+
+@cocotb.test()
+async def pinned_interpolator(dut):
+    """Interpolator pinned off the detector's zero: acquisition is skipped."""
+    await pinned_case(dut, "pinned_interpolator", "pi", 21)
+
+
+@cocotb.test()
+async def pinned_gain(dut):
+    """VGA pinned two codes high: coarse gain is skipped and adaptation ends on d and h1."""
+    await pinned_case(dut, "pinned_gain", "vga", 10)
+
+
+@cocotb.test()
+async def pinned_tap(dut):
+    """h1 pinned: adaptation ends on d alone."""
+    await pinned_case(dut, "pinned_tap", "h1", 4)
+
+
+@cocotb.test()
+async def negative_tap(dut):
+    """A plant whose h1 is negative: the h1 code holds at zero, and with no h1 = h-1 phase near the eye the
+    clock recovery never balances, so training stops in a flagged time-out."""
+    parameters = nominal(ctle=7)
+    target = lock_code(parameters)
+    lane, status = await trained(dut, parameters)
+    codes = lane.codes()
+    cursors = plant.Plant(parameters).cursors(codes.pi)
+    report("negative_tap", codes.h1 == 0 and status["state"] == "TIMEOUT",
+           state=status["state"], stage=status["stage"], h1=codes.h1, pi=codes.pi, lock_code=target,
+           h1_mv=round(cursors[1], 2), h_minus1_mv=round(cursors[-1], 2))
+
+
+@cocotb.test()
+async def reset_midway(dut):
+    """Reset in adaptation, then a full training from stage 1."""
+    parameters = nominal()
+    lane = train.Lane(dut, plant.Plant(parameters, seed=SEED))
+    await lane.start()
+    while lane.status()["stage"] < 4:
+        await lane.cycle()
+    dut.rst_n.value = 0
+    await lane.cycle(2)
+    held = lane.status()
+    codes = lane.codes()
+    in_reset = held["stage"] == 0 and codes.pi == 16 and codes.vga == 8 and codes.d == 25 and codes.error == 34
+    dut.rst_n.value = 1
+    stages = []
+    while not (lane.status()["done"] or lane.status()["timeout"]) and len(stages) < train.default_limit():
+        stages.append(lane.status()["stage"])
+        await lane.cycle()
+    restarted = 1 in stages and stages.index(1) < stages.index(5) if 5 in stages else False
+    status = lane.status()
+    report("reset_midway", in_reset and restarted and status["done"] == 1, in_reset=in_reset,
+           restarted=restarted, done=status["done"], stage=status["stage"], cycles=len(stages))

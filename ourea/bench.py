@@ -1,0 +1,116 @@
+"""Model, lane and eye benches"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from ourea import plant
+
+ROOT = Path(__file__).resolve().parent.parent
+TRAINING_SEED = 1
+TRACKING_PPM = (200, 400, 800)
+
+
+def reset_ctle():
+    """The CTLE code the register block comes out of reset with, which the block runs must use."""
+    text = (ROOT / "rtl" / "rx_regs.sv").read_text()
+    found = re.search(r"CTLE_RESET\s*=\s*3'd(\d)", text)
+    if not found:
+        sys.exit("bench: no CTLE_RESET in rtl/rx_regs.sv")
+    return int(found[1])
+
+
+def block_runs(folder, header, cells, corner):
+    """Every block figure the plant needs, measured at this corner."""
+    from ourea import blocks
+
+    ctle = reset_ctle()
+    print(f"bench: block runs at {corner} with the reset CTLE code {ctle}, in {folder}", flush=True)
+    parameters = blocks.measure(folder, header, cells, codes=plant.Codes(ctle=ctle), corner=corner)
+    parameters.save(folder / "parameters.json")
+    print(f"bench: plant parameters in {folder / 'parameters.json'}", flush=True)
+    return parameters
+
+
+def training_run(folder, parameters_path, ppm=0.0):
+    """The RTL in Icarus trains on the plant; True when it reaches DONE."""
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable, "-m", "ourea.train", "--parameters", str(parameters_path), "--out", str(folder / "codes.toml"),
+               "--dir", str(folder), "--seed", str(TRAINING_SEED), "--ppm", f"{ppm:g}", "--trace", str(folder / "trace.csv")]
+    print("bench: training the RTL on the plant: " + " ".join(command[2:]), flush=True)
+    return subprocess.run(command, cwd=ROOT).returncode == 0
+
+
+def train(folder, parameters_path, parameters):
+    """The codes the training ends with, which go to the transistor runs."""
+    if not training_run(folder, parameters_path):
+        sys.exit(f"bench: training did not reach DONE; see {folder}")
+    codes = plant.Codes.from_toml((folder / "codes.toml").read_text())
+    if codes.ctle != parameters.ctle:
+        sys.exit(f"bench: the training ended at CTLE code {codes.ctle}, but the block runs were made at {parameters.ctle}")
+    print(f"bench: trained codes ctle {codes.ctle}, vga {codes.vga}, vga_offset {codes.vga_offset}, d {codes.d}, "
+          f"h1 {codes.h1}, error {codes.error}, pi {codes.pi}", flush=True)
+    return codes
+
+
+def tracked_ppm(folder, parameters_path):
+    """Largest frequency offset of TRACKING_PPM at which training reaches DONE at both signs, 0 if none."""
+    tracked = 0
+    for ppm in TRACKING_PPM:
+        if not all(training_run(folder / f"ppm{sign * ppm:+d}", parameters_path, sign * ppm) for sign in (1, -1)):
+            break
+        tracked = ppm
+    print(f"bench: the CDR tracks {tracked} ppm at both signs (tried {', '.join(str(ppm) for ppm in TRACKING_PPM)})", flush=True)
+    return tracked
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Block runs, model and training, then the lane or the eye on transistors.")
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import corner
+
+    parser.add_argument("bench", choices=("model", "lane", "eye"))
+    corner.signoff_arguments(parser)
+    parser.add_argument("--channel", default=str(ROOT / "build" / "channel" / "channel_10db.sp"))
+    args = parser.parse_args()
+    folder = corner.run_folder(args, args.bench)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or corner.corners()[args.corner]["vdd"])
+
+    parameters = block_runs(folder / "blocks", args.header, args.cells, args.corner)
+    codes = train(folder / "train", folder / "blocks" / "parameters.json", parameters)
+
+    from ourea import model
+
+    if args.bench == "model":
+        figures = model.bench_figures(folder / "model", parameters, codes, args.header, args.cells)
+        figures["cdr_tracked_ppm"] = tracked_ppm(folder / "tracking", folder / "blocks" / "parameters.json")
+        report(figures)
+    elif args.bench == "lane":
+        from ourea import lane
+
+        predicted = model.inner_eye_127(parameters, codes)
+        figures = lane.run(folder / "lane", args.header, args.cells, args.channel, codes, args.corner, vdd,
+                           h1_mv=codes.h1 * parameters.h1_step_mv)
+        measured = figures.pop("held_inner_eye_mv")
+        print(f"bench: inner eye at the candidates' inputs {measured:.2f} mV on transistors, {predicted:.2f} mV "
+              "from the model", flush=True)
+        figures["model_error_pct"] = 100 * abs(predicted - measured) / abs(measured)
+        report(figures)
+    else:
+        from ourea import eye
+
+        try:
+            report(eye.bench_figures(folder / "eye", args.header, args.cells, args.channel, codes, vdd))
+        except (OSError, ValueError, RuntimeError) as error:
+            sys.exit(f"bench: eye: {error}")
+
+
+if __name__ == "__main__":
+    main()

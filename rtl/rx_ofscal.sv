@@ -1,0 +1,150 @@
+// Slicer offset calibration
+module rx_ofscal (
+  input  logic         clk,
+  input  logic         reset_n,
+  input  logic         start,
+  input  logic         enable,
+  input  logic [15:0]  err,
+  input  logic [19:0]  trim_pin,
+  input  logic [3:0]   settle,
+  output logic [119:0] trim,
+  output logic [3:0]   cal_sel,
+  output logic         finished,
+  output logic         failed,
+  output logic [4:0]   fail_slicer
+);
+
+  localparam int SLICERS = 10;
+  localparam int BLOCK = 8;
+  localparam int HALF = 32;
+
+  logic [3:0]       slicer;
+  logic [4:0]       cycle;
+  logic [6:0]       ones     [2];
+  logic signed [5:0] code    [2];
+  logic signed [1:0] heading [2];
+  logic [1:0]       flips    [2];
+  logic signed [5:0] flip_code [2];
+  logic [5:0]       flip_distance [2];
+  logic [1:0]       settled;
+
+  logic [3:0] count_a, count_b;
+  logic       block_end;
+
+  // Count ones of each phase
+  always_comb begin
+    count_a = '0;
+    count_b = '0;
+    for (int i = 0; i < 8; i++) begin
+      count_a = count_a + 4'(err[2 * i]);
+      count_b = count_b + 4'(err[2 * i + 1]);
+    end
+  end
+
+  assign block_end = (cycle == 5'(settle) + 5'(BLOCK - 1));
+
+  // Judge each phase at the end of a block
+  // A positive trim code raises the slicer's threshold, so a block with too many ones moves the code up.
+  logic [6:0]        total    [2];
+  logic [1:0]        high;
+  logic signed [1:0] way      [2];
+  logic [5:0]        distance [2];
+  always_comb
+    for (int p = 0; p < 2; p++) begin
+      total[p]    = ones[p] + 7'(p == 0 ? count_a : count_b);
+      high[p]     = total[p] > 7'(HALF);
+      way[p]      = high[p] ? 2'sd1 : -2'sd1;
+      distance[p] = high[p] ? 6'(total[p] - 7'(HALF)) : 6'(7'(HALF) - total[p]);
+    end
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      slicer      <= '0;
+      cycle       <= '0;
+      trim        <= '0;
+      finished    <= 1'b0;
+      failed      <= 1'b0;
+      fail_slicer <= '0;
+      settled     <= '0;
+      for (int p = 0; p < 2; p++) begin
+        ones[p]          <= '0;
+        code[p]          <= '0;
+        heading[p]       <= '0;
+        flips[p]         <= '0;
+        flip_code[p]     <= '0;
+        flip_distance[p] <= '0;
+      end
+    end else if (start) begin
+      slicer      <= '0;
+      cycle       <= '0;
+      trim        <= '0;
+      finished    <= 1'b0;
+      failed      <= 1'b0;
+      fail_slicer <= '0;
+      settled     <= {trim_pin[10], trim_pin[0]};
+      for (int p = 0; p < 2; p++) begin
+        ones[p]    <= '0;
+        code[p]    <= '0;
+        heading[p] <= '0;
+        flips[p]   <= '0;
+      end
+    end else if (enable && !finished && !failed) begin
+
+      // Move on once both phases have settled on a code
+      if (settled == 2'b11) begin
+        cycle <= '0;
+        for (int p = 0; p < 2; p++) begin
+          ones[p]    <= '0;
+          code[p]    <= '0;
+          heading[p] <= '0;
+          flips[p]   <= '0;
+        end
+        if (slicer == 4'(SLICERS - 1)) begin
+          finished <= 1'b1;
+        end else begin
+          slicer  <= slicer + 1'b1;
+          settled <= {trim_pin[10 + slicer + 1], trim_pin[slicer + 1]};
+        end
+
+      end else if (block_end) begin
+        cycle <= '0;
+        for (int p = 0; p < 2; p++) begin
+          ones[p] <= '0;
+          if (!settled[p]) begin
+            heading[p] <= way[p];
+            if (heading[p] != 2'sd0 && heading[p] != way[p]) begin
+              flips[p] <= flips[p] + 1'b1;
+              if (flips[p] == 2'd0) begin
+                flip_code[p]     <= code[p];
+                flip_distance[p] <= distance[p];
+                code[p]          <= code[p] + 6'(way[p]);
+              end else begin
+                // Keep whichever flip code left the count nearer to balance
+                settled[p] <= 1'b1;
+                if (flip_distance[p] < distance[p]) code[p] <= flip_code[p];
+              end
+            end else if ((high[p] && code[p] == 6'sd31) || (!high[p] && code[p] == -6'sd32)) begin
+              failed      <= 1'b1;
+              fail_slicer <= 5'(10 * p) + 5'(slicer) + 5'd1;
+            end else begin
+              code[p] <= code[p] + 6'(way[p]);
+            end
+          end
+        end
+
+      end else begin
+        cycle <= cycle + 1'b1;
+        if (cycle >= 5'(settle)) begin
+          ones[0] <= ones[0] + 7'(count_a);
+          ones[1] <= ones[1] + 7'(count_b);
+        end
+      end
+
+      // Copy the working codes onto the trim bus
+      trim[6 * slicer +: 6]        <= code[0];
+      trim[6 * (10 + slicer) +: 6] <= code[1];
+    end
+
+  assign cal_sel = (enable && !finished && !failed) ? slicer + 4'd1 : 4'd0;
+
+endmodule

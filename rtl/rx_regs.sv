@@ -1,0 +1,215 @@
+// Register block
+module rx_regs (
+  input  logic         clk,
+  input  logic         reset_n,
+  input  logic [7:0]   reg_addr,
+  input  logic [15:0]  reg_wdata,
+  input  logic         reg_write,
+  output logic [15:0]  reg_rdata,
+
+  input  logic [3:0]   train_vga,
+  input  logic [5:0]   train_vga_offset,
+  input  logic         train_zero,
+  input  logic [5:0]   train_d,
+  input  logic [5:0]   train_h1,
+  input  logic [6:0]   train_error,
+  input  logic [5:0]   train_pi,
+  input  logic [3:0]   train_cal_sel,
+  input  logic [119:0] train_trim,
+
+  input  logic [2:0]   stage,
+  input  logic [1:0]   state,
+  input  logic         cal_fail,
+  input  logic [4:0]   fail_slicer,
+  input  logic         prbs_locked,
+  input  logic [15:0]  prbs_errors,
+  input  logic [31:0]  levels,
+
+  output logic [2:0]   ctle,
+  output logic [3:0]   vga,
+  output logic [5:0]   vga_offset,
+  output logic         zero,
+  output logic [5:0]   d,
+  output logic [5:0]   h1,
+  output logic [6:0]   error,
+  output logic [5:0]   pi,
+  output logic [3:0]   cal_sel,
+  output logic [119:0] trim,
+
+  output logic         enable,
+  output logic         prbs7,
+  output logic [79:0]  timeouts,
+  output logic [15:0]  prbs_window,
+  output logic [5:0]   cdr_start,
+  output logic [15:0]  cdr_gain,
+  output logic [7:0]   cdr_gear,
+  output logic [8:0]   lock_bound,
+  output logic [3:0]   settle,
+  output logic [5:0]   window,
+  output logic [3:0]   r0_share,
+  output logic [6:0]   error_target,
+  output logic [3:0]   acquisition_offset,
+  output logic [5:0]   d_target,
+  output logic [3:0]   d_window,
+  output logic [7:0]   d_scale,
+  output logic [7:0]   h1_scale,
+  output logic [7:0]   pins,
+  output logic [19:0]  trim_pins
+);
+
+  // CTLE code 2 puts a small positive h1 at the Mueller-Muller lock on the 10 dB channel
+  localparam logic [2:0] CTLE_RESET   = 3'd2;
+
+  // Addresses
+  localparam logic [7:0] CONTROL      = 8'h00;
+  localparam logic [7:0] STATUS       = 8'h01;
+  localparam logic [7:0] PRBS_ERRORS  = 8'h02;
+  localparam logic [7:0] PRBS_WINDOW  = 8'h03;
+  localparam logic [7:0] TIMEOUT      = 8'h04;
+  localparam logic [7:0] CTLE         = 8'h09;
+  localparam logic [7:0] CDR_START    = 8'h0a;
+  localparam logic [7:0] CDR_GAIN     = 8'h0b;
+  localparam logic [7:0] LOCK_BOUND   = 8'h0c;
+  localparam logic [7:0] LMS_TIMING   = 8'h0d;
+  localparam logic [7:0] ERROR_TARGET = 8'h0e;
+  localparam logic [7:0] D_TARGET     = 8'h0f;
+  localparam logic [7:0] LEVEL_SCALE  = 8'h10;
+  localparam logic [7:0] CDR_GEAR     = 8'h11;
+  localparam logic [7:0] OVERRIDE     = 8'h20;
+  localparam logic [7:0] CODE         = 8'h28;
+  localparam logic [7:0] LEVEL        = 8'h30;
+  localparam logic [7:0] TRIM_OVERRIDE = 8'h40;
+  localparam logic [7:0] TRIM_CODE    = 8'h60;
+
+  logic [15:0] control, timing, target, scale;
+  logic [15:0] timeout [5];
+  logic [6:0]  override [8];
+  logic [5:0]  trim_override [20];
+  logic [15:0] read_value;
+  logic [6:0]  live [8];
+
+  // Write port
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      control     <= 16'h0001;
+      prbs_window <= 16'd512;
+      timeout[0]  <= 16'd8000;
+      timeout[1]  <= 16'd1000;
+      timeout[2]  <= 16'd2000;
+      timeout[3]  <= 16'd16000;
+      timeout[4]  <= 16'd8000;
+      ctle        <= CTLE_RESET;
+      cdr_start   <= 6'd16;
+      cdr_gain    <= 16'h81f5;
+      cdr_gear    <= 8'hc3;
+      lock_bound  <= 9'd32;
+      timing      <= 16'h0833;
+      target      <= 16'h0322;
+      d_window    <= 4'd3;
+      d_target    <= 6'd25;
+      scale       <= 16'h5e2f;
+      pins        <= '0;
+      trim_pins   <= '0;
+      for (int i = 0; i < 8; i++) override[i] <= '0;
+      for (int i = 0; i < 20; i++) trim_override[i] <= '0;
+    end else if (reg_write) begin
+      case (reg_addr)
+        CONTROL:      control <= reg_wdata;
+        PRBS_WINDOW:  prbs_window <= reg_wdata;
+        CTLE:         ctle <= reg_wdata[2:0];
+        CDR_START:    cdr_start <= reg_wdata[5:0];
+        CDR_GAIN:     cdr_gain <= reg_wdata;
+        CDR_GEAR:     cdr_gear <= reg_wdata[7:0];
+        LOCK_BOUND:   lock_bound <= reg_wdata[8:0];
+        LMS_TIMING:   timing <= reg_wdata;
+        ERROR_TARGET: target <= reg_wdata;
+        D_TARGET:     {d_window, d_target} <= {reg_wdata[11:8], reg_wdata[5:0]};
+        LEVEL_SCALE:  scale <= reg_wdata;
+        default: begin
+          if (reg_addr >= TIMEOUT && reg_addr < TIMEOUT + 8'd5)
+            timeout[reg_addr - TIMEOUT] <= reg_wdata;
+          if (reg_addr >= OVERRIDE && reg_addr < OVERRIDE + 8'd8) begin
+            override[reg_addr - OVERRIDE] <= reg_wdata[6:0];
+            pins[reg_addr - OVERRIDE]     <= reg_wdata[15];
+          end
+          if (reg_addr >= TRIM_OVERRIDE && reg_addr < TRIM_OVERRIDE + 8'd20) begin
+            trim_override[reg_addr - TRIM_OVERRIDE] <= reg_wdata[5:0];
+            trim_pins[reg_addr - TRIM_OVERRIDE]     <= reg_wdata[15];
+          end
+        end
+      endcase
+    end
+
+  // Control fields
+  assign enable             = control[0];
+  assign prbs7              = control[1];
+  assign timeouts           = {timeout[4], timeout[3], timeout[2], timeout[1], timeout[0]};
+  assign settle             = timing[3:0];
+  assign window             = timing[13:8];
+  assign r0_share           = timing[7:4];
+  assign error_target       = target[6:0];
+  assign acquisition_offset = target[11:8];
+  assign d_scale            = scale[7:0];
+  assign h1_scale           = scale[15:8];
+
+  // Codes to the lane, each one trained or pinned
+  assign vga        = pins[0] ? override[0][3:0] : train_vga;
+  assign vga_offset = pins[1] ? override[1][5:0] : train_vga_offset;
+  assign zero       = pins[2] ? override[2][0]   : train_zero;
+  assign d          = pins[3] ? override[3][5:0] : train_d;
+  assign h1         = pins[4] ? override[4][5:0] : train_h1;
+  assign error      = pins[5] ? override[5]      : train_error;
+  assign pi         = pins[6] ? override[6][5:0] : train_pi;
+  assign cal_sel    = pins[7] ? override[7][3:0] : train_cal_sel;
+  always_comb
+    for (int i = 0; i < 20; i++)
+      trim[6 * i +: 6] = trim_pins[i] ? trim_override[i] : train_trim[6 * i +: 6];
+
+  assign live[0] = 7'(vga);
+  assign live[1] = 7'(vga_offset);
+  assign live[2] = 7'(zero);
+  assign live[3] = 7'(d);
+  assign live[4] = 7'(h1);
+  assign live[5] = error;
+  assign live[6] = 7'(pi);
+  assign live[7] = 7'(cal_sel);
+
+  // Read port
+  always_comb begin
+    read_value = '0;
+    case (reg_addr)
+      CONTROL:      read_value = control;
+      STATUS:       read_value = {4'd0, fail_slicer, prbs_locked, cal_fail, state, stage};
+      PRBS_ERRORS:  read_value = prbs_errors;
+      PRBS_WINDOW:  read_value = prbs_window;
+      CTLE:         read_value = 16'(ctle);
+      CDR_START:    read_value = 16'(cdr_start);
+      CDR_GAIN:     read_value = cdr_gain;
+      CDR_GEAR:     read_value = 16'(cdr_gear);
+      LOCK_BOUND:   read_value = 16'(lock_bound);
+      LMS_TIMING:   read_value = timing;
+      ERROR_TARGET: read_value = target;
+      D_TARGET:     read_value = {4'd0, d_window, 2'd0, d_target};
+      LEVEL_SCALE:  read_value = scale;
+      default: begin
+        if (reg_addr >= TIMEOUT && reg_addr < TIMEOUT + 8'd5)
+          read_value = timeout[reg_addr - TIMEOUT];
+        if (reg_addr >= OVERRIDE && reg_addr < OVERRIDE + 8'd8)
+          read_value = {pins[reg_addr - OVERRIDE], 8'd0, override[reg_addr - OVERRIDE]};
+        if (reg_addr >= CODE && reg_addr < CODE + 8'd8)
+          read_value = 16'(live[reg_addr - CODE]);
+        if (reg_addr >= LEVEL && reg_addr < LEVEL + 8'd4)
+          read_value = 16'($signed(levels[8 * (reg_addr - LEVEL) +: 8]));
+        if (reg_addr >= TRIM_OVERRIDE && reg_addr < TRIM_OVERRIDE + 8'd20)
+          read_value = {trim_pins[reg_addr - TRIM_OVERRIDE], 9'd0, trim_override[reg_addr - TRIM_OVERRIDE]};
+        if (reg_addr >= TRIM_CODE && reg_addr < TRIM_CODE + 8'd20)
+          read_value = 16'(trim[6 * (reg_addr - TRIM_CODE) +: 6]);
+      end
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) reg_rdata <= '0;
+    else          reg_rdata <= read_value;
+
+endmodule

@@ -96,3 +96,23 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | Max step 6.0 ps at ff | The pairs saturated, so the output crossing jumped from the I edge to the Q edge | ckin capacitors from 30 to 40 fF and retuned pair density |
 | Max step 3.6 ps at ss at the quadrant ends | A shared pair's current density changed with the code | One pair per weight slice with 8 fins per unit; ss 2.84 ps, ff 3.58 ps |
 | ckin rise at ff on the 35 ps limit | 600 Ohm and 40 fF | 800 Ohm and 40 fF; 40.7 ps |
+
+## Training logic
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Offset calibration ran every trim to the end of its range and set cal_fail on the nominal plant | The count of ones a cycle was 3 bits wide, so eight ones read as none | 4-bit counts |
+| The VGA offset wandered over -3 to +5 codes and gave PRBS errors | It stepped one code each LMS rotation on the sign of the level sum | It integrates the level mean and steps once the integral reaches 16 error codes |
+| The CDR ran away at +200 ppm during acquisition | The proportional step (1/16 code) was smaller than the 0.1 code a cycle of drift, so the integral wound up the wrong way | Acquisition runs with wide gains (1/2 and 1/256) and applies the integral every cycle |
+| Trims found on the plant doubled the slicer offsets on transistors (seed 3 at ss: b_region0 +75 mV at its trained trim) | A positive trim code raises the slicer cell's threshold, while the plant added trim times step to the input | The plant's trim step is signed and taken from the block runs (-3.18 mV a code at tt), and the calibration moves the code up when a block has too many ones |
+| Training on the transistors' pulse left h1 at zero with -5 mV of real tap, and the model's SER with 0.15 UI of margin was 0.136 at tt | CTLE code 5 over-equalises the 10 dB channel on transistors (h1 -6.5 mV and h2 -4.4 mV at the pulse peak) | The register block comes out of reset at CTLE code 2, where the Mueller-Muller lock has h1 = +0.55 mV and h2 = -1.2 mV |
+
+## Block runs and model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The slicer threshold run failed its operating point | Several latches in one deck | Each slicer instance runs alone |
+| The front end's DC and noise runs went into source stepping at every point | The idle slicer loads | They are left out of those two runs, so the noise bandwidth can only be wider |
+| The hold run at ss read the wrong edges | The clock path was still settling 1 ns after a uic start | It settles for 1.5 ns |
+| The slicer's integrating capacitance read 0.74 fF at tt and 0.40 fF at ss | Instantaneous current over slope | A charge-based estimate, 2.4 fF at both |
+| Stepping all 64 interpolator codes through ckbuf in one run lost and added ck edges | ckbuf drops and adds edges at a code change (second review, case 3) | One run a code for the interpolator, and the ckbuf delay from one code |

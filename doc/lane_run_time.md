@@ -1,0 +1,67 @@
+# Lane run time
+
+The lane bench simulates the whole transistor lane for 11.94 ns, which covers 2.4 ns of settling, the 127
+compared PRBS7 symbols (254 bits) and a 1.6 ns tail. With the deck as `ourea/lane.py` writes it
+(`.tran 0.5p STOP 0 1p uic` on the default SPARSE solver), this took 1,243 CPU seconds at tt on a shared
+machine, or 4.9 CPU s a bit. Nearly all of it is spent evaluating the BSIM-CMG devices, so the run time follows
+the number of Newton iterations, and the iterations follow the number of time points.
+
+## What limits the time step
+
+In the tt run, 14,150 time points were accepted and one was rejected over 11.94 ns. Almost every step therefore
+sits at the 1 ps maximum step, and the truncation-error control hardly ever shortens it. Of the 1,414 s of
+analysis, 1,171 s went to device load, 149 s to matrix factoring and 43 s to solving. The two cheap levers are
+the maximum step, which sets the number of points, and the linear solver, which sets the factoring time.
+
+## Settings to use
+
+The lane deck uses this line:
+
+```
+.tran 0.5p STOP 0 1.5p uic
+```
+
+With `.options klu` as well it cut the CPU time at tt from 1,243 s to 906 s (3.6 CPU s a bit) and changed no lane
+figure by more than its tolerance. The symbol errors are the same (0 in 127, at the same alignment), the energy
+moves by 0.01 percent and no held-node sample moves by more than 0.39 mV. KLU is left out, because ngspice
+stops with "out of memory" under KLU on the behavioural cells that the lane's tests use. The 1.5 ps step alone
+was not timed; the KLU row below puts KLU's own share at about 12 percent.
+
+A 2 ps maximum step is cheaper still (733 s), but it moves a held sample by 0.92 mV, close to the 1 mV
+tolerance, and it was compared at tt only. A maximum step above 1.5 ps must not be used without repeating the
+comparison at ss and ff.
+
+On transistors alone, `.options klu` keeps every figure to the printed digits, because it solves the same
+equations, and cuts the matrix factoring from 149 s to 53 s. Note that KLU also breaks `.noise`.
+
+## Runs
+
+Every run below is schematic (`build/cells.spice` with wire loads) at tt on the 10 dB channel, with fixed codes
+(ctle 5, vga 8, vga_offset 0, d 25, h1 0, error 34, pi 11, every trim 0). The deck was written once by
+`python3 -m ourea.lane --corner tt --cells build/cells.spice --dir build/repairs/lane_base`, and each variant is
+a copy of that `lane.sp` with only the `.tran` and `.options` lines changed. Each copy also saves `v(xrx.ckd_a)`
+and `v(xrx.ckd_b)` and ends with `rusage everything`, which reports the time points, iterations and analysis
+time below.
+
+A held-node sample is `heldp - heldn` of a phase at each rising crossing of its ckd at vdd/2 after 2.4 ns (76 a
+phase). The held change is the largest difference of any sample from the same sample of the base run. The energy
+and the symbol errors are computed exactly as the lane bench computes them.
+
+| Run | Deck lines | Time points | Newton iterations | Analysis time | CPU time | Symbol errors | Energy | Held change |
+|---|---|---|---|---|---|---|---|---|
+| base | `.tran 0.5p STOP 0 1p uic` | 14,150 | 51,322 | 1,414 s | 1,243 s | 0 in 127 | 0.17158 pJ/bit | reference |
+| klu | `.options klu`, `.tran 0.5p STOP 0 1p uic` | 14,150 | 51,322 | 1,152 s | 1,094 s | 0 in 127 | 0.17158 pJ/bit | below 0.001 mV |
+| step1p5_klu | `.options klu`, `.tran 0.5p STOP 0 1.5p uic` | 10,330 | 39,780 | 919 s | 906 s | 0 in 127 | 0.17160 pJ/bit (+0.01 %) | 0.39 mV |
+| step2 | `.tran 0.5p STOP 0 2p uic` | 8,039 | 32,501 | 1,038 s | not recorded | 0 in 127 | 0.17162 pJ/bit (+0.02 %) | 0.92 mV |
+| step2_klu | `.options klu`, `.tran 0.5p STOP 0 2p uic` | 8,039 | 32,499 | 869 s | 733 s | 0 in 127 | 0.17162 pJ/bit (+0.02 %) | 0.92 mV |
+| step2_klu_reltol2m | `.options klu reltol=2e-3`, `.tran 0.5p STOP 0 2p uic` | 8,038 | 31,808 | 855 s | 692 s | 0 in 127 | 0.17162 pJ/bit (+0.02 %) | 0.92 mV |
+
+The CPU time of the base deck is that of the lane bench's own run, which wrote the deck. The machine was shared
+with other jobs during every run, so the analysis time (ngspice's own clock) runs up to 25 percent above the CPU
+time, and both scatter by about 10 percent from run to run. The time points and iterations do not depend on the
+load, so compare those first. The saved vectors are written after the analysis and are not in these times.
+
+Loosening reltol to 2e-3 removes only 2 percent of the iterations, because the step is limited by the maximum
+step and not by the truncation error, so it is not worth its loss of accuracy. The following were not run: a
+maximum step above 2 ps, vntol, abstol and chgtol, method=gear, and fewer saved vectors. The other corners were
+not run either, so check the held-node change at ss and ff once the lane bench adopts the new lines.

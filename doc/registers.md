@@ -1,0 +1,97 @@
+# Lane registers
+
+The lane logic (rx_logic) is controlled through a register port on the 1 GHz clock. You present an address on
+reg_addr, and for a write you also set reg_wdata and assert reg_write for one cycle. A write takes effect at the
+next rising edge. Read data for the address on reg_addr appears on reg_rdata one cycle later. Every register is
+16 bits wide, unused bits read as zero and writes to read-only registers are ignored. Reset is asserted
+asynchronously by rst_n and released on the clock two cycles after rst_n rises, so you should wait two cycles
+before the first access.
+
+## Training
+
+After reset the training sequencer starts on its own, because CONTROL.enable resets to 1. It runs the five stages
+below in order. Each stage has its own time-out in cycles. A stage that reaches its time-out stops the sequencer in
+TIMEOUT, with the stage number (and, for calibration, the failing slicer) in STATUS, and no later stage runs. When
+stage 5 passes, the sequencer stops in DONE. In DONE the clock recovery loop and the pattern-level adaptation keep
+running, and in TIMEOUT every code is held.
+
+| Stage | Name | Ends when | Skipped when |
+|---|---|---|---|
+| 1 | Offset calibration | every slicer trim has settled | all 20 trims are pinned |
+| 2 | Coarse gain | 24 to 40 of 256 error bits are set, on the second reversal, or at either end of the VGA range | VGA is pinned |
+| 3 | CDR acquisition | early and late votes differ by at most LOCK_BOUND in two successive blocks of 256 updates | PI is pinned |
+| 4 | Adaptation | the estimates of d and h1 have each reversed direction eight times | d and h1 are both pinned |
+| 5 | PRBS check | a whole PRBS_WINDOW of words is checked with no error | never |
+
+In stage 1 the VGA zero switch is on and d, h1 and the error reference read zero. The slicers are calibrated one
+at a time in trim-bus order, both phases together, with cal_sel naming the slicer. The trim steps by one code after
+each block of 64 decisions towards an even split of ones and zeros. After the second reversal the search keeps
+whichever of the two reversal codes left its count nearer to 32. If a slicer would have to step beyond the ends of
+its trim range (-32 and +31), cal_fail is set and the stage times out at once. When only one phase of a slicer is
+pinned, the other phase is still calibrated.
+
+Stage 3 runs the clock recovery loop on R0 alone, which is held ERROR_TARGET.offset codes below the error target.
+Past the lock point the main cursor falls, and with R0 at the +3 level every +3 sample there would lie below it,
+leaving the detector with nothing to say on the late side. The loop starts on the acquisition gains of CDR_GAIN.
+After the first balanced block it switches to the gains of CDR_GEAR, and the stage ends when the next block on
+those gains also balances. An unbalanced block returns the loop to the acquisition gains. The middle gear settles
+the integral path to within a few thousandths of a code a cycle, which the tracking gains alone cannot correct on
+the share of cycles that R0 gets in stage 4. From stage 4 on, the loop runs on the tracking gains of CDR_GAIN.
+A shift of n gives a step of 2^-n codes per detector vote, in phase for the proportional path and in codes a cycle
+for the integral path, and the interpolator code still moves by at most one code a cycle.
+
+Stage 4 time-shares the error reference in the order R0, R(+3,+3), R0, R(+3,-3), R0, R(-3,-3), R0, R(-3,+3). A
+pattern window lasts LMS_TIMING.window cycles and an R0 window LMS_TIMING.r0_share times as long, so that the clock
+recovery loop sees R0 on most cycles. The first LMS_TIMING.settle cycles after every change of the reference are
+not used, to allow for the latency from the code to the bus. Each pattern level moves by one error code per
+window, towards the side with more votes. After each full rotation, d, h1 and the VGA offset are updated from the
+four levels. The level mean is integrated and steps the VGA offset by one code whenever the integral reaches 16
+error codes. The VGA gain steps by one code when d leaves D_TARGET by more than its window, with at least four
+rotations between steps. The clock recovery loop only uses settled R0 windows.
+
+h1 is an unsigned code. On a lane whose h1 is negative the h1 code holds at zero, while the end test of stage 4
+still uses the signed estimate, so the stage ends normally.
+
+## Register map
+
+| Address | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0x00 | CONTROL | read-write | 0x0001 | [0] enable (0 holds the sequencer idle, and training starts again from stage 1 when it returns to 1), [1] PRBS7 instead of PRBS31 |
+| 0x01 | STATUS | read-only | 0x0000 | [2:0] stage, [4:3] state (0 idle, 1 running, 2 DONE, 3 TIMEOUT), [5] cal_fail, [6] PRBS checker locked, [11:7] failing slicer (0 none, otherwise 1 + 10 × phase + slicer) |
+| 0x02 | PRBS_ERRORS | read-only | 0x0000 | bit errors in the last completed PRBS window, saturating at 0xFFFF |
+| 0x03 | PRBS_WINDOW | read-write | 512 | words (32 bits each) in one PRBS window |
+| 0x04 to 0x08 | TIMEOUT1 to TIMEOUT5 | read-write | 8000, 1000, 2000, 16000, 8000 | time-out of stages 1 to 5, in cycles |
+| 0x09 | CTLE | read-write | 2 | [2:0] CTLE code, which is set only here |
+| 0x0A | CDR_START | read-write | 16 | [5:0] interpolator code at the start of training |
+| 0x0B | CDR_GAIN | read-write | 0x81F5 | [3:0] tracking proportional shift, [7:4] tracking integral shift, [11:8] acquisition proportional shift, [15:12] acquisition integral shift |
+| 0x0C | LOCK_BOUND | read-write | 32 | [8:0] largest early and late difference over 256 updates that counts as balanced |
+| 0x0D | LMS_TIMING | read-write | 0x0833 | [3:0] settle cycles, [7:4] r0_share, the length of an R0 window in pattern windows, [13:8] window cycles |
+| 0x0E | ERROR_TARGET | read-write | 0x0322 | [6:0] error code of 3d at the target level, used by stages 2 and 3, [11:8] offset, the codes by which stage 3 holds R0 below it |
+| 0x0F | D_TARGET | read-write | 0x0319 | [5:0] target d code, [11:8] half-width of the d window in codes |
+| 0x10 | LEVEL_SCALE | read-write | 0x5E2F | [7:0] d scale, [15:8] h1 scale, in 1/256 of a code per error code of the level sums |
+| 0x11 | CDR_GEAR | read-write | 0x00C3 | [3:0] proportional shift, [7:4] integral shift of the clock recovery loop in the second block of stage 3 |
+| 0x20 to 0x27 | override | read-write | 0x0000 | [15] pin, [6:0] value of VGA, VGA offset, zero, d, h1, error, PI and cal_sel, in that order |
+| 0x28 to 0x2F | code | read-only | | the code on each of the same eight ports |
+| 0x30 to 0x33 | level | read-only | | pattern levels R(+3,+3), R(+3,-3), R(-3,-3), R(-3,+3) in error codes, sign-extended |
+| 0x40 to 0x53 | trim override | read-write | 0x0000 | [15] pin, [5:0] value of each slicer trim, at 0x40 + 10 × phase + slicer |
+| 0x60 to 0x73 | trim code | read-only | | the trim on the trim bus, in the same order |
+
+Signed codes (VGA offset, error and trims) are two's complement and read back zero-extended in their field. The
+slicer order is region0, region1, region2, error, candidate0_pair0, candidate0_pair1, candidate0_pair2,
+candidate1_pair0, candidate1_pair1, candidate1_pair2, and phase a comes before phase b.
+
+A pinned code is driven from its override value and is left alone by its stage. The stage ends on the codes it
+may still move, or is skipped as shown in the training table. Note that pinning the error code takes the
+reference away from stages 2 to 4, so those stages can then only end on their time-outs.
+
+The scales convert the level sums into DAC codes. With the reference DAC steps of 2 mV for d, 1 mV for h1 and
+4.4 mV for the error level, d = 0.183 × (R(+3,+3) + R(+3,-3) - R(-3,-3) - R(-3,+3)), which is 47/256, and
+h1 = 0.367 × (R(+3,+3) - R(+3,-3) - R(-3,-3) + R(-3,+3)), which is 94/256. You must change both scales if the DAC
+steps change.
+
+## Training trace
+
+The training trace figure beside this guide (training_trace.png) and its data (training_trace.csv) are generated.
+`make training-trace` trains the RTL with ourea.train on the nominal plant (model, not schematic) at seed 1,
+records the codes every eight cycles and draws them against the cycle count. You should rerun it whenever the RTL
+or the plant changes.
