@@ -105,12 +105,11 @@ rtl-check: $(RTL)
 	@mkdir -p build/logic
 	yosys -q -l build/logic/rtl_check.log -p '$(RTL_CHECK)'
 
-# Record a training run on the nominal plant, then draw its trace
+# Record a training run on the plant of the recorded tt model bench (make model-record CORNER=tt), then draw its trace
 .PHONY: training-trace
-training-trace: $(RTL) ourea/train.py ourea/plant.py | $(PACKAGES)
+training-trace: $(RTL) ourea/train.py ourea/plant.py tests/cases/model_tt.json | $(PACKAGES)
 	@mkdir -p build/logic/trace
-	$(PYTHON) -c "from ourea import plant; plant.nominal().save('build/logic/trace/nominal.json')"
-	$(PYTHON) -m ourea.train --parameters build/logic/trace/nominal.json --out build/logic/trace/codes.toml \
+	$(PYTHON) -m ourea.train --parameters tests/cases/model_tt.json --out build/logic/trace/codes.toml \
 	  --dir build/logic/trace --trace doc/training_trace.csv
 	$(MAKE) doc/training_trace.png
 

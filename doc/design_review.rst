@@ -3,11 +3,15 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan. Each
 finding below was accepted, and the plan carries its fix. A second set of cases, found later by reading the
-plan, follows in the second table. This page says for each one which test or run covers it, with the figure
-that run gave, or plainly that nothing covers it yet and which row of ``signoff/pending`` holds it.
+plan, and a third round on the training and the corner closure follow. This page says for each one which test
+or run covers it, with the figure that run gave, or plainly that nothing covers it yet and which row of
+``signoff/pending`` holds it.
 
-Figures are from schematic runs (``build/*.spice`` with wire loads) at the corner named. A run named
-``make review-NAME`` is ``benches/review/NAME.sp`` at the corner given by ``CORNER`` (default tt).
+Figures are from schematic runs (``build/*.spice`` with wire loads) at the corner named, unless they are
+marked as model figures. A run named ``make review-NAME`` is ``benches/review/NAME.sp`` at the corner given by
+``CORNER`` (default tt). The logic bench is ``python3 benches/logic/run.py`` (cocotb on Icarus, around the
+plant's nominal equations). The model, lane and eye benches are ``python3 -m ourea.bench model|lane|eye``, run
+by ``signoff sim signoff/rx.toml BENCH --corner CORNER`` or ``signoff run``.
 
 Findings of the first review
 ----------------------------
@@ -26,42 +30,45 @@ Findings of the first review
        region slicers see part of the old held value
      - serious
      - Hold until about 20 ps after ck fall (ckbuf's trk clocks)
-     - ``make review-hold_window`` at tt: the T/H reconnects 18.6 ps after ck_b, and the live node at the
-       ck_b instant moves by 0.0001 mV. The ss and ff runs with the present ckd delay are not made yet
-       (``review-corners``).
+     - ``make review-hold_window``: the T/H reconnects 18.6 ps after ck_b at tt, 25.1 ps at ss and 14.7 ps at
+       ff, and the live node at the ck_b instant moves by at most 0.0003 mV.
    * - 2
      - Candidates decide on a different sample from the one the error slicer, LMS and CDR see
      - serious
      - Error slicer on the held node at ckd; VGA output at mid-supply; T/H time constant at most 8 ps at ss
-     - ``make review-held_skew``, against the region slicers' own sampling instant: -0.82 ps (-0.013 UI) at tt,
-       +0.10 ps at ss and -1.52 ps at ff, against 0.05 UI (3.1 ps), after the hold start was moved to about
-       ck + 10.5 ps. T/H time constant 6.5 ps at ss (``benches/slicer_th.sp``). The CDR lock against the held
-       eye centre is not covered yet (``cell-rx_cdr``).
+     - ``make review-held_skew``: -0.82 ps (-0.013 UI) at tt, +0.10 ps at ss and -1.52 ps at ff, against 0.05 UI
+       (3.1 ps). T/H time constant 6.5 ps at ss (``benches/slicer_th.sp``). Trained code against the centre of
+       the transistor eye at ss: @@EYE_OFFSET@@ codes (eye bench, limit one code).
    * - 3
      - The hold window is fixed while ckd and the candidates slow down at ss
      - serious
      - Hold about 82 ps, tracking at least 40 ps; candidates integrate inside the hold
-     - ``make review-hold_window`` at tt, with ckd 50.6 ps after ck: a candidate with 20 mV of overdrive decides
-       75.3 ps after ck, 5.9 ps before the T/H reconnects, with no wrong decision. The lane at tt decides 127
-       symbols with no error (``make lane``). The ss and ff runs with the present ckd delay are not made yet
-       (``review-corners``).
+     - ``make review-hold_window``: at tt a candidate with 20 mV of overdrive decides 75.3 ps after ck, 5.9 ps
+       before the T/H reconnects. At ss ckd comes 70.7 ps after ck and the candidates decide at 99.2 and
+       108.1 ps, 20.5 ps after the reconnect at 87.6 ps (the bench's own window ends at 1.13 ns and stops
+       before the decisions, so the figure comes from a copy run to 1.25 ns). At ff one candidate with 21 mV of
+       overdrive decides wrongly (right at 41 mV); the held node falls 14.7 mV between ckd and the decision.
+       Both are open (``review-corners``).
    * - 4
      - The pair sign taken from the other phase's raw level fails whenever 3h1 > d
      - serious
      - Each candidate carries its own pair, signed by its own hypothesis
-     - The lane at tt decodes with the per-candidate pairs (``make lane``). The model's pair-failure rate is
-       not covered yet (``cell-model``).
+     - Model bench at tt: pair failures from 9.6e-79 (h1 = 0.2d) to 5.9e-127 (0.45d) against ordinary errors of
+       3.4e-20 to 1.6e-19 at the same phase, so a pair failure is always the rarer (model). The lane decodes
+       with the per-candidate pairs at every corner (lane bench).
    * - 5
      - Mueller-Muller on pattern-level references loses h1, and the lock walks once the LMS runs
      - serious
      - Fifth error level R0 = 3d, and the detector uses R0 windows only
-     - Not covered yet: the logic bench is not built (``cell-rx_cdr``).
+     - Logic bench, case ``lock_holds``: with h-1 = 4.3 mV and the LMS running for 1e5 cycles, the
+       interpolator code stays within 23 to 25 around the h1 = h-1 code 24.
    * - 6
      - CTLE and VGA offsets are never calibrated
      - serious
      - LMS on +3 and -3 pattern levels, whose mean drives the VGA offset trim
-     - The VGA offset trim is built (2.44 mV a step, -77.7 to +75.3 mV at tt, ``benches/frontend_sweep.sp``).
-       The logic that drives it is not (``cell-rx_lms``).
+     - Logic bench, cases ``offset_positive`` and ``offset_negative``: a +20 and -20 mV front-end offset is
+       trimmed to 0.48 and 1.96 mV (VGA offset codes -8 and +9). The fixed-seed mismatch lane at ss
+       (``make lane-mismatch``): @@MISMATCH@@.
    * - 7
      - A candidate reference switched through a transmission-gate tree cannot settle in 13 ps at ss
      - serious
@@ -81,22 +88,24 @@ Findings of the first review
        symbols reach the 2 GHz bus
      - serious
      - Eye bench as an interpolator-code scan; lane run with a tail
-     - The lane runs 1.6 ns past the last compared symbol and prints symbols_compared (127 at tt). The width
-       measurement has known-eye tests (``tests/test_measure.py``). The eye bench is not built
-       (``bench-eye``).
+     - The lane runs 1.6 ns past the last compared symbol and prints symbols_compared (127 at every corner).
+       Eye bench at ss with the trained codes, five codes from the trained one -12 to +8, the candidates'
+       thresholds with the trained h1: @@EYE@@. The measurement has known-eye tests (``tests/test_eye.py``).
    * - 10
      - a(k) captured on a ck edge misses its valid window at ss or ff
      - moderate
      - Capture on the ckd fall
-     - ``make review-capture_timing``: setup margin 45.4 ps and hold margin 44.3 ps at tt (51.0 and 36.1 ps at
-       ss, 44.4 and 49.8 ps at ff), with ideal clocks at the plan's times (ckd at ck + 30 ps). The lane at tt,
-       with ckd from ckbuf at ck + 47 ps, captures all 127 symbols right; the bench is not rerun with the
-       present ckd delay (``review-corners``).
+     - ``make review-capture_timing``: setup and hold margins 45.4 and 44.3 ps at tt, 51.0 and 36.1 ps at ss,
+       44.4 and 49.8 ps at ff with ideal clocks at ck + 30 ps. Copies with every ckd-timed source at the
+       present delay (+40.7 ps at ss, +8.7 ps at ff): 51.1 and 33.4 ps at ss, 44.4 and 49.8 ps at ff, 9 of 9
+       words right. The lane captures all 127 symbols at every corner.
    * - 11
      - A 0.25 UI noiseless eye leaves nothing for 0.15 UI of SER margin plus interpolator dither
      - moderate
      - Budget at least 0.4 UI of noiseless width
-     - Not covered yet: the model's bathtub is not built (``cell-model``).
+     - Model bench (model.ser, worst SER within 0.15 UI of the trained phase): @@MODEL_SER@@. Bathtub at ss in
+       ``doc/model_bathtub_ss.png`` (``make model-plots``, from the recorded model bench at ss), with the noise
+       and jitter it assumes in its title.
 
 Cases of the second review
 --------------------------
@@ -116,7 +125,8 @@ Cases of the second review
      - serious
      - One trim code per boundary pair, switched with the pair's enable; calibration forces each pair in
        turn; the trim row reports the worst pair
-     - Not built yet: the candidate slicer has one trim code, and the trim bench is not written. Held in
+     - The logic calibrates each pair (ten trims a phase) and the plant carries the route. The candidate
+       slicer cell still has one trim code, and the lane gives it the middle pair's code. Held in
        ``signoff/pending`` as ``case-trim-per-pair``.
    * - 2
      - The two phases' decision muxes select each other with no latch, so a(k) can be re-selected by a wrong
@@ -124,25 +134,72 @@ Cases of the second review
      - serious
      - Latch a(k) and P(k) at each mux output, transparent while that phase's ckd is high
      - Built in the decode cell. ``make review-capture_timing`` runs both decodes cross-coupled with s changing
-       at its real time: 9 of 9 words right at tt, ss and ff. The lane at tt uses the latched hand-over.
+       at its real time: 9 of 9 words right at tt, ss and ff.
    * - 3
      - A PI code change can invert the 8 GHz clock briefly and slip the dividers
      - serious
      - Retime the decoded interpolator controls inside the PI, one unit changing a step, and limit the CDR to
        +-1 code an update; a transient bench that steps through every code and counts edges
-     - Not built yet: the PI decodes its code combinationally, and no code-stepping bench exists. Held in
-       ``signoff/pending`` as ``case-pi-code-glitch``.
+     - The CDR moves the code by at most one step a cycle (``rx_cdr``). The interpolator still decodes its
+       code combinationally; the block runs saw ckbuf drop and add edges when one transient stepped through
+       the codes. Held in ``signoff/pending`` as ``case-pi-code-glitch``.
    * - 4
      - Freezing an undecided region slicer does not give a consistent decision
      - serious
      - Set the ck-to-ckd delay from the region slicer's regeneration time at each corner; count unresolved
        region latches as symbol errors in the model
-     - Not built yet: needs the model and the corner runs. Held in ``signoff/pending`` as
-       ``case-region-metastability``.
+     - Block runs: regeneration time constant 1.89 ps at tt and 4.65 ps at ss, ckd 50.0 and 69.8 ps after ck,
+       so an enable is still unsettled at ckd only below 0.0029 mV (tt) and 0.026 mV (ss) of overdrive. The
+       model counts those as coin tosses: @@META@@ at the trained phase (model).
    * - 5
      - The 2 GHz bus has no defined timing against the 1 GHz logic clock
      - moderate
      - Launch the bus half a 2 GHz period away from the logic's capture edges; measure its earliest and latest
        change against the 1 GHz clock at ss and ff and use them as the flow's input delays
-     - Not built yet: the logic and its flow are not written. Held in ``signoff/pending`` as
-       ``case-bus-timing``.
+     - Lane bench, bus changes after the last edge of clk1g (rx_deser captures on both edges): @@BUS@@. The
+       flow that takes them as input delays is not written (``bench-flow``).
+
+Third round: training and corner closure
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - The plant has no offsets, so a lane run with mismatch says nothing about the offset loops
+     - serious
+     - A mismatch lane first measures the slicer and front-end offsets at its seed on transistors and loads
+       them into the plant
+     - ``make lane-mismatch`` (ss, seed 3): @@MISMATCH@@.
+   * - 13
+     - CDR acquisition never ends under a frequency offset
+     - serious
+     - End on balanced early and late counts over 256 updates; 2,000 cycles stays the time-out
+     - Logic bench, cases ``ppm_positive`` and ``ppm_negative``: DONE at 5,704 and 6,186 cycles. Model bench:
+       the training reaches DONE at +-200, +-400 and +-800 ppm at tt (model.cdr_tracked_ppm 800).
+   * - 14
+     - A channel beyond reach finishes with an error count, not a flagged time-out
+     - serious
+     - Only a zero-error PRBS window ends in DONE; otherwise stage 5 runs to its time-out
+     - Logic bench, case ``channel_beyond_reach`` (20 dB plant channel): TIMEOUT with stage 5 in status.
+   * - 15
+     - An overridden code makes its stage's end test unreachable
+     - moderate
+     - A stage with every code pinned is skipped; one with some pinned ends on the others
+     - Logic bench, cases ``pinned_interpolator`` (code 21), ``pinned_gain`` (VGA 10) and ``pinned_tap``
+       (h1 4): DONE in each.
+   * - 16
+     - The corner runs cost about twice the CPU budget, and adjacent codes span too little to show a 0.25 UI
+       width
+     - moderate
+     - Eye bench at ss with at most five runs at codes that bracket both edges; the full scan as a make
+       target; block runs and training kept to a few CPU minutes
+     - The eye bench runs five codes (trained -12, -6, 0, +4, +8) at once and interpolates each edge from the
+       measured phase of each code; ``make eye-scan`` runs all 64. Block runs take about 8 to 10 CPU minutes a
+       corner and a training about half a minute. CI's wall time is in the README.

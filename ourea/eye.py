@@ -19,7 +19,9 @@ SETTLE = lane.SETTLE
 MARGIN = 3 * UI
 LEVELS = (-3, -1, 1, 3)
 MAX_JOBS = 5
-SPAN = (-9, -4, 0, 4, 9)
+# The Mueller-Muller lock sits late in the ss eye, which opens about 10 codes before the trained code and closes
+# about 5 after it, so the span reaches further on the early side
+SPAN = (-12, -6, 0, 4, 8)
 DEMUX_INPUTS = ("msb", "lsb", "err", "ckd", "ckdb", "clk2g")
 SUPPLIES = ("vdd", "vss")
 RECORD = ["v(xrx.ckd_a)", "v(xrx.ckd_b)", "v(xrx.xphase_a.heldp)", "v(xrx.xphase_a.heldn)",

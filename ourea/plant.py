@@ -152,7 +152,9 @@ def nominal(loss_db=10.0, ctle=5, cursor_mv=50.0, lock_code=20, noise_mv=1.5, ji
     """The plant's nominal equations: the scikit-rf channel, a one-zero CTLE and the plan's code steps.
 
     The front-end gain puts the 10 dB channel's main cursor at cursor_mv with the VGA at code 8, whatever
-    channel is asked for, so a longer channel arrives smaller as well as more smeared.
+    channel is asked for, so a longer channel arrives smaller as well as more smeared. The d and h1 steps keep
+    the reference DAC's own ratio to the 4.4 mV error step (1.84 and 0.91 mV), which the logic's level scales
+    assume; the plan's round 2 and 1 mV would leave every learned d 8 percent off.
     """
     step = 0.5e-12
     reference = nominal_pulse(10.0, 5, step)
@@ -169,7 +171,7 @@ def nominal(loss_db=10.0, ctle=5, cursor_mv=50.0, lock_code=20, noise_mv=1.5, ji
         corner="nominal", source=f"nominal equations, {loss_db:g} dB channel, CTLE code {ctle}",
         pulse_step=step, pulse_mv=[float(value) for value in pulse], pi_time=pi_time, ctle=ctle,
         vga_reference=8, vga_gain=[float(10 ** (0.44 * (code - 8) / 20)) for code in range(16)],
-        vga_offset_step_mv=2.44, zero_residual=0.055, compression_mv=0.0, d_step_mv=2.0, h1_step_mv=1.0,
+        vga_offset_step_mv=2.44, zero_residual=0.055, compression_mv=0.0, d_step_mv=1.84, h1_step_mv=0.91,
         error_step_mv=4.4, trim_step_mv=-2.5, noise_mv=noise_mv, jitter_ui=jitter_ui,
         notes={"noise": "assumed in the nominal equations", "jitter": "assumed in the nominal equations"})
 

@@ -107,7 +107,7 @@ module rx_regs (
       target      <= 16'h0322;
       d_window    <= 4'd3;
       d_target    <= 6'd25;
-      scale       <= 16'h5e2f;
+      scale       <= 16'h6733;
       pins        <= '0;
       trim_pins   <= '0;
       for (int i = 0; i < 8; i++) override[i] <= '0;

@@ -16,7 +16,7 @@ OUTPUTS = ("reg_rdata", "ctle", "vga", "vga_offset", "zero", "d", "h1", "error",
 DEFAULTS = {train.CONTROL: 0x0001, train.PRBS_WINDOW: 512, train.TIMEOUT: 8000, train.TIMEOUT + 1: 1000,
             train.TIMEOUT + 2: 2000, train.TIMEOUT + 3: 16000, train.TIMEOUT + 4: 8000, train.CTLE: 2,
             train.CDR_START: 16, train.CDR_GAIN: 0x81F5, train.LOCK_BOUND: 32, train.LMS_TIMING: 0x0833,
-            train.ERROR_TARGET: 0x0322, train.D_TARGET: 0x0319, train.LEVEL_SCALE: 0x5E2F, train.CDR_GEAR: 0x00C3}
+            train.ERROR_TARGET: 0x0322, train.D_TARGET: 0x0319, train.LEVEL_SCALE: 0x6733, train.CDR_GEAR: 0x00C3}
 
 
 def report(name, passed, **figures):

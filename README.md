@@ -40,53 +40,78 @@ vdd), LSB first.
 The twelve slicers' signed trim codes (`trim_a_region0_0` and so on) and the sixteen reference levels are
 global nets, because ngspice takes at most 100 ports on a subcircuit.
 
+The logic's top level is `rx_logic` in `rtl/rx_logic.sv` (SystemVerilog, 1 GHz). It takes both phases' 2 GHz
+words, captured on the falling and the rising edge of its clock, and drives every code above. Its register map
+and the training sequence are in `doc/registers.md`.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk, rst_n | in | 1 GHz logic clock (clk1g) and asynchronous reset, active low |
+| a_msb, a_lsb, a_err, b_msb, b_lsb, b_err | in | The 2 GHz words of both phases, index 3 the newest |
+| reg_addr, reg_wdata, reg_write, reg_rdata | in, out | Register port |
+| ctle, vga, vga_offset, zero, d, h1, error, pi | out | Codes, as on rx_top |
+| trim | out | 20 six-bit signed trims: per phase the region, error and each candidate pair's slicer |
+| cal_sel | out | Slicer routed onto its phase's error bit during offset calibration, 0 for none |
+| done, timeout, cal_fail, stage | out | Training status |
+
+## Training
+
+The lane trains itself. After reset the logic calibrates every slicer's offset with the VGA's zero switch on,
+sets the VGA gain, acquires the clock with a baud-rate Mueller-Muller detector on the error slicer, adapts the
+data level d, the DFE tap h1 and the front end's offset by sign-sign LMS, and ends in DONE only on a PRBS31 window
+with no error. Each stage has a time-out in cycles and stops in a flagged TIMEOUT. The CTLE code is a register
+(reset value 2).
+
+The statistical model in `ourea/` offers the logic the same interface at symbol rate (its plant). At each corner
+the model, lane and eye benches make their own block runs on the schematic (front-end pulse through the 10 dB
+channel, VGA gain and offset steps, reference DAC steps, slicer trim step, noise, aperture and regeneration, the
+interpolator's code-to-phase curve and the clock path's delay), build the plant from them, let the RTL train on
+it in Icarus, and hand the codes it ends with to the transistor runs. No code is typed in.
+
 ## Results
 
-Every figure below comes from a schematic run: the leaf cells netlisted from xschem into `build/` with a
-0.15 fF wire load on every net, in ngspice 45 with the ASAP7 BSIM-CMG models. No layout exists, so nothing is
-extracted, and no figure comes from a model yet. The figures are those of the CI run of 2026-12-20 on a clean
-clone (`signoff run signoff/rx.toml`, `build/signoff/rx/spec/values.csv`), except the energy at ss and ff, which
-comes from `signoff sim signoff/rx.toml lane --corner ss` (and `ff`) on the same netlists, and the channel loss,
-which comes from `make test`.
+Every figure below comes from the CI run of @@CI_DATE@@ on a clean clone (`signoff run signoff/rx.toml`,
+`build/signoff/rx/spec/values.csv`). Schematic figures are ngspice runs of the leaf cells netlisted from xschem
+with a 0.15 fF wire load on every net, with the ASAP7 BSIM-CMG models. Model figures come from the statistical
+eye built from that corner's block runs. No layout exists, so nothing is extracted.
 
-| Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|
-| Symbol errors, 127-symbol PRBS7 through the 10 dB channel | 0 | 19 (not met) | 59 (not met) | 0 | lane bench (`make lane`; `signoff run`), codes chosen at tt |
-| Symbols compared | 127 | 127 | 127 | at least 127 | lane bench |
-| Energy of the analog path with clock buffers | 0.172 pJ/bit | 0.132 pJ/bit | 0.236 pJ/bit | at most 0.6 at tt | lane bench, supply current over the compared symbols |
-| CTLE boost at 8 GHz over DC, code 5 | 9.94 dB | 9.89 dB | 8.31 dB | at least 6 dB | `benches/ctle.sp` |
-| Largest interpolator step | 2.54 ps | 2.84 ps | 3.58 ps | at most 4 ps | `benches/pi.sp` |
-| Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | `benches/pi.sp` |
-| Slicer offset after trim, 20 seeds | 20.9 mV | 21.8 mV | 7.2 mV | at most 12 mV (not met) | `benches/slicer_trim.py` |
-| Channel loss at 8 GHz, SPICE model | 10.003 dB (13.006 dB for the 13 dB channel) | | | 10.0 +- 0.1 dB | `tests/test_channel.py` |
+@@RESULTS@@
 
-At ss and ff the lane runs with the codes and interpolator code chosen at tt, and misses. The eye rows, the
-model rows, the logic and the flow are not built yet; `signoff/pending` lists each with its reason. A lane run
-of 127 symbols is a short run: it shows those symbols decided, and proves no error rate.
+A lane run of 127 symbols is a short run: it shows those symbols decided, and proves no error rate. The model's
+SER is an estimate with the noise and jitter that the model bench prints on every run (at tt 2.37 mV rms at the
+slicer input and 0.0026 UI rms). The trained codes at each corner are printed by the lane bench. Rows not met
+stand in `signoff/pending` with their reason; the recorded attempts on missed rows are under `doc/attempts/`.
 
-The design review runs at tt (`make review-NAME`) are recorded in `doc/design_review.rst`.
+The design review runs (`make review-NAME`) are recorded in `doc/design_review.rst`.
 
 ## Set-up
 
-You need the machine's EDA tools on the PATH (ngspice 45 with OSDI, xschem, Python 3.11, make) and the kit under
-`$PDK_ROOT`. The sign-off tool `signoff` must also be on the PATH: the project does not ship it. Two commands
-do all the set-up on a fresh machine. The first runs the lane at tt on the 10 dB channel, the second passes the
-tests:
+You need the machine's EDA tools on the PATH (ngspice 45 with OSDI, xschem, Icarus Verilog, Yosys, Python 3.11,
+make) and the kit under `$PDK_ROOT`. The sign-off tool `signoff` must also be on the PATH: the project does not
+ship it. Two commands do all the set-up on a fresh machine. The first runs the block runs, the training and the
+lane at tt on the 10 dB channel, the second passes the tests:
 
 ```
 make lane
 make test
 ```
 
-`make lane` installs the Python packages of `requirements.txt`, netlists the leaf cells into `build/`, builds
-the channels, and runs the lane bench at tt (`CORNER=ss make lane` for another corner). It prints
-`symbol_errors`, `symbols_compared` and `energy_pj_per_bit`.
+`make lane` installs the Python packages of `requirements.txt` (cocotb among them), netlists the leaf cells into
+`build/`, builds the channels, and runs the lane bench at tt (`CORNER=ss make lane` for another corner). It prints
+`symbol_errors`, `symbols_compared`, `energy_pj_per_bit` and `model_error_pct`.
 
-## Codes
+## Recorded runs
 
-The lane runs with the codes in `benches/lane_codes.toml`. They are chosen from the block benches (ctle, vga,
-refdac, interpolator) and from the lane's own sampling-phase check at tt, until the training logic finds them
-on the model; that logic is not written yet.
+These runs are longer than CI allows, or record a figure for the documents. Each writes into `build/`.
+
+| Target | Run |
+|---|---|
+| `make model-record CORNER=ss`, then `make model-plots` | Model bench at ss, recorded into `tests/cases/model_ss*.json`; bathtub and eye PNGs in `doc/` |
+| `make training-trace` | RTL training on the recorded tt plant, trace in `doc/training_trace.png` |
+| `make eye-scan CORNER=ss CODES=FILE` | The front end's eye at all 64 interpolator codes |
+| `make lane-mismatch` | Lane at ss with one fixed mismatch seed on every device, trained on that seed's offsets |
+| `make crossed-corners` | Each block's shortest bench at the crossed corners, recorded in `doc/crossed_corners.md` |
+| `make rtl-check` | Yosys (read_slang) synthesis of the RTL, failing on a latch, an initial value or a delay |
 
 ## Sign-off
 
@@ -97,11 +122,11 @@ part and review case not met or not built yet, with its reason. CI (`.ci/run`) i
 everything from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`.
 
-The configuration also plants one fault: `tests/faults/ctle_switch_on_wrong_bit.patch` wires the switches of
-the largest CTLE capacitor to the wrong code bit, and the ctle bench must then miss its boost row.
+The configuration plants two faults, each of which its row must catch: `tests/faults/ctle_switch_on_wrong_bit.patch`
+wires the switches of the largest CTLE capacitor to the wrong code bit (ctle_boost), and
+`tests/faults/logic_detector_sign.patch` swaps the sign of the Mueller-Muller detector (logic_failures).
 
-A whole CI run on a clean clone took 968 s (16 minutes) of wall time on this 8-core machine, most of it the three
-lane runs (one a corner, about 14 minutes each) in parallel.
+@@CI_TIME@@
 
 ## Documents
 
@@ -109,5 +134,10 @@ lane runs (one a corner, about 14 minutes each) in parallel.
 |---|---|
 | `doc/design_review.rst` | Each review finding, its fix, and the test or run that covers it |
 | `doc/failures.md` | Each design failure met so far, with its cause and fix |
-| `doc/attempts/slicer_offset.md` | The recorded attempts on the missed slicer offset row |
+| `doc/registers.md` | The logic's register map and training sequence |
+| `doc/crossed_corners.md` | Every block's shortest bench at the crossed corners |
+| `doc/lane_run_time.md` | The lane's simulator settings, with the runs that chose them |
+| `doc/attempts/` | The recorded attempts on the missed rows (slicer offset, model SER) |
 | `doc/channel_loss.png` | Loss of the 10 dB and 13 dB channels (generated by `python3 -m ourea.channel --plot`) |
+| `doc/model_bathtub_ss.png`, `doc/model_eye_ss.png` | Model bathtub and eye at ss (generated by `make model-plots`) |
+| `doc/training_trace.png` | Codes against cycles of one training (generated by `make training-trace`) |

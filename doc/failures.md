@@ -106,6 +106,8 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | The CDR ran away at +200 ppm during acquisition | The proportional step (1/16 code) was smaller than the 0.1 code a cycle of drift, so the integral wound up the wrong way | Acquisition runs with wide gains (1/2 and 1/256) and applies the integral every cycle |
 | Trims found on the plant doubled the slicer offsets on transistors (seed 3 at ss: b_region0 +75 mV at its trained trim) | A positive trim code raises the slicer cell's threshold, while the plant added trim times step to the input | The plant's trim step is signed and taken from the block runs (-3.18 mV a code at tt), and the calibration moves the code up when a block has too many ones |
 | Training on the transistors' pulse left h1 at zero with -5 mV of real tap, and the model's SER with 0.15 UI of margin was 0.136 at tt | CTLE code 5 over-equalises the 10 dB channel on transistors (h1 -6.5 mV and h2 -4.4 mV at the pulse peak) | The register block comes out of reset at CTLE code 2, where the Mueller-Muller lock has h1 = +0.55 mV and h2 = -1.2 mV |
+| The interpolator code drifted to 30 during adaptation, and +200 ppm ended in a time-out | Acquisition's integral step of 1/256 left the frequency estimate about 0.012 code a cycle off at hand-over, while tracking used only 4 of 16 cycles for R0 with a 1/16 step; with R0 fixed at the target, every +3 sample lay below it once the code was two codes late, so the detector was blind on that side | Acquisition ends on a block with finer gains (CDR_GEAR), R0 is pulled 3 codes in for acquisition, R0 windows take 20 of 32 cycles, and tracking uses 1/32 and 2^-15 |
+| The interpolator code spun through every code at ff and the PRBS check timed out | The front end's gain at ff is short of the target even at VGA code 15, so no +3 sample reached R0 and the detector saw nothing | Coarse gain lowers the reference one code a block while the VGA sits at code 15 and too few samples lie above it (at most 12 codes); ff then trains to DONE at code 24 |
 
 ## Block runs and model
 
@@ -116,3 +118,12 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | The hold run at ss read the wrong edges | The clock path was still settling 1 ns after a uic start | It settles for 1.5 ns |
 | The slicer's integrating capacitance read 0.74 fF at tt and 0.40 fF at ss | Instantaneous current over slope | A charge-based estimate, 2.4 fF at both |
 | Stepping all 64 interpolator codes through ckbuf in one run lost and added ck edges | ckbuf drops and adds edges at a code change (second review, case 3) | One run a code for the interpolator, and the ckbuf delay from one code |
+
+## Bench runs at the corners
+
+| Failure | Cause | Fix |
+|---|---|---|
+| ngspice stopped with "out of memory" on the behavioural lane of the tests | `.options klu`, adopted for its 12 percent on transistors | The lane deck leaves KLU out and keeps the 1.5 ps largest step |
+| slicer_th and decode_demux failed their operating point at slow and cold (crossed corner) | Latches with no defined state at the operating point | Not mended in the benches; copies with a 40 ps supply ramp run, and the blocks work there |
+| decode_demux printed PASS with no data at a failed start | The bench's own check counts only the words it read | Not mended; the crossed-corner target also reads ngspice's error lines |
+| The eye's settling check compared each sample with the wrong repeat | 127 is odd, so a sample's repeat one pattern later falls on the other phase, whose edge can come earlier | The repeat is the nearest sample in time |

@@ -18,7 +18,7 @@ running, and in TIMEOUT every code is held.
 | Stage | Name | Ends when | Skipped when |
 |---|---|---|---|
 | 1 | Offset calibration | every slicer trim has settled | all 20 trims are pinned |
-| 2 | Coarse gain | 24 to 40 of 256 error bits are set, on the second reversal, or at either end of the VGA range | VGA is pinned |
+| 2 | Coarse gain | 24 to 40 of 256 error bits are set, on the second reversal, or at either end of the VGA range (at code 15 the reference first steps down, see below) | VGA is pinned |
 | 3 | CDR acquisition | early and late votes differ by at most LOCK_BOUND in two successive blocks of 256 updates | PI is pinned |
 | 4 | Adaptation | the estimates of d and h1 have each reversed direction eight times | d and h1 are both pinned |
 | 5 | PRBS check | a whole PRBS_WINDOW of words is checked with no error | never |
@@ -29,6 +29,10 @@ each block of 64 decisions towards an even split of ones and zeros. After the se
 whichever of the two reversal codes left its count nearer to 32. If a slicer would have to step beyond the ends of
 its trim range (-32 and +31), cal_fail is set and the stage times out at once. When only one phase of a slicer is
 pinned, the other phase is still calibrated.
+
+In stage 2, when the VGA is at code 15 and too few error bits are set, the error reference steps down one code a
+block instead, at most 12 codes, so that a front end whose gain falls short (ff) still puts +3 samples above R0
+for the clock recovery. The pattern levels start from the lowered reference.
 
 Stage 3 runs the clock recovery loop on R0 alone, which is held ERROR_TARGET.offset codes below the error target.
 Past the lock point the main cursor falls, and with R0 at the +3 level every +3 sample there would lie below it,
@@ -68,7 +72,7 @@ still uses the signed estimate, so the stage ends normally.
 | 0x0D | LMS_TIMING | read-write | 0x0833 | [3:0] settle cycles, [7:4] r0_share, the length of an R0 window in pattern windows, [13:8] window cycles |
 | 0x0E | ERROR_TARGET | read-write | 0x0322 | [6:0] error code of 3d at the target level, used by stages 2 and 3, [11:8] offset, the codes by which stage 3 holds R0 below it |
 | 0x0F | D_TARGET | read-write | 0x0319 | [5:0] target d code, [11:8] half-width of the d window in codes |
-| 0x10 | LEVEL_SCALE | read-write | 0x5E2F | [7:0] d scale, [15:8] h1 scale, in 1/256 of a code per error code of the level sums |
+| 0x10 | LEVEL_SCALE | read-write | 0x6733 | [7:0] d scale, [15:8] h1 scale, in 1/256 of a code per error code of the level sums |
 | 0x11 | CDR_GEAR | read-write | 0x00C3 | [3:0] proportional shift, [7:4] integral shift of the clock recovery loop in the second block of stage 3 |
 | 0x20 to 0x27 | override | read-write | 0x0000 | [15] pin, [6:0] value of VGA, VGA offset, zero, d, h1, error, PI and cal_sel, in that order |
 | 0x28 to 0x2F | code | read-only | | the code on each of the same eight ports |
@@ -84,14 +88,17 @@ A pinned code is driven from its override value and is left alone by its stage. 
 may still move, or is skipped as shown in the training table. Note that pinning the error code takes the
 reference away from stages 2 to 4, so those stages can then only end on their time-outs.
 
-The scales convert the level sums into DAC codes. With the reference DAC steps of 2 mV for d, 1 mV for h1 and
-4.4 mV for the error level, d = 0.183 × (R(+3,+3) + R(+3,-3) - R(-3,-3) - R(-3,+3)), which is 47/256, and
-h1 = 0.367 × (R(+3,+3) - R(+3,-3) - R(-3,-3) + R(-3,+3)), which is 94/256. You must change both scales if the DAC
-steps change.
+The scales convert the level sums into DAC codes, d = scale_d / 256 × (R(+3,+3) + R(+3,-3) - R(-3,-3) -
+R(-3,+3)) and h1 = scale_h1 / 256 × (R(+3,+3) - R(+3,-3) - R(-3,-3) + R(-3,+3)), with each scale equal to
+256 × error step / (12 × d or h1 step). The reset values (51 and 103) come from the steps that the block runs
+measure at tt at the slicer inputs (1.809 mV for d, 0.894 mV for h1 and 4.316 mV for the error level); the
+ratios move by at most 3 percent at ss and ff. The plan's nominal steps (2, 1 and 4.4 mV) would give 47 and 94,
+which leave d about 8 percent low on the circuit. You must change both scales if the DAC steps change.
 
 ## Training trace
 
 The training trace figure beside this guide (training_trace.png) and its data (training_trace.csv) are generated.
-`make training-trace` trains the RTL with ourea.train on the nominal plant (model, not schematic) at seed 1,
-records the codes every eight cycles and draws them against the cycle count. You should rerun it whenever the RTL
-or the plant changes.
+`make training-trace` trains the RTL with ourea.train at seed 1 on the plant of the recorded tt model bench
+(`make model-record CORNER=ss` records ss; `CORNER=tt` records the tt plant it uses), which the model built from
+schematic block runs at tt, records the codes every eight cycles and draws them against the cycle count. You
+should rerun it whenever the RTL or the plant changes.

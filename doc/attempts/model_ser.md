@@ -1,0 +1,34 @@
+# Model SER with 0.15 UI of margin: attempts
+
+The specification's row binds the estimated SER to 1e-6 over the sampling phases within 0.15 UI of the trained
+phase, on the 10 dB channel, at every corner (model.ser of the model bench). Each figure below is a model
+figure from the statistical eye (`ourea/model.py`), built from block runs on the schematic at that corner and
+taken at the codes that the RTL found when it trained on the plant (`python3 -m ourea.bench model`).
+
+## Attempt 1: CTLE code 5
+
+The first closure ran the CTLE at code 5. The block runs show that code 5 over-equalises the 10 dB channel on
+transistors: at the pulse peak h1 is -6.5 mV and h2 -4.4 mV at tt, the residual tail beyond h1 adds up to 10.7 mV
+at tt and 15.5 mV at ss, and the unsigned h1 code stays at zero. The Mueller-Muller lock sits on the early side of
+an eye that closes within 0.1 UI.
+
+| Corner | model.ser | SER at the trained phase | Run |
+|---|---|---|---|
+| tt | 0.136 | 1.9e-16 | block runs and the model at the development codes (interpolator code at h1 = h-1) |
+| ss | 0.084 | 1.3e-5 | the same |
+
+## Attempt 2: CTLE code 2 out of reset
+
+A scan of the pulse at CTLE codes 0 to 5 at tt (block runs of the front end, pad to held node) gave at the
+Mueller-Muller lock h1 of 3.74, 1.70, 0.55, 0.09, 0.35 and 0.08 mV and h2 of 0.66, -0.00, -1.17, -2.66, -4.33
+and -5.83 mV. Code 2 leaves a small positive h1 for the DFE and the smallest tail with most of the gain, so the
+register block now comes out of reset at code 2.
+
+| Corner | model.ser | SER at the trained phase | Noise, jitter assumed | Run |
+|---|---|---|---|---|
+| tt | 6.2e-9 | 4.7e-22 | 2.37 mV, 0.0026 UI | `signoff sim signoff/rx.toml model --corner tt` |
+| ss | 6.7e-4 | 2.9e-13 | 2.56 mV, 0.0046 UI | `make model-record CORNER=ss` |
+
+The row is met at tt and missed at ss. The eye bench at ss shows why on transistors: the trained code sits
+late in the eye, which opens about 10 interpolator codes (0.3 UI) before it and closes about 5 codes (0.15 UI)
+after it, so the late half of the margin reaches the eye's edge.
