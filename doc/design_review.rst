@@ -38,7 +38,8 @@ Findings of the first review
      - Error slicer on the held node at ckd; VGA output at mid-supply; T/H time constant at most 8 ps at ss
      - ``make review-held_skew``: -0.82 ps (-0.013 UI) at tt, +0.10 ps at ss and -1.52 ps at ff, against 0.05 UI
        (3.1 ps). T/H time constant 6.5 ps at ss (``benches/slicer_th.sp``). Trained code against the centre of
-       the transistor eye at ss: @@EYE_OFFSET@@ codes (eye bench, limit one code).
+       the transistor eye at ss: 1.62 codes late (eye bench), against one code; held in ``signoff/pending`` as
+       ``review-trained-code``.
    * - 3
      - The hold window is fixed while ckd and the candidates slow down at ss
      - serious
@@ -90,7 +91,8 @@ Findings of the first review
      - Eye bench as an interpolator-code scan; lane run with a tail
      - The lane runs 1.6 ns past the last compared symbol and prints symbols_compared (127 at every corner).
        Eye bench at ss with the trained codes, five codes from the trained one -12 to +8, the candidates'
-       thresholds with the trained h1: @@EYE@@. The measurement has known-eye tests (``tests/test_eye.py``).
+       thresholds with the trained h1: 61.2 mV high at the trained code and 0.447 UI wide (open from
+       -17.2 to +10.7 ps). The measurement has known-eye tests (``tests/test_eye.py``).
    * - 10
      - a(k) captured on a ck edge misses its valid window at ss or ff
      - moderate
@@ -103,7 +105,8 @@ Findings of the first review
      - A 0.25 UI noiseless eye leaves nothing for 0.15 UI of SER margin plus interpolator dither
      - moderate
      - Budget at least 0.4 UI of noiseless width
-     - Model bench (model.ser, worst SER within 0.15 UI of the trained phase): @@MODEL_SER@@. Bathtub at ss in
+     - Model bench (model.ser, worst SER within 0.15 UI of the trained phase): 2.0e-10 at tt and 6.7e-4 at ss
+       (``make model-record``), so the row is missed at ss (``doc/attempts/model_ser.md``). Bathtub at ss in
        ``doc/model_bathtub_ss.png`` (``make model-plots``, from the recorded model bench at ss), with the noise
        and jitter it assumes in its title.
 
@@ -150,13 +153,14 @@ Cases of the second review
        region latches as symbol errors in the model
      - Block runs: regeneration time constant 1.89 ps at tt and 4.65 ps at ss, ckd 50.0 and 69.8 ps after ck,
        so an enable is still unsettled at ckd only below 0.0029 mV (tt) and 0.026 mV (ss) of overdrive. The
-       model counts those as coin tosses: @@META@@ at the trained phase (model).
+       model counts those as coin tosses: 6.3e-39 at tt and 3.3e-10 at ss at the trained phase (model).
    * - 5
      - The 2 GHz bus has no defined timing against the 1 GHz logic clock
      - moderate
      - Launch the bus half a 2 GHz period away from the logic's capture edges; measure its earliest and latest
        change against the 1 GHz clock at ss and ff and use them as the flow's input delays
-     - Lane bench, bus changes after the last edge of clk1g (rx_deser captures on both edges): @@BUS@@. The
+     - Lane bench, bus changes after the last edge of clk1g (rx_deser captures on both edges): 13.7 to 77.6 ps at tt, 18.7 to 457.8 ps at ss and 10.8 to 449.4 ps
+       at ff, so at ss and ff a bus bit can change 42 to 51 ps before a capture edge. The
        flow that takes them as input delays is not written (``bench-flow``).
 
 Third round: training and corner closure

@@ -172,27 +172,17 @@ def eye_span(phases, heights):
     heights = np.asarray(heights, dtype=float)
     if phases.shape != heights.shape or phases.ndim != 1 or not len(phases):
         raise ValueError(f"phases and heights differ in shape or are empty ({phases.shape} and {heights.shape})")
-    if np.any(np.diff(phases) <= 0):
-        raise ValueError("phases must increase")
-    best = int(np.argmax(heights))
-    if heights[best] <= 0:
+    if len(phases) == 1:
+        span = None if heights[0] <= 0 else (0.0, 0.0, (False, False))
+    else:
+        span = measure.open_span(phases, heights)
+    if span is None:
         return None
-
-    # Walk out to the first closed point each side
-    left = best
-    while left > 0 and heights[left - 1] > 0:
-        left -= 1
-    right = best
-    while right < len(heights) - 1 and heights[right + 1] > 0:
-        right += 1
-    if left == 0 or right == len(heights) - 1:
-        side = "earliest" if left == 0 else "latest"
+    low, high, (closed_low, closed_high) = span
+    if not (closed_low and closed_high):
+        side = "earliest" if not closed_low else "latest"
         raise ValueError(f"the eye is still open at the {side} code scanned; scan further to bracket its edge")
-
-    # Interpolate the zero crossings
-    low = phases[left - 1] + (phases[left] - phases[left - 1]) * -heights[left - 1] / (heights[left] - heights[left - 1])
-    high = phases[right] + (phases[right + 1] - phases[right]) * heights[right] / (heights[right] - heights[right + 1])
-    return float(low), float(high)
+    return low, high
 
 
 def code_eyes(runs, sent, thresholds, trained):

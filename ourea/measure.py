@@ -204,14 +204,27 @@ def eye_width(phases, heights, ui):
     An edge that does not close within the sweep is taken at the sweep's end, so the
     sweep must reach past both edges for a true width.
     """
+    if ui <= 0:
+        raise ValueError(f"UI {ui} must be positive")
+    span = open_span(phases, heights)
+    if span is None:
+        return 0.0
+    low, high, _ = span
+    return float((high - low) / ui)
+
+
+def open_span(phases, heights):
+    """Edges of the open span around the best phase, and whether each was closed within the sweep.
+
+    Each edge lies where the height crosses zero, interpolated linearly between phases; an edge that no phase
+    closes is taken at the sweep's end. None when no phase is open.
+    """
     phases, heights = _pair(phases, heights)
     if np.any(np.diff(phases) <= 0):
         raise ValueError("phases must increase")
-    if ui <= 0:
-        raise ValueError(f"UI {ui} must be positive")
     best = int(np.argmax(heights))
     if heights[best] <= 0:
-        return 0.0
+        return None
 
     # Walk out to each closed phase
     left = best
@@ -230,7 +243,7 @@ def eye_width(phases, heights, ui):
     if right < len(heights) - 1:
         high = phases[right] + (phases[right + 1] - phases[right]) * (
             heights[right] / (heights[right] - heights[right + 1]))
-    return float((high - low) / ui)
+    return float(low), float(high), (left > 0, right < len(heights) - 1)
 
 
 def energy_pj_per_bit(time, current, vdd, start, stop, bits):

@@ -48,7 +48,7 @@ def main(argv):
         print(f"training_trace: {error}", file=sys.stderr)
         return 1
     print(f"training_trace: {len(rows)} rows up to cycle {rows[-1]['cycle']}")
-    plot(rows, argv[1], "RTL training on the nominal plant (model), make training-trace, seed 1")
+    plot(rows, argv[1], "RTL training on the tt plant from schematic block runs (model), make training-trace, seed 1")
     print(f"training_trace: wrote {argv[1]}")
     return 0
 

@@ -26,9 +26,13 @@ register block now comes out of reset at code 2.
 
 | Corner | model.ser | SER at the trained phase | Noise, jitter assumed | Run |
 |---|---|---|---|---|
-| tt | 6.2e-9 | 4.7e-22 | 2.37 mV, 0.0026 UI | `signoff sim signoff/rx.toml model --corner tt` |
+| tt | 2.0e-10 | 1.5e-25 | 2.37 mV, 0.0026 UI | `make model-record CORNER=tt` |
 | ss | 6.7e-4 | 2.9e-13 | 2.56 mV, 0.0046 UI | `make model-record CORNER=ss` |
 
-The row is met at tt and missed at ss. The eye bench at ss shows why on transistors: the trained code sits
-late in the eye, which opens about 10 interpolator codes (0.3 UI) before it and closes about 5 codes (0.15 UI)
-after it, so the late half of the margin reaches the eye's edge.
+The row is met at tt and missed at ss. The bathtub at ss (`doc/model_bathtub_ss.png`) falls to 2e-10 at the
+trained phase but reaches 1e-6 only from -0.12 to +0.06 UI, so the trained phase sits late in the eye and the
+late half of the margin meets the eye's edge. The eye bench at ss sees the same on transistors: the inner eye is
+open from about 10 interpolator codes before the trained code to about 5 codes after it.
+
+A third attempt would move the sampling phase off the Mueller-Muller lock toward the eye's centre by a
+programmable offset in the clock recovery, or flatten the late edge of the pulse at ss. Neither is made yet.
