@@ -69,7 +69,12 @@ Findings of the first review
      - LMS on +3 and -3 pattern levels, whose mean drives the VGA offset trim
      - Logic bench, cases ``offset_positive`` and ``offset_negative``: a +20 and -20 mV front-end offset is
        trimmed to 0.48 and 1.96 mV (VGA offset codes -8 and +9). The fixed-seed mismatch lane at ss
-       (``make lane-mismatch``): @@MISMATCH@@.
+       (``make lane-mismatch``, seed 3): the front end's +33.0 mV offset at VGA code 8 is trimmed by VGA offset
+       code -13 (-30.9 mV on the plant). The region and error slicers are left within 13 mV on transistors. The
+       candidates, which take their middle pair's trim, are left up to 40 mV off, 20 mV more than the plant
+       predicts, because the slicer trim is not linear (``rx:spec:slicer_offset``). The held-node inner eye at
+       the candidates' instant is 54.4 mV, and 29 of 127 symbols are decided wrong, against 12 on the nominal
+       lane at ss.
    * - 7
      - A candidate reference switched through a transmission-gate tree cannot settle in 13 ps at ss
      - serious
@@ -180,7 +185,12 @@ Third round: training and corner closure
      - serious
      - A mismatch lane first measures the slicer and front-end offsets at its seed on transistors and loads
        them into the plant
-     - ``make lane-mismatch`` (ss, seed 3): @@MISMATCH@@.
+     - ``make lane-mismatch`` (ss, seed 3): the front end's +33.0 mV offset at VGA code 8 is trimmed by VGA
+       offset code -13 (-30.9 mV on the plant). The region and error slicers are left within 13 mV on
+       transistors. The candidates, which take their middle pair's trim, are left up to 40 mV off, 20 mV more
+       than the plant predicts, because the slicer trim is not linear (``rx:spec:slicer_offset``). The held-node
+       inner eye at the candidates' instant is 54.4 mV, and 29 of 127 symbols are decided wrong, against 12 on
+       the nominal lane at ss.
    * - 13
      - CDR acquisition never ends under a frequency offset
      - serious

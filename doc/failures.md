@@ -108,6 +108,7 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | Training on the transistors' pulse left h1 at zero with -5 mV of real tap, and the model's SER with 0.15 UI of margin was 0.136 at tt | CTLE code 5 over-equalises the 10 dB channel on transistors (h1 -6.5 mV and h2 -4.4 mV at the pulse peak) | The register block comes out of reset at CTLE code 2, where the Mueller-Muller lock has h1 = +0.55 mV and h2 = -1.2 mV |
 | The interpolator code drifted to 30 during adaptation, and +200 ppm ended in a time-out | Acquisition's integral step of 1/256 left the frequency estimate about 0.012 code a cycle off at hand-over, while tracking used only 4 of 16 cycles for R0 with a 1/16 step; with R0 fixed at the target, every +3 sample lay below it once the code was two codes late, so the detector was blind on that side | Acquisition ends on a block with finer gains (CDR_GEAR), R0 is pulled 3 codes in for acquisition, R0 windows take 20 of 32 cycles, and tracking uses 1/32 and 2^-15 |
 | The lane at ss decided 16 symbols wrong, the +2d threshold 0.4 mV from the highest +1 sample at the candidates' instant | The level scales assumed the plan's DAC steps (error over d 2.2), while the circuit's ratio is 2.39 at tt and 2.46 at ss, so the learned d was 8 to 12 percent low | LEVEL_SCALE comes out of reset at the ratio the block runs measure at tt (d 51/256, h1 103/256); at ss the nearest sample is now 12.7 mV from its threshold |
+| The lane at ss still decided 12 symbols wrong with every held sample at least 12.7 mV from its threshold at ckd, each a +1 after a negative symbol decided as +3 | A probe run (phase B's held node, enables and candidate outputs) shows the T/H reconnecting about 21 ps after ckd, the held node moving by up to 200 mV by ckd + 30 ps, and the candidates resolving 23 to 32 ps after ckd; a candidate still regenerating then follows the next symbol or keeps its last decision | Not mended: the hold must end later at ss, or the candidates resolve sooner (review-corners) |
 | The interpolator code spun through every code at ff and the PRBS check timed out | The front end's gain at ff is short of the target even at VGA code 15, so no +3 sample reached R0 and the detector saw nothing | Coarse gain lowers the reference one code a block while the VGA sits at code 15 and too few samples lie above it (at most 12 codes); ff then trains to DONE at code 24 |
 
 ## Block runs and model

@@ -28,8 +28,10 @@ register block now comes out of reset at code 2.
 |---|---|---|---|---|
 | tt | 2.0e-10 | 1.5e-25 | 2.37 mV, 0.0026 UI | `make model-record CORNER=tt` |
 | ss | 6.7e-4 | 2.9e-13 | 2.56 mV, 0.0046 UI | `make model-record CORNER=ss` |
+| ff | 0.034 | 1.1e-14 | 2.30 mV, 0.0016 UI | CI run on a clean clone (model bench at ff) |
 
-The row is met at tt and missed at ss. The bathtub at ss (`doc/model_bathtub_ss.png`) falls to 2e-10 at the
+The row is met at tt and missed at ss and ff. At ff the front end is short of gain even at VGA code 15 (main
+cursor 45 mV at the trained phase), so the coarse gain lowers the reference and the eye is smaller. The bathtub at ss (`doc/model_bathtub_ss.png`) falls to 2e-10 at the
 trained phase but reaches 1e-6 only from -0.12 to +0.06 UI, so the trained phase sits late in the eye and the
 late half of the margin meets the eye's edge. The eye bench at ss sees the same on transistors: the inner eye is
 open from about 10 interpolator codes before the trained code to about 5 codes after it.
