@@ -217,3 +217,34 @@ Third round: training and corner closure
      - The eye bench runs five codes (trained -12, -6, 0, +4, +8) at once and interpolates each edge from the
        measured phase of each code; ``make eye-scan`` runs all 64. Block runs take about 8 to 10 CPU minutes a
        corner and a training about half a minute. CI's wall time is in the README.
+
+Change after the third round: the CTLE code in training
+-------------------------------------------------------
+
+The training now raises the CTLE code during coarse gain, which changes the plan's Training section, so the
+change was worked through the same way: each failing case it could bring, and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 17
+     - At ff the CTLE's degeneration zero moves up with the smaller passives, so at the reset code the front end
+       is short of both boost and gain. The VGA sits at code 15 and model.ser is 0.034.
+     - serious
+     - Coarse gain raises the CTLE one code above its register's base code when the VGA is at code 15 and too
+       few error bits are set, before it lowers the reference. At most CTLE[6:4] codes are added (one out of
+       reset), so tt and ss, whose VGA stays below code 15, keep code 2.
+     - Logic bench, case ``gain_short``: a plant short of gain at VGA code 15 ends DONE at the raised code. Model
+       bench at ff: trained CTLE code 3, model.ser 2.6e-10 (model), against 0.034 at code 2.
+   * - 18
+     - A raised code that the block runs did not measure would let the plant answer with another code's pulse
+     - serious
+     - The block runs measure the pulse at every code the training can reach from reset (the register block's
+       reset code and raise limit), and the plant stops with an error at any other code
+     - ``tests/test_plant.py``: the plant follows the code among its pulses and fails at a code without one.

@@ -1,9 +1,12 @@
 """Model, lane and eye benches"""
 import argparse
+import fcntl
+import hashlib
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ourea import plant
@@ -11,24 +14,49 @@ from ourea import plant
 ROOT = Path(__file__).resolve().parent.parent
 TRAINING_SEED = 1
 TRACKING_PPM = (200, 400, 800)
+SHARED = ROOT / "build" / "blocks"
 
 
 def reset_ctle():
-    """The CTLE code the register block comes out of reset with, which the block runs must use."""
+    """The CTLE codes the training can end at: the register block's reset code and the codes coarse gain may
+    raise it to, which the block runs must cover."""
     text = (ROOT / "rtl" / "rx_regs.sv").read_text()
-    found = re.search(r"CTLE_RESET\s*=\s*3'd(\d)", text)
-    if not found:
-        sys.exit("bench: no CTLE_RESET in rtl/rx_regs.sv")
-    return int(found[1])
+    found = [re.search(rf"{name}\s*=\s*3'd(\d)", text) for name in ("CTLE_RESET", "CTLE_RAISE_RESET")]
+    if not all(found):
+        sys.exit("bench: no CTLE_RESET or CTLE_RAISE_RESET in rtl/rx_regs.sv")
+    reset, raise_limit = (int(match[1]) for match in found)
+    return reset, list(range(reset + 1, min(7, reset + raise_limit) + 1))
 
 
 def block_runs(folder, header, cells, corner):
-    """Every block figure the plant needs, measured at this corner."""
+    """Every block figure the plant needs, measured at this corner.
+
+    The lane, model and eye benches of one corner need the same block runs, so the first to arrive makes them
+    and the others wait for its result. The result is kept under build/blocks by a hash of every input: the
+    corner header, the cells, the channels and the model's sources.
+    """
     from ourea import blocks
 
-    ctle = reset_ctle()
-    print(f"bench: block runs at {corner} with the reset CTLE code {ctle}, in {folder}", flush=True)
-    parameters = blocks.measure(folder, header, cells, codes=plant.Codes(ctle=ctle), corner=corner)
+    ctle, raised = reset_ctle()
+    folder.mkdir(parents=True, exist_ok=True)
+    key = hashlib.sha256()
+    sources = sorted((ROOT / "ourea").glob("*.py")) + sorted((ROOT / "build" / "channel").glob("*.sp"))
+    for text in [Path(header).read_text(), Path(cells).read_text(), f"{corner} {ctle} {raised}"] + \
+            [path.read_text() for path in sources]:
+        key.update(text.encode())
+    shared = SHARED / f"{corner}-{key.hexdigest()[:16]}"
+    shared.mkdir(parents=True, exist_ok=True)
+    with open(shared / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (shared / "parameters.json").is_file():
+            parameters = plant.Parameters.load(shared / "parameters.json")
+            print(f"bench: block runs at {corner} made by another bench, from {shared}", flush=True)
+        else:
+            print(f"bench: block runs at {corner} with the reset CTLE code {ctle} and the pulse at "
+                  f"{', '.join(str(code) for code in raised) or 'no other code'}, in {folder}", flush=True)
+            parameters = blocks.measure(folder, header, cells, codes=plant.Codes(ctle=ctle), corner=corner,
+                                        other_ctle=raised)
+            parameters.save(shared / "parameters.json")
     parameters.save(folder / "parameters.json")
     print(f"bench: plant parameters in {folder / 'parameters.json'}", flush=True)
     return parameters
@@ -48,19 +76,24 @@ def train(folder, parameters_path, parameters):
     if not training_run(folder, parameters_path):
         sys.exit(f"bench: training did not reach DONE; see {folder}")
     codes = plant.Codes.from_toml((folder / "codes.toml").read_text())
-    if codes.ctle != parameters.ctle:
-        sys.exit(f"bench: the training ended at CTLE code {codes.ctle}, but the block runs were made at {parameters.ctle}")
     print(f"bench: trained codes ctle {codes.ctle}, vga {codes.vga}, vga_offset {codes.vga_offset}, d {codes.d}, "
           f"h1 {codes.h1}, error {codes.error}, pi {codes.pi}", flush=True)
-    return codes
+    try:
+        return codes, parameters.at_ctle(codes.ctle)
+    except ValueError as error:
+        sys.exit(f"bench: the training ended at CTLE code {codes.ctle}: {error}")
 
 
 def tracked_ppm(folder, parameters_path):
     """Largest frequency offset of TRACKING_PPM at which training reaches DONE at both signs, 0 if none."""
     tracked = 0
     for ppm in TRACKING_PPM:
-        if not all(training_run(folder / f"ppm{sign * ppm:+d}", parameters_path, sign * ppm) for sign in (1, -1)):
-            break
+
+        # Train at both signs at once, each in its own process
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            runs = [pool.submit(training_run, folder / f"ppm{sign * ppm:+d}", parameters_path, sign * ppm) for sign in (1, -1)]
+            if not all(run.result() for run in runs):
+                break
         tracked = ppm
     print(f"bench: the CDR tracks {tracked} ppm at both signs (tried {', '.join(str(ppm) for ppm in TRACKING_PPM)})", flush=True)
     return tracked
@@ -84,7 +117,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD") or corner.corners()[args.corner]["vdd"])
 
     parameters = block_runs(folder / "blocks", args.header, args.cells, args.corner)
-    codes = train(folder / "train", folder / "blocks" / "parameters.json", parameters)
+    codes, parameters = train(folder / "train", folder / "blocks" / "parameters.json", parameters)
 
     from ourea import model
 

@@ -800,8 +800,9 @@ def timing_figures(tables, vdd):
 
 # All runs at one corner
 
-def measure(folder, header, cells, codes=None, corner=None, workers=3, log=print):
-    """Every block run at one corner, and the plant parameters they give for the 10 dB channel."""
+def measure(folder, header, cells, codes=None, corner=None, workers=3, log=print, other_ctle=()):
+    """Every block run at one corner, and the plant parameters they give for the 10 dB channel, with the pulse
+    at each CTLE code of other_ctle as well."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     codes = codes or plant.Codes()
@@ -819,6 +820,10 @@ def measure(folder, header, cells, codes=None, corner=None, workers=3, log=print
         "refdac": lambda: refdac_run(folder / "refdac", header, cells, vdd),
         "clock_noise": lambda: clock_noise_run(folder / "clock_noise", header, cells, pins, vdd),
     }
+    for code in other_ctle:
+        other = code_pins(plant.Codes(**{**codes.__dict__, "ctle": code}), vga=VGA_REFERENCE)
+        jobs[f"pulse_10db_ctle{code}"] = lambda other=other, code=code: pulse_run(folder / f"pulse_10db_ctle{code}", header,
+                                                                              cells, other, channel)
     results = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
@@ -828,7 +833,13 @@ def measure(folder, header, cells, codes=None, corner=None, workers=3, log=print
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     results["clock"] = clock_figures(results.pop("interpolator"), results.pop("hold"), codes.pi, vdd)
-    return assemble(results, codes, kelvin, cpu, folder, corner)
+    others = {str(code): [round(float(value), 5) for value in results.pop(f"pulse_10db_ctle{code}")["held"]]
+              for code in other_ctle}
+    parameters = assemble(results, codes, kelvin, cpu, folder, corner)
+    if others:
+        parameters.other_pulses_mv = others
+        parameters.check()
+    return parameters
 
 
 def channel_path(loss_db):
@@ -970,7 +981,8 @@ def main():
 def with_pulse(parameters, pulse, channel="13 dB channel"):
     """The same corner's parameters with another channel's pulse."""
     source = parameters.source.replace("10 dB channel", channel)
-    return plant.Parameters(**{**parameters.__dict__, "pulse_mv": [round(float(value), 5) for value in pulse], "source": source})
+    return plant.Parameters(**{**parameters.__dict__, "pulse_mv": [round(float(value), 5) for value in pulse], "source": source,
+                               "other_pulses_mv": {}})
 
 
 if __name__ == "__main__":

@@ -656,7 +656,7 @@ def command_lane(args):
         codes = plant.Codes.from_toml(Path(args.codes).read_text())
         print(f"mismatch: codes from {args.codes}, not from training on this plant", flush=True)
     else:
-        codes = bench.train(folder / "train", folder / "parameters.json", loaded)
+        codes, loaded = bench.train(folder / "train", folder / "parameters.json", loaded)
     print(f"mismatch: VGA offset code {codes.vga_offset} ({codes.vga_offset * loaded.vga_offset_step_mv:+.2f} mV on the plant)",
           flush=True)
     print(f"mismatch: front end {offsets.front_end['by_vga_code'][codes.vga]:+.2f} mV on transistors at the trained VGA "

@@ -32,7 +32,7 @@ def cursors(parameters, codes, offset_ui=0.0, pulse=None):
     The main cursor is chosen at the trained phase and kept as the phase moves, so a phase far from the
     centre shows the smaller main cursor it really has.
     """
-    pulse = np.asarray(parameters.pulse_mv if pulse is None else pulse, dtype=float)
+    pulse = np.asarray(parameters.pulse_at(codes.ctle) if pulse is None else pulse, dtype=float)
     step = parameters.pulse_step
     span = len(pulse) * step
     centre = parameters.pi_time[codes.pi]
@@ -221,7 +221,7 @@ def pair_failures(parameters, codes, ratios=(0.2, 0.25, 0.3, 0.35, 0.4, 0.45)):
     rows = []
     h, main = cursors(parameters, codes)
     gain = parameters.vga_gain[codes.vga]
-    pulse = np.asarray(parameters.pulse_mv, dtype=float)
+    pulse = np.asarray(parameters.pulse_at(codes.ctle), dtype=float)
     step = parameters.pulse_step
     centre = parameters.pi_time[codes.pi] + (main + 1) * UI
     for ratio in ratios:
@@ -272,6 +272,28 @@ def development_codes(parameters, base=None):
     codes.h1 = max(0, min(63, int(round(post / parameters.h1_step_mv))))
     codes.error = int(round(3 * codes.d * parameters.d_step_mv / parameters.error_step_mv))
     return codes
+
+
+def phase_scan(parameters, base, floor=0.7):
+    """model.ser around every interpolator code whose main cursor is at least floor of the tallest, with d, h1 and
+    the error level set from the cursors there: the best that any sampling phase can give at these CTLE and VGA
+    codes. d splits the compressed inner and outer levels, as the LMS sets it."""
+    rows = []
+    for code in range(plant.PI_CODES):
+        codes = plant.Codes(**{**base.__dict__, "pi": code})
+        h, main = cursors(parameters, codes)
+        rows.append((code, codes, h, main))
+    tallest = max(h[main] for _, _, h, main in rows)
+    scan = []
+    for code, codes, h, main in rows:
+        if h[main] < floor * tallest:
+            continue
+        inner, outer = front_end(parameters, codes, [h[main], 3 * h[main]])
+        codes.d = max(1, min(63, int(round((inner + outer) / 4 / parameters.d_step_mv))))
+        codes.h1 = max(0, min(63, int(round(h[main + 1] / parameters.h1_step_mv))))
+        codes.error = int(round(3 * codes.d * parameters.d_step_mv / parameters.error_step_mv))
+        scan.append((code, float(h[main - 1]), float(h[main]), float(h[main + 1]), ser(parameters, codes)))
+    return scan
 
 
 def assumptions(parameters):
@@ -385,6 +407,8 @@ def main():
     parser.add_argument("--codes", help="codes file; development codes at the Mueller-Muller lock otherwise")
     parser.add_argument("--bathtub", help="bathtub PNG to write")
     parser.add_argument("--eye", help="eye PNG to write")
+    parser.add_argument("--phase-scan", action="store_true",
+                        help="also print model.ser around every interpolator code, d and h1 set from its cursors")
     args = parser.parse_args()
     try:
         parameters = plant.Parameters.load(args.params)
@@ -398,6 +422,13 @@ def main():
         sys.exit(f"model: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}", flush=True)
+    if args.phase_scan:
+        scan = phase_scan(parameters, codes)
+        for code, before, main, after, value in scan:
+            print(f"model: phase scan code {code:2d}: h(-1) {before:6.2f}, h(0) {main:6.2f}, h(1) {after:6.2f} mV, "
+                  f"SER within {MARGIN_UI} UI {value:.2e}", flush=True)
+        best = min(scan, key=lambda row: row[-1])
+        print(f"model: phase scan best code {best[0]}, SER {best[-1]:.2e}", flush=True)
     if args.bathtub:
         curves = {"10 dB": ser_curve(parameters, codes)}
         if other is not None:

@@ -88,6 +88,7 @@ class Parameters:
     front_end_offset_mv: float = 0.0
     slicer_offset_mv: dict = field(default_factory=dict)   # "a_region0" and so on, mV at the slicer input
     notes: dict = field(default_factory=dict)              # where the noise and jitter come from
+    other_pulses_mv: dict = field(default_factory=dict)    # pulses at other CTLE codes, keyed by the code as text
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1))
@@ -120,6 +121,31 @@ class Parameters:
                 raise ValueError(f"{name} must be positive")
         if not self.trim_step_mv:
             raise ValueError("trim_step_mv must not be zero")
+        for code, pulse in self.other_pulses_mv.items():
+            if not str(code).isdigit() or len(pulse) < 8 or not all(math.isfinite(value) for value in pulse):
+                raise ValueError(f"the pulse at CTLE code {code} is too short or holds a value that is not a number")
+
+    def ctle_codes(self):
+        """CTLE codes with a pulse, or None for a plant whose CTLE is fixed."""
+        return sorted({self.ctle, *(int(code) for code in self.other_pulses_mv)}) if self.other_pulses_mv else None
+
+    def pulse_at(self, code):
+        """Pulse at a CTLE code; a plant with one pulse keeps it whatever the code."""
+        if code == self.ctle or not self.other_pulses_mv:
+            return self.pulse_mv
+        if str(code) not in self.other_pulses_mv:
+            raise ValueError(f"no pulse at CTLE code {code}: the block runs measured codes "
+                             f"{', '.join(str(value) for value in self.ctle_codes())}")
+        return self.other_pulses_mv[str(code)]
+
+    def at_ctle(self, code):
+        """The same corner with the pulse of another CTLE code in pulse_mv."""
+        if code == self.ctle:
+            return self
+        pulses = {str(self.ctle): self.pulse_mv, **self.other_pulses_mv}
+        pulse = self.pulse_at(code)
+        pulses.pop(str(code), None)
+        return Parameters(**{**self.__dict__, "pulse_mv": pulse, "ctle": code, "other_pulses_mv": pulses})
 
 
 def ctle_transfer(frequencies, code):
@@ -148,32 +174,38 @@ def nominal_pulse(loss_db, ctle_code, step=0.5e-12, span=12e-9):
     return np.fft.irfft(transfer * spectrum / 2, count) / step
 
 
-def nominal(loss_db=10.0, ctle=5, cursor_mv=50.0, lock_code=20, noise_mv=1.5, jitter_ui=0.01):
+def nominal(loss_db=10.0, ctle=5, cursor_mv=50.0, lock_code=20, noise_mv=1.5, jitter_ui=0.01, other_ctle=()):
     """The plant's nominal equations: the scikit-rf channel, a one-zero CTLE and the plan's code steps.
 
     The front-end gain puts the 10 dB channel's main cursor at cursor_mv with the VGA at code 8, whatever
     channel is asked for, so a longer channel arrives smaller as well as more smeared. The d and h1 steps keep
     the reference DAC's own ratio to the 4.4 mV error step (1.84 and 0.91 mV), which the logic's level scales
-    assume; the plan's round 2 and 1 mV would leave every learned d 8 percent off.
+    assume; the plan's round 2 and 1 mV would leave every learned d 8 percent off. With other_ctle the plant
+    follows the CTLE code the logic drives among ctle and those codes; without, it keeps the pulse at ctle.
     """
     step = 0.5e-12
     reference = nominal_pulse(10.0, 5, step)
     gain = cursor_mv / 1e3 / reference.max()
-    pulse = nominal_pulse(loss_db, ctle, step) * gain * 1e3
 
-    # Trim the tail once it has died away
-    last = np.nonzero(np.abs(pulse) > 1e-3 * np.abs(pulse).max())[0][-1]
-    pulse = pulse[:last + int(4 * UI / step)]
+    # Trim each tail once it has died away
+    def shaped(code):
+        pulse = nominal_pulse(loss_db, code, step) * gain * 1e3
+        last = np.nonzero(np.abs(pulse) > 1e-3 * np.abs(pulse).max())[0][-1]
+        return [float(value) for value in pulse[:last + int(4 * UI / step)]]
+
+    pulse = shaped(ctle)
+    others = {str(code): shaped(code) for code in other_ctle if code != ctle}
     peak = float(np.argmax(reference) * step)
     pi_step = PERIOD / PI_CODES
     pi_time = [float((peak + (code - lock_code) * pi_step) % PERIOD) for code in range(PI_CODES)]
     return Parameters(
         corner="nominal", source=f"nominal equations, {loss_db:g} dB channel, CTLE code {ctle}",
-        pulse_step=step, pulse_mv=[float(value) for value in pulse], pi_time=pi_time, ctle=ctle,
+        pulse_step=step, pulse_mv=pulse, pi_time=pi_time, ctle=ctle,
         vga_reference=8, vga_gain=[float(10 ** (0.44 * (code - 8) / 20)) for code in range(16)],
         vga_offset_step_mv=2.44, zero_residual=0.055, compression_mv=0.0, d_step_mv=1.84, h1_step_mv=0.91,
         error_step_mv=4.4, trim_step_mv=-2.5, noise_mv=noise_mv, jitter_ui=jitter_ui,
-        notes={"noise": "assumed in the nominal equations", "jitter": "assumed in the nominal equations"})
+        notes={"noise": "assumed in the nominal equations", "jitter": "assumed in the nominal equations"},
+        other_pulses_mv=others)
 
 
 def prbs31(count, state=0x7FFFFFFF):
@@ -203,7 +235,9 @@ class Plant:
         self.ppm = ppm
         self.pattern = pattern
         self.pulse = np.asarray(parameters.pulse_mv, dtype=float)
-        self.taps = int(len(self.pulse) * parameters.pulse_step / UI) + 2
+        self.ctle = parameters.ctle
+        longest = max([len(parameters.pulse_mv)] + [len(pulse) for pulse in parameters.other_pulses_mv.values()])
+        self.taps = int(longest * parameters.pulse_step / UI) + 2
         self.state = 0x7FFFFFFF
         self.sent = np.zeros(0, dtype=np.int8)      # levels sent, -3..3
         self.first = -self.taps                      # index of sent[0]
@@ -260,6 +294,9 @@ class Plant:
     # One cycle
     def cycle(self, codes):
         p = self.parameters
+        if codes.ctle != self.ctle:
+            self.pulse = np.asarray(p.pulse_at(codes.ctle), dtype=float)
+            self.ctle = codes.ctle
         phi = self._phase(codes.pi)
         count = SYMBOLS_PER_CYCLE
         times = phi + (self.sample + np.arange(count)) * UI

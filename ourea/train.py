@@ -97,7 +97,7 @@ def codes_from_ports(values):
 def describe(codes):
     """One line of the codes that training moves."""
     trims = " ".join(f"{phase}=[{' '.join(str(code) for code in codes.trim_list(phase))}]" for phase in plant.PHASES)
-    return (f"vga {codes.vga} vga_offset {codes.vga_offset} d {codes.d} h1 {codes.h1} error {codes.error} "
+    return (f"ctle {codes.ctle} vga {codes.vga} vga_offset {codes.vga_offset} d {codes.d} h1 {codes.h1} error {codes.error} "
             f"pi {codes.pi} trim {trims}")
 
 
@@ -352,7 +352,7 @@ def main(argv=None):
     Path(arguments.out).write_text(status["codes"])
     codes = plant.Codes.from_toml(status["codes"])
     print(f"train: {status['state']} after {status['cycles']} cycles")
-    print(f"train: h1 {codes.h1} d {codes.d} vga {codes.vga} pi {codes.pi}")
+    print(f"train: ctle {codes.ctle} h1 {codes.h1} d {codes.d} vga {codes.vga} pi {codes.pi}")
     print(f"train: codes written to {arguments.out}")
     return 0 if status["state"] == "DONE" else 1
 

@@ -58,6 +58,7 @@ module rx_logic (
   logic [5:0]   train_d, train_h1, train_vga_offset, train_pi;
   logic [31:0]  levels;
   logic         r0_valid, adapted, vga_up, vga_down, cdr_locked, gain_shrink;
+  logic [2:0]   ctle_limit, ctle_raise;
   logic         prbs_locked, prbs_passed, window_done;
   logic [15:0]  prbs_errors;
 
@@ -73,9 +74,9 @@ module rx_logic (
   rx_regs regs (
     .clk, .reset_n, .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
     .train_vga, .train_vga_offset, .train_zero, .train_d, .train_h1, .train_error, .train_pi,
-    .train_cal_sel, .train_trim,
+    .train_cal_sel, .train_trim, .train_ctle_raise(ctle_raise),
     .stage, .state, .cal_fail, .fail_slicer, .prbs_locked, .prbs_errors, .levels,
-    .ctle, .vga, .vga_offset, .zero, .d, .h1, .error, .pi, .cal_sel, .trim,
+    .ctle, .ctle_limit, .vga, .vga_offset, .zero, .d, .h1, .error, .pi, .cal_sel, .trim,
     .enable, .prbs7, .timeouts, .prbs_window, .cdr_start, .cdr_gain, .cdr_gear,
     .lock_bound, .settle, .window, .r0_share, .error_target, .acquisition_offset, .d_target, .d_window, .d_scale,
     .h1_scale, .pins, .trim_pins
@@ -83,9 +84,9 @@ module rx_logic (
 
   rx_train train (
     .clk, .reset_n, .enable, .timeouts, .pins, .trim_pins, .settle, .err,
-    .calibrated, .cal_failed, .cdr_locked, .adapted, .prbs_passed, .vga_up, .vga_down,
+    .calibrated, .cal_failed, .cdr_locked, .adapted, .prbs_passed, .vga_up, .vga_down, .ctle, .ctle_limit,
     .stage, .state, .stage_start, .training_start, .calibrating, .tracking, .adapting, .checking,
-    .zero(train_zero), .vga(train_vga), .shrink(gain_shrink)
+    .zero(train_zero), .vga(train_vga), .shrink(gain_shrink), .ctle_raise
   );
 
   rx_ofscal ofscal (

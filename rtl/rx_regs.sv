@@ -14,6 +14,7 @@ module rx_regs (
   input  logic [5:0]   train_h1,
   input  logic [6:0]   train_error,
   input  logic [5:0]   train_pi,
+  input  logic [2:0]   train_ctle_raise,
   input  logic [3:0]   train_cal_sel,
   input  logic [119:0] train_trim,
 
@@ -26,6 +27,7 @@ module rx_regs (
   input  logic [31:0]  levels,
 
   output logic [2:0]   ctle,
+  output logic [2:0]   ctle_limit,
   output logic [3:0]   vga,
   output logic [5:0]   vga_offset,
   output logic         zero,
@@ -60,6 +62,9 @@ module rx_regs (
   // CTLE code 2 puts a small positive h1 at the Mueller-Muller lock on the 10 dB channel
   localparam logic [2:0] CTLE_RESET   = 3'd2;
 
+  // Coarse gain may raise the CTLE by one code when the VGA runs out of gain (ff)
+  localparam logic [2:0] CTLE_RAISE_RESET = 3'd1;
+
   // Addresses
   localparam logic [7:0] CONTROL      = 8'h00;
   localparam logic [7:0] STATUS       = 8'h01;
@@ -82,6 +87,8 @@ module rx_regs (
   localparam logic [7:0] TRIM_CODE    = 8'h60;
 
   logic [15:0] control, timing, target, scale;
+  logic [2:0]  ctle_base;
+  logic [3:0]  ctle_sum;
   logic [15:0] timeout [5];
   logic [6:0]  override [8];
   logic [5:0]  trim_override [20];
@@ -98,7 +105,8 @@ module rx_regs (
       timeout[2]  <= 16'd2000;
       timeout[3]  <= 16'd16000;
       timeout[4]  <= 16'd8000;
-      ctle        <= CTLE_RESET;
+      ctle_base   <= CTLE_RESET;
+      ctle_limit  <= CTLE_RAISE_RESET;
       cdr_start   <= 6'd16;
       cdr_gain    <= 16'h81f5;
       cdr_gear    <= 8'hc3;
@@ -116,7 +124,7 @@ module rx_regs (
       case (reg_addr)
         CONTROL:      control <= reg_wdata;
         PRBS_WINDOW:  prbs_window <= reg_wdata;
-        CTLE:         ctle <= reg_wdata[2:0];
+        CTLE:         {ctle_limit, ctle_base} <= {reg_wdata[6:4], reg_wdata[2:0]};
         CDR_START:    cdr_start <= reg_wdata[5:0];
         CDR_GAIN:     cdr_gain <= reg_wdata;
         CDR_GEAR:     cdr_gear <= reg_wdata[7:0];
@@ -153,6 +161,8 @@ module rx_regs (
   assign h1_scale           = scale[15:8];
 
   // Codes to the lane, each one trained or pinned
+  assign ctle_sum   = 4'(ctle_base) + 4'(train_ctle_raise);
+  assign ctle       = ctle_sum[3] ? 3'd7 : ctle_sum[2:0];
   assign vga        = pins[0] ? override[0][3:0] : train_vga;
   assign vga_offset = pins[1] ? override[1][5:0] : train_vga_offset;
   assign zero       = pins[2] ? override[2][0]   : train_zero;
@@ -182,7 +192,7 @@ module rx_regs (
       STATUS:       read_value = {4'd0, fail_slicer, prbs_locked, cal_fail, state, stage};
       PRBS_ERRORS:  read_value = prbs_errors;
       PRBS_WINDOW:  read_value = prbs_window;
-      CTLE:         read_value = 16'(ctle);
+      CTLE:         read_value = {5'd0, ctle, 1'b0, ctle_limit, 1'b0, ctle_base};
       CDR_START:    read_value = 16'(cdr_start);
       CDR_GAIN:     read_value = cdr_gain;
       CDR_GEAR:     read_value = 16'(cdr_gear);

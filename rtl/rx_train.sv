@@ -15,6 +15,8 @@ module rx_train (
   input  logic        prbs_passed,
   input  logic        vga_up,
   input  logic        vga_down,
+  input  logic [2:0]  ctle,
+  input  logic [2:0]  ctle_limit,
   output logic [2:0]  stage,
   output logic [1:0]  state,
   output logic        stage_start,
@@ -25,7 +27,8 @@ module rx_train (
   output logic        checking,
   output logic        zero,
   output logic [3:0]  vga,
-  output logic        shrink
+  output logic        shrink,
+  output logic [2:0]  ctle_raise
 );
 
   localparam logic [1:0] IDLE = 2'd0, RUN = 2'd1, DONE = 2'd2, TIMEOUT = 2'd3;
@@ -152,6 +155,7 @@ module rx_train (
       gain_done    <= 1'b0;
       shrunk       <= '0;
       shrink       <= 1'b0;
+      ctle_raise   <= '0;
     end else if (stage_start && stage == 3'd2) begin
       gain_cycle   <= '0;
       gain_count   <= '0;
@@ -160,6 +164,7 @@ module rx_train (
       gain_done    <= 1'b0;
       shrunk       <= '0;
       shrink       <= 1'b0;
+      ctle_raise   <= '0;
     end else if (state == RUN && stage == 3'd2 && !gain_done) begin
       shrink <= 1'b0;
       if (gain_cycle == 5'(settle) + 5'(GAIN_CYCLES - 1)) begin
@@ -173,6 +178,11 @@ module rx_train (
           gain_heading <= way;
           if (gain_heading != 2'sd0 && gain_heading != way && gain_turns == 2'd1) begin
             gain_done <= 1'b1;
+          end else if (low && vga == 4'd15 && ctle_raise != ctle_limit && ctle != 3'd7) begin
+
+            // Raise the CTLE a code before the reference: a front end short of gain at ff is also short of
+            // boost, because its degeneration zero moves up with the smaller passives
+            ctle_raise <= ctle_raise + 1'b1;
           end else if (low && vga == 4'd15 && shrunk != 4'(SHRINK_LIMIT)) begin
 
             // Lower the reference one code a block once the VGA has no gain left, so that the clock recovery

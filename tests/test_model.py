@@ -175,3 +175,25 @@ def test_recorded_block_runs_drive_the_model_and_the_plant():
     assert height > 0
     words = plant.Plant(parameters, seed=1).cycle(codes)
     assert len(words) == 2 and set(words[0]) == {f"{phase}_{kind}" for phase in "ab" for kind in ("msb", "lsb", "err")}
+
+
+def test_cursors_take_the_pulse_of_the_codes_ctle():
+    parameters = plant.nominal(ctle=2, other_ctle=(3,), noise_mv=0.0, jitter_ui=0.0)
+    codes = plant.Codes(ctle=3, pi=20)
+    taken, main = model.cursors(parameters, codes)
+    moved, _ = model.cursors(parameters.at_ctle(3), codes)
+    reset, _ = model.cursors(parameters, plant.Codes(ctle=2, pi=20))
+    assert np.allclose(taken, moved)
+    assert taken[main] != pytest.approx(reset[main])
+
+
+def test_phase_scan_finds_the_peak_of_a_known_pulse():
+    # A triangle one UI either side of its peak, sampled at code 20 exactly on the peak
+    parameters = parameters_for(triangle(PEAK, 60.0))
+    parameters.pi_time = [(PEAK + (code - 20) * plant.PERIOD / plant.PI_CODES) % plant.PERIOD for code in range(plant.PI_CODES)]
+    scan = {row[0]: row for row in model.phase_scan(parameters, plant.Codes(ctle=5, vga=8, pi=0))}
+    best = min(scan.values(), key=lambda row: row[-1])
+    assert best[0] == 20 or best[-1] == pytest.approx(scan[20][-1])
+    assert scan[20][2] == pytest.approx(60.0, rel=1e-3)
+    assert scan[20][-1] < 1e-12
+    assert 28 not in scan or scan[28][-1] > 1e-3

@@ -121,3 +121,50 @@ def test_parameters_missing_or_garbled(quiet, tmp_path):
     (tmp_path / "codes.json").write_text(json.dumps(table))
     with pytest.raises(ValueError, match="64"):
         plant.Parameters.load(tmp_path / "codes.json")
+
+
+def test_plant_follows_the_ctle_code_among_its_pulses():
+    parameters = plant.nominal(ctle=2, other_ctle=(5,), noise_mv=0.0, jitter_ui=0.0)
+    model = plant.Plant(parameters, seed=3)
+    model.cycle(plant.Codes(ctle=2, pi=20))
+    low = model.cursors(20)[0]
+    model.cycle(plant.Codes(ctle=5, pi=20))
+    high = model.cursors(20)[0]
+    reference = plant.Plant(plant.nominal(ctle=5, noise_mv=0.0, jitter_ui=0.0)).cursors(20)[0]
+    assert high == pytest.approx(reference)
+    assert high > low * 1.05
+
+
+def test_plant_without_a_pulse_at_the_code_fails():
+    parameters = plant.nominal(ctle=2, other_ctle=(3,))
+    model = plant.Plant(parameters, seed=3)
+    with pytest.raises(ValueError, match="no pulse at CTLE code 4: the block runs measured codes 2, 3"):
+        model.cycle(plant.Codes(ctle=4))
+
+
+def test_plant_with_one_pulse_keeps_it():
+    parameters = plant.nominal(ctle=5)
+    model = plant.Plant(parameters, seed=3)
+    before = model.cursors(20)[0]
+    model.cycle(plant.Codes(ctle=2, pi=20))
+    assert model.cursors(20)[0] == before
+
+
+def test_at_ctle_moves_the_pulse_and_keeps_the_others():
+    parameters = plant.nominal(ctle=2, other_ctle=(3,))
+    moved = parameters.at_ctle(3)
+    assert moved.ctle == 3
+    assert moved.pulse_mv == parameters.other_pulses_mv["3"]
+    assert moved.other_pulses_mv["2"] == parameters.pulse_mv
+    assert moved.at_ctle(2).pulse_mv == parameters.pulse_mv
+    with pytest.raises(ValueError, match="no pulse at CTLE code 6"):
+        parameters.at_ctle(6)
+
+
+def test_garbled_pulse_at_another_code_fails(tmp_path):
+    table = json.loads(json.dumps(plant.nominal(ctle=2, other_ctle=(3,)).__dict__))
+    table["other_pulses_mv"]["3"] = [1.0, 2.0]
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(table))
+    with pytest.raises(ValueError, match="pulse at CTLE code 3 is too short"):
+        plant.Parameters.load(path)

@@ -14,7 +14,7 @@ OUTPUTS = ("reg_rdata", "ctle", "vga", "vga_offset", "zero", "d", "h1", "error",
 
 # Reset values of the read-write registers
 DEFAULTS = {train.CONTROL: 0x0001, train.PRBS_WINDOW: 512, train.TIMEOUT: 8000, train.TIMEOUT + 1: 1000,
-            train.TIMEOUT + 2: 2000, train.TIMEOUT + 3: 16000, train.TIMEOUT + 4: 8000, train.CTLE: 2,
+            train.TIMEOUT + 2: 2000, train.TIMEOUT + 3: 16000, train.TIMEOUT + 4: 8000, train.CTLE: 0x0212,
             train.CDR_START: 16, train.CDR_GAIN: 0x81F5, train.LOCK_BOUND: 32, train.LMS_TIMING: 0x0833,
             train.ERROR_TARGET: 0x0322, train.D_TARGET: 0x0319, train.LEVEL_SCALE: 0x6733, train.CDR_GEAR: 0x00C3}
 
@@ -119,10 +119,13 @@ async def registers(dut):
     for pattern in (0x5A5A, 0xA5A5):
         for address in list(DEFAULTS)[1:]:
             await lane.write(address, pattern)
-        for address, width in ((train.PRBS_WINDOW, 0xFFFF), (train.TIMEOUT + 2, 0xFFFF), (train.CTLE, 0x7),
+        for address, width in ((train.PRBS_WINDOW, 0xFFFF), (train.TIMEOUT + 2, 0xFFFF), (train.CTLE, 0x77),
                                (train.CDR_START, 0x3F), (train.LOCK_BOUND, 0x1FF), (train.ERROR_TARGET, 0xFFFF)):
             read = await lane.read(address)
-            if read != pattern & width:
+
+            # The CTLE register also reads back the code in use, its base with nothing added while idle
+            expected = pattern & width | ((pattern & 0x7) << 8 if address == train.CTLE else 0)
+            if read != expected:
                 misses.append(f"{address:#04x} reads {read:#06x} after {pattern:#06x}")
     ctle = lane.value("ctle")
     if ctle != 0xA5A5 & 0x7:

@@ -30,6 +30,7 @@ CASES = (
     ("training_cases", "pinned_gain"),
     ("training_cases", "pinned_tap"),
     ("training_cases", "negative_tap"),
+    ("training_cases", "gain_short"),
     ("training_cases", "reset_midway"),
     ("training_cases", "lock_holds"),
 )

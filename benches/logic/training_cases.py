@@ -167,16 +167,36 @@ async def pinned_tap(dut):
 
 @cocotb.test()
 async def negative_tap(dut):
-    """A plant whose h1 is negative: the h1 code holds at zero, and with no h1 = h-1 phase near the eye the
-    clock recovery never balances, so training stops in a flagged time-out."""
+    """A plant whose h1 is negative at the pulse peak: the unsigned h1 code holds at zero without wrapping, and the
+    clock recovery settles early of the peak, where h1 = h-1 near zero, and trains to DONE."""
     parameters = nominal(ctle=7)
+    source = plant.Plant(parameters)
+    peak = max(range(plant.PI_CODES), key=lambda code: source.cursors(code)[0])
     target = lock_code(parameters)
     lane, status = await trained(dut, parameters)
     codes = lane.codes()
-    cursors = plant.Plant(parameters).cursors(codes.pi)
-    report("negative_tap", codes.h1 == 0 and status["state"] == "TIMEOUT",
+    cursors = source.cursors(codes.pi)
+    unit = plant.PI_CODES // 2
+    distance = min((codes.pi - target) % unit, (target - codes.pi) % unit)
+    report("negative_tap", source.cursors(peak)[1] < 0 and codes.h1 == 0 and status["state"] == "DONE" and distance <= 1,
            state=status["state"], stage=status["stage"], h1=codes.h1, pi=codes.pi, lock_code=target,
-           h1_mv=round(cursors[1], 2), h_minus1_mv=round(cursors[-1], 2))
+           h1_at_peak_mv=round(source.cursors(peak)[1], 2), h1_mv=round(cursors[1], 2),
+           h_minus1_mv=round(cursors[-1], 2))
+
+
+@cocotb.test()
+async def gain_short(dut):
+    """A front end short of gain at VGA code 15: coarse gain raises the CTLE one code, then lowers the reference.
+
+    The CTLE register is written one code below the nominal equations' code 5, so that the raised code is the
+    one they equalise the channel for; the plant also carries the reset code's pulse for the cycles before."""
+    async def setup(lane):
+        await lane.write(train.CTLE, 1 << 4 | 4)
+    parameters = plant.nominal(ctle=4, other_ctle=(2, 5), cursor_mv=32.0)
+    lane, status = await trained(dut, parameters, setup=setup)
+    codes = lane.codes()
+    report("gain_short", status["state"] == "DONE" and codes.vga == 15 and codes.ctle == 5,
+           state=status["state"], stage=status["stage"], ctle=codes.ctle, vga=codes.vga, d=codes.d, pi=codes.pi)
 
 
 @cocotb.test()

@@ -158,9 +158,10 @@ part and review case not met or not built yet, with its reason. CI (`.ci/run`) i
 everything from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`.
 
-The configuration plants two faults, each of which its row must catch: `tests/faults/ctle_switch_on_wrong_bit.patch`
-wires the switches of the largest CTLE capacitor to the wrong code bit (ctle_boost), and
-`tests/faults/logic_detector_sign.patch` swaps the sign of the Mueller-Muller detector (logic_failures).
+The configuration plants three faults, each of which its row must catch: `tests/faults/ctle_switch_on_wrong_bit.patch`
+wires the switches of the largest CTLE capacitor to the wrong code bit (ctle_boost),
+`tests/faults/logic_detector_sign.patch` swaps the sign of the Mueller-Muller detector (logic_failures), and
+`tests/faults/vga_tail_mirror_ratio.patch` makes the VGA tail mirror's diode ten times too wide (model_ser).
 
 A whole CI run on a clean clone, with an empty HOME, took 3043 s (51 minutes) of wall time on this 8-core
 machine, against an aim of 30 minutes, with other runs sharing the machine for its first 20 minutes. The

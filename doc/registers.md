@@ -18,7 +18,7 @@ running, and in TIMEOUT every code is held.
 | Stage | Name | Ends when | Skipped when |
 |---|---|---|---|
 | 1 | Offset calibration | every slicer trim has settled | all 20 trims are pinned |
-| 2 | Coarse gain | 24 to 40 of 256 error bits are set, on the second reversal, or at either end of the VGA range (at code 15 the reference first steps down, see below) | VGA is pinned |
+| 2 | Coarse gain | 24 to 40 of 256 error bits are set, on the second reversal, or at either end of the VGA range (at code 15 the CTLE first rises and then the reference steps down, see below) | VGA is pinned |
 | 3 | CDR acquisition | early and late votes differ by at most LOCK_BOUND in two successive blocks of 256 updates | PI is pinned |
 | 4 | Adaptation | the estimates of d and h1 have each reversed direction eight times | d and h1 are both pinned |
 | 5 | PRBS check | a whole PRBS_WINDOW of words is checked with no error | never |
@@ -30,9 +30,14 @@ whichever of the two reversal codes left its count nearer to 32. If a slicer wou
 its trim range (-32 and +31), cal_fail is set and the stage times out at once. When only one phase of a slicer is
 pinned, the other phase is still calibrated.
 
-In stage 2, when the VGA is at code 15 and too few error bits are set, the error reference steps down one code a
-block instead, at most 12 codes, so that a front end whose gain falls short (ff) still puts +3 samples above R0
-for the clock recovery. The pattern levels start from the lowered reference.
+In stage 2, when the VGA is at code 15 and too few error bits are set, the CTLE code in use first rises by one
+code a block above the base code of the CTLE register, up to the number of codes that register allows (one out of
+reset) and never past code 7. At ff the degeneration zero of the CTLE moves up with the smaller passives, so the
+front end that falls short of gain there also falls short of boost, and the next code restores both. Only when
+no code is left does the error reference step down one code a block instead, at most 12 codes, so that the front
+end still puts +3 samples above R0 for the clock recovery. The pattern levels start from the lowered reference.
+The added codes return to zero when stage 2 starts again. Write 0 to CTLE[6:4] to hold the CTLE at its base
+code.
 
 Stage 3 runs the clock recovery loop on R0 alone, which is held ERROR_TARGET.offset codes below the error target.
 Past the lock point the main cursor falls, and with R0 at the +3 level every +3 sample there would lie below it,
@@ -65,7 +70,7 @@ still uses the signed estimate, so the stage ends normally.
 | 0x02 | PRBS_ERRORS | read-only | 0x0000 | bit errors in the last completed PRBS window, saturating at 0xFFFF |
 | 0x03 | PRBS_WINDOW | read-write | 512 | words (32 bits each) in one PRBS window |
 | 0x04 to 0x08 | TIMEOUT1 to TIMEOUT5 | read-write | 8000, 1000, 2000, 16000, 8000 | time-out of stages 1 to 5, in cycles |
-| 0x09 | CTLE | read-write | 2 | [2:0] CTLE code, which is set only here |
+| 0x09 | CTLE | read-write | 0x0012 | [2:0] base CTLE code, [6:4] codes that coarse gain may add to it, [10:8] CTLE code in use (read-only) |
 | 0x0A | CDR_START | read-write | 16 | [5:0] interpolator code at the start of training |
 | 0x0B | CDR_GAIN | read-write | 0x81F5 | [3:0] tracking proportional shift, [7:4] tracking integral shift, [11:8] acquisition proportional shift, [15:12] acquisition integral shift |
 | 0x0C | LOCK_BOUND | read-write | 32 | [8:0] largest early and late difference over 256 updates that counts as balanced |

@@ -36,5 +36,32 @@ trained phase but reaches 1e-6 only from -0.12 to +0.06 UI, so the trained phase
 late half of the margin meets the eye's edge. The eye bench at ss sees the same on transistors: the inner eye is
 open from about 10 interpolator codes before the trained code to about 5 codes after it.
 
-A third attempt would move the sampling phase off the Mueller-Muller lock toward the eye's centre by a
-programmable offset in the clock recovery, or flatten the late edge of the pulse at ss. Neither is made yet.
+## Attempt 3: the CTLE code at each corner
+
+The block runs were repeated at CTLE codes 0 to 4 (`python3 -m ourea.blocks --codes FILE` with the code in the
+codes file), the RTL trained on each plant (`python3 -m ourea.train`), and the model ran at the trained codes
+(`python3 -m ourea.model`). The tt and ss figures at code 2 are the recorded model benches above.
+
+| CTLE code | tt | ss | ff |
+|---|---|---|---|
+| 0 | | 0.029 | 0.28 (training timed out) |
+| 1 | | 9.1e-3 | 0.25 |
+| 2 | 2.0e-10 | 6.7e-4 | 0.034 |
+| 3 | 2.9e-3 | 4.0e-3 | 4.4e-11 |
+| 4 | | 0.033 | 2.1e-6 |
+
+No single code serves every corner. At ff the degeneration zero moves up with the smaller passives, so the front
+end is short of both boost and gain there, and code 3 opens the eye. At tt code 3 already over-equalises. The
+training now raises the CTLE one code above its base when the VGA runs out of gain in coarse gain (the register
+guide gives the rule), which happens at ff alone. The model bench at ff then trains to CTLE code 3 and gives
+model.ser 2.6e-10 (`signoff sim signoff/rx.toml model --corner ff`; the stretch figure cdr_tracked_ppm rose from 0 to 800 there), so the row is met at tt and ff.
+
+At ss no code meets the row. To see whether any sampling phase could, `python3 -m ourea.model --phase-scan` sets
+d, h1 and the error level from the cursors at every interpolator code and takes model.ser around each one. The
+best over the whole scan is 4.6e-5 (CTLE code 1), then 1.2e-4 (code 2), 5.4e-4 (code 0), 1.0e-3 (code 3) and
+1.2e-2 (code 4). The ss pulse carries a pre-cursor that grows to 6.9 mV at 0.15 UI late of the trained phase and a
+second post-cursor of -4.4 mV at code 2, neither of which the one-tap DFE can cancel, so 0.15 UI either side
+of any phase reaches ISI patterns that close the eye more often than 1e-6. The row at ss is therefore out of
+reach for this front end with its one-tap DFE. Meeting it would take more front-end bandwidth at ss (the resistor
+loads and their passives slow by 1.44 in RC product there), a second DFE tap, or a transmit or receive FFE for the
+pre-cursor.
