@@ -221,8 +221,8 @@ Third round: training and corner closure
 Change after the third round: the CTLE code in training
 -------------------------------------------------------
 
-The training now raises the CTLE code during coarse gain, which changes the plan's Training section, so the
-change was worked through the same way: each failing case it could bring, and what covers it.
+The training now raises the CTLE code after adaptation, which changes the plan's Training section, so the change
+was worked through the same way: each failing case it could bring, and what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -237,9 +237,9 @@ change was worked through the same way: each failing case it could bring, and wh
      - At ff the CTLE's degeneration zero moves up with the smaller passives, so at the reset code the front end
        is short of both boost and gain. The VGA sits at code 15 and model.ser is 0.034.
      - serious
-     - Coarse gain raises the CTLE one code above its register's base code when the VGA is at code 15 and too
-       few error bits are set, before it lowers the reference. At most CTLE[6:4] codes are added (one out of
-       reset), so tt and ss, whose VGA stays below code 15, keep code 2.
+     - When adaptation ends with the VGA at code 15 and d below its target, the CTLE rises one code above its
+       register's base code and adaptation runs again. At most CTLE[6:4] codes are added (one out of reset), so
+       tt and ss, whose VGA stays below code 15, keep code 2.
      - Logic bench, case ``gain_short``: a plant short of gain at VGA code 15 ends DONE at the raised code. Model
        bench at ff: trained CTLE code 3, model.ser 2.6e-10 (model), against 0.034 at code 2.
    * - 18
@@ -248,3 +248,13 @@ change was worked through the same way: each failing case it could bring, and wh
      - The block runs measure the pulse at every code the training can reach from reset (the register block's
        reset code and raise limit), and the plant stops with an error at any other code
      - ``tests/test_plant.py``: the plant follows the code among its pulses and fails at a code without one.
+   * - 19
+     - A frequency offset drifts the phase across the eye during coarse gain, before the clock recovery runs, so
+       a lane at tt looks short of gain there. A raise made in coarse gain put tt at CTLE code 3 (model.ser
+       2.9e-3) and the training failed at +-200 ppm.
+     - serious
+     - The raise is judged at the end of adaptation, with the clock recovery locked, and not in coarse gain
+     - Logic bench, cases ``ppm_positive`` and ``ppm_negative`` (DONE, CTLE code unchanged). RTL training on the
+       tt block runs' plant at +200 and -200 ppm: DONE at CTLE code 2 with the VGA at 13 (``python3 -m
+       ourea.train --ppm``; the model bench tried the raise in coarse gain first and gave cdr_tracked_ppm 0
+       at tt, against 800).

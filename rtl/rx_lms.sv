@@ -6,6 +6,7 @@ module rx_lms (
   input  logic        lower,
   input  logic        shrink,
   input  logic        adapt,
+  input  logic        again,
   input  logic [31:0] data,
   input  logic [15:0] err,
   input  logic [3:0]  settle,
@@ -248,6 +249,14 @@ module rx_lms (
       end else begin
         slot       <= '0;
         slot_cycle <= '0;
+      end
+
+      // Count the reversals afresh when adaptation starts again
+      if (again) begin
+        reversals_d  <= '0;
+        reversals_h1 <= '0;
+        turn_d       <= '0;
+        turn_h1      <= '0;
       end
     end
 

@@ -59,6 +59,8 @@ module rx_logic (
   logic [31:0]  levels;
   logic         r0_valid, adapted, vga_up, vga_down, cdr_locked, gain_shrink;
   logic [2:0]   ctle_limit, ctle_raise;
+  logic [6:0]   lms_error;
+  logic [5:0]   lms_d, lms_h1;
   logic         prbs_locked, prbs_passed, window_done;
   logic [15:0]  prbs_errors;
 
@@ -85,6 +87,7 @@ module rx_logic (
   rx_train train (
     .clk, .reset_n, .enable, .timeouts, .pins, .trim_pins, .settle, .err,
     .calibrated, .cal_failed, .cdr_locked, .adapted, .prbs_passed, .vga_up, .vga_down, .ctle, .ctle_limit,
+    .d(lms_d), .d_target,
     .stage, .state, .stage_start, .training_start, .calibrating, .tracking, .adapting, .checking,
     .zero(train_zero), .vga(train_vga), .shrink(gain_shrink), .ctle_raise
   );
@@ -95,12 +98,10 @@ module rx_logic (
     .finished(calibrated), .failed(cal_failed), .fail_slicer
   );
 
-  logic [6:0] lms_error;
-  logic [5:0] lms_d, lms_h1;
 
   rx_lms lms (
     .clk, .reset_n, .start(training_start), .lower(stage_start && stage == 3'd3), .shrink(gain_shrink && state == 2'd1 && stage == 3'd2),
-    .adapt(adapting), .data, .err,
+    .adapt(adapting), .again(stage_start && stage == 3'd4), .data, .err,
     .settle, .window, .r0_share, .error_target, .lower_by(acquisition_offset), .d_target, .d_window, .d_scale,
     .h1_scale, .d_pin(pins[3]), .h1_pin(pins[4]),
     .error(lms_error), .d(lms_d), .h1(lms_h1), .vga_offset(train_vga_offset), .levels, .r0_valid,

@@ -17,6 +17,8 @@ module rx_train (
   input  logic        vga_down,
   input  logic [2:0]  ctle,
   input  logic [2:0]  ctle_limit,
+  input  logic [5:0]  d,
+  input  logic [5:0]  d_target,
   output logic [2:0]  stage,
   output logic [1:0]  state,
   output logic        stage_start,
@@ -70,6 +72,14 @@ module rx_train (
       default: skip = 1'b0;
     endcase
 
+  // Raise the CTLE and adapt again when adaptation ends short of d with the VGA at its top code. At ff the
+  // degeneration zero moves up with the smaller passives, so a front end short of gain there is also short of
+  // boost. Coarse gain can't judge this, because a frequency offset drifts the phase across the eye before the
+  // clock recovery runs and fakes a shortfall.
+  logic raise;
+  assign raise = state == RUN && stage == 3'd4 && !stage_start && adapted && vga == 4'd15 && d < d_target &&
+                 ctle_raise != ctle_limit && ctle != 3'd7 && !pins[PIN_VGA] && !pins[PIN_D];
+
   always_comb
     case (stage)
       3'd1:    finished = calibrated;
@@ -108,6 +118,9 @@ module rx_train (
               elapsed <= '0;
             end else if (stage == 3'd1 && cal_failed) begin
               state <= TIMEOUT;
+            end else if (raise) begin
+              elapsed     <= '0;
+              stage_start <= 1'b1;
             end else if (skip || finished) begin
               if (stage == 3'd5) begin
                 state <= DONE;
@@ -178,11 +191,6 @@ module rx_train (
           gain_heading <= way;
           if (gain_heading != 2'sd0 && gain_heading != way && gain_turns == 2'd1) begin
             gain_done <= 1'b1;
-          end else if (low && vga == 4'd15 && ctle_raise != ctle_limit && ctle != 3'd7) begin
-
-            // Raise the CTLE a code before the reference: a front end short of gain at ff is also short of
-            // boost, because its degeneration zero moves up with the smaller passives
-            ctle_raise <= ctle_raise + 1'b1;
           end else if (low && vga == 4'd15 && shrunk != 4'(SHRINK_LIMIT)) begin
 
             // Lower the reference one code a block once the VGA has no gain left, so that the clock recovery
@@ -203,6 +211,7 @@ module rx_train (
     end else if (adapting && !pins[PIN_VGA]) begin
       if (vga_up && vga != 4'd15) vga <= vga + 1'b1;
       if (vga_down && vga != 4'd0) vga <= vga - 1'b1;
+      if (raise) ctle_raise <= ctle_raise + 1'b1;
     end
 
 endmodule

@@ -60,7 +60,7 @@ The lane trains itself. After reset the logic calibrates every slicer's offset w
 sets the VGA gain, acquires the clock with a baud-rate Mueller-Muller detector on the error slicer, adapts the
 data level d, the DFE tap h1 and the front end's offset by sign-sign LMS, and ends in DONE only on a PRBS31 window
 with no error. Each stage has a time-out in cycles and stops in a flagged TIMEOUT. The CTLE code is a register
-(reset value 2).
+(reset value 2), which the training raises by one code when adaptation ends with the VGA out of gain, as it does at ff.
 
 The statistical model in `ourea/` offers the logic the same interface at symbol rate (its plant). At each corner
 the model, lane and eye benches make their own block runs on the schematic (front-end pulse through the 10 dB

@@ -109,7 +109,8 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | The interpolator code drifted to 30 during adaptation, and +200 ppm ended in a time-out | Acquisition's integral step of 1/256 left the frequency estimate about 0.012 code a cycle off at hand-over, while tracking used only 4 of 16 cycles for R0 with a 1/16 step; with R0 fixed at the target, every +3 sample lay below it once the code was two codes late, so the detector was blind on that side | Acquisition ends on a block with finer gains (CDR_GEAR), R0 is pulled 3 codes in for acquisition, R0 windows take 20 of 32 cycles, and tracking uses 1/32 and 2^-15 |
 | The lane at ss decided 16 symbols wrong, the +2d threshold 0.4 mV from the highest +1 sample at the candidates' instant | The level scales assumed the plan's DAC steps (error over d 2.2), while the circuit's ratio is 2.39 at tt and 2.46 at ss, so the learned d was 8 to 12 percent low | LEVEL_SCALE comes out of reset at the ratio the block runs measure at tt (d 51/256, h1 103/256); at ss the nearest sample is now 12.7 mV from its threshold |
 | The lane at ss still decided 12 symbols wrong with every held sample at least 12.7 mV from its threshold at ckd, each a +1 after a negative symbol decided as +3 | A probe run (phase B's held node, enables and candidate outputs) shows the T/H reconnecting about 21 ps after ckd, the held node moving by up to 200 mV by ckd + 30 ps, and the candidates resolving 23 to 32 ps after ckd; a candidate still regenerating then follows the next symbol or keeps its last decision | Not mended: the hold must end later at ss, or the candidates resolve sooner (review-corners) |
-| model.ser at ff was 0.034 with the VGA at code 15 | The CTLE's degeneration zero moves up with the smaller passives at ff, so at the reset code 2 the front end is short of boost as well as gain; at tt code 3 gives 2.9e-3, so no single code serves every corner | Coarse gain raises the CTLE one code when the VGA runs out of gain, before it lowers the reference; ff trains to code 3 |
+| model.ser at ff was 0.034 with the VGA at code 15 | The CTLE's degeneration zero moves up with the smaller passives at ff, so at the reset code 2 the front end is short of boost as well as gain; at tt code 3 gives 2.9e-3, so no single code serves every corner | Adaptation raises the CTLE one code and runs again when it ends with the VGA at code 15 and d below target; ff trains to code 3 |
+| With the CTLE raise made in coarse gain, the tt plant failed to train at +-200 ppm (cdr_tracked_ppm 0, against 800) | Before the clock recovery runs, a frequency offset drifts the phase across the eye, so coarse gain saw too few samples above its reference, climbed to VGA code 15 and raised the CTLE to code 3, which over-equalises at tt | The raise is judged at the end of adaptation, with the clock recovery locked |
 | The logic bench's negative_tap case failed: it expected a time-out and got DONE with h1 at code 0 | The case assumed that a plant whose h1 is negative at the pulse peak (CTLE code 7, h1 -5.4 mV there) has no h1 = h-1 phase near the eye, but h1 crosses zero early of the peak (interpolator code 11, h1 +0.25 mV, h-1 +0.01 mV), so a Mueller-Muller lock exists and the mended clock recovery reaches it | The case now checks what the design must do on that plant: h1 is negative at the peak, the unsigned h1 code holds at zero without wrapping, the interpolator ends within one code of the h1 = h-1 phase, and training reaches DONE |
 | The interpolator code spun through every code at ff and the PRBS check timed out | The front end's gain at ff is short of the target even at VGA code 15, so no +3 sample reached R0 and the detector saw nothing | Coarse gain lowers the reference one code a block while the VGA sits at code 15 and too few samples lie above it (at most 12 codes); ff then trains to DONE at code 24 |
 

@@ -18,7 +18,7 @@ running, and in TIMEOUT every code is held.
 | Stage | Name | Ends when | Skipped when |
 |---|---|---|---|
 | 1 | Offset calibration | every slicer trim has settled | all 20 trims are pinned |
-| 2 | Coarse gain | 24 to 40 of 256 error bits are set, on the second reversal, or at either end of the VGA range (at code 15 the CTLE first rises and then the reference steps down, see below) | VGA is pinned |
+| 2 | Coarse gain | 24 to 40 of 256 error bits are set, on the second reversal, or at either end of the VGA range (at code 15 the reference first steps down, see below) | VGA is pinned |
 | 3 | CDR acquisition | early and late votes differ by at most LOCK_BOUND in two successive blocks of 256 updates | PI is pinned |
 | 4 | Adaptation | the estimates of d and h1 have each reversed direction eight times | d and h1 are both pinned |
 | 5 | PRBS check | a whole PRBS_WINDOW of words is checked with no error | never |
@@ -30,14 +30,9 @@ whichever of the two reversal codes left its count nearer to 32. If a slicer wou
 its trim range (-32 and +31), cal_fail is set and the stage times out at once. When only one phase of a slicer is
 pinned, the other phase is still calibrated.
 
-In stage 2, when the VGA is at code 15 and too few error bits are set, the CTLE code in use first rises by one
-code a block above the base code of the CTLE register, up to the number of codes that register allows (one out of
-reset) and never past code 7. At ff the degeneration zero of the CTLE moves up with the smaller passives, so the
-front end that falls short of gain there also falls short of boost, and the next code restores both. Only when
-no code is left does the error reference step down one code a block instead, at most 12 codes, so that the front
-end still puts +3 samples above R0 for the clock recovery. The pattern levels start from the lowered reference.
-The added codes return to zero when stage 2 starts again. Write 0 to CTLE[6:4] to hold the CTLE at its base
-code.
+In stage 2, when the VGA is at code 15 and too few error bits are set, the error reference steps down one code a
+block instead, at most 12 codes, so that a front end whose gain falls short (ff) still puts +3 samples above R0
+for the clock recovery. The pattern levels start from the lowered reference.
 
 Stage 3 runs the clock recovery loop on R0 alone, which is held ERROR_TARGET.offset codes below the error target.
 Past the lock point the main cursor falls, and with R0 at the +3 level every +3 sample there would lie below it,
@@ -57,6 +52,15 @@ window, towards the side with more votes. After each full rotation, d, h1 and th
 four levels. The level mean is integrated and steps the VGA offset by one code whenever the integral reaches 16
 error codes. The VGA gain steps by one code when d leaves D_TARGET by more than its window, with at least four
 rotations between steps. The clock recovery loop only uses settled R0 windows.
+
+When stage 4 ends with the VGA at code 15 and d below its target, the CTLE code in use rises by one code above
+the base code of the CTLE register and stage 4 runs again, with its time-out counted afresh. This repeats up to
+the number of codes that CTLE[6:4] allows (one out of reset), never past code 7, and not when the VGA or d is
+pinned. At ff the degeneration zero of the CTLE moves up with the smaller passives, so the front end that falls
+short of gain there also falls short of boost, and the next code restores both. Coarse gain does not make this
+choice, because before the clock recovery runs a frequency offset drifts the phase across the eye and makes a
+front end look short of gain. The added codes return to zero when stage 2 starts again. Write 0 to CTLE[6:4] to
+hold the CTLE at its base code.
 
 h1 is an unsigned code. On a lane whose h1 is negative the h1 code holds at zero, while the end test of stage 4
 still uses the signed estimate, so the stage ends normally.

@@ -52,9 +52,9 @@ codes file), the RTL trained on each plant (`python3 -m ourea.train`), and the m
 
 No single code serves every corner. At ff the degeneration zero moves up with the smaller passives, so the front
 end is short of both boost and gain there, and code 3 opens the eye. At tt code 3 already over-equalises. The
-training now raises the CTLE one code above its base when the VGA runs out of gain in coarse gain (the register
-guide gives the rule), which happens at ff alone. The model bench at ff then trains to CTLE code 3 and gives
-model.ser 2.6e-10 (`signoff sim signoff/rx.toml model --corner ff`; the stretch figure cdr_tracked_ppm rose from 0 to 800 there), so the row is met at tt and ff.
+training now raises the CTLE one code above its base when adaptation ends with the VGA at code 15 and d below its
+target, and adapts again (the register guide gives the rule), which happens at ff alone. The model bench at ff then trains to CTLE code 3 and gives
+model.ser 2.6e-10 (`signoff sim signoff/rx.toml model --corner ff`), so the row is met at tt and ff.
 
 At ss no code meets the row. To see whether any sampling phase could, `python3 -m ourea.model --phase-scan` sets
 d, h1 and the error level from the cursors at every interpolator code and takes model.ser around each one. The
