@@ -3,7 +3,8 @@ demux shift and load with a known sequence
 .include $ROOT/build/demux.spice
 
 * supplies and clocks at 8 GHz and 2 GHz
-Vvdd vdd 0 {vdd}
+* The supply ramps over the first 40 ps because the closed latches have no operating point at slow and cold
+Vvdd vdd 0 pwl(0 0 40p {vdd})
 Vvss vss 0 0
 Vckd ckd 0 pulse(0 {vdd} 22.5p 15p 15p 47.5p 125p)
 Vckdb ckdb 0 pulse({vdd} 0 22.5p 15p 15p 47.5p 125p)
@@ -47,7 +48,8 @@ Cerr3 err3 0 1f
 echo shifting 30 symbols and loading 7 words
 tran 5p 4075p 0 1p
 linearize
-let vsupply = v(vdd)[0]
+let last = length(time) - 1
+let vsupply = v(vdd)[last]
 let phase = time - 500p*floor((time - 575p)/500p + 1e-6) - 575p
 let sample = (abs(phase - 250p) lt 1p) * (time gt 575p)
 let samples = mean(sample)*length(sample)
@@ -89,10 +91,14 @@ let failures = failures + wrong
 let wrong = mean((abs(v(err3)/vsupply - v(expect_err3)) gt 0.5)*sample)*length(sample)
 echo err3 wrong words $&wrong
 let failures = failures + wrong
-if failures eq 0
-  echo demux PASS
+if samples lt 7
+  echo demux FAIL only $&samples of 7 words checked
 else
-  echo demux FAIL $&failures wrong outputs
+  if failures eq 0
+    echo demux PASS
+  else
+    echo demux FAIL $&failures wrong outputs
+  end
 end
 .endc
 .end

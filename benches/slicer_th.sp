@@ -5,7 +5,8 @@ track-and-hold time constant, pedestal and droop
 .include $ROOT/build/slicer.spice
 
 * supplies; hold from 300 ps to 400 ps with 10 ps edges
-vdd vdd 0 {vdd}
+* The supply ramps over the first 40 ps because the unclocked slicer latches have no operating point at slow and cold
+vdd vdd 0 pwl(0 0 40p {vdd})
 vss vss 0 0
 vtrk trk 0 pwl(0 {vdd} 295p {vdd} 305p 0 395p 0 405p {vdd})
 vtrkb trkb 0 pwl(0 0 295p 0 305p {vdd} 395p {vdd} 405p 0)

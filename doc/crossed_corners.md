@@ -91,15 +91,15 @@ budgets hold at typical, so they are shown for scale only.
 
 ## What stopped working or missed
 
-Two benches stop at ss_cold before any figure is measured, because the transient's operating point fails to
-converge (`Transient solution failed`). Both have latches with no defined state at the operating point (the three
-slicers that load the T/H in `benches/slicer_th.sp`, the flip-flops in `benches/decode_demux.sp`). The blocks
-themselves work there. Copies of the two benches with the supply ramped from 0 V over the first 40 ps, as
-`benches/review/capture_timing.sp` already does, give a T/H time constant of 6.09 ps, a pedestal of -0.19 mV and
-a droop of 0.015 mV at ss_cold, and 7 of 7 demux words right. At tt the ramped T/H copy agrees with the bench
-itself to 0.002 ps, 0.003 mV and 0.018 mV. Note that `benches/decode_demux.sp` printed `demux PASS` after the
-failed run with no data at all. Only the run's own error check caught it, so do not read that verdict without the
-run's exit status.
+Two benches stopped at ss_cold in the run of the table before any figure was measured, because the transient's
+operating point failed to converge (`Transient solution failed`). Both have latches with no defined state at the
+operating point (the three slicers that load the T/H in `benches/slicer_th.sp`, the flip-flops in
+`benches/decode_demux.sp`). The blocks themselves work there. Both benches now ramp the supply from 0 V over the
+first 40 ps, as `benches/review/capture_timing.sp` already did, and at ss_cold they give a T/H time constant of
+6.09 ps, a pedestal of -0.19 mV and a droop of 0.015 mV, and 7 of 7 demux words right (`python3
+scripts/run_deck.py BENCH --corner ss_cold`). At tt the ramped T/H bench agrees with the earlier one to 0.002 ps,
+0.003 mV and 0.018 mV. `benches/decode_demux.sp` printed `demux PASS` after the failed run with no data at all,
+so it now prints FAIL when it checks fewer than its 7 words.
 
 The CTLE keeps its 6 dB at every crossed corner, but only by 0.31 dB at ss_small_rc. There the slow devices
 and the small degeneration resistor both lower the peak boost (1 + gm Rs/2), and the smaller Rs Cs moves the

@@ -129,6 +129,6 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | Failure | Cause | Fix |
 |---|---|---|
 | ngspice stopped with "out of memory" on the behavioural lane of the tests | `.options klu`, adopted for its 12 percent on transistors | The lane deck leaves KLU out and keeps the 1.5 ps largest step |
-| slicer_th and decode_demux failed their operating point at slow and cold (crossed corner) | Latches with no defined state at the operating point | Not mended in the benches; copies with a 40 ps supply ramp run, and the blocks work there |
-| decode_demux printed PASS with no data at a failed start | The bench's own check counts only the words it read | Not mended; the crossed-corner target also reads ngspice's error lines |
+| slicer_th and decode_demux failed their operating point at slow and cold (crossed corner) | Latches with no defined state at the operating point | Both benches ramp the supply over the first 40 ps; at ss_cold the T/H time constant is then 6.09 ps and the demux loads 7 of 7 words right, and at tt the T/H figures move by less than 0.002 ps and 0.003 mV |
+| decode_demux printed PASS with no data at a failed start | The bench's own check counts only the words it read | The bench prints FAIL when it checks fewer than its 7 words |
 | The eye's settling check compared each sample with the wrong repeat | 127 is odd, so a sample's repeat one pattern later falls on the other phase, whose edge can come earlier | The repeat is the nearest sample in time |
