@@ -66,9 +66,9 @@ budgets hold at typical, so they are shown for scale only.
 | slicer | clock to q at 20 mV (rise, fall) | 26.0, 25.7 ps | 18.8, 19.0 ps | 26.1, 26.4 ps | 16.6, 16.5 ps | |
 | slicer | clock to q at 5 mV (rise, fall) | 30.6, 30.3 ps | 21.4, 22.5 ps | 29.5, 31.5 ps | 19.4, 19.4 ps | candidate 20 ps at tt |
 | slicer | wrong decisions | 0 | 0 | 0 | 0 | 0 |
-| th | tracking time constant | run failed | 3.03 ps | 4.63 ps | 3.20 ps | at most 8 ps at ss |
-| th | pedestal, differential | run failed | -0.94 mV | -0.42 mV | -0.45 mV | |
-| th | droop over 80 ps | run failed | 0.002 mV | 0.002 mV | 0.001 mV | |
+| th | tracking time constant | 6.09 ps (supply ramped) | 3.03 ps | 4.63 ps | 3.20 ps | at most 8 ps at ss |
+| th | pedestal, differential | -0.19 mV (supply ramped) | -0.94 mV | -0.42 mV | -0.45 mV | |
+| th | droop over 80 ps | 0.015 mV (supply ramped) | 0.002 mV | 0.002 mV | 0.001 mV | |
 | refdac | d at code 25 | 57.9 mV | 42.2 mV | 40.3 mV | 61.9 mV | 50 mV nominal |
 | refdac | h1 at code 10 | 11.9 mV | 8.8 mV | 8.4 mV | 12.7 mV | 10 mV nominal |
 | refdac | step of d, h1, error | 2.06, 0.93, 4.60 mV | 1.52, 0.70, 3.41 mV | 1.41, 0.61, 3.19 mV | 2.30, 1.11, 5.11 mV | |
@@ -80,7 +80,7 @@ budgets hold at typical, so they are shown for scale only.
 | decode | q to qs, q to msb, q to lsb | 30.0, 26.6, 23.6 ps | 23.2, 21.4, 18.9 ps | 30.7, 27.0, 23.9 ps | 20.8, 19.7, 17.5 ps | mux 10 ps at tt |
 | decode | s to msb, enable to msb | 30.1, 27.2 ps | 24.0, 21.7 ps | 30.6, 27.2 ps | 21.7, 20.2 ps | |
 | decode | bench verdict | PASS | PASS | PASS | PASS | |
-| demux | bench verdict | run failed | PASS | PASS | PASS | |
+| demux | bench verdict | PASS (supply ramped) | PASS | PASS | PASS | |
 | ckbuf | ckd rise after ck | 63.9 ps | 47.1 ps | 63.8 ps | 41.5 ps | |
 | ckbuf | hold start after ck rise, track start after ck fall | 13.1, 25.4 ps | 9.4, 18.5 ps | 11.8, 24.6 ps | 9.5, 17.0 ps | track start about 20 ps |
 | ckbuf | ckd against ckdb skew (rise, fall) | 3.8, -2.7 ps | 3.0, -2.0 ps | 7.2, -6.0 ps | 0.6, 0.2 ps | 2 ps |
