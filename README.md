@@ -70,8 +70,8 @@ it in Icarus, and hand the codes it ends with to the transistor runs. No code is
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-21 on a clean clone (`signoff run signoff/rx.toml`,
-`build/signoff/rx/spec/values.csv`). Schematic figures are ngspice runs of the leaf cells netlisted from xschem
+Every figure below comes from the whole `signoff run signoff/rx.toml` of 2026-12-21 on this revision
+(`build/signoff/rx/spec/values.csv`). The sign-off section gives the wall time of CI on a clean clone. Schematic figures are ngspice runs of the leaf cells netlisted from xschem
 with a 0.15 fF wire load on every net, with the ASAP7 BSIM-CMG models. Model figures come from the statistical
 eye built from that corner's block runs. No layout exists, so nothing is extracted.
 
@@ -80,20 +80,20 @@ eye built from that corner's block runs. No layout exists, so nothing is extract
 | Symbol errors, 127-symbol PRBS7 through the 10 dB channel, trained codes | 0 | 12 (not met) | 0 | 0 | schematic | lane bench |
 | Symbols compared | 127 | 127 | 127 | at least 127 | schematic | lane bench |
 | Energy of the analog path with clock buffers | 0.172 pJ/bit | 0.133 pJ/bit | 0.237 pJ/bit | at most 0.6 at tt | schematic | lane bench |
-| Inner eye at the candidates' inputs, lane held node | 70.6 mV | 64.0 mV | 55.1 mV | | schematic | lane bench |
-| The same from the model, noiseless | 73.8 mV | 60.0 mV | 50.5 mV | | model | lane bench |
-| Model against transistors on that eye | 4.4 % | 6.2 % | 8.2 % | at most 20 % | model and schematic | lane bench |
+| Inner eye at the candidates' inputs, lane held node | 70.6 mV | 64.0 mV | 64.5 mV | | schematic | lane bench |
+| The same from the model, noiseless | 73.8 mV | 60.0 mV | 63.5 mV | | model | lane bench |
+| Model against transistors on that eye | 4.4 % | 6.2 % | 1.6 % | at most 20 % | model and schematic | lane bench |
 | Worst inner eye at the trained code | | 61.2 mV | | at least 40 mV at ss | schematic | eye bench, five interpolator codes |
 | Inner eye width | | 0.447 UI | | at least 0.25 UI at ss | schematic | eye bench |
 | Trained code against the transistor eye's centre | | 1.62 codes late | | one code (design review) | schematic | eye bench |
-| SER within 0.15 UI of the trained phase, 10 dB channel | 2.0e-10 | 6.7e-4 (not met) | 0.034 (not met) | at most 1e-6 | model | model bench |
-| The same on the 13 dB channel (stretch) | 0.054 | 0.10 | 0.25 | at most 1e-6 | model | model bench |
+| SER within 0.15 UI of the trained phase, 10 dB channel | 2.0e-10 | 6.7e-4 (not met, out of reach) | 2.6e-10 | at most 1e-6 | model | model bench |
+| The same on the 13 dB channel (stretch) | 0.054 | 0.10 | 0.15 | at most 1e-6 | model | model bench |
 | Frequency offset tracked at both signs (stretch) | 800 ppm | 0 | 0 | at least 200 ppm | model, RTL on the plant | model bench |
 | CTLE boost at 8 GHz over DC, code 5 | 9.94 dB | 9.89 dB | 8.31 dB | at least 6 dB | schematic | `benches/ctle.sp` |
 | Largest interpolator step | 2.54 ps | 2.84 ps | 3.58 ps | at most 4 ps | schematic | `benches/pi.sp` |
 | Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | schematic | `benches/pi.sp` |
 | Slicer offset after trim, 20 seeds | 20.9 mV | 21.8 mV | 7.2 mV | at most 12 mV (not met) | schematic | `benches/slicer_trim.py` |
-| Logic bench failures, cases, unknown bits after reset | 1 (not met), 17, 0 | | | 0, at least 8, 0 | RTL in Icarus on the plant's nominal equations | logic bench |
+| Logic bench failures, cases, unknown bits after reset | 0, 18, 0 | | | 0, at least 8, 0 | RTL in Icarus on the plant's nominal equations | logic bench |
 | Channel loss at 8 GHz, SPICE model | 10.003 dB (13.006 dB for the 13 dB channel) | | | 10.0 +- 0.1 dB | | `tests/test_channel.py` |
 
 The codes that the RTL trained on each corner's plant, and that the lane ran with, were:
@@ -102,11 +102,14 @@ The codes that the RTL trained on each corner's plant, and that the lane ran wit
 |---|---|---|---|---|---|---|---|
 | tt | 2 | 11 | +1 | 27 | 1 | 35 | 14 |
 | ss | 2 | 12 | +1 | 29 | 1 | 36 | 7 |
-| ff | 2 | 15 | -1 | 22 | 2 | 28 | 24 |
+| ff | 3 | 15 | -1 | 23 | 1 | 28 | 22 |
 
 The CTLE resets to code 2, not 5, because code 5 over-equalises the 10 dB channel on transistors, and the
-unsigned h1 code then trained to zero against a tap of about -5 mV. At code 2 h1 trains to 1 or 2 codes at every
-corner. At ss the lane misses 12 symbols, although every held sample is at least 12.7 mV from its threshold when
+unsigned h1 code then trained to zero against a tap of about -5 mV. At code 2 h1 trains to one code at tt and ss.
+At ff the CTLE's zero moves up with the smaller passives and the VGA runs out of gain, so the training raises the
+CTLE to code 3 (model.ser 2.6e-10 there, against 0.034 at code 2). At ss no CTLE code and no sampling phase meets
+model_ser (`doc/attempts/model_ser.md`): the pre-cursor and the second post-cursor of the ss pulse lie beyond a
+one-tap DFE, so that row stands in `signoff/pending` as out of reach for this front end. At ss the lane misses 12 symbols, although every held sample is at least 12.7 mV from its threshold when
 the candidates fire: the candidates resolve 23 to 32 ps after ckd while the T/H reconnects about 21 ps after it,
 which `signoff/pending` holds as review-corners.
 
@@ -161,13 +164,15 @@ everything from source, runs `make test`, then `signoff run` on every configurat
 The configuration plants three faults, each of which its row must catch: `tests/faults/ctle_switch_on_wrong_bit.patch`
 wires the switches of the largest CTLE capacitor to the wrong code bit (ctle_boost),
 `tests/faults/logic_detector_sign.patch` swaps the sign of the Mueller-Muller detector (logic_failures), and
-`tests/faults/vga_tail_mirror_ratio.patch` makes the VGA tail mirror's diode ten times too wide (model_ser).
+`tests/faults/vga_tail_mirror_ratio.patch` makes the VGA tail mirror's diode ten times too wide (model_ser). The
+first two are caught. The third raises model.ser to 1.0e-5 at tt, 1.8e-4 at ff and 0.017 at ss, but signoff
+cannot count it as caught while model_ser fails at ss without it, so it stands in `signoff/pending`.
 
-A whole CI run on a clean clone, with an empty HOME, took 3043 s (51 minutes) of wall time on this 8-core
-machine, against an aim of 30 minutes, with other runs sharing the machine for its first 20 minutes. The
-sign-off's spec stage took 2194 s: each lane, model and eye bench repeats its own block runs (8 to 10 CPU minutes
-a corner) and training (about half a CPU minute) before its transistor runs, the three lanes take about 15 CPU
-minutes each and the eye bench's five front-end runs about 11 each. The faults took 742 s.
+The whole `signoff run` of this revision took 2560 s for its spec stage and 1084 s for the faults, with a
+helper's transistor runs sharing the 8-core machine, against CI's aim of 30 minutes. The lane, model and eye
+benches of one corner now share one set of block runs (8 to 10 CPU minutes a corner), the three lanes take about
+15 CPU minutes each, the eye bench's five front-end runs about 11 each, and each fault runs its row's bench at
+every corner again. CI_WALL_TIME
 
 ## Documents
 
