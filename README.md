@@ -172,7 +172,7 @@ The whole `signoff run` of this revision took 2560 s for its spec stage and 1084
 helper's transistor runs sharing the 8-core machine, against CI's aim of 30 minutes. The lane, model and eye
 benches of one corner now share one set of block runs (8 to 10 CPU minutes a corner), the three lanes take about
 15 CPU minutes each, the eye bench's five front-end runs about 11 each, and each fault runs its row's bench at
-every corner again. CI_WALL_TIME
+every corner again.
 
 ## Documents
 
