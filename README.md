@@ -168,8 +168,9 @@ wires the switches of the largest CTLE capacitor to the wrong code bit (ctle_boo
 first two are caught. The third raises model.ser to 1.0e-5 at tt, 1.8e-4 at ff and 0.017 at ss, but signoff
 cannot count it as caught while model_ser fails at ss without it, so it stands in `signoff/pending`.
 
-The whole `signoff run` of this revision took 2560 s for its spec stage and 1084 s for the faults, with a
-helper's transistor runs sharing the 8-core machine, against CI's aim of 30 minutes. The lane, model and eye
+A CI run of this revision on a clean clone with an empty HOME took 3518 s (59 minutes) of wall time, against an
+aim of 30 minutes, ended SIGNOFF OPEN and gave every figure of the results table again. Its spec stage took
+2550 s and its faults 844 s, with other transistor runs sharing the 8-core machine throughout. The lane, model and eye
 benches of one corner now share one set of block runs (8 to 10 CPU minutes a corner), the three lanes take about
 15 CPU minutes each, the eye bench's five front-end runs about 11 each, and each fault runs its row's bench at
 every corner again.
