@@ -18,7 +18,7 @@ SHARED = ROOT / "build" / "blocks"
 
 
 def reset_ctle():
-    """The CTLE codes the training can end at: the register block's reset code and the codes coarse gain may
+    """The CTLE codes the training can end at: the register block's reset code and the codes adaptation may
     raise it to, which the block runs must cover."""
     text = (ROOT / "rtl" / "rx_regs.sv").read_text()
     found = [re.search(rf"{name}\s*=\s*3'd(\d)", text) for name in ("CTLE_RESET", "CTLE_RAISE_RESET")]
