@@ -29,27 +29,30 @@ Findings of the first review
      - The T/H reconnects onto the live node at the other phase's sampling instant, so the other phase's
        region slicers see part of the old held value
      - serious
-     - Hold until about 20 ps after ck fall (ckbuf's trk clocks)
-     - ``make review-hold_window``: the T/H reconnects 18.6 ps after ck_b at tt, 25.1 ps at ss and 14.7 ps at
+     - Hold until after ck fall (ckbuf's trk clocks), about 30 ps at tt and later at ss, where the hold end
+       slows with ckd
+     - ``make review-hold_window``: the T/H reconnects 30.2 ps after ck_b at tt, 41.5 ps at ss and 23.6 ps at
        ff, and the live node at the ck_b instant moves by at most 0.0003 mV.
    * - 2
      - Candidates decide on a different sample from the one the error slicer, LMS and CDR see
      - serious
      - Error slicer on the held node at ckd; VGA output at mid-supply; T/H time constant at most 8 ps at ss
-     - ``make review-held_skew``: -0.82 ps (-0.013 UI) at tt, +0.10 ps at ss and -1.52 ps at ff, against 0.05 UI
-       (3.1 ps). T/H time constant 6.5 ps at ss (``benches/slicer_th.sp``). Trained code against the centre of
-       the transistor eye at ss: 1.62 codes late (eye bench), against one code; held in ``signoff/pending`` as
-       ``review-trained-code``.
+     - ``make review-held_skew``: -1.86 ps (-0.030 UI) at tt, -1.38 ps at ss and -2.37 ps at ff, against
+       0.05 UI (3.1 ps). T/H time constant 3.06 ps at tt, 5.18 ps at ss and 1.92 ps at ff
+       (``benches/slicer_th.sp``). Trained code against the centre of the transistor eye at ss: 2.51 codes late
+       (eye bench), against one code; held in ``signoff/pending`` as ``review-trained-code``.
    * - 3
      - The hold window is fixed while ckd and the candidates slow down at ss
      - serious
-     - Hold about 82 ps, tracking at least 40 ps; candidates integrate inside the hold
-     - ``make review-hold_window``: at tt a candidate with 20 mV of overdrive decides 75.3 ps after ck, 5.9 ps
-       before the T/H reconnects. At ss ckd comes 70.7 ps after ck and the candidates decide at 99.2 and
-       108.1 ps, 20.5 ps after the reconnect at 87.6 ps (the bench's own window ends at 1.13 ns and stops
-       before the decisions, so the figure comes from a copy run to 1.25 ns). At ff one candidate with 21 mV of
-       overdrive decides wrongly (right at 41 mV); the held node falls 14.7 mV between ckd and the decision.
-       Both are open (``review-corners``).
+     - Hold about 82 ps at tt; candidates integrate inside the hold. The hold ends on an rvt tap of the clock
+       path after the one that starts it, so the reconnect slows with ckd at ss, and the candidates regenerate
+       with slvt latch devices, a sign and magnitude trim and the reference pairs on their own tail
+     - ``make review-hold_window``: a candidate with 20 mV of overdrive decides 69.0 ps after ck at tt, 23.7 ps
+       before the T/H reconnects at 92.7 ps. At ss ckd comes 70.3 ps after ck and the candidates decide at 92.8
+       and 98.6 ps, 5.4 ps before the reconnect at 104.0 ps; the T/H still tracks 34 ps there, more than six
+       of its 5.18 ps time constants. At ff one candidate with 20 mV of overdrive decides wrongly while the held
+       node falls 14.7 mV between ckd and the decision; this stays open (``review-corners``). The lane bench
+       decides all 127 symbols at tt, ss and ff with the trained codes.
    * - 4
      - The pair sign taken from the other phase's raw level fails whenever 3h1 > d
      - serious

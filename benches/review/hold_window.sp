@@ -80,8 +80,8 @@ set noaskquit
 * Run past the ckd_a edge near 1 ns twice, first to align the symbols and measure the held value
 * Start every run from the supply at full value with uic, so that no run depends on an operating point of the ckbuf latches.
 foreach run 1 2
-  echo hold_window: run $run of 2 to 1.13 ns
-  tran 0.5p 1.13n 0 0.5p uic
+  echo hold_window: run $run of 2 to 1.25 ns
+  tran 0.5p 1.25n 0 0.5p uic
   let supply = v(vdd)[0]
   let half = supply/2
   let edge = -1
@@ -177,6 +177,14 @@ echo decision_ps = $&decision_ps
 echo held_change_mv = $&held_change_mv
 echo hold_start_ps = $&hold_start_ps
 echo reconnect_ps = $&reconnect_ps
+let reconnect_pmos = -1
+meas tran reconnect_pmos when v(trkb_a)=$&half fall=1 td=$&edge_b
+if reconnect_pmos < 0
+  echo Error: the trkb_a reconnect was not found
+  quit 1
+end
+let reconnect_pmos_ps = (reconnect_pmos - edge)*1e12
+echo reconnect_pmos_ps = $&reconnect_pmos_ps
 echo decision_margin_ps = $&margin_ps
 
 * Compare the live node with the reference lane at the ck_b edge

@@ -44,8 +44,10 @@ python3 scripts/run_deck.py benches/pi.sp --corner ss_cold --dir build/crossed/s
 
 ## Results
 
-All figures are schematic (`build/*.spice` with wire loads) from one run of `make crossed-corners` on the
-present cells. The last column gives the specification's limit or the plan's budget where one exists. The power
+All figures are schematic (`build/*.spice` with wire loads) from one run of `make crossed-corners`. The th and
+ckbuf rows come from a later run of their two benches, after the hold end and the T/H switches changed, and the
+hold window rows from `python3 scripts/run_deck.py benches/review/hold_window.sp --corner CORNER` on the same
+cells. The last column gives the specification's limit or the plan's budget where one exists. The power
 budgets hold at typical, so they are shown for scale only.
 
 | Block | Figure | ss_cold | ff_hot | ss_small_rc | ff_large_rc | Limit or budget |
@@ -66,9 +68,9 @@ budgets hold at typical, so they are shown for scale only.
 | slicer | clock to q at 20 mV (rise, fall) | 26.0, 25.7 ps | 18.8, 19.0 ps | 26.1, 26.4 ps | 16.6, 16.5 ps | |
 | slicer | clock to q at 5 mV (rise, fall) | 30.6, 30.3 ps | 21.4, 22.5 ps | 29.5, 31.5 ps | 19.4, 19.4 ps | candidate 20 ps at tt |
 | slicer | wrong decisions | 0 | 0 | 0 | 0 | 0 |
-| th | tracking time constant | 6.09 ps (supply ramped) | 3.03 ps | 4.63 ps | 3.20 ps | at most 8 ps at ss |
-| th | pedestal, differential | -0.19 mV (supply ramped) | -0.94 mV | -0.42 mV | -0.45 mV | |
-| th | droop over 80 ps | 0.015 mV (supply ramped) | 0.002 mV | 0.002 mV | 0.001 mV | |
+| th | tracking time constant | 4.87 ps | 2.48 ps | 3.74 ps | 2.59 ps | at most 8 ps at ss |
+| th | pedestal, differential | -0.30 mV | -1.39 mV | -0.64 mV | -0.68 mV | |
+| th | droop over 80 ps | 0.015 mV | -0.009 mV | -0.018 mV | -0.005 mV | |
 | refdac | d at code 25 | 57.9 mV | 42.2 mV | 40.3 mV | 61.9 mV | 50 mV nominal |
 | refdac | h1 at code 10 | 11.9 mV | 8.8 mV | 8.4 mV | 12.7 mV | 10 mV nominal |
 | refdac | step of d, h1, error | 2.06, 0.93, 4.60 mV | 1.52, 0.70, 3.41 mV | 1.41, 0.61, 3.19 mV | 2.30, 1.11, 5.11 mV | |
@@ -81,13 +83,15 @@ budgets hold at typical, so they are shown for scale only.
 | decode | s to msb, enable to msb | 30.1, 27.2 ps | 24.0, 21.7 ps | 30.6, 27.2 ps | 21.7, 20.2 ps | |
 | decode | bench verdict | PASS | PASS | PASS | PASS | |
 | demux | bench verdict | PASS (supply ramped) | PASS | PASS | PASS | |
-| ckbuf | ckd rise after ck | 63.9 ps | 47.1 ps | 63.8 ps | 41.5 ps | |
-| ckbuf | hold start after ck rise, track start after ck fall | 13.1, 25.4 ps | 9.4, 18.5 ps | 11.8, 24.6 ps | 9.5, 17.0 ps | track start about 20 ps |
-| ckbuf | ckd against ckdb skew (rise, fall) | 3.8, -2.7 ps | 3.0, -2.0 ps | 7.2, -6.0 ps | 0.6, 0.2 ps | 2 ps |
+| ckbuf | ckd rise after ck | 63.1 ps | 46.5 ps | 63.1 ps | 40.9 ps | |
+| ckbuf | hold start after ck rise, track start after ck fall | 13.4, 39.7 ps | 9.9, 28.9 ps | 12.2, 39.0 ps | 9.9, 26.1 ps | track start about 20 ps in the plan |
+| ckbuf | ckd against ckdb skew (rise, fall) | 4.3, -3.3 ps | 3.3, -2.4 ps | 8.0, -6.7 ps | 0.8, -0.0 ps | 2 ps |
 | ckbuf | ck_a against ck_b skew | -0.10 ps | 0.18 ps | 0.98 ps | -0.70 ps | 2 ps |
-| ckbuf | ckd duty cycle | 47.4 % | 48.0 % | 44.7 % | 49.9 % | |
+| ckbuf | ckd duty cycle | 47.0 % | 47.7 % | 44.1 % | 49.7 % | |
 | ckbuf | clk2g after ckd | 37.7 ps | 28.1 ps | 38.9 ps | 24.4 ps | |
-| ckbuf | power | 0.43 mW | 0.49 mW | 0.43 mW | 0.60 mW | 3.5 mW |
+| ckbuf | power | 0.43 mW | 0.49 mW | 0.44 mW | 0.61 mW | 3.5 mW |
+| hold window | ckd, later candidate decision, T/H reconnect after ck | 64.3, 89.3, 101.5 ps | 47.0, 66.5, 90.3 ps | 64.5, 90.7, 99.6 ps | 41.3, 58.6, 88.3 ps | decision before reconnect |
+| hold window | wrong decisions at 20 mV of overdrive | 0 | 0 | 0 | 0 | 0 |
 
 ## What stopped working or missed
 
@@ -116,12 +120,14 @@ The reference DAC's levels scale with rscale, as a current into a resistor must.
 it and reaches 201 mV at ss_small_rc, only 21 mV above the 180 mV that R(+3,+3) needs with d = 50 mV and
 h1 = 10 mV.
 
-At both slow crossed corners ckd comes about 64 ps after ck and the slicer cell needs about 30 ps at 5 mV, so
-a candidate that is no faster decides about 94 ps after ck, while its T/H reconnects about 87 ps after ck (62.5 ps plus the track
-start). The hold-window review bench shows the same at the locked ss corner. Run to 1.25 ns so that the
-decisions fall inside the run, it puts ckd_a 70.7 ps after ck, the two candidate decisions 99.2 ps and
-108.1 ps after ck and the reconnect at 87.6 ps. The ckd against ckdb skew at ss_small_rc is 7.2 ps, more
-than three times the 2 ps budget.
+In the first run of the table, at both slow crossed corners ckd came about 64 ps after ck and the slicer
+cell needed about 30 ps at 5 mV, so a candidate that was no faster decided about 94 ps after ck, while its T/H
+reconnected about 87 ps after ck. The lane at the locked ss corner missed 12 symbols for the same reason. The
+hold now ends on a later rvt tap of the clock path, which slows with ckd, and the candidate regenerates sooner
+(`doc/failures.md`). The hold-window rows above show the candidates deciding 8.9 to 29.6 ps before the
+reconnect at all four crossed corners, with the track starting 26 to 40 ps after ck fall. The ckd against ckdb
+skew at ss_small_rc is 8.0 ps, four times the 2 ps budget, and 8.3 ps at the locked ss corner
+(`benches/ckbuf_edges.sp`).
 
 Decode delays reach 22 to 32 ps at the slow crossed corners, against 18 to 25 ps at tt and a budget of 10 ps
 for the mux. Slicer clock to q at 5 mV reaches 31.5 ps, against 20 ps for a candidate at tt.

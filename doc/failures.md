@@ -108,7 +108,9 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | Training on the transistors' pulse left h1 at zero with -5 mV of real tap, and the model's SER with 0.15 UI of margin was 0.136 at tt | CTLE code 5 over-equalises the 10 dB channel on transistors (h1 -6.5 mV and h2 -4.4 mV at the pulse peak) | The register block comes out of reset at CTLE code 2, where the Mueller-Muller lock has h1 = +0.55 mV and h2 = -1.2 mV |
 | The interpolator code drifted to 30 during adaptation, and +200 ppm ended in a time-out | Acquisition's integral step of 1/256 left the frequency estimate about 0.012 code a cycle off at hand-over, while tracking used only 4 of 16 cycles for R0 with a 1/16 step; with R0 fixed at the target, every +3 sample lay below it once the code was two codes late, so the detector was blind on that side | Acquisition ends on a block with finer gains (CDR_GEAR), R0 is pulled 3 codes in for acquisition, R0 windows take 20 of 32 cycles, and tracking uses 1/32 and 2^-15 |
 | The lane at ss decided 16 symbols wrong, the +2d threshold 0.4 mV from the highest +1 sample at the candidates' instant | The level scales assumed the plan's DAC steps (error over d 2.2), while the circuit's ratio is 2.39 at tt and 2.46 at ss, so the learned d was 8 to 12 percent low | LEVEL_SCALE comes out of reset at the ratio the block runs measure at tt (d 51/256, h1 103/256); at ss the nearest sample is now 12.7 mV from its threshold |
-| The lane at ss still decided 12 symbols wrong with every held sample at least 12.7 mV from its threshold at ckd, each a +1 after a negative symbol decided as +3 | A probe run (phase B's held node, enables and candidate outputs) shows the T/H reconnecting about 21 ps after ckd, the held node moving by up to 200 mV by ckd + 30 ps, and the candidates resolving 23 to 32 ps after ckd; a candidate still regenerating then follows the next symbol or keeps its last decision | Not mended: the hold must end later at ss, or the candidates resolve sooner (review-corners) |
+| The lane at ss still decided 12 symbols wrong with every held sample at least 12.7 mV from its threshold at ckd, each a +1 after a negative symbol decided as +3 | A probe run (phase B's held node, enables and candidate outputs) shows the T/H reconnecting about 21 ps after ckd, the held node moving by up to 200 mV by ckd + 30 ps, and the candidates resolving 23 to 32 ps after ckd; a candidate still regenerating then follows the next symbol or keeps its last decision | The T/H hold now ends on a later rvt tap of the clock path, which slows with ckd across corners, and the candidate resolves sooner (next rows); the lane bench decides all 127 symbols at tt, ss and ff with the trained codes, and `make review-hold_window CORNER=ss` puts the decisions 5.4 ps before the reconnect |
+| The lane at ss on fixed codes still decided symbols wrong after the first mends: 13 with the later hold end and the trained trims, 4 with the sign and magnitude trim alone, 1 with the earlier cells and every candidate trim at code 0 | The candidate's two's-complement trim put 32 units on one summing node and up to 31 on the other, so a code of -1 (common after calibration) drew 63 units of current from the integrating nodes | Sign and magnitude trim: for a positive code the weights pull from sumn, for a negative code from sump with one extra unit, so the transfer stays two's complement and code -1 draws one unit. With the later hold end, slvt latch devices and the reference pairs on their own tail, the lane decides every symbol |
+| The ff slicer block runs stopped with `Transient op failed, timestep too small` on the first sign and magnitude trim | The source node of every switched-off weight floated between two off devices | A 10 Mohm path from each weight's source to the tail gives it a DC level |
 | model.ser at ff was 0.034 with the VGA at code 15 | The CTLE's degeneration zero moves up with the smaller passives at ff, so at the reset code 2 the front end is short of boost as well as gain; at tt code 3 gives 2.9e-3, so no single code serves every corner | Adaptation raises the CTLE one code and runs again when it ends with the VGA at code 15 and d below target; ff trains to code 3 |
 | With the CTLE raise made in coarse gain, the tt plant failed to train at +-200 ppm (cdr_tracked_ppm 0, against 800) | Before the clock recovery runs, a frequency offset drifts the phase across the eye, so coarse gain saw too few samples above its reference, climbed to VGA code 15 and raised the CTLE to code 3, which over-equalises at tt | The raise is judged at the end of adaptation, with the clock recovery locked |
 | The logic bench's negative_tap case failed: it expected a time-out and got DONE with h1 at code 0 | The case assumed that a plant whose h1 is negative at the pulse peak (CTLE code 7, h1 -5.4 mV there) has no h1 = h-1 phase near the eye, but h1 crosses zero early of the peak (interpolator code 11, h1 +0.25 mV, h-1 +0.01 mV), so a Mueller-Muller lock exists and the mended clock recovery reaches it | The case now checks what the design must do on that plant: h1 is negative at the peak, the unsigned h1 code holds at zero without wrapping, the interpolator ends within one code of the h1 = h-1 phase, and training reaches DONE |
