@@ -30,6 +30,18 @@ build/%.spice: cells/%.sch xschem/xschemrc scripts/wireload.py $(wildcard xschem
 build/cells.spice: $(NETLISTS)
 	cat $^ > $@
 
+# Every leaf cell again with twice the wire load on each net, from the same xschem netlists
+WIRE_NETLISTS := $(CELLS:%=build/wires2/%.spice)
+.PHONY: wire-netlists
+wire-netlists: $(WIRE_NETLISTS) build/wires2/cells.spice
+
+build/wires2/%.spice: build/%.spice scripts/wireload.py
+	@mkdir -p build/wires2
+	$(PYTHON) scripts/wireload.py --factor 2 build/xschem/$*.spice $@
+
+build/wires2/cells.spice: $(WIRE_NETLISTS)
+	cat $^ > $@
+
 channels: $(CHANNELS) doc/channel_loss.png
 
 build/channel/channel_%db.sp: ourea/channel.py | $(PACKAGES)
@@ -135,3 +147,26 @@ model-record: $(PACKAGES) netlists channels
 	cp build/model/record-$(CORNER)/blocks/parameters.json tests/cases/model_$(CORNER).json
 	cp build/model/record-$(CORNER)/model/parameters_13db.json tests/cases/model_$(CORNER)_13db.json
 	cp build/model/record-$(CORNER)/train/codes.toml tests/cases/model_$(CORNER)_codes.toml
+
+# The sign-off on the doubled wire loads, then its figures beside those of a whole run (WIRES_ONE=folder)
+# signoff exits 1 on a missed row and still writes every figure, so only a run that could not start (2) stops here.
+WIRES_ONE ?= build/signoff/rx
+WIRES_TWO ?= build/signoff/wires2
+WIRES_RUN = signoff run signoff/rx.toml -D netlists=build/wires2 --only spec --out $(WIRES_TWO)
+.PHONY: wire-loads
+wire-loads: $(PACKAGES) netlists channels wire-netlists
+	$(WIRES_RUN) || [ $$? = 1 ]
+	$(PYTHON) scripts/wire_loads.py --one $(WIRES_ONE) --two $(WIRES_TWO) --two-command '$(WIRES_RUN)' --out doc/wire_loads.md
+
+# Pictures of the CTLE and candidate slicer drawings for the documents (xschem on a virtual display)
+SCHEMATIC_PNGS := doc/ctle_schematic.png doc/slicer_candidate_schematic.png
+.PHONY: schematic-pngs
+schematic-pngs: $(SCHEMATIC_PNGS)
+
+doc/ctle_schematic.png: GEOMETRY := 2400x760
+doc/slicer_candidate_schematic.png: GEOMETRY := 1700x990
+doc/%_schematic.png: cells/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.sym)
+	@mkdir -p $(HOME)/.xschem
+	xvfb-run -a -s '-screen 0 3000x1400x24' xschem -q --rcfile xschem/xschemrc \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0; set initial_geometry $(GEOMETRY)' \
+	  --command 'xschem zoom_full; xschem print png $@' $<

@@ -99,6 +99,27 @@ def tracked_ppm(folder, parameters_path):
     return tracked
 
 
+def spice_levels(folder, cells):
+    """The SPICE levels above the cells, with their wire loads at the same multiple of cwire as the cells'."""
+    from ourea import blocks, lane
+
+    factor = blocks.wire_factor(cells)
+    if factor == 1:
+        return lane.LEVELS
+    folder.mkdir(parents=True, exist_ok=True)
+    copies = []
+    for path in lane.LEVELS:
+        text = path.read_text()
+        if "{cwire*cscale}" not in text:
+            sys.exit(f"bench: {path} has no wire load to scale")
+        copy = folder / path.name
+        copy.write_text(text.replace("{cwire*cscale}", blocks.wire_value(factor)))
+        copies.append(copy)
+    print(f"bench: wire loads of {factor:g} times cwire in the cells, and so in {', '.join(str(copy) for copy in copies)}",
+          flush=True)
+    return tuple(copies)
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
@@ -130,7 +151,7 @@ def main():
 
         predicted = model.inner_eye_127(parameters, codes)
         figures = lane.run(folder / "lane", args.header, args.cells, args.channel, codes, args.corner, vdd,
-                           h1_mv=codes.h1 * parameters.h1_step_mv)
+                           h1_mv=codes.h1 * parameters.h1_step_mv, spice_levels=spice_levels(folder / "levels", args.cells))
         measured = figures.pop("held_inner_eye_mv")
         print(f"bench: inner eye at the candidates' inputs {measured:.2f} mV on transistors, {predicted:.2f} mV "
               "from the model", flush=True)
@@ -140,7 +161,8 @@ def main():
         from ourea import eye
 
         try:
-            report(eye.bench_figures(folder / "eye", args.header, args.cells, args.channel, codes, vdd))
+            report(eye.bench_figures(folder / "eye", args.header, args.cells, args.channel, codes, vdd,
+                                     spice_levels=spice_levels(folder / "levels", args.cells)))
         except (OSError, ValueError, RuntimeError) as error:
             sys.exit(f"bench: eye: {error}")
 

@@ -151,8 +151,23 @@ def code_sources(pins, names):
     return [f"V{name} {name} 0 {{{'vdd' if pins[name] else '0'}}}" for name in names]
 
 
-def wire_loads(nets):
-    return [f"Cwire_{net} {net} 0 {{cwire*cscale}}" for net in nets]
+def wire_factor(cells):
+    """The multiple of cwire on the leaf cells' wire loads, which the loads between cells follow."""
+    found = re.findall(r"(?im)^Cwire_\S+\s+\S+\s+\S+\s+\{\s*(?:([0-9.eE+-]+)\s*\*\s*)?cwire\s*\*\s*cscale\s*\}",
+                       Path(cells).read_text())
+    factors = {float(value or 1) for value in found}
+    if len(factors) > 1:
+        raise BlockRunError(f"{cells} mixes wire loads of {', '.join(f'{factor:g}' for factor in sorted(factors))} times cwire")
+    return factors.pop() if factors else 1.0
+
+
+def wire_value(factor):
+    return "{cwire*cscale}" if factor == 1 else f"{{{factor:g}*cwire*cscale}}"
+
+
+def wire_loads(nets, cells):
+    value = wire_value(wire_factor(cells))
+    return [f"Cwire_{net} {net} 0 {value}" for net in nets]
 
 
 # Deck pieces
@@ -164,7 +179,7 @@ LEVELS = ("region0p region0n region1p region1n region2p region2n "
           + " ".join(f"level{b}{c}p level{b}{c}n" for b in range(3) for c in range(4)) + " errorp errorn").split()
 
 
-def front_end(pins, clocked=False):
+def front_end(pins, cells, clocked=False):
     """Termination, CTLE, VGA and bias; the bias outputs of absent blocks go to diode loads as in the sweep bench."""
     lines = ["vdd vdd 0 {vdd}",
              "Xterm rxp rxn vcm vdd 0 term",
@@ -175,7 +190,8 @@ def front_end(pins, clocked=False):
     for net in loads:
         lines.append(f"N{net} {net} {net} 0 0 nmos_slvt l=20n nfin=3")
     lines += code_sources(pins, FRONT_PINS)
-    lines += wire_loads(["vcm", "ctlep", "ctlen", "vgap", "vgan", "ib_ctle", "ib_vga", "ib_refdac", "ib_ckin", "ib_pi", "ib_ckbuf"])
+    lines += wire_loads(["vcm", "ctlep", "ctlen", "vgap", "vgan", "ib_ctle", "ib_vga", "ib_refdac", "ib_ckin", "ib_pi", "ib_ckbuf"],
+                        cells)
     return lines
 
 
@@ -244,8 +260,8 @@ def channel_delay(channel):
 def pulse_run(folder, header, cells, pins, channel):
     """Pad to held node of one +1 symbol through the channel, the held node tracking, loaded as in a phase."""
     folder = Path(folder)
-    static = front_end(pins) + ["Xhold_a vgap vgan vdd 0 heldp heldn vdd 0 th", "Xhold_b vgap vgan vdd 0 heldbp heldbn vdd 0 th"]
-    static += wire_loads(["heldp", "heldn", "heldbp", "heldbn"])
+    static = front_end(pins, cells) + ["Xhold_a vgap vgan vdd 0 heldp heldn vdd 0 th", "Xhold_b vgap vgan vdd 0 heldbp heldbn vdd 0 th"]
+    static += wire_loads(["heldp", "heldn", "heldbp", "heldbn"], cells)
     nodes = start_nodes(folder, header, cells, static)
     common_mode = nodes["vcm"]
     delay = channel_delay(channel)
@@ -303,8 +319,8 @@ def front_dc_run(folder, header, cells, pins, vdd):
     lines += [".options sparse", "Vsource sourcep sourcen dc 0 ac 1", "Rsourcep sourcep rxp 50", "Rsourcen sourcen rxn 50"]
     # Leave the idle slicers off both nodes: their latches send every operating point into gmin and source
     # stepping, and without their gate load the noise bandwidth can only be wider
-    lines += front_end(pins) + ["Xhold_a vgap vgan vdd 0 heldp heldn vdd 0 th", "Xhold_b vgap vgan vdd 0 heldbp heldbn vdd 0 th"]
-    lines += wire_loads(["heldp", "heldn", "heldbp", "heldbn"])
+    lines += front_end(pins, cells) + ["Xhold_a vgap vgan vdd 0 heldp heldn vdd 0 th", "Xhold_b vgap vgan vdd 0 heldbp heldbn vdd 0 th"]
+    lines += wire_loads(["heldp", "heldn", "heldbp", "heldbn"], cells)
     control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "op",
                "let offset = v(heldp) - v(heldn)", "echo front_offset_v = $&offset",
                "dc vsource -0.8 0.8 0.02", "let transfer = v(heldp) - v(heldn)", "wrdata transfer.txt transfer", "destroy all"]
@@ -372,7 +388,7 @@ def refdac_run(folder, header, cells, vdd):
               f"Xrefdac {' '.join(DAC_PINS)} ib_refdac {' '.join(LEVELS)} vdd 0 refdac"]
     for net in ("ib_ctle", "ib_vga", "ib_ckin", "ib_pi", "ib_ckbuf"):
         lines.append(f"N{net} {net} {net} 0 0 nmos_slvt l=20n nfin=3")
-    lines += [f"V{pin} {pin} 0 0" for pin in DAC_PINS] + wire_loads(LEVELS + ["ib_refdac"])
+    lines += [f"V{pin} {pin} 0 0" for pin in DAC_PINS] + wire_loads(LEVELS + ["ib_refdac"], cells)
     control = [".control"]
     for tag, (d, h1, error) in (("a", (16, 8, -24)), ("b", (40, 40, 24))):
         values = bits(d, 6) + bits(h1, 6) + bits(error, 7, signed=True)
@@ -396,7 +412,7 @@ def refdac_run(folder, header, cells, vdd):
 
 # Clock path, interpolator curve and the held node's sampling instant
 
-def clock_lines(pins):
+def clock_lines(pins, cells):
     """Bench clocks, ckin, pi and ckbuf at the code in use, with phase A's and B's T/H on their hold clocks."""
     lines = []
 
@@ -414,7 +430,7 @@ def clock_lines(pins):
     lines += ["Cck_a ck_a 0 4.5f", "Cck_b ck_b 0 4.5f", "Cckd_a ckd_a 0 12.5f", "Cckd_b ckd_b 0 12.5f", "Cckdb_a ckdb_a 0 8f",
               "Cckdb_b ckdb_b 0 8f", "Cclk2g_a clk2g_a 0 6f", "Cclk2g_b clk2g_b 0 6f", "Cclk1g clk1g 0 2f"]
     lines += wire_loads(["heldp", "heldn", "heldbp", "heldbn", "clock_ip", "clock_in", "clock_qp", "clock_qn", "pip", "pin",
-                         "ck_a", "ck_b", "ckd_a", "ckd_b", "trk_a", "trkb_a", "trk_b", "trkb_b"])
+                         "ck_a", "ck_b", "ckd_a", "ckd_b", "trk_a", "trkb_a", "trk_b", "trkb_b"], cells)
     return lines
 
 
@@ -436,7 +452,7 @@ def interpolator_run(folder, header, cells, vdd):
     lines += ["Xckin ckip ckin ckqp ckqn ib_ckin clock_ip clock_in clock_qp clock_qn vdd 0 ckin",
               f"Xpi clock_ip clock_in clock_qp clock_qn {' '.join(PI_PINS)} ib_pi pip pin vdd 0 pi",
               "Cloadp pip 0 2f", "Cloadn pin 0 2f"]
-    lines += wire_loads(["clock_ip", "clock_in", "clock_qp", "clock_qn", "pip", "pin", "ib_ckin", "ib_pi"])
+    lines += wire_loads(["clock_ip", "clock_in", "clock_qp", "clock_qn", "pip", "pin", "ib_ckin", "ib_pi"], cells)
     control = [".control"]
     for code in range(plant.PI_CODES):
         control += [f"alter vpi{bit} dc = {vdd * level}" for bit, level in enumerate(bits(code, 6))]
@@ -455,13 +471,14 @@ def interpolator_run(folder, header, cells, vdd):
 def hold_run(folder, header, cells, pins, vdd):
     """The whole clock path at the code in use, the held node against a tracking copy, a sine through the front end."""
     folder = Path(folder)
-    static = front_end(pins) + ["Xtrack vgap vgan vdd 0 trackp trackn vdd 0 th"]
+    static = front_end(pins, cells) + ["Xtrack vgap vgan vdd 0 trackp trackn vdd 0 th"]
     nodes = start_nodes(folder, header, cells, static)
     stop = CLOCK_SETTLE + HOLD_SPAN
     lines = header_lines("held against tracked node", header, cells)
     lines += [f"Vsource sourcep sourcen SIN(0 {SINE_VOLTS} {SINE_HZ:.4g})", "Rsourcep sourcep rxp 50", "Rsourcen sourcen rxn 50"]
-    lines += front_end(pins, clocked=True) + ["Xtrack vgap vgan vdd 0 trackp trackn vdd 0 th"] + wire_loads(["trackp", "trackn"])
-    lines += clock_lines(pins)
+    lines += front_end(pins, cells, clocked=True) + ["Xtrack vgap vgan vdd 0 trackp trackn vdd 0 th"] + \
+        wire_loads(["trackp", "trackn"], cells)
+    lines += clock_lines(pins, cells)
     lines += held_loads("a", "heldp", "heldn") + held_loads("t", "trackp", "trackn")
     lines += initial_lines(nodes)
     saved = "v(trk_a) v(ck_a) v(ckd_a) v(pip) v(pin) v(heldp) v(heldn) v(trackp) v(trackn)"
@@ -567,7 +584,7 @@ def clock_noise_run(folder, header, cells, pins, vdd):
     lines += ["Xckin ckip ckin ckqp ckqn ib_ckin clock_ip clock_in clock_qp clock_qn vdd 0 ckin",
               f"Xpi clock_ip clock_in clock_qp clock_qn {' '.join(PI_PINS)} ib_pi pip pin vdd 0 pi",
               "Cloadp pip 0 2f", "Cloadn pin 0 2f"]
-    lines += code_sources(pins, PI_PINS) + wire_loads(["clock_ip", "clock_in", "clock_qp", "clock_qn", "pip", "pin"])
+    lines += code_sources(pins, PI_PINS) + wire_loads(["clock_ip", "clock_in", "clock_qp", "clock_qn", "pip", "pin"], cells)
     lines += [".control", "op", "noise v(pip, pin) vcross dec 20 1meg 100g", "setplot noise2", "let total = onoise_total",
               "echo clock_noise_v = $&total", "echo END_MARKER", ".endc", ".end", ""]
     log = simulate(folder, "clock_noise", "\n".join(lines))

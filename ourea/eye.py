@@ -291,10 +291,10 @@ def front_end_cells(text):
     return text[:match.start()] + "\n".join(lines) + "\n" + text[match.end():]
 
 
-def run_code(folder, header, cells, channel, source, codes, stop, common_mode, start):
+def run_code(folder, header, cells, channel, source, codes, stop, common_mode, start, spice_levels=lane.LEVELS):
     """One interpolator code on the front end; returns the wrdata path and the CPU seconds of ngspice."""
     folder.mkdir(parents=True, exist_ok=True)
-    text = lane.deck(header, cells, channel, source, codes, stop, 0.0, common_mode, start)
+    text = lane.deck(header, cells, channel, source, codes, stop, 0.0, common_mode, start, spice_levels=spice_levels)
     before = os.times()
     try:
         lane.simulate(folder, text)
@@ -304,7 +304,7 @@ def run_code(folder, header, cells, channel, source, codes, stop, common_mode, s
     return folder / "lane.txt", (after.children_user - before.children_user) + (after.children_system - before.children_system)
 
 
-def scan(folder, header, cells, channel, codes, pi_codes, vdd, jobs=MAX_JOBS):
+def scan(folder, header, cells, channel, codes, pi_codes, vdd, jobs=MAX_JOBS, spice_levels=lane.LEVELS):
     """Run the front end at each interpolator code and measure its eye."""
     folder = Path(folder)
     if not 1 <= jobs <= MAX_JOBS:
@@ -330,7 +330,7 @@ def scan(folder, header, cells, channel, codes, pi_codes, vdd, jobs=MAX_JOBS):
     runs, seconds = {}, {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(run_code, folder / f"code{code:02d}", header, front, channel, source,
-                               dataclasses.replace(codes, pi=code), stop, start["xrx.vcm"], start): code
+                               dataclasses.replace(codes, pi=code), stop, start["xrx.vcm"], start, spice_levels): code
                    for code in pi_codes}
         try:
             for future in as_completed(futures):
@@ -353,14 +353,14 @@ def scan(folder, header, cells, channel, codes, pi_codes, vdd, jobs=MAX_JOBS):
     return scan_eye(runs, sent, thresholds, codes.pi), seconds
 
 
-def bench_figures(folder, header, cells, channel, codes, vdd, pi_codes=None, jobs=MAX_JOBS):
+def bench_figures(folder, header, cells, channel, codes, vdd, pi_codes=None, jobs=MAX_JOBS, spice_levels=lane.LEVELS):
     """Scan the trained code and the codes around it, print progress, and return the bench's figures."""
     Path(folder).mkdir(parents=True, exist_ok=True)
     if pi_codes is None:
         pi_codes = [(codes.pi + step) % plant.PI_CODES for step in SPAN]
     if any(not 0 <= code < plant.PI_CODES for code in pi_codes) or len(set(pi_codes)) != len(pi_codes):
         raise ValueError(f"interpolator codes {pi_codes} must be distinct and from 0 to {plant.PI_CODES - 1}")
-    result, seconds = scan(folder, header, cells, channel, codes, pi_codes, vdd, jobs)
+    result, seconds = scan(folder, header, cells, channel, codes, pi_codes, vdd, jobs, spice_levels)
 
     print(f"eye: {np.mean(list(seconds.values())):.0f} CPU s a run on average", flush=True)
     if result.width_ui == 0:

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Wire loads for xschem netlists"""
+import argparse
 import re
 import sys
 
@@ -20,12 +21,22 @@ def nets_of(lines):
     return list(dict.fromkeys(found))
 
 
+def load_value(factor):
+    return "{cwire*cscale}" if factor == 1 else f"{{{factor:g}*cwire*cscale}}"
+
+
 def main():
-    source, target = sys.argv[1], sys.argv[2]
-    lines = open(source).read().split("\n")
+    parser = argparse.ArgumentParser(description="Add a wire load to every non-supply net of a leaf cell netlist.")
+    parser.add_argument("source")
+    parser.add_argument("target")
+    parser.add_argument("--factor", type=float, default=1.0, help="multiple of cwire on every net")
+    args = parser.parse_args()
+    if args.factor <= 0:
+        sys.exit(f"wireload: factor {args.factor:g} must be above 0")
+    lines = open(args.source).read().split("\n")
     start = next((index for index, line in enumerate(lines) if line.startswith("**.subckt ")), None)
     if start is None:
-        sys.exit(f"wireload: {source} has no subcircuit line")
+        sys.exit(f"wireload: {args.source} has no subcircuit line")
 
     # xschem wraps a long port list onto '*+' lines
     head = lines[start]
@@ -38,12 +49,14 @@ def main():
     nets = nets_of(devices)
 
     # Name each load after its net
-    loads = [f"Cwire_{re.sub(r'[^A-Za-z0-9_]', '_', net)} {net} vss {{cwire*cscale}}" for net in nets]
+    value = load_value(args.factor)
+    loads = [f"Cwire_{re.sub(r'[^A-Za-z0-9_]', '_', net)} {net} vss {value}" for net in nets]
     name = head.split()[1]
-    text = [f"* {name}: netlisted from cells/{name}.sch by xschem, with wire loads added by scripts/wireload.py",
+    added = "wire loads" if args.factor == 1 else f"wire loads of {args.factor:g} times cwire"
+    text = [f"* {name}: netlisted from cells/{name}.sch by xschem, with {added} added by scripts/wireload.py",
             head[2:], *devices, "* wire loads", *loads, f".ends {name}", ""]
-    open(target, "w").write("\n".join(text))
-    print(f"wireload: {name}, {len(devices)} elements, {len(loads)} wire loads")
+    open(args.target, "w").write("\n".join(text))
+    print(f"wireload: {name}, {len(devices)} elements, {len(loads)} {added}")
 
 
 main()
