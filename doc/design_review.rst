@@ -151,9 +151,15 @@ Cases of the second review
      - serious
      - Retime the decoded interpolator controls inside the PI, one unit changing a step, and limit the CDR to
        +-1 code an update; a transient bench that steps through every code and counts edges
-     - The CDR moves the code by at most one step a cycle (``rx_cdr``). The interpolator still decodes its
-       code combinationally; the block runs saw ckbuf drop and add edges when one transient stepped through
-       the codes. Held in ``signoff/pending`` as ``case-pi-code-glitch``.
+     - The CDR moves the code by at most one step a cycle (``rx_cdr``). ``benches/pi_code_step.sp`` (ckin, pi
+       and ckbuf, run by ``python3 scripts/run_deck.py benches/pi_code_step.sp --corner CORNER``) steps the code
+       through all 64 codes and from 63 to 0, one step every 500 ps, and counts the edges of ck, clk2g and clk1g
+       against the elapsed time and the one period that the phase turns. The interpolator still decodes its code
+       combinationally, and the bench fails at every corner: ck_a misses 7, 14 and 5 periods of 8 GHz at tt, ss
+       and ff, and the dividers slip with it. A retimed interpolator with 16 unit slices, one moving per step,
+       and a code register on its own output clock lost no edge at tt and ss, but its operating point fails at
+       some codes and its largest step at ff is 4.8 ps, so it is not in the cell. Held in ``signoff/pending``
+       as ``case-pi-code-glitch``.
    * - 4
      - Freezing an undecided region slicer does not give a consistent decision
      - serious
