@@ -33,7 +33,7 @@ let supply = $supply
 let code = -32
 let previous = 0
 let stepmax = -1
-let stepmin = 1
+let stepmin = 1000
 let edges = 0
 while code < 32
   let word = code
