@@ -113,8 +113,8 @@ Findings of the first review
      - A 0.25 UI noiseless eye leaves nothing for 0.15 UI of SER margin plus interpolator dither
      - moderate
      - Budget at least 0.4 UI of noiseless width
-     - Model bench (model.ser, worst SER within 0.15 UI of the trained phase): 2.0e-10 at tt and 6.7e-4 at ss
-       (``make model-record``), so the row is missed at ss (``doc/attempts/model_ser.md``). Bathtub at ss in
+     - Model bench (model.ser, worst SER within 0.15 UI of the trained phase): 1.5e-7 at tt, 4.8e-4 at ss and
+       3.5e-7 at ff (whole sign-off run of 2026-12-21), so the row is missed at ss (``doc/attempts/model_ser.md``). Bathtub at ss in
        ``doc/model_bathtub_ss.png`` (``make model-plots``, from the recorded model bench at ss), with the noise
        and jitter it assumes in its title.
 
@@ -250,7 +250,8 @@ was worked through the same way: each failing case it could bring, and what cove
        register's base code and adaptation runs again. At most CTLE[6:4] codes are added (one out of reset), so
        tt and ss, whose VGA stays below code 15, keep code 2.
      - Logic bench, case ``gain_short``: a plant short of gain at VGA code 15 ends DONE at the raised code. Model
-       bench at ff: trained CTLE code 3, model.ser 2.6e-10 (model), against 0.034 at code 2.
+       bench at ff: trained CTLE code 3, model.ser 2.6e-10 (model), against 0.034 at code 2; 3.5e-7 after the
+       candidate slicer's change (whole sign-off run of 2026-12-21).
    * - 18
      - A raised code that the block runs did not measure would let the plant answer with another code's pulse
      - serious

@@ -77,18 +77,18 @@ eye built from that corner's block runs. No layout exists, so nothing is extract
 
 | Figure | tt | ss | ff | Limit | Kind | Run |
 |---|---|---|---|---|---|---|
-| Symbol errors, 127-symbol PRBS7 through the 10 dB channel, trained codes | 0 | 12 (not met) | 0 | 0 | schematic | lane bench |
+| Symbol errors, 127-symbol PRBS7 through the 10 dB channel, trained codes | 0 | 0 | 0 | 0 | schematic | lane bench |
 | Symbols compared | 127 | 127 | 127 | at least 127 | schematic | lane bench |
-| Energy of the analog path with clock buffers | 0.172 pJ/bit | 0.133 pJ/bit | 0.237 pJ/bit | at most 0.6 at tt | schematic | lane bench |
-| Inner eye at the candidates' inputs, lane held node | 70.6 mV | 64.0 mV | 64.5 mV | | schematic | lane bench |
-| The same from the model, noiseless | 73.8 mV | 60.0 mV | 63.5 mV | | model | lane bench |
-| Model against transistors on that eye | 4.4 % | 6.2 % | 1.6 % | at most 20 % | model and schematic | lane bench |
-| Worst inner eye at the trained code | | 61.2 mV | | at least 40 mV at ss | schematic | eye bench, five interpolator codes |
-| Inner eye width | | 0.447 UI | | at least 0.25 UI at ss | schematic | eye bench |
-| Trained code against the transistor eye's centre | | 1.62 codes late | | one code (design review) | schematic | eye bench |
-| SER within 0.15 UI of the trained phase, 10 dB channel | 2.0e-10 | 6.7e-4 (not met, out of reach) | 2.6e-10 | at most 1e-6 | model | model bench |
-| The same on the 13 dB channel (stretch) | 0.054 | 0.10 | 0.15 | at most 1e-6 | model | model bench |
-| Frequency offset tracked at both signs (stretch) | 800 ppm | 0 | 0 | at least 200 ppm | model, RTL on the plant | model bench |
+| Energy of the analog path with clock buffers | 0.173 pJ/bit | 0.133 pJ/bit | 0.238 pJ/bit | at most 0.6 at tt | schematic | lane bench |
+| Inner eye at the candidates' inputs, lane held node | 82.1 mV | 62.7 mV | 69.4 mV | | schematic | lane bench |
+| The same from the model, noiseless | 75.0 mV | 61.4 mV | 66.1 mV | | model | lane bench |
+| Model against transistors on that eye | 8.6 % | 2.1 % | 4.8 % | at most 20 % | model and schematic | lane bench |
+| Worst inner eye at the trained code | | 58.0 mV | | at least 40 mV at ss | schematic | eye bench, five interpolator codes |
+| Inner eye width | | 0.510 UI | | at least 0.25 UI at ss | schematic | eye bench |
+| Trained code against the transistor eye's centre | | 2.51 codes late | | one code (design review) | schematic | eye bench |
+| SER within 0.15 UI of the trained phase, 10 dB channel | 1.5e-7 | 4.8e-4 (not met, out of reach) | 3.5e-7 | at most 1e-6 | model | model bench |
+| The same on the 13 dB channel (stretch) | 0.078 | 0.079 | 0.17 | at most 1e-6 | model | model bench |
+| Frequency offset tracked at both signs (stretch) | 400 ppm | 0 | 800 ppm | at least 200 ppm | model, RTL on the plant | model bench |
 | CTLE boost at 8 GHz over DC, code 5 | 9.94 dB | 9.89 dB | 8.31 dB | at least 6 dB | schematic | `benches/ctle.sp` |
 | Largest interpolator step | 2.54 ps | 2.84 ps | 3.58 ps | at most 4 ps | schematic | `benches/pi.sp` |
 | Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | schematic | `benches/pi.sp` |
@@ -100,24 +100,26 @@ The codes that the RTL trained on each corner's plant, and that the lane ran wit
 
 | Corner | ctle | vga | vga_offset | d | h1 | error | pi |
 |---|---|---|---|---|---|---|---|
-| tt | 2 | 11 | +1 | 27 | 1 | 35 | 14 |
-| ss | 2 | 12 | +1 | 29 | 1 | 36 | 7 |
-| ff | 3 | 15 | -1 | 23 | 1 | 28 | 22 |
+| tt | 2 | 13 | 0 | 27 | 0 | 35 | 12 |
+| ss | 2 | 11 | +1 | 29 | 2 | 35 | 6 |
+| ff | 3 | 15 | -1 | 23 | 0 | 28 | 21 |
 
 The CTLE resets to code 2, not 5, because code 5 over-equalises the 10 dB channel on transistors, and the
-unsigned h1 code then trained to zero against a tap of about -5 mV. At code 2 h1 trains to one code at tt and ss.
+unsigned h1 code then trained to zero against a tap of about -5 mV. At code 2 h1 trains to code 0 at tt and
+code 2 at ss.
 At ff the CTLE's zero moves up with the smaller passives and the VGA runs out of gain, so the training raises the
-CTLE to code 3 (model.ser 2.6e-10 there, against 0.034 at code 2). At ss no CTLE code and no sampling phase meets
+CTLE to code 3 (model.ser 3.5e-7 there, against 0.034 at code 2 in an earlier run). At ss no CTLE code and no sampling phase meets
 model_ser (`doc/attempts/model_ser.md`): the pre-cursor and the second post-cursor of the ss pulse lie beyond a
-one-tap DFE, so that row stands in `signoff/pending` as out of reach for this front end. At ss the lane misses 12 symbols, although every held sample is at least 12.7 mV from its threshold when
-the candidates fire: the candidates resolve 23 to 32 ps after ckd while the T/H reconnects about 21 ps after it,
-which `signoff/pending` holds as review-corners.
+one-tap DFE, so that row stands in `signoff/pending` as out of reach for this front end. The lane decides every
+symbol at tt, ss and ff. At ss it used to miss 12, because the candidates resolved after the T/H had reconnected
+to the live node; the hold now ends on a later tap of the clock path, which slows with ckd, and the candidate
+regenerates sooner with a trim that draws current from one summing node only (`doc/failures.md`).
 
-The 2 GHz bus changes 13.7 to 77.6 ps after an edge of the 1 GHz logic clock at tt, 18.7 to 457.8 ps at ss and
-10.8 to 449.4 ps at ff (lane bench), so at ss and ff a bus bit can change 42 to 51 ps before a capture edge.
+The 2 GHz bus changes 13.7 to 202.6 ps after an edge of the 1 GHz logic clock at tt, 18.8 to 457.7 ps at ss and
+10.9 to 449.4 ps at ff (lane bench), so at ss and ff a bus bit can change 42 to 51 ps before a capture edge.
 
 A lane run of 127 symbols is a short run: it shows those symbols decided, and proves no error rate. The model's
-SER is an estimate with the noise and jitter that the model bench prints on every run (at tt 2.37 mV rms at the
+SER is an estimate with the noise and jitter that the model bench prints on every run (at tt 2.36 mV rms at the
 slicer input and 0.0026 UI rms). The trained codes at each corner are printed by the lane bench. Rows not met
 stand in `signoff/pending` with their reason; the recorded attempts on missed rows are under `doc/attempts/`.
 

@@ -134,3 +134,4 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | slicer_th and decode_demux failed their operating point at slow and cold (crossed corner) | Latches with no defined state at the operating point | Both benches ramp the supply over the first 40 ps; at ss_cold the T/H time constant is then 6.09 ps and the demux loads 7 of 7 words right, and at tt the T/H figures move by less than 0.002 ps and 0.003 mV |
 | decode_demux printed PASS with no data at a failed start | The bench's own check counts only the words it read | The bench prints FAIL when it checks fewer than its 7 words |
 | The eye's settling check compared each sample with the wrong repeat | 127 is odd, so a sample's repeat one pattern later falls on the other phase, whose edge can come earlier | The repeat is the nearest sample in time |
+| The CI run of 65c9e9c ended SIGNOFF FAIL in its faults check: the CTLE and VGA fault patches no longer applied | The patches carried the line context of the old device-grid drawings of cells/ctle.sch and cells/vga.sch, which the redraw moved | Both patches are made again against the redrawn cells; the faulted netlists equal those of the old patches on the old drawings, and the CTLE fault gives 4.88 dB of boost at ff (`signoff sim signoff/rx.toml ctle --corner ff` on a patched copy), under the 6 dB of ctle_boost |

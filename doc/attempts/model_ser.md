@@ -65,3 +65,11 @@ of any phase reaches ISI patterns that close the eye more often than 1e-6. The r
 reach for this front end with its one-tap DFE. Meeting it would take more front-end bandwidth at ss (the resistor
 loads and their passives slow by 1.44 in RC product there), a second DFE tap, or a transmit or receive FFE for the
 pre-cursor.
+
+## After the candidate slicer's change
+
+The candidate slicer later gained slvt latch devices, reference pairs on their own tail and a trim that draws
+current from one summing node only, and the T/H hold now ends later at ss (`doc/failures.md`). The block runs
+change with it, and so do the trained codes. The whole sign-off run of 2026-12-21 gives model.ser 1.5e-7 at tt,
+4.8e-4 at ss and 3.5e-7 at ff, so the row stays met at tt and ff and out of reach at ss, where 4.8e-4 is the
+best trained figure so far.
