@@ -70,7 +70,7 @@ it in Icarus, and hand the codes it ends with to the transistor runs. No code is
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/rx.toml` of 2026-12-21 on this revision
+Every figure below comes from the whole `signoff run signoff/rx.toml` of 2026-12-21 in CI on revision 65c9e9c
 (`build/signoff/rx/spec/values.csv`). The sign-off section gives the wall time of CI on a clean clone. Schematic figures are ngspice runs of the leaf cells netlisted from xschem
 with a 0.15 fF wire load on every net, with the ASAP7 BSIM-CMG models. Model figures come from the statistical
 eye built from that corner's block runs. No layout exists, so nothing is extracted.
@@ -173,12 +173,15 @@ wires the switches of the largest CTLE capacitor to the wrong code bit (ctle_boo
 first two are caught. The third raises model.ser to 1.0e-5 at tt, 1.8e-4 at ff and 0.017 at ss, but signoff
 cannot count it as caught while model_ser fails at ss without it, so it stands in `signoff/pending`.
 
-A CI run of this revision on a clean clone with an empty HOME took 3518 s (59 minutes) of wall time, against an
-aim of 30 minutes, ended SIGNOFF OPEN and gave every figure of the results table again. Its spec stage took
-2550 s and its faults 844 s, with other transistor runs sharing the 8-core machine throughout. The lane, model and eye
-benches of one corner now share one set of block runs (8 to 10 CPU minutes a corner), the three lanes take about
-15 CPU minutes each, the eye bench's five front-end runs about 11 each, and each fault runs its row's bench at
-every corner again.
+The last CI run, on a clean clone of revision 65c9e9c with an empty HOME, took 3424 s (57 minutes) of wall
+time, against an aim of 30 minutes. Its spec stage (2559 s) gave every figure of the results table and ended
+OPEN, with every miss in `signoff/pending`. Its faults stage (735 s) ended in ERROR, because the CTLE and VGA
+fault patches still carried the context of the drawings before the redraw and did not apply, so that run ended
+SIGNOFF FAIL. The patches are made again against the redrawn cells in the next revision, and the CTLE fault
+then gives 4.88 dB of boost at ff on a patched copy, under the 6 dB limit; no CI run has been made since. The
+lane, model and eye benches of one corner share one set of block runs (8 to 10 CPU minutes a corner), the three
+lanes take about 15 CPU minutes each, the eye bench's five front-end runs about 11 each, and each fault runs its
+row's bench at every corner again.
 
 The doubled wire-load run (`make wire-loads`) does not fit CI's time and is not part of it. Its one run so far,
 on 2026-12-21 on the cells of this revision, took 3770 s of wall time with four benches at once and stopped at ss
