@@ -108,7 +108,8 @@ The CTLE resets to code 2, not 5, because code 5 over-equalises the 10 dB channe
 unsigned h1 code then trained to zero against a tap of about -5 mV. At code 2 h1 trains to code 0 at tt and
 code 2 at ss.
 At ff the CTLE's zero moves up with the smaller passives and the VGA runs out of gain, so the training raises the
-CTLE to code 3 (model.ser 3.5e-7 there, against 0.034 at code 2 in an earlier run). At ss no CTLE code and no sampling phase meets
+CTLE to code 3 (model.ser 3.5e-7 there, against 0.034 at code 2 in the CTLE scan of `doc/attempts/model_ser.md`,
+both from the model). At ss no CTLE code and no sampling phase meets
 model_ser (`doc/attempts/model_ser.md`): the pre-cursor and the second post-cursor of the ss pulse lie beyond a
 one-tap DFE, so that row stands in `signoff/pending` as out of reach for this front end. The lane decides every
 symbol at tt, ss and ff. At ss it used to miss 12, because the candidates resolved after the T/H had reconnected
@@ -178,7 +179,8 @@ time, against an aim of 30 minutes. Its spec stage (2559 s) gave every figure of
 OPEN, with every miss in `signoff/pending`. Its faults stage (735 s) ended in ERROR, because the CTLE and VGA
 fault patches still carried the context of the drawings before the redraw and did not apply, so that run ended
 SIGNOFF FAIL. The patches are made again against the redrawn cells in the next revision, and the CTLE fault
-then gives 4.88 dB of boost at ff on a patched copy, under the 6 dB limit; no CI run has been made since. The
+then gives 4.88 dB of boost at ff on a patched copy (schematic, `signoff sim signoff/rx.toml ctle --corner ff`),
+under the 6 dB limit; no CI run has been made since. The
 lane, model and eye benches of one corner share one set of block runs (8 to 10 CPU minutes a corner), the three
 lanes take about 15 CPU minutes each, the eye bench's five front-end runs about 11 each, and each fault runs its
 row's bench at every corner again.
