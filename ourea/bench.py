@@ -1,7 +1,5 @@
 """Model, lane and eye benches"""
 import argparse
-import fcntl
-import hashlib
 import os
 import re
 import subprocess
@@ -14,7 +12,6 @@ from ourea import plant
 ROOT = Path(__file__).resolve().parent.parent
 TRAINING_SEED = 1
 TRACKING_PPM = (200, 400, 800)
-SHARED = ROOT / "build" / "blocks"
 
 
 def reset_ctle():
@@ -29,34 +26,14 @@ def reset_ctle():
 
 
 def block_runs(folder, header, cells, corner):
-    """Every block figure the plant needs, measured at this corner.
-
-    The lane, model and eye benches of one corner need the same block runs, so the first to arrive makes them
-    and the others wait for its result. The result is kept under build/blocks by a hash of every input: the
-    corner header, the cells, the channels and the model's sources.
-    """
+    """Every block figure the plant needs, measured at this corner in this bench's own folder."""
     from ourea import blocks
 
     ctle, raised = reset_ctle()
     folder.mkdir(parents=True, exist_ok=True)
-    key = hashlib.sha256()
-    sources = sorted((ROOT / "ourea").glob("*.py")) + sorted((ROOT / "build" / "channel").glob("*.sp"))
-    for text in [Path(header).read_text(), Path(cells).read_text(), f"{corner} {ctle} {raised}"] + \
-            [path.read_text() for path in sources]:
-        key.update(text.encode())
-    shared = SHARED / f"{corner}-{key.hexdigest()[:16]}"
-    shared.mkdir(parents=True, exist_ok=True)
-    with open(shared / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (shared / "parameters.json").is_file():
-            parameters = plant.Parameters.load(shared / "parameters.json")
-            print(f"bench: block runs at {corner} made by another bench, from {shared}", flush=True)
-        else:
-            print(f"bench: block runs at {corner} with the reset CTLE code {ctle} and the pulse at "
-                  f"{', '.join(str(code) for code in raised) or 'no other code'}, in {folder}", flush=True)
-            parameters = blocks.measure(folder, header, cells, codes=plant.Codes(ctle=ctle), corner=corner,
-                                        other_ctle=raised)
-            parameters.save(shared / "parameters.json")
+    print(f"bench: block runs at {corner} with the reset CTLE code {ctle} and the pulse at "
+          f"{', '.join(str(code) for code in raised) or 'no other code'}, in {folder}", flush=True)
+    parameters = blocks.measure(folder, header, cells, codes=plant.Codes(ctle=ctle), corner=corner, other_ctle=raised)
     parameters.save(folder / "parameters.json")
     print(f"bench: plant parameters in {folder / 'parameters.json'}", flush=True)
     return parameters

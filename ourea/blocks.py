@@ -275,7 +275,7 @@ def pulse_run(folder, header, cells, pins, channel):
     lines += initial_lines(nodes)
     saved = "v(heldp) v(heldn) v(vgap) v(vgan)"
     lines += [f".tran {TIME_STEP:.3e} {stop:.4e} 0 {TIME_STEP:.3e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=7", f"save {saved}", "run", f"wrdata pulse.txt {saved}", "echo END_MARKER", ".endc", ".end", ""]
+              "option numdgt=12", f"save {saved}", "run", f"wrdata pulse.txt {saved}", "echo END_MARKER", ".endc", ".end", ""]
     simulate(folder, "pulse", "\n".join(lines))
     table = read_table(folder / "pulse.txt", ["v(heldp)", "v(heldn)", "v(vgap)", "v(vgan)"])
     return pulse_from(table, delay, stop)
@@ -321,7 +321,7 @@ def front_dc_run(folder, header, cells, pins, vdd):
     # stepping, and without their gate load the noise bandwidth can only be wider
     lines += front_end(pins, cells) + ["Xhold_a vgap vgan vdd 0 heldp heldn vdd 0 th", "Xhold_b vgap vgan vdd 0 heldbp heldbn vdd 0 th"]
     lines += wire_loads(["heldp", "heldn", "heldbp", "heldbn"], cells)
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "op",
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "op",
                "let offset = v(heldp) - v(heldn)", "echo front_offset_v = $&offset",
                "dc vsource -0.8 0.8 0.02", "let transfer = v(heldp) - v(heldn)", "wrdata transfer.txt transfer", "destroy all"]
 
@@ -483,7 +483,7 @@ def hold_run(folder, header, cells, pins, vdd):
     lines += initial_lines(nodes)
     saved = "v(trk_a) v(ck_a) v(ckd_a) v(pip) v(pin) v(heldp) v(heldn) v(trackp) v(trackn)"
     lines += [f".tran {TIME_STEP:.3e} {stop:.4e} 0 {TIME_STEP:.3e} uic", ".control", "set wr_singlescale",
-              "set wr_vecnames", "option numdgt=7", f"save {saved}", "run", f"wrdata hold.txt {saved}", "echo END_MARKER",
+              "set wr_vecnames", "option numdgt=12", f"save {saved}", "run", f"wrdata hold.txt {saved}", "echo END_MARKER",
               ".endc", ".end", ""]
     simulate(folder, "hold", "\n".join(lines))
     return read_table(folder / "hold.txt", saved.split())
@@ -746,7 +746,7 @@ def timing_run(folder, header, cells, vdd, threshold):
         lines = header_lines(f"region slicer timing, {overdrive:g} mV", header_of(folder), cells_of(folder)) + common
         lines += timing_instance(tag, overdrive * 1e-3, threshold, vdd, metered)
         lines += [f".nodeset v(q_{tag})=0 v(qb_{tag})={vdd}", f".tran 0.25p {stop:.4e} 0 0.25p", ".control",
-                  "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "save " + " ".join(saved), "run",
+                  "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "save " + " ".join(saved), "run",
                   f"wrdata {tag}.txt " + " ".join(saved), "echo END_MARKER", ".endc", ".end", ""]
         simulate(folder, tag, "\n".join(lines))
         tables.append(read_table(folder / f"{tag}.txt", saved))

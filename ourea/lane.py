@@ -103,7 +103,7 @@ def deck(header, cells, channel, source, codes, stop, clock_delay, common_mode, 
     lines += ["", *(f".ic v({name})={value:.6f}" for name, value in start.items())]
     # A 1.5 ps largest step moves the held node by at most 0.39 mV at tt (Lane run time, Runs). KLU would save
     # another 12 percent on transistors, but it runs out of memory on the behavioural cells of the tests.
-    lines += ["", f".tran 0.5p {stop:.4e} 0 1.5p uic", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+    lines += ["", f".tran 0.5p {stop:.4e} 0 1.5p uic", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               "save " + " ".join(saved), "run", "wrdata lane.txt " + " ".join(saved), "echo lane_finished", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -377,7 +377,7 @@ def front_end_deck(header, netlist, vdd, ctle, vga, vofs_probe=8):
         return ["op", *report, f"echo op {tag} $&out $&common $&reference",
                 *[f"echo level {tag} {level} $&v({level}p) $&v({level}n)" for level in LEVELS], "destroy $curplot"]
 
-    lines += ["", ".control", "option noinit", "set wr_singlescale", "set wr_vecnames",
+    lines += ["", ".control", "option noinit", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               "let out = 0", "let common = 0", "let reference = 0"]
     lines += point("reference")
     for code in range(16):

@@ -54,7 +54,8 @@ def _fault(path, rows, width):
 def read_wrdata(path, names=()):
     """Read a file written by wrdata with wr_singlescale and wr_vecnames set.
 
-    Every name in names must be present. Any fault raises ValueError naming the file.
+    Every name in names must be present. Rows with the same time as the next row are dropped, so each instant
+    keeps its last row; time that falls, and any other fault, raises ValueError naming the file.
     """
     path = Path(path)
     if not path.is_file():
@@ -91,14 +92,21 @@ def read_wrdata(path, names=()):
     if len(data) < 2:
         raise ValueError(f"{path}: {len(data)} data rows, at least 2 needed")
 
-    # Require time to rise
+    # Require time never to fall
     time = data[:, 0]
     steps = np.diff(time)
-    if np.any(steps <= 0):
-        bad = int(np.argmax(steps <= 0))
+    if np.any(steps < 0):
+        bad = int(np.argmax(steps < 0))
         line = _rows(path, header_index + 1)[bad + 1][0]
-        raise ValueError(f"{path}: time does not increase at line {line} "
-                         f"({time[bad]:.7e} then {time[bad + 1]:.7e})")
+        raise ValueError(f"{path}: time falls at line {line} ({time[bad]:.12e} then {time[bad + 1]:.12e})")
+
+    # Merge equal times into their last row. ngspice's step control differs from host to host, and two points
+    # closer than the printed digits can print alike, so an equal time is one instant and never a fault.
+    last = np.append(steps > 0, True)
+    data = data[last]
+    time = data[:, 0]
+    if len(data) < 2:
+        raise ValueError(f"{path}: {len(data)} distinct times, at least 2 needed")
 
     waves = Waves(str(path), time, {name: data[:, index] for index, name in enumerate(header)})
     missing = [name for name in names if name not in waves]

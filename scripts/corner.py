@@ -25,13 +25,21 @@ def corners():
     return {entry["name"]: entry for entry in table["corner"]}
 
 
+def pdk_root():
+    """The kit's root folder, from PDK_ROOT alone."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("corner: PDK_ROOT is not set; point it at the folder that holds the asap7 kit")
+    return root
+
+
 def header(name):
     """The lines that signoff puts ahead of a deck at this corner, for runs made outside it."""
     known = {**CROSSED, **corners()}
     if name not in known:
         raise KeyError(f"no corner {name}: use one of {', '.join(known)}")
     corner = known[name]
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = pdk_root()
     lines = [f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     lines += [f".param {key}={value}" for key, value in corner["params"].items()]
@@ -40,7 +48,7 @@ def header(name):
 
 def spiceinit(folder):
     """Write the .spiceinit that loads the FinFET models, and return the folder for SPICE_USERINIT_DIR."""
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = pdk_root()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")

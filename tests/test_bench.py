@@ -1,31 +1,27 @@
-"""Block runs shared between benches"""
+"""Block runs of each bench"""
 from ourea import bench, blocks, plant
 
 
-def test_block_runs_are_made_once_for_the_same_inputs(tmp_path, monkeypatch):
+def test_every_bench_makes_its_own_block_runs(tmp_path, monkeypatch):
     calls = []
 
     def measure(folder, header, cells, codes=None, corner=None, other_ctle=()):
-        calls.append((corner, codes.ctle, tuple(other_ctle)))
+        calls.append((folder, corner, codes.ctle, tuple(other_ctle)))
         return plant.nominal(ctle=codes.ctle, other_ctle=other_ctle)
 
-    monkeypatch.setattr(bench, "SHARED", tmp_path / "shared")
     monkeypatch.setattr(blocks, "measure", measure)
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.temp 25\n")
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt one a b\n.ends one\n")
 
-    first = bench.block_runs(tmp_path / "lane", header, cells, "tt")
-    second = bench.block_runs(tmp_path / "model", header, cells, "tt")
-    assert len(calls) == 1
-    assert second.pulse_mv == first.pulse_mv
-    assert (tmp_path / "model" / "parameters.json").is_file()
-
-    # Another corner or other cells make their own runs
-    bench.block_runs(tmp_path / "ss", header, cells, "ss")
-    cells.write_text(".subckt one a b\nR1 a b 1k\n.ends one\n")
-    bench.block_runs(tmp_path / "changed", header, cells, "tt")
-    assert [call[0] for call in calls] == ["tt", "ss", "tt"]
+    # Two benches with the same inputs each run the blocks in their own folder
+    for name in ("lane", "model"):
+        bench.block_runs(tmp_path / name / "blocks", header, cells, "tt")
+        print(f"{name}: {len(calls)} block runs so far")
+    assert [call[0] for call in calls] == [tmp_path / "lane" / "blocks", tmp_path / "model" / "blocks"]
+    for name in ("lane", "model"):
+        assert plant.Parameters.load(tmp_path / name / "blocks" / "parameters.json").corner == "nominal"
+    assert not (tmp_path / "shared").exists()
     reset, raised = bench.reset_ctle()
-    assert calls[0][1:] == (reset, tuple(raised))
+    assert calls[0][2:] == (reset, tuple(raised))

@@ -24,6 +24,14 @@ def test_locked_corners_follow_the_limits_file(monkeypatch):
     assert lines_of("ff")[:3] == [".include /kits/asap7/models/ngspice/7nm_FF.pm", ".temp 0", ".param vdd=0.735"]
 
 
+def test_unset_kit_root_fails_with_its_name(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    for call in (lambda: corner.header("tt"), lambda: corner.spiceinit(tmp_path)):
+        with pytest.raises(SystemExit, match="PDK_ROOT is not set"):
+            call()
+    assert not (tmp_path / ".spiceinit").exists()
+
+
 # Crossed corners
 
 @pytest.mark.parametrize("name, process, temp, vdd, scale", [

@@ -44,8 +44,7 @@ def test_names_ignore_case():
     ("waveform_short_row.txt", "line 22 has 3 fields, the header has 4"),
     ("waveform_bad_number.txt", "line 22 has '6.69749O3e-05', not a finite number"),
     ("waveform_nan.txt", "line 22 has 'nan', not a finite number"),
-    ("waveform_time_back.txt", "time does not increase at line 22"),
-    ("waveform_time_repeat.txt", "time does not increase at line 22"),
+    ("waveform_time_back.txt", "time falls at line 22"),
 ])
 def test_bad_file_fails(name, message):
     print(f"reading {name}")
@@ -72,4 +71,30 @@ def test_binary_file_fails(tmp_path):
         read_wrdata(path)
     path.write_bytes(noise)
     with pytest.raises(ValueError, match="binary.txt: line 1 has no time column"):
+        read_wrdata(path)
+
+
+def test_repeated_time_keeps_its_last_row(tmp_path):
+    waves = read_wrdata(CASES / "waveform_time_repeat.txt")
+    print(f"read {len(waves.time)} distinct times from a file with one repeated row")
+    assert len(waves.time) == 25
+    assert np.all(np.diff(waves.time) > 0)
+
+    # Give the repeated instant two different rows, as two points 1 fs apart print at 7 digits
+    lines = (CASES / "waveform_time_repeat.txt").read_text().splitlines()
+    lines[21] = " 1.0360000e-11  1.7000000e-02  7.0000000e-05 -1.7000000e-05 "
+    path = tmp_path / "repeat_differs.txt"
+    path.write_text("\n".join(lines) + "\n")
+    waves = read_wrdata(path)
+    row = int(np.argmin(abs(waves.time - 1.036e-11)))
+    print(f"  at {waves.time[row]:.4e} s v(in) is {waves['v(in)'][row]:.4e}, the later row's")
+    assert len(waves.time) == 25
+    assert waves["v(in)"][row] == pytest.approx(1.7e-2)
+    assert waves["v(in)"][row - 1] == pytest.approx(5.6e-3)
+
+
+def test_only_one_distinct_time_fails(tmp_path):
+    path = tmp_path / "one_time.txt"
+    path.write_text(" time v(a)\n 1e-12 0.1\n 1e-12 0.2\n")
+    with pytest.raises(ValueError, match="one_time.txt: 1 distinct times, at least 2 needed"):
         read_wrdata(path)
