@@ -959,7 +959,8 @@ def assemble(results, codes, kelvin, cpu, folder, corner=None):
         pulse_step=PULSE_STEP, pulse_mv=[round(float(value), 5) for value in held], pi_time=clock["pi_time"],
         ctle=codes.ctle, vga_reference=VGA_REFERENCE, vga_gain=vga_gain, vga_offset_step_mv=vga_offset_step,
         zero_residual=zero_residual, compression_mv=limit, d_step_mv=dac["d_step_mv"] * reference_gain,
-        h1_step_mv=dac["h1_step_mv"] * candidate_gain, error_step_mv=dac["error_step_mv"] * reference_gain,
+        candidate_d_step_mv=dac["d_step_mv"] * candidate_gain, h1_step_mv=dac["h1_step_mv"] * candidate_gain,
+        error_step_mv=dac["error_step_mv"] * reference_gain,
         trim_step_mv=-trim_slope, noise_mv=noise, jitter_ui=jitter_ui,
         live_gain=float(live.max() / held.max()), metastable_mv=metastable, front_end_offset_mv=front["front_offset_v"] * 1e3,
         slicer_offset_mv=offsets, notes=notes)

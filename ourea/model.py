@@ -23,7 +23,7 @@ class Eye:
     ser: float
     ordinary: float
     pair: float
-    unresolved: float
+    unresolved: float       # chance of a region slicer in its metastable window, taken as a coin toss in ser
 
 
 def cursors(parameters, codes, offset_ui=0.0, pulse=None):
@@ -98,13 +98,29 @@ def noise_total(parameters, slope_mean, slope_spread):
     return np.sqrt(parameters.noise_mv ** 2 + jitter ** 2 * (slope_mean ** 2 + slope_spread ** 2))
 
 
+def slot_shares(previous):
+    """Share of decisions that the mux takes from candidate slot 0 and from slot 1, after a previous level.
+
+    The mux takes slot 0 when the previous decision was the lower level of its pair. After -3 that is always
+    so and after +3 never. A -1 or +1 is the upper level of its pair when the symbol before it was positive
+    and the lower one when that was negative, so each slot takes half.
+    """
+    if previous == LEVELS[0]:
+        return 1.0, 0.0
+    if previous == LEVELS[-1]:
+        return 0.0, 1.0
+    return 0.5, 0.5
+
+
 def symbol_errors(parameters, codes, offset_ui=0.0, pulse=None, hypothesis=0, phase="a"):
     """Error probability of one symbol at a sampling phase, given the previous symbol, and its parts.
 
     y = h0 a(k) + h1 a(k-1) + x, where x is the rest of the ISI. The region slicers see live_gain times y
-    and give the raw level r; the candidate chosen by the mux assumes c = a(k-1) + 2 hypothesis, so its pair
-    is {r, r - 2 sgn(c)} clipped to the levels and its threshold is B + h1_trained c. A decision is wrong when
-    the sent level lies outside the pair or the held sample falls on the wrong side of B.
+    and give the raw level r, a coin toss for each one inside its metastable window. The candidate chosen by
+    the mux assumes c = a(k-1) + 2 hypothesis, so its pair is {r, r - 2 sgn(c)} clipped to the levels and its
+    threshold is B + h1_trained c, B taken with the candidate slicers' own d step. A decision is wrong when
+    the sent level lies outside the pair or the held sample falls on the wrong side of the threshold of the
+    slot that the mux takes after c.
     """
     p = parameters
     h, main = cursors(p, codes, offset_ui, pulse)
@@ -115,8 +131,10 @@ def symbol_errors(parameters, codes, offset_ui=0.0, pulse=None, hypothesis=0, ph
     grid, weight = isi_distribution(rest)
     spread = math.sqrt(np.sum(rest_slope ** 2) * 5.0)
     d = codes.d * p.d_step_mv
+    d_candidate = codes.d * p.candidate_d_step_mv
     trained = codes.h1 * p.h1_step_mv
     regions = [(2 * i - 2) * d - shift(p, codes, phase, f"region{i}") for i in range(3)]
+    window = p.metastable_mv
 
     ordinary = pair = unresolved = 0.0
     valid = sum(1 for previous in range(4) if 0 <= previous + hypothesis <= 3) * 4
@@ -130,33 +148,41 @@ def symbol_errors(parameters, codes, offset_ui=0.0, pulse=None, hypothesis=0, ph
             value = front_end(p, codes, linear)
             sigma = noise_total(p, dh[main] * LEVELS[current] + dh[main + 1] * LEVELS[previous], spread)
 
-            # Raw level from the three region slicers, each with its own noise
+            # Raw level from the three region slicers, each with its own noise and coin toss
             live = value * p.live_gain
-            above = [ndtr((live - threshold) / sigma) for threshold in regions]
+            above = [(ndtr((live - threshold - window) / sigma) + ndtr((live - threshold + window) / sigma)) / 2
+                     for threshold in regions]
             raw = np.zeros((4, len(grid)))
             for pattern in range(8):
                 chance = np.ones(len(grid))
                 for i in range(3):
                     chance = chance * (above[i] if pattern >> i & 1 else 1 - above[i])
                 raw[bin(pattern).count("1")] += chance
-            if p.metastable_mv:
-                window = sum(ndtr((live - t + p.metastable_mv) / sigma) - ndtr((live - t - p.metastable_mv) / sigma)
-                             for t in regions)
-                unresolved += np.sum(weight * np.minimum(window, 1.0)) / valid
+            if window:
+                inside = sum(ndtr((live - t + window) / sigma) - ndtr((live - t - window) / sigma) for t in regions)
+                unresolved += np.sum(weight * np.minimum(inside, 1.0)) / valid
 
-            # Each raw level gives a pair and one candidate decision; the mux may pick either candidate, so
-            # the two candidates' offsets are averaged
+            # Each raw level gives a pair, decided by the slot that the mux takes after c
             sign = 1 if c > 0 else -1
+            shares = slot_shares(c)
             for level in range(4):
                 low = min(max(min(level, level - sign), 0), 2)
                 if current not in (low, low + 1):
                     pair += np.sum(weight * raw[level]) / valid
                     continue
-                offset = np.mean([shift(p, codes, phase, f"candidate{i}_pair{low}") for i in (0, 1)])
-                boundary = (2 * low - 2) * d + trained * c - offset
-                wrong = 1 - ndtr((value - boundary) / sigma) if current == low + 1 else ndtr((value - boundary) / sigma)
+                wrong = np.zeros(len(grid))
+                for slot, share in enumerate(shares):
+                    if not share:
+                        continue
+                    offset = shift(p, codes, phase, f"candidate{slot}_pair{low}")
+                    boundary = (2 * low - 2) * d_candidate + trained * c - offset
+                    if current == low + 1:
+                        missed = ndtr((boundary - value) / sigma)
+                    else:
+                        missed = ndtr((value - boundary) / sigma)
+                    wrong = wrong + share * missed
                 ordinary += np.sum(weight * raw[level] * wrong) / valid
-    total = min(1.0, ordinary + pair + unresolved)
+    total = min(1.0, ordinary + pair)
     return Eye(max(total, SER_FLOOR), ordinary, pair, unresolved)
 
 
@@ -375,7 +401,7 @@ def report(parameters, codes, parameters_13db=None, codes_13db=None, out=print):
     figures["ser"] = ser(parameters, codes)
     centre = [symbol_errors(parameters, codes, phase=phase) for phase in plant.PHASES]
     out(f"model: at the trained phase ordinary {np.mean([e.ordinary for e in centre]):.3e}, pair {np.mean([e.pair for e in centre]):.3e}, "
-        f"unresolved region latches {np.mean([e.unresolved for e in centre]):.3e} (metastable window +-{parameters.metastable_mv:.3g} mV)", flush=True)
+        f"unresolved region latches {np.mean([e.unresolved for e in centre]):.3e} (metastable window +-{parameters.metastable_mv:.3g} mV, decided as a coin toss)", flush=True)
     carry = propagation(parameters, codes)
     out(f"model: an error carries on to the next symbol with chance {carry:.3e}; bursts of 1, 2, 3: "
         + ", ".join(f"{value:.3e}" for value in burst_lengths(carry, 3)), flush=True)

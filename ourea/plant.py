@@ -77,8 +77,9 @@ class Parameters:
     vga_offset_step_mv: float
     zero_residual: float               # share of the signal left with the zero switch on
     compression_mv: float              # tanh limit of the front end at the slicers, 0 for linear
-    d_step_mv: float
-    h1_step_mv: float
+    d_step_mv: float                   # d step at the region and error slicers' thresholds
+    candidate_d_step_mv: float         # d step at the candidate slicers' thresholds
+    h1_step_mv: float                  # at the candidate slicers' thresholds
     error_step_mv: float
     trim_step_mv: float                # input-referred shift of one trim code, signed: negative on the slicer cell
     noise_mv: float                    # rms at the slicer input, each decision
@@ -116,8 +117,9 @@ class Parameters:
             raise ValueError(f"vga_gain has {len(self.vga_gain)} codes, not 16")
         if len(self.pulse_mv) < 8 or not all(math.isfinite(value) for value in self.pulse_mv):
             raise ValueError("pulse_mv is too short or holds a value that is not a number")
-        for name in ("pulse_step", "d_step_mv", "error_step_mv"):
-            if not getattr(self, name) > 0:
+        for name in ("pulse_step", "d_step_mv", "candidate_d_step_mv", "error_step_mv"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not value > 0:
                 raise ValueError(f"{name} must be positive")
         if not self.trim_step_mv:
             raise ValueError("trim_step_mv must not be zero")
@@ -202,8 +204,8 @@ def nominal(loss_db=10.0, ctle=5, cursor_mv=50.0, lock_code=20, noise_mv=1.5, ji
         corner="nominal", source=f"nominal equations, {loss_db:g} dB channel, CTLE code {ctle}",
         pulse_step=step, pulse_mv=pulse, pi_time=pi_time, ctle=ctle,
         vga_reference=8, vga_gain=[float(10 ** (0.44 * (code - 8) / 20)) for code in range(16)],
-        vga_offset_step_mv=2.44, zero_residual=0.055, compression_mv=0.0, d_step_mv=1.84, h1_step_mv=0.91,
-        error_step_mv=4.4, trim_step_mv=-2.5, noise_mv=noise_mv, jitter_ui=jitter_ui,
+        vga_offset_step_mv=2.44, zero_residual=0.055, compression_mv=0.0, d_step_mv=1.84, candidate_d_step_mv=1.84,
+        h1_step_mv=0.91, error_step_mv=4.4, trim_step_mv=-2.5, noise_mv=noise_mv, jitter_ui=jitter_ui,
         notes={"noise": "assumed in the nominal equations", "jitter": "assumed in the nominal equations"},
         other_pulses_mv=others)
 
@@ -348,6 +350,7 @@ class Plant:
         p = self.parameters
         count = len(held)
         d = codes.d * p.d_step_mv
+        d_candidate = codes.d * p.candidate_d_step_mv
         h1 = codes.h1 * p.h1_step_mv
         error_level = codes.error * p.error_step_mv
         selected = SLICERS.index(SLICERS[codes.cal_sel - 1]) if 1 <= codes.cal_sel <= len(SLICERS) else None
@@ -371,7 +374,7 @@ class Plant:
         levels = np.arange(4)
         sign = np.where(levels >= 2, 1, -1)
         pair_low = np.clip(np.minimum(raw[:, None], raw[:, None] - sign[None, :]), 0, 2)
-        threshold = (2 * pair_low - 2) * d + (2 * levels - 3)[None, :] * h1
+        threshold = (2 * pair_low - 2) * d_candidate + (2 * levels - 3)[None, :] * h1
         candidate = np.empty((count, 4, 2), dtype=bool)
         for slot in range(2):
             slicer = 4 + 3 * slot + pair_low
@@ -402,7 +405,7 @@ class Plant:
         else:
             slot, pair = divmod(selected - 4, 3)
             level = 2 * (lows + slot) - 3
-            err = held + shift[:, selected] + noise[:, 5] - ((2 * pair - 2) * d + level * h1) > 0
+            err = held + shift[:, selected] + noise[:, 5] - ((2 * pair - 2) * d_candidate + level * h1) > 0
 
         # Two 2 GHz ticks, four symbols a phase each, index 3 the newest
         msb = (decision >= 2).astype(int)

@@ -1,4 +1,5 @@
 # Statistical eye
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -22,17 +23,48 @@ def triangle(centre, height, width=UI):
     return height * np.clip(1 - np.abs(time - centre) / width, 0, None)
 
 
-def parameters_for(pulse, noise_mv=0.0, jitter_ui=0.0, metastable_mv=0.0):
+def parameters_for(pulse, noise_mv=0.0, jitter_ui=0.0, metastable_mv=0.0, candidate_step=2.0, offsets=None):
     return plant.Parameters(
         corner="test", source="made by hand", pulse_step=STEP, pulse_mv=[float(value) for value in pulse],
         pi_time=[PEAK % plant.PERIOD] * plant.PI_CODES, ctle=5, vga_reference=8, vga_gain=[1.0] * 16,
-        vga_offset_step_mv=2.0, zero_residual=0.05, compression_mv=0.0, d_step_mv=2.0, h1_step_mv=1.0,
-        error_step_mv=4.0, trim_step_mv=2.5, noise_mv=noise_mv, jitter_ui=jitter_ui, metastable_mv=metastable_mv,
+        vga_offset_step_mv=2.0, zero_residual=0.05, compression_mv=0.0, d_step_mv=2.0,
+        candidate_d_step_mv=candidate_step, h1_step_mv=1.0, error_step_mv=4.0, trim_step_mv=2.5, noise_mv=noise_mv,
+        jitter_ui=jitter_ui, metastable_mv=metastable_mv, slicer_offset_mv=offsets or {},
         notes={"noise": "set by the test", "jitter": "set by the test"})
 
 
 def codes_for(d_mv, h1_mv=0.0):
     return plant.Codes(d=int(round(d_mv / 2.0)), h1=int(round(h1_mv / 1.0)), pi=0)
+
+
+def on_both_phases(**offsets):
+    return {f"{phase}_{name}": value for phase in plant.PHASES for name, value in offsets.items()}
+
+
+def plant_errors(parameters, codes, cycles, seed=5):
+    """The plant's SER after a right decision for each phase, as (SER, errors, decisions).
+
+    Every (previous, current) pair of levels is weighted equally, as in the model. A short stretch of PRBS31
+    is not balanced, and a right previous decision is likelier after some levels than after others.
+    """
+    lane = plant.Plant(parameters, seed=seed)
+    for _ in range(cycles):
+        lane.cycle(codes)
+    sent = np.concatenate([entry[0] for entry in lane.log[4:]])
+    decided = np.concatenate([entry[1] for entry in lane.log[4:]])
+    wrong = sent != decided
+    phase = np.arange(1, len(wrong)) % 2
+    counts = {}
+    for index, name in enumerate(plant.PHASES):
+        taken = ~wrong[:-1] & (phase == index)
+        errors = wrong[1:] & taken
+        rates = []
+        for previous in model.LEVELS:
+            for current in model.LEVELS:
+                group = taken & (sent[:-1] == previous) & (sent[1:] == current)
+                rates.append(np.sum(errors & group) / np.sum(group))
+        counts[name] = (float(np.mean(rates)), int(np.sum(errors)), int(np.sum(taken)))
+    return counts
 
 
 # Noiseless inner eye
@@ -102,14 +134,104 @@ def test_worst_phase_is_found_on_either_side():
         assert worst == pytest.approx(edges[side], rel=1e-3)
 
 
-def test_metastable_window_counts_as_errors():
-    parameters = parameters_for(triangle(PEAK, 50.0), noise_mv=10.0, metastable_mv=1.0)
+@pytest.mark.parametrize("candidate_step", [1.8, 2.2])
+def test_candidate_boundaries_take_the_candidate_d_step(candidate_step):
+    # The region slicers keep their thresholds at 0 and +-100 mV, while the outer candidate boundaries move to
+    # +-2 d_candidate: 2 d_candidate - 50 mV from the +-1 levels after a symbol of the other sign, and
+    # 150 mV - 2 d_candidate from the +-3 levels
+    sigma = 10.0
+    parameters = parameters_for(triangle(PEAK, 50.0), noise_mv=sigma, candidate_step=candidate_step)
     eye = model.symbol_errors(parameters, codes_for(50.0))
-    # Each region threshold lies h0 from the nearest level: P(|x| < m) = 2 m pdf(h0) a threshold
-    density = np.exp(-0.5 * 25.0) / (10.0 * np.sqrt(2 * np.pi))
-    expected = (2 * 1.0 * density) * (1 + 2 + 2 + 1) / 4
-    print(f"unresolved {eye.unresolved:.4e}, expected {expected:.4e}")
-    assert eye.unresolved == pytest.approx(expected, rel=0.05)
+    outer = 2 * 25 * candidate_step
+    expected = ((8 * ndtr(-(150.0 - outer) / sigma) + 4 * ndtr(-(outer - 50.0) / sigma) + 4 * ndtr(-50.0 / sigma)) / 16
+                + 0.5 * ndtr(-50.0 / sigma))
+    region = 1.5 * ndtr(-50.0 / sigma)
+    print(f"candidate d step {candidate_step} mV: SER {eye.ser:.4e}, expected {expected:.4e}, "
+          f"{region:.4e} with the region slicers' step")
+    assert eye.ser == pytest.approx(expected, rel=0.02)
+
+
+def slot_sum(offsets, sigma, h0=50.0):
+    """First-order SER of a clean pulse at d = h0, the candidate slots offset by offsets[0] and offsets[1]."""
+    total = 0.0
+    for previous in model.LEVELS:
+        # The mux takes slot 0 after -3, slot 1 after +3 and each half the time after -1 and +1
+        shares = {-3: (1.0, 0.0), 3: (0.0, 1.0)}.get(int(previous), (0.5, 0.5))
+        for current in range(4):
+            # The pair is {j - 1, j} after a positive symbol and {j, j + 1} after a negative one, clipped
+            upper = current > 0 if previous > 0 else current == 3
+            for share, offset in zip(shares, offsets):
+                total += share * ndtr(-(h0 + (offset if upper else -offset)) / sigma)
+
+    # Half the (level, previous) cases lose their pair when a region slicer crosses over
+    return total / 16 + 0.5 * ndtr(-h0 / sigma)
+
+
+@pytest.mark.parametrize("offsets", [(10.0, -10.0), (-10.0, 10.0)])
+def test_each_slot_takes_its_own_offset(offsets):
+    sigma = 12.0
+    slots = on_both_phases(**{f"candidate{slot}_pair{low}": offsets[slot] for slot in (0, 1) for low in range(3)})
+    parameters = parameters_for(triangle(PEAK, 50.0), noise_mv=sigma, offsets=slots)
+    eye = model.symbol_errors(parameters, codes_for(50.0))
+    expected = slot_sum(offsets, sigma)
+    swapped = slot_sum(offsets[::-1], sigma)
+    averaged = 1.5 * ndtr(-50.0 / sigma)
+    print(f"slot offsets {offsets[0]:+.0f} and {offsets[1]:+.0f} mV: SER {eye.ser:.4e}, expected {expected:.4e}, "
+          f"{swapped:.4e} with the slots swapped, {averaged:.4e} with the offsets averaged")
+    assert eye.ser == pytest.approx(expected, rel=0.02)
+
+
+def test_plant_takes_each_slot_after_its_own_previous_symbols():
+    # Phase A has slot offsets of +25 and -25 mV, phase B the reverse, each set against its own slot sum
+    sigma = 12.0
+    slots = {f"{phase}_candidate{slot}_pair{low}": (25.0 if (slot == 0) == (phase == "a") else -25.0)
+             for phase in plant.PHASES for slot in (0, 1) for low in range(3)}
+    parameters = parameters_for(triangle(PEAK, 50.0), noise_mv=sigma, offsets=slots)
+    counts = plant_errors(parameters, codes_for(50.0), 8000)
+    for phase, offsets in (("a", (25.0, -25.0)), ("b", (-25.0, 25.0))):
+        rate, errors, decisions = counts[phase]
+        expected = slot_sum(offsets, sigma)
+        figure = model.symbol_errors(parameters, codes_for(50.0), phase=phase).ser
+        print(f"phase {phase}: plant {rate:.4e} ({errors} errors in {decisions} decisions), model {figure:.4e}, "
+              f"slot sum {expected:.4e}, slots swapped {slot_sum(offsets[::-1], sigma):.4e}")
+        assert rate == pytest.approx(expected, rel=0.15)
+        assert figure == pytest.approx(expected, rel=0.02)
+
+
+def test_region_slicer_in_its_window_is_resolved_by_the_pair():
+    # Move region0 and region2 onto the -1 and +1 levels: either decision there keeps the sent level in its
+    # pair, so no symbol is lost although half of them sit on a region threshold
+    sigma, window = 3.0, 1.0
+    offsets = on_both_phases(region0=-50.0, region2=50.0)
+    parameters = parameters_for(triangle(PEAK, 50.0), noise_mv=sigma, metastable_mv=window, offsets=offsets)
+    eye = model.symbol_errors(parameters, codes_for(50.0))
+    inside = (2 * ndtr(window / sigma) - 1) / 2
+    _, errors, decisions = (sum(values) for values in zip(*plant_errors(parameters, codes_for(50.0), 4000).values()))
+    print(f"SER {eye.ser:.3e}, unresolved {eye.unresolved:.4e} (expected {inside:.4e}); "
+          f"plant {errors} errors in {decisions} decisions")
+    assert eye.ser < 1e-12
+    assert eye.unresolved == pytest.approx(inside, rel=0.01)
+    assert errors == 0
+
+
+@pytest.mark.parametrize("level, threshold", [(1, 48.5), (1, 51.5), (-1, -48.5)])
+def test_window_coin_toss_sets_the_raw_level(level, threshold):
+    # Move region1 to 1.5 mV from the +1 or -1 level, well inside its 3 mV window. The +1 level loses its pair
+    # when region1 decides low after a positive symbol, the -1 level when it decides high after a negative one.
+    sigma, window = 0.5, 3.0
+    parameters = parameters_for(triangle(PEAK, 50.0), noise_mv=sigma, metastable_mv=window,
+                                offsets=on_both_phases(region1=-threshold))
+    eye = model.symbol_errors(parameters, codes_for(50.0))
+    margin = (50.0 * level - threshold) * level
+    lost = ndtr(-(window + margin) / sigma) + (ndtr((window - margin) / sigma) - ndtr(-(window + margin) / sigma)) / 2
+    expected = 2 / 16 * lost
+    counts = plant_errors(parameters, codes_for(50.0), 2000)
+    print(f"region1 at {threshold:+.1f} mV: SER {eye.ser:.4e}, expected {expected:.4e}, "
+          f"{2 / 16 * ndtr(-margin / sigma):.4e} without the coin toss")
+    for phase, (rate, errors, decisions) in counts.items():
+        print(f"phase {phase}: plant {rate:.4e} ({errors} errors in {decisions} decisions)")
+        assert rate == pytest.approx(expected, rel=0.1)
+    assert eye.ser == pytest.approx(expected, rel=0.02)
 
 
 # Bursts
@@ -168,6 +290,10 @@ def test_recorded_block_runs_drive_the_model_and_the_plant():
     parameters = plant.Parameters.load(CASES / "model_ss.json")
     print(model.assumptions(parameters))
     assert parameters.corner == "ss"
+    gains = [float(value) for value in re.findall(r"slicer ([0-9.]+)", parameters.notes["reference_gain"])]
+    print(f"region and candidate slicer gains {gains}, d steps {parameters.d_step_mv:.4f} and "
+          f"{parameters.candidate_d_step_mv:.4f} mV")
+    assert parameters.candidate_d_step_mv / parameters.d_step_mv == pytest.approx(gains[1] / gains[0], rel=1e-6)
     assert "noise" in parameters.notes and "jitter" in parameters.notes
     codes = model.development_codes(parameters)
     height = model.inner_eye_127(parameters, codes)

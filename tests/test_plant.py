@@ -82,6 +82,42 @@ def test_calibration_routes_the_named_slicer(quiet):
     assert words[0]["a_err"] == 0 and words[0]["b_err"] == 15
 
 
+@pytest.mark.parametrize("candidate_step, held, decided", [(1.8, 95.0, 3), (2.2, 105.0, 1)])
+def test_candidate_boundary_takes_the_candidate_d_step(quiet, candidate_step, held, decided):
+    # d = 25 puts the region2 threshold at 100 mV and the outer candidate boundary at 50 candidate steps. A -3
+    # before each held value selects the pair {+1, +3}, whose candidate then decides it.
+    parameters = plant.Parameters(**{**quiet.__dict__, "d_step_mv": 2.0, "candidate_d_step_mv": candidate_step})
+    model = plant.Plant(parameters, seed=1)
+    codes = plant.Codes(pi=20, d=25, h1=0)
+    samples = np.tile([-150.0, held], 8)
+    levels, _ = model._decide(codes, samples)
+    print(f"candidate d step {candidate_step} mV, boundary {50 * candidate_step:.0f} mV: {held} mV decided "
+          f"{levels[1::2].tolist()}")
+    assert levels[0::2].tolist() == [-3] * 8
+    assert levels[1::2].tolist() == [decided] * 8
+
+    # Calibration routes compare with each slicer's own boundary
+    for name, expected in (("candidate0_pair2", held > 50 * candidate_step), ("candidate1_pair2", held > 50 * candidate_step),
+                           ("region2", held > 100.0)):
+        codes.cal_sel = 1 + plant.SLICERS.index(name)
+        _, words = model._decide(codes, np.full(16, held))
+        print(f"{name} routed: error bits {words[0]['a_err']:04b}, expected {int(expected)}")
+        assert all(word[f"{phase}_err"] == 15 * expected for word in words for phase in plant.PHASES)
+
+
+@pytest.mark.parametrize("value, message", [(None, "incomplete"), (0.0, "must be positive"), (-1.84, "must be positive"),
+                                            ("1.84", "must be positive")])
+def test_parameters_need_a_candidate_d_step(quiet, tmp_path, value, message):
+    table = json.loads(json.dumps(quiet.__dict__))
+    if value is None:
+        del table["candidate_d_step_mv"]
+    else:
+        table["candidate_d_step_mv"] = value
+    (tmp_path / "parameters.json").write_text(json.dumps(table))
+    with pytest.raises(ValueError, match=message):
+        plant.Parameters.load(tmp_path / "parameters.json")
+
+
 def test_cursor_peak_and_tap(quiet):
     model = plant.Plant(quiet)
     cursors = model.cursors(20)
