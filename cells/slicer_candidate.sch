@@ -39,10 +39,10 @@ C {lab_pin.sym} -500 -870 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} -500 -900 0 1 {name=l7 lab=vss}
 T {own tail, so the held and reference common modes share no current} -455 -858 0 0 0.2 0.2 {}
 N -500 -950 -500 -930 {lab=tailreference}
-C {nfet.sym} -20 -1010 0 0 {name=Nsignalswitch model=nmos_lvt l=20n nfin=16}
+C {nfet.sym} -20 -1010 0 0 {name=Nsignalswitch model=nmos_lvt l=20n nfin=9}
 C {lab_pin.sym} -40 -1010 0 0 {name=l8 lab=vdd}
 C {lab_pin.sym} 0 -1010 0 1 {name=l9 lab=vss}
-T {always on, as wide as the enable switches} 130 -1015 0 0 0.2 0.2 {}
+T {always on, narrow to match the reference pair's loss to the idle tails} 130 -1015 0 0 0.2 0.2 {}
 N -320 -1080 -320 -1040 {lab=signaltail}
 N -320 -1040 0 -1040 {lab=signaltail}
 N 0 -1040 320 -1040 {lab=signaltail}

@@ -3,7 +3,7 @@
 .subckt slicer_candidate inp inn refp0 refn0 refp1 refn1 refp2 refn2 en0 en1 en2 ck trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss
 Ntail tail ck vss vss nmos_lvt l=20n nfin=12
 Ntailreference tailreference ck vss vss nmos_lvt l=20n nfin=12
-Nsignalswitch signaltail vdd tail vss nmos_lvt l=20n nfin=16
+Nsignalswitch signaltail vdd tail vss nmos_lvt l=20n nfin=9
 Nenable0 referencetail0 en0 tailreference vss nmos_lvt l=20n nfin=16
 Nenable1 referencetail1 en1 tailreference vss nmos_lvt l=20n nfin=16
 Nenable2 referencetail2 en2 tailreference vss nmos_lvt l=20n nfin=16
