@@ -18,6 +18,18 @@ LEVELS_LINE = "times cwire in the cells, and so in"
 SOURCES = {"model": "model", "logic": "RTL", "lane.model_error_pct": "schematic and model"}
 
 
+def shown(folder):
+    """A run folder as the report names it: relative to the project, or from its build folder on for a run made
+    in another clone, so that no machine's path is written."""
+    folder = Path(folder).resolve()
+    if folder.is_relative_to(ROOT):
+        return str(folder.relative_to(ROOT))
+    parts = folder.parts
+    if "build" in parts:
+        return str(Path(*parts[len(parts) - 1 - parts[::-1].index("build"):]))
+    return folder.name
+
+
 def run_of(folder, command, factor):
     """A sign-off run's figures, verdict, row statuses and trained codes, after checking its wire loads."""
     folder = Path(folder)
@@ -153,7 +165,7 @@ def code_table(corners, runs):
                 continue
             codes, path = run["codes"][corner]
             lines.append(f"| {corner} | {run['factor']:g}x | " + " | ".join(str(codes.get(field, "")) for field in CODE_FIELDS)
-                         + f" | {run['folder']}/{path} |")
+                         + f" | {shown(run['folder'])}/{path} |")
     return lines
 
 
@@ -194,7 +206,7 @@ def document(limits, runs):
              "## Runs", "",
              "| Wire load | Command | Folder | Verdict |", "|---|---|---|---|"]
     for run in runs:
-        lines.append(f"| {run['factor']:g}x | `{run['command']}` | {run['folder']} | {run['verdict']} |")
+        lines.append(f"| {run['factor']:g}x | `{run['command']}` | {shown(run['folder'])} | {run['verdict']} |")
     changed = other_cells(runs)
     if changed:
         lines += ["", f"Note that the 1x run simulated other netlists of {listed(changed)} than the 2x run, apart from",

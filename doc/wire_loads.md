@@ -29,7 +29,7 @@ not touched.
 
 | Wire load | Command | Folder | Verdict |
 |---|---|---|---|
-| 1x | `signoff run signoff/rx.toml (by bash .ci/run on a clean clone of 65c9e9c, 2026-12-21)` | /tmp/ciroot/main/build/signoff/rx | FAIL |
+| 1x | `signoff run signoff/rx.toml (by bash .ci/run on a clean clone of 65c9e9c, 2026-12-21)` | build/signoff/rx | FAIL |
 | 2x | `signoff run signoff/rx.toml -D netlists=build/wires2 --only spec -j 4 --out build/signoff/wires2` | build/signoff/wires2 | FAIL |
 
 Every figure comes from the schematic netlists with wire loads, or from the model and the RTL where the
@@ -110,9 +110,9 @@ loop absorbed the extra load.
 
 | Corner | Wire load | ctle | vga | vga_offset | zero | d | h1 | error | pi | Codes file |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1x | 2 | 13 | 0 | 0 | 27 | 0 | 35 | 12 | /tmp/ciroot/main/build/signoff/rx/spec/lane/tt/train/codes.toml |
+| tt | 1x | 2 | 13 | 0 | 0 | 27 | 0 | 35 | 12 | build/signoff/rx/spec/lane/tt/train/codes.toml |
 | tt | 2x | 2 | 15 | 1 | 0 | 28 | 0 | 36 | 11 | build/signoff/wires2/spec/lane/tt/train/codes.toml |
-| ss | 1x | 2 | 11 | 1 | 0 | 29 | 2 | 35 | 6 | /tmp/ciroot/main/build/signoff/rx/spec/lane/ss/train/codes.toml |
+| ss | 1x | 2 | 11 | 1 | 0 | 29 | 2 | 35 | 6 | build/signoff/rx/spec/lane/ss/train/codes.toml |
 | ss | 2x | none | none | none | none | none | none | none | none | none |
-| ff | 1x | 3 | 15 | -1 | 0 | 23 | 0 | 28 | 21 | /tmp/ciroot/main/build/signoff/rx/spec/lane/ff/train/codes.toml |
+| ff | 1x | 3 | 15 | -1 | 0 | 23 | 0 | 28 | 21 | build/signoff/rx/spec/lane/ff/train/codes.toml |
 | ff | 2x | 3 | 15 | -1 | 0 | 23 | 1 | 29 | 21 | build/signoff/wires2/spec/lane/ff/train/codes.toml |
