@@ -143,17 +143,31 @@ def slow_nodes(folder, header, cells, codes):
 
 def simulate(folder, text):
     (folder / "lane.sp").write_text(text)
+    stop = re.search(r"(?m)^\.tran\s+\S+\s+(\S+)", text)
+    stop = float(stop[1]) if stop else None
     print(f"lane: running ngspice in {folder}", flush=True)
-    done = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = done.stdout + done.stderr
+    process = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               env=dict(os.environ, OMP_NUM_THREADS="1"))
+
+    # Report every tenth of the run from ngspice's own progress lines
+    chunks, reported, pending = [], 0, b""
+    for chunk in iter(lambda: process.stdout.read(4096), b""):
+        chunks.append(chunk)
+        pending += chunk
+        *lines, pending = re.split(rb"[\r\n]", pending)
+        times = [float(found[1]) for line in lines if (found := re.match(rb"\s*Reference value\s*:\s*(\S+)", line))]
+        if stop and times and int(10 * times[-1] / stop) > reported:
+            reported = int(10 * times[-1] / stop)
+            print(f"lane: {times[-1] * 1e9:.2f} of {stop * 1e9:.2f} ns simulated", flush=True)
+    returncode = process.wait()
+    log = b"".join(chunks).decode(errors="replace")
     (folder / "lane.log").write_text(log)
 
     # ngspice can abort with exit code 0, so the run must reach its own last line
     problems = re.findall(r"(?m)^\s*(?:(?:Error|ERROR|Fatal|FATAL)\b(?!\s*=).*|.*(?:simulation\(s\) aborted|interrupted due to error"
                           r"|Timestep too small|Unable to open input file|Too (?:few|many) parameters for subcircuit).*)$", log)
-    if done.returncode != 0 or problems or "lane_finished" not in log:
-        detail = problems[0] if problems else f"exit code {done.returncode}, no end marker"
+    if returncode != 0 or problems or "lane_finished" not in log:
+        detail = problems[0] if problems else f"exit code {returncode}, no end marker"
         sys.exit(f"lane: ngspice failed ({detail}); see {folder / 'lane.log'}")
 
 
