@@ -268,3 +268,116 @@ was worked through the same way: each failing case it could bring, and what cove
        tt block runs' plant at +200 and -200 ppm: DONE at CTLE code 2 with the VGA at 13 (``python3 -m
        ourea.train --ppm``; the model bench tried the raise in coarse gain first and gave cdr_tracked_ppm 0
        at tt, against 800).
+
+Fourth round: the trained lane
+------------------------------
+
+Reviewers of the model and of the logic worked on the trained lane of the sign-off run of 2026-12-21 and showed
+each finding by a run of the RTL in Icarus or of the model. Findings 28 and 29 come from a clean clone on a
+second host and from reading the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - The model and the plant set the candidates' ±2d boundaries with the region slicer's reference gain,
+       while the candidate's threshold per reference volt was 0.934 at ss
+     - serious
+     - Every threshold is taken with its own slicer's gain (``candidate_d_step_mv`` in the plant parameters).
+       In the circuit the candidate's signal tail switch is 9 fins, not 16, so its threshold per reference
+       volt matches its signal gain
+     - ``tests/test_model.py::test_candidate_boundaries_take_the_candidate_d_step`` and
+       ``tests/test_plant.py::test_candidate_boundary_takes_the_candidate_d_step`` (candidate steps of 1.8 and
+       2.2 mV against a region step of 2.0 mV). Block runs' reference_gain note: candidate 1.0109, 1.0016 and
+       0.9922 against region 1.0048, 1.0038 and 1.0054 at tt, ss and ff (``make model-record``); each of the
+       three pairs measures 1.009, 1.004 and 0.992 (schematic). ``make review-reference_enable``: 1.28 mV at
+       tt and 1.32 mV at ss (1.27 and 1.31 mV before). ``make review-hold_window`` at ss: the candidates
+       decide 7.9 ps before the reconnect (5.4 ps before).
+   * - 21
+     - The two candidates' offsets were averaged, though the mux takes candidate 0 after a -3 and candidate
+       1 after a +3
+     - serious
+     - Each slot's error probability with its own offset, weighted by the previous symbols that select it
+     - ``tests/test_model.py::test_each_slot_takes_its_own_offset``: slot offsets of +10 and -10 mV with 12 mV
+       of noise give 2.76e-4, and -10 and +10 mV give 1.69e-4, each equal to the closed form (averaged offsets
+       gave 2.3e-5). ``test_plant_takes_each_slot_after_its_own_previous_symbols`` checks the weights against
+       a seeded plant run.
+   * - 22
+     - A region slicer inside its metastable window counted as a symbol error, though the pair decode
+       resolves either outcome
+     - moderate
+     - Inside its window a region slicer's decision is a coin toss that feeds the raw level, and the decode
+       judges the symbol
+     - ``tests/test_model.py::test_region_slicer_in_its_window_is_resolved_by_the_pair``: samples on the region
+       thresholds with the candidates clear give a model.ser at the 1e-30 floor and 0 errors in 63,935 plant
+       decisions; ``test_window_coin_toss_sets_the_raw_level`` checks the coin toss where the pair does not
+       resolve it.
+   * - 23
+     - Pinned d, h1, error, zero or cal_sel codes reach the slicers during offset calibration
+     - serious
+     - Calibration forces its own values after the override mux and returns the pinned ones when it ends
+     - Not covered yet; held in ``signoff/pending`` as ``review-calibration-pins``.
+   * - 24
+     - Balanced early and late counts also pass a slipping loop
+     - serious
+     - Lock on the phase as well, tracking gains kept after the first balanced block, a tracking integral that
+       can pull 0.1 code a cycle, and a time-out with room for a retry
+     - Not covered yet; held in ``signoff/pending`` as ``review-cdr-lock``.
+   * - 25
+     - Block and window end tests compare counters with live registers by equality
+     - moderate
+     - Compare with at least, or latch the register at the stage's start
+     - Not covered yet; held in ``signoff/pending`` as ``review-register-writes``.
+   * - 26
+     - Register fields outside their range wrap at the DACs
+     - moderate
+     - Fields clamped or sized to their range, stated in the register guide
+     - Not covered yet; held in ``signoff/pending`` as ``review-register-ranges``.
+   * - 27
+     - A stage-5 time-out leaves PRBS_ERRORS at 0
+     - moderate
+     - A stage-5 time-out leaves a non-zero error count
+     - Not covered yet; held in ``signoff/pending`` as ``review-timeout-count``.
+   * - 28
+     - ``make test`` failed on a clean clone on a second host with "time does not increase", because wrdata
+       at 7 digits printed two time points 1 fs apart alike
+     - serious
+     - Every wrdata writer prints 12 digits, and the reader keeps the last row of each run of equal times;
+       only a time that falls is a fault
+     - ``tests/test_waveform.py::test_repeated_time_keeps_its_last_row`` reads a file with a repeated time,
+       once with equal rows and once with differing rows, and keeps the later row.
+   * - 29
+     - Block runs were kept under build/blocks by a hash and handed between benches behind a file lock
+     - moderate
+     - Removed: each of the model, lane and eye benches makes its own block runs in its own folder
+     - ``tests/test_bench.py::test_every_bench_makes_its_own_block_runs``. The whole sign-off run's CPU and wall
+       time are printed by ``.ci/run`` and given in the README.
+   * - 30
+     - model.ser at ss is out of reach for this front end at every CTLE code and phase
+     - serious
+     - A front-end pulse budget at ss (10-90 percent rise at most 38 ps, width at half height at most 61 ps)
+     - Not covered yet; ``rx:spec:model_ser`` in ``signoff/pending`` with its figures.
+   * - 31
+     - With doubled wire loads the region slicer remembers its last decisions at ss
+     - serious
+     - Equalise the outputs during precharge and precharge the summing nodes harder, with the q stage loading
+       both outputs alike
+     - Not covered yet; held in ``signoff/pending`` as ``report-wire-loads``.
+   * - 32
+     - The model's cursors are not the lane's: at ss the lane's h1 is about -1 mV and its h2 a third of the
+       model's
+     - serious
+     - Find the cause on transistors; mend the circuit or take the plant's cursors from a run with both
+       phases clocked
+     - Not covered yet; held in ``signoff/pending`` as ``review-lane-cursors``.
+
+After findings 20 to 22 and the candidate's change, the model bench gives model.ser 3.1e-6 at tt, 4.5e-3 at ss
+and 5.0e-9 at ff (``make model-record CORNER=tt|ss|ff``, model), against 1.5e-7, 4.8e-4 and 3.5e-7 in the
+sign-off run of 2026-12-21, whose figures carried all three faults. ``doc/attempts/model_ser.md`` gives the
+breakdown.

@@ -126,12 +126,16 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | The hold run at ss read the wrong edges | The clock path was still settling 1 ns after a uic start | It settles for 1.5 ns |
 | The slicer's integrating capacitance read 0.74 fF at tt and 0.40 fF at ss | Instantaneous current over slope | A charge-based estimate, 2.4 fF at both |
 | Stepping all 64 interpolator codes through ckbuf in one run lost and added ck edges | ckbuf drops and adds edges at a code change (second review, case 3) | One run a code for the interpolator, and the ckbuf delay from one code |
+| The model and the plant put the candidates' ±2d boundaries 7 mV above the circuit's at ss (98.4 against 91.4 mV at d = 29) | Both took every reference level with the region slicer's reference gain, and the candidate's was 0.934 there | The candidates' boundaries take their own d step (`candidate_d_step_mv`); the candidate's gain was then matched in the circuit |
+| The model's SER at tt was 16 times too low with unequal candidate offsets | It averaged the two candidates' offsets, though the mux takes candidate 0 after a -3 and candidate 1 after a +3 | Each slot's error probability with its own offset, weighted by the previous symbols that select it |
+| The model counted 6.3e-3 of errors for samples on the region thresholds, where the plant made none | A region slicer inside its metastable window was counted as an error, though the pair decode resolves either outcome | The window is a coin toss that feeds the raw level |
 
 ## Bench runs at the corners
 
 | Failure | Cause | Fix |
 |---|---|---|
 | ngspice stopped with "out of memory" on the behavioural lane of the tests | `.options klu`, adopted for its 12 percent on transistors | The lane deck leaves KLU out and keeps the 1.5 ps largest step |
+| `make test` failed on a clean clone on another host with "time does not increase" in the eye test's lane file | wrdata at 7 digits printed two time points 1 fs apart alike, and ngspice's step control differs from host to host | Every wrdata writer prints 12 digits, and the reader keeps the last row of each run of equal times |
 | slicer_th and decode_demux failed their operating point at slow and cold (crossed corner) | Latches with no defined state at the operating point | Both benches ramp the supply over the first 40 ps; at ss_cold the T/H time constant is then 6.09 ps and the demux loads 7 of 7 words right, and at tt the T/H figures move by less than 0.002 ps and 0.003 mV |
 | decode_demux printed PASS with no data at a failed start | The bench's own check counts only the words it read | The bench prints FAIL when it checks fewer than its 7 words |
 | The eye's settling check compared each sample with the wrong repeat | 127 is odd, so a sample's repeat one pattern later falls on the other phase, whose edge can come earlier | The repeat is the nearest sample in time |

@@ -73,3 +73,31 @@ current from one summing node only, and the T/H hold now ends later at ss (`doc/
 change with it, and so do the trained codes. The whole sign-off run of 2026-12-21 gives model.ser 1.5e-7 at tt,
 4.8e-4 at ss and 3.5e-7 at ff, so the row stays met at tt and ff and out of reach at ss, where 4.8e-4 is the
 best trained figure so far.
+
+## After the corrections of the model and the candidate's reference gain
+
+Three terms of the model were wrong, and every model.ser figure above carries them. The candidates' ±2d
+boundaries were taken with the region slicer's reference gain, not the candidate's own (0.934 at ss against
+1.004). The two candidates' offsets were averaged, although the mux takes candidate 0 after a -3, candidate 1
+after a +3 and either after a ±1. A region slicer inside its metastable window was counted as an error,
+although the pair decode resolves either outcome. The plant that the RTL trains on carried the first of these,
+so the trained codes moved too. Each term now has a known-answer test in `tests/test_model.py` and
+`tests/test_plant.py`.
+
+In the same revision the candidate slicer's signal tail switch was narrowed from 16 to 9 fins, so that its
+threshold per reference volt matches its signal gain: the block runs' reference_gain note reads 1.0109 at tt,
+1.0016 at ss and 0.9922 at ff for the candidate, against 1.0048, 1.0038 and 1.0054 for the region slicer.
+
+| Corner | model.ser | Trained codes (ctle, vga, d, h1, pi) | Worst phase | Run |
+|---|---|---|---|---|
+| tt | 3.1e-6 | 2, 13, 27, 0, 12 | -0.15 UI (8.0e-15 at -0.10 UI) | `make model-record CORNER=tt` on revision 2e550b9 |
+| ss | 4.5e-3 | 2, 10, 29, 2, 7 | +0.15 UI (1.9e-9 at the trained phase) | `make model-record CORNER=ss`, same revision |
+| ff | 5.0e-9 | 3, 15, 23, 0, 21 | -0.15 UI | `make model-record CORNER=ff`, same revision |
+
+The row is now missed at tt as well as at ss, and met at ff. At tt the figure rests on the early edge of the
+margin alone: the bathtub falls from 3.1e-6 at -0.15 UI to 8.0e-15 at -0.10 UI. With the old candidate (0.964 at
+tt) and the corrected model the same bench gave 9.8e-9 at tt (`signoff sim signoff/rx.toml model --corner tt`
+on revision 5c21766), so the matched boundaries cost the early edge, where the outer sub-eyes close first. At ss
+the late edge stays out of reach for the reasons of attempt 3. The recorded model benches above replace
+`tests/cases/model_*.json`, and `doc/model_bathtub_ss.png` and `doc/model_eye_ss.png` are drawn from the ss record
+(`make model-plots`).
