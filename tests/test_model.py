@@ -293,7 +293,7 @@ def test_recorded_block_runs_drive_the_model_and_the_plant():
     gains = [float(value) for value in re.findall(r"slicer ([0-9.]+)", parameters.notes["reference_gain"])]
     print(f"region and candidate slicer gains {gains}, d steps {parameters.d_step_mv:.4f} and "
           f"{parameters.candidate_d_step_mv:.4f} mV")
-    assert parameters.candidate_d_step_mv / parameters.d_step_mv == pytest.approx(gains[1] / gains[0], rel=1e-6)
+    assert parameters.candidate_d_step_mv / parameters.d_step_mv == pytest.approx(gains[1] / gains[0], rel=5e-4)  # the note prints four decimals
     assert "noise" in parameters.notes and "jitter" in parameters.notes
     codes = model.development_codes(parameters)
     height = model.inner_eye_127(parameters, codes)
