@@ -285,7 +285,7 @@ def inner_eye_127(parameters, codes, offset_ui=0.0):
 def development_codes(parameters, base=None):
     """Codes for development: the interpolator code where a Mueller-Muller lock settles (h(1) = h(-1)), and d,
     h1 and the error level from the cursors there."""
-    codes = plant.Codes(**(base or plant.Codes()).__dict__)
+    codes = plant.Codes(**(base or plant.Codes(ctle=parameters.ctle)).__dict__)
     rows = []
     for code in range(plant.PI_CODES):
         codes.pi = code

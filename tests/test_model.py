@@ -295,7 +295,7 @@ def test_recorded_block_runs_drive_the_model_and_the_plant():
           f"{parameters.candidate_d_step_mv:.4f} mV")
     assert parameters.candidate_d_step_mv / parameters.d_step_mv == pytest.approx(gains[1] / gains[0], rel=5e-4)  # the note prints four decimals
     assert "noise" in parameters.notes and "jitter" in parameters.notes
-    codes = model.development_codes(parameters)
+    codes = model.development_codes(parameters, plant.Codes(ctle=parameters.ctle))
     height = model.inner_eye_127(parameters, codes)
     print(f"codes pi {codes.pi}, d {codes.d}, h1 {codes.h1}: inner eye {height:.2f} mV")
     assert height > 0
