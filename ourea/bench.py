@@ -7,6 +7,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from ourea import plant
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -97,6 +99,27 @@ def spice_levels(folder, cells):
     return tuple(copies)
 
 
+def cursor_error(held_mv, parameters, codes):
+    """Largest difference between the cursors fitted to the lane's held samples and to the model's."""
+    from ourea import measure, model, transmitter
+
+    sent = transmitter.pattern()
+    lane_fit = measure.fit_cursors(held_mv, sent)
+    model_values, _ = model.held_samples(parameters, codes)
+    model_fit = measure.fit_cursors(model_values, sent)
+
+    # Residual of the lane less the model at the lane's alignment, where compression cancels
+    index = np.arange(len(held_mv)) + lane_fit.offset
+    levels = np.asarray(sent, dtype=float)
+    difference = np.asarray(held_mv) - np.asarray(model_values)[index % len(sent)] - (lane_fit.constant - model_fit.constant)
+    for n in lane_fit.values:
+        difference -= (lane_fit.values[n] - model_fit.values[n]) * levels[(index - n) % len(sent)]
+    print("bench: cursors fitted to the held samples, lane and model (mV): " + ", ".join(
+        f"h({n}) {lane_fit.values[n]:+.2f} and {model_fit.values[n]:+.2f}" for n in sorted(lane_fit.values))
+          + f"; the lane less the model leaves {np.sqrt(np.mean(difference ** 2)):.2f} mV rms", flush=True)
+    return lane_fit.largest_difference(model_fit)
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
@@ -133,6 +156,7 @@ def main():
         print(f"bench: inner eye at the candidates' inputs {measured:.2f} mV on transistors, {predicted:.2f} mV "
               "from the model", flush=True)
         figures["model_error_pct"] = 100 * abs(predicted - measured) / abs(measured)
+        figures["cursor_error_mv"] = cursor_error(figures.pop("held_samples_mv"), parameters, codes)
         report(figures)
     else:
         from ourea import eye

@@ -240,10 +240,12 @@ def run(folder, header, cells, channel, codes, corner, vdd, h1_mv=None, clock_de
     figures["bus_change_earliest_ps"] = earliest * 1e12
     figures["bus_change_latest_ps"] = latest * 1e12
     if h1_mv is not None:
-        eye = measure.held_inner_eye(held_samples(waves, vdd) * 1e3, sent, h1_mv)
+        held = held_samples(waves, vdd) * 1e3
+        eye = measure.held_inner_eye(held, sent, h1_mv)
         print("lane: held-node inner eyes at the candidates' instant " + ", ".join(f"{height:.1f}" for height in eye.heights)
               + " mV", flush=True)
         figures["held_inner_eye_mv"] = eye.worst
+        figures["held_samples_mv"] = held
     return figures
 
 
@@ -269,6 +271,7 @@ def main():
     print(f"lane: codes from {args.codes}", flush=True)
     h1_mv = None if args.h1_step_mv is None else codes.h1 * args.h1_step_mv
     figures = run(folder, args.header, args.cells, args.channel, codes, args.corner, vdd, h1_mv, args.clock_delay, args.probe)
+    figures.pop("held_samples_mv", None)
     for name, value in figures.items():
         print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -39,6 +39,24 @@ class InnerEye:
     worst: float
 
 
+@dataclass
+class Cursors:
+    """Least-squares cursors of held samples on the symbols around each one."""
+
+    values: dict             # n: h(n), the weight of a(k - n) in sample k
+    constant: float
+    residual_rms: float
+    offset: int              # sample k follows sent[(k + offset) % len(sent)]
+    count: int
+
+    def largest_difference(self, other):
+        """Largest |h(n) - h'(n)| over the cursors both fits hold."""
+        shared = sorted(set(self.values) & set(other.values))
+        if not shared:
+            raise ValueError("the two fits share no cursor")
+        return max(abs(self.values[n] - other.values[n]) for n in shared)
+
+
 def _pair(time, wave):
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
@@ -322,3 +340,43 @@ def change_window(times, edges, half_period):
     last = edges[np.searchsorted(edges, times, side="right") - 1]
     delay = times - last
     return float(delay.min()), float(delay.max())
+
+
+def fit_cursors(values, sent, pre=1, post=3, minimum=32):
+    """Fit held samples on a(k + pre) to a(k - post) of the cyclic pattern sent and a constant.
+
+    The samples are aligned to the pattern by their correlation with it, so a record shorter than one period
+    serves as long as it holds at least minimum samples. A record that does not follow the pattern (main cursor
+    not the largest, or a residual as large as the main cursor) raises ValueError.
+    """
+    values = np.asarray(values, dtype=float)
+    sent = np.asarray(sent, dtype=float)
+    taps = list(range(-pre, post + 1))
+    if values.ndim != 1:
+        raise ValueError(f"samples must be one sequence, not of shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a held sample is not a number")
+    if len(values) < max(minimum, 4 * (len(taps) + 1)):
+        raise ValueError(f"{len(values)} samples are too few to fit {len(taps)} cursors; at least "
+                         f"{max(minimum, 4 * (len(taps) + 1))} needed")
+    if len(sent) < len(taps) + 1 or set(sent.tolist()) - set(LEVELS):
+        raise ValueError("the sent pattern must hold PAM4 levels only, and more of them than the cursors")
+
+    # Align on the correlation with the pattern
+    steps = np.arange(len(values))
+    centred = values - values.mean()
+    score = [float(centred @ sent[(steps + offset) % len(sent)]) for offset in range(len(sent))]
+    offset = int(np.argmax(score))
+
+    # Least squares on the neighbouring symbols
+    columns = [sent[(steps + offset - n) % len(sent)] for n in taps] + [np.ones(len(values))]
+    matrix = np.stack(columns, axis=1)
+    solution, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
+    if rank < matrix.shape[1]:
+        raise ValueError(f"the pattern under {len(values)} samples does not separate {len(taps)} cursors")
+    residual = float(np.sqrt(np.mean((values - matrix @ solution) ** 2)))
+    cursors = {n: float(value) for n, value in zip(taps, solution[:-1])}
+    main = cursors[0]
+    if main <= max(abs(value) for n, value in cursors.items() if n) or residual >= main:
+        raise ValueError(f"the samples do not follow the pattern (main cursor {main:.3g}, residual {residual:.3g} rms)")
+    return Cursors(cursors, float(solution[-1]), residual, offset, len(values))

@@ -1,4 +1,7 @@
 """Block runs of each bench"""
+import numpy as np
+import pytest
+
 from ourea import bench, blocks, plant
 
 
@@ -25,3 +28,20 @@ def test_every_bench_makes_its_own_block_runs(tmp_path, monkeypatch):
     assert not (tmp_path / "shared").exists()
     reset, raised = bench.reset_ctle()
     assert calls[0][2:] == (reset, tuple(raised))
+
+
+def test_cursor_error_is_the_largest_cursor_difference():
+    from ourea import model, transmitter
+
+    parameters = plant.nominal(ctle=2, noise_mv=0.0, jitter_ui=0.0)
+    codes = model.development_codes(parameters)
+    values, _ = model.held_samples(parameters, codes)
+    sent = np.asarray(transmitter.pattern(), dtype=float)
+
+    # Add -1.5 mV of h1 and +0.7 mV of h2 to the model's own samples, rotated as a lane record would be
+    lane = values - 1.5 * np.roll(sent, 1) + 0.7 * np.roll(sent, 2)
+    error = bench.cursor_error(np.roll(lane, -40), parameters, codes)
+    print(f"cursor error {error:.3f} mV")
+    assert error == pytest.approx(1.5, abs=0.01)
+    lane = values + 0.7 * np.roll(sent, 1) - 1.5 * np.roll(sent, 2)
+    assert bench.cursor_error(np.roll(lane, -40), parameters, codes) == pytest.approx(1.5, abs=0.01)

@@ -6,6 +6,7 @@ import pytest
 
 from ourea.measure import (align, bus_symbols, compare, crossings, energy_pj_per_bit, eye_width,
                            inner_eye, merge)
+from ourea import measure, transmitter
 from ourea.waveform import read_wrdata
 
 VDD = 0.7
@@ -408,3 +409,62 @@ def test_energy_from_ngspice_file():
     waves = read_wrdata(Path(__file__).resolve().parent / "cases" / "waveform_rc.txt")
     energy = energy_pj_per_bit(waves.time, waves["i(vin)"], VDD, 20e-12, 60e-12, 1)
     assert 0 < energy < VDD * 0.7e-3 * 40e-12 * 1e12
+
+
+# Cursor fit of held samples
+
+def held_from_cursors(cursors, start, count, constant=0.0, noise=0.0, seed=5):
+    """Held samples of the PRBS7 pattern from known cursors, sample k under sent[(k + start) % 127]."""
+    sent = np.asarray(transmitter.pattern(), dtype=float)
+    index = np.arange(count) + start
+    values = np.full(count, constant)
+    for n, weight in cursors.items():
+        values += weight * sent[(index - n) % len(sent)]
+    return values + np.random.default_rng(seed).normal(0.0, noise, count)
+
+
+@pytest.mark.parametrize("cursors", [
+    {-1: 1.5, 0: 50.0, 1: -2.5, 2: 3.0, 3: -0.5},
+    {-1: -2.5, 0: 50.0, 1: 1.5, 2: -0.5, 3: 3.0},
+])
+def test_known_cursors_come_back(cursors):
+    values = held_from_cursors(cursors, start=17, count=127, constant=2.0, noise=0.3)
+    fit = measure.fit_cursors(values, transmitter.pattern())
+    print("fitted " + ", ".join(f"h({n}) {value:+.3f}" for n, value in fit.values.items())
+          + f", constant {fit.constant:+.3f}, residual {fit.residual_rms:.3f} mV rms, offset {fit.offset}")
+    assert fit.offset == 17
+    assert fit.count == 127
+    for n, value in cursors.items():
+        assert fit.values[n] == pytest.approx(value, abs=0.15)
+    assert fit.constant == pytest.approx(2.0, abs=0.1)
+    assert fit.residual_rms == pytest.approx(0.3, abs=0.1)
+
+
+def test_short_record_still_fits():
+    cursors = {-1: 0.5, 0: 40.0, 1: -3.0, 2: 2.0, 3: 0.0}
+    values = held_from_cursors(cursors, start=90, count=40, noise=0.2)
+    fit = measure.fit_cursors(values, transmitter.pattern())
+    print(f"40 samples: offset {fit.offset}, h(1) {fit.values[1]:+.3f}, h(2) {fit.values[2]:+.3f}")
+    assert fit.offset == 90
+    for n, value in cursors.items():
+        assert fit.values[n] == pytest.approx(value, abs=0.3)
+
+
+def test_largest_difference_in_both_orders():
+    one = measure.Cursors({-1: 0.2, 0: 50.0, 1: 1.0, 2: -4.0}, 0.0, 0.5, 0, 127)
+    other = measure.Cursors({-1: 0.5, 0: 52.0, 1: -1.8, 2: -1.0}, 0.0, 0.5, 0, 127)
+    assert one.largest_difference(other) == pytest.approx(3.0)
+    assert other.largest_difference(one) == pytest.approx(3.0)
+    with pytest.raises(ValueError, match="share no cursor"):
+        one.largest_difference(measure.Cursors({5: 1.0}, 0.0, 0.0, 0, 127))
+
+
+@pytest.mark.parametrize("values, message", [
+    (np.arange(20.0), "20 samples are too few to fit 5 cursors"),
+    (np.array([1.0] * 60 + [np.nan] + [1.0] * 60), "a held sample is not a number"),
+    (np.random.default_rng(3).normal(0.0, 10.0, 127), "do not follow the pattern"),
+    (np.ones((2, 64)), "must be one sequence"),
+])
+def test_garbled_or_short_record_fails(values, message):
+    with pytest.raises(ValueError, match=message):
+        measure.fit_cursors(values, transmitter.pattern())
