@@ -7,8 +7,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from ourea import plant
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +23,14 @@ def reset_ctle():
         sys.exit("bench: no CTLE_RESET or CTLE_RAISE_RESET in rtl/rx_regs.sv")
     reset, raise_limit = (int(match[1]) for match in found)
     return reset, list(range(reset + 1, min(7, reset + raise_limit) + 1))
+
+
+def reset_error_target():
+    """The error code of 3d that coarse gain steps the VGA towards, from the register block's reset value."""
+    found = re.search(r"\btarget\s*<=\s*16'h([0-9a-fA-F]+)", (ROOT / "rtl" / "rx_regs.sv").read_text())
+    if not found:
+        sys.exit("bench: no reset value of the error target in rtl/rx_regs.sv")
+    return int(found[1], 16) & 0x7F
 
 
 def block_runs(folder, header, cells, corner):
@@ -100,24 +106,18 @@ def spice_levels(folder, cells):
 
 
 def cursor_error(held_mv, parameters, codes):
-    """Largest difference between the cursors fitted to the lane's held samples and to the model's."""
+    """Largest cursor of the lane's held samples less the model's, each fitted on the symbols around it."""
     from ourea import measure, model, transmitter
 
     sent = transmitter.pattern()
-    lane_fit = measure.fit_cursors(held_mv, sent)
     model_values, _ = model.held_samples(parameters, codes)
+    lane_fit = measure.fit_cursors(held_mv, sent)
     model_fit = measure.fit_cursors(model_values, sent)
-
-    # Residual of the lane less the model at the lane's alignment, where compression cancels
-    index = np.arange(len(held_mv)) + lane_fit.offset
-    levels = np.asarray(sent, dtype=float)
-    difference = np.asarray(held_mv) - np.asarray(model_values)[index % len(sent)] - (lane_fit.constant - model_fit.constant)
-    for n in lane_fit.values:
-        difference -= (lane_fit.values[n] - model_fit.values[n]) * levels[(index - n) % len(sent)]
+    difference = measure.cursor_difference(held_mv, model_values, sent)
     print("bench: cursors fitted to the held samples, lane and model (mV): " + ", ".join(
         f"h({n}) {lane_fit.values[n]:+.2f} and {model_fit.values[n]:+.2f}" for n in sorted(lane_fit.values))
-          + f"; the lane less the model leaves {np.sqrt(np.mean(difference ** 2)):.2f} mV rms", flush=True)
-    return lane_fit.largest_difference(model_fit)
+          + f"; the lane less the model leaves {difference.residual_rms:.2f} mV rms", flush=True)
+    return max(abs(value) for value in difference.values.values())
 
 
 def report(figures):

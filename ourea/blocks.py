@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from ourea import plant, transmitter, waveform
+from ourea.measure import cursor_difference
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = plant.UI
@@ -27,6 +28,10 @@ CLOCK_SETTLE = 1.5e-9
 HOLD_SPAN = 1.5e-9
 SINE_HZ = 2.3e9
 SINE_VOLTS = 0.4
+
+# Clocked front-end run: both phases on their real clocks, a short PRBS7
+CLOCKED_SETTLE = 1.6e-9
+CLOCKED_SYMBOLS = 48
 
 # Slicer runs
 SLICER_EDGE = 10e-12
@@ -817,9 +822,10 @@ def timing_figures(tables, vdd):
 
 # All runs at one corner
 
-def measure(folder, header, cells, codes=None, corner=None, workers=3, log=print, other_ctle=()):
+def measure(folder, header, cells, codes=None, corner=None, workers=3, log=print, other_ctle=(), clocked=True):
     """Every block run at one corner, and the plant parameters they give for the 10 dB channel, with the pulse
-    at each CTLE code of other_ctle as well."""
+    at each CTLE code of other_ctle as well, and the cursor corrections of a clocked front-end run unless clocked
+    is False."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     codes = codes or plant.Codes()
@@ -856,7 +862,79 @@ def measure(folder, header, cells, codes=None, corner=None, workers=3, log=print
     if others:
         parameters.other_pulses_mv = others
         parameters.check()
+
+    # Correct the pulse's cursors by a run with both phases clocked
+    if clocked:
+        log(f"blocks: clocked front end, both phases, {CLOCKED_SYMBOLS} symbols", flush=True)
+        found = clocked_run(folder / "clocked", header, cells, parameters)
+        difference = found["difference"]
+        run = found["codes"]
+        gain = parameters.vga_gain[run.vga]
+        parameters.cursor_correction_mv = {str(n): round(value / gain, 4) for n, value in difference.values.items()}
+        parameters.notes["cursors"] = (
+            "corrections " + ", ".join(f"h({n}) {value:+.2f}" for n, value in difference.values.items())
+            + f" mV at VGA code {run.vga}, kept divided by its gain {gain:.3f}: the held samples of both phases on their "
+            f"real clocks with every slicer firing ({difference.count} samples of PRBS7 through the 10 dB channel at "
+            f"interpolator code {run.pi}, d {run.d}), fitted on a(k+1) to a(k-3) less the pulse's samples at the same "
+            f"codes, {difference.residual_rms:.2f} mV rms left")
+        parameters.notes["cpu_seconds"] = f"{cpu + found['cpu_seconds']:.0f}"
+        parameters.check()
+        log("blocks: " + parameters.notes["cursors"], flush=True)
     return parameters
+
+
+def trained_guess(parameters, error_target):
+    """The codes the training is expected to end near: the lowest VGA code whose compressed +3 level reaches the
+    coarse gain's error target (code 15 if none does), the interpolator code of the Mueller-Muller lock there, and
+    d in the middle of the compressed inner and outer levels, as the LMS sets it."""
+    from ourea import model
+
+    for vga in range(16):
+        codes = model.development_codes(parameters, plant.Codes(ctle=parameters.ctle, vga=vga))
+        h, main = model.cursors(parameters, codes)
+        inner, outer = model.front_end(parameters, codes, [h[main], 3 * h[main]])
+        codes.d = max(1, min(63, int(round((inner + outer) / 4 / parameters.d_step_mv))))
+        codes.error = int(round(3 * codes.d * parameters.d_step_mv / parameters.error_step_mv))
+        if outer >= error_target * parameters.error_step_mv:
+            break
+    return codes
+
+
+def clocked_run(folder, header, cells, parameters):
+    """The pad to both phases' held nodes on their real clocks, every slicer firing, a short PRBS7 through the
+    10 dB channel, at the interpolator code of the Mueller-Muller lock on the pulse.
+
+    Returns the cursors of the held samples less the pulse's own samples at the same codes, which the pulse run
+    misses because it holds one T/H in track with the slicers idle.
+    """
+    from ourea import bench, eye, lane, model
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = trained_guess(parameters, bench.reset_error_target())
+    front = folder / "front_end_cells.spice"
+    front.write_text(eye.front_end_cells(Path(cells).read_text()))
+    sent = transmitter.pattern()
+    stop = CLOCKED_SETTLE + (CLOCKED_SYMBOLS + 3) * UI
+    source = folder / "transmitter.sp"
+    transmitter.write_source(source, [sent[i % len(sent)] for i in range(int(stop / UI) + 2)])
+    start = lane.slow_nodes(folder, header, front, codes)
+    levels = bench.spice_levels(folder / "levels", cells)
+    try:
+        path, seconds = eye.run_code(folder / "run", header, front, channel_path(10), source, codes, stop, start["xrx.vcm"],
+                                     start, levels)
+    except RuntimeError as error:
+        raise BlockRunError(str(error)) from None
+
+    # Held samples after the settling time, less the pulse's at the same codes
+    record = eye.held_record(path, supply(header))
+    values = record.values[(record.instants > CLOCKED_SETTLE) & (record.instants < stop - UI)]
+    reference, _ = model.held_samples(parameters, codes)
+    try:
+        found = cursor_difference(values, reference, sent)
+    except ValueError as error:
+        raise BlockRunError(f"clocked front end at interpolator code {codes.pi}: {error}") from None
+    return {"codes": codes, "difference": found, "cpu_seconds": seconds}
 
 
 def channel_path(loss_db):

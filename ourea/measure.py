@@ -380,3 +380,24 @@ def fit_cursors(values, sent, pre=1, post=3, minimum=32):
     if main <= max(abs(value) for n, value in cursors.items() if n) or residual >= main:
         raise ValueError(f"the samples do not follow the pattern (main cursor {main:.3g}, residual {residual:.3g} rms)")
     return Cursors(cursors, float(solution[-1]), residual, offset, len(values))
+
+
+def cursor_difference(values, reference, sent, pre=1, post=3, minimum=32):
+    """Cursors of held samples less a reference, fitted at the samples' own alignment to the pattern.
+
+    reference holds one period of samples, reference[i] under sent[i]. Fitting the difference keeps what both
+    share, such as the front end's compression, out of the cursors.
+    """
+    reference = np.asarray(reference, dtype=float)
+    if reference.shape != (len(sent),) or not np.all(np.isfinite(reference)):
+        raise ValueError(f"the reference must hold one finite sample for each of the {len(sent)} pattern symbols")
+    own = fit_cursors(values, sent, pre, post, minimum)
+    index = np.arange(len(values)) + own.offset
+    levels = np.asarray(sent, dtype=float)
+    difference = np.asarray(values, dtype=float) - reference[index % len(sent)]
+    taps = list(range(-pre, post + 1))
+    matrix = np.stack([levels[(index - n) % len(sent)] for n in taps] + [np.ones(len(values))], axis=1)
+    solution = np.linalg.lstsq(matrix, difference, rcond=None)[0]
+    residual = float(np.sqrt(np.mean((difference - matrix @ solution) ** 2)))
+    return Cursors({n: float(value) for n, value in zip(taps, solution[:-1])}, float(solution[-1]), residual,
+                   own.offset, len(values))

@@ -30,7 +30,8 @@ def cursors(parameters, codes, offset_ui=0.0, pulse=None):
     """h(n) in mV at the held node for the VGA code in use, sampled offset_ui from the trained phase.
 
     The main cursor is chosen at the trained phase and kept as the phase moves, so a phase far from the
-    centre shows the smaller main cursor it really has.
+    centre shows the smaller main cursor it really has. The cursor corrections of the parameters are added
+    around the main cursor at every phase, since they follow the sampling clock.
     """
     pulse = np.asarray(parameters.pulse_at(codes.ctle) if pulse is None else pulse, dtype=float)
     step = parameters.pulse_step
@@ -41,6 +42,9 @@ def cursors(parameters, codes, offset_ui=0.0, pulse=None):
     main = int(np.argmax(np.interp(times, np.arange(len(pulse)) * step, pulse, left=0.0, right=0.0)))
     times = times + offset_ui * UI
     samples = np.interp(times, np.arange(len(pulse)) * step, pulse, left=0.0, right=0.0)
+    for n, value in parameters.correction().items():
+        if 0 <= main + n < len(samples):
+            samples[main + n] += value
     gain = parameters.vga_gain[codes.vga]
     return samples * gain, main
 

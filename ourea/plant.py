@@ -13,6 +13,7 @@ PERIOD = 2 * UI
 PI_CODES = 64
 SYMBOLS_PER_CYCLE = 16
 TRIM_RANGE = (-32, 31)
+CORRECTED_CURSORS = (-1, 0, 1, 2, 3)
 
 # Slicers of one phase, in the order of the trim bus and of cal_sel (cal_sel = 1 + index; 0 is off)
 SLICERS = ("region0", "region1", "region2", "error",
@@ -90,6 +91,8 @@ class Parameters:
     slicer_offset_mv: dict = field(default_factory=dict)   # "a_region0" and so on, mV at the slicer input
     notes: dict = field(default_factory=dict)              # where the noise and jitter come from
     other_pulses_mv: dict = field(default_factory=dict)    # pulses at other CTLE codes, keyed by the code as text
+    cursor_correction_mv: dict = field(default_factory=dict)  # n as text: added to h(n) at vga_reference, from a
+                                                              # run with both phases clocked against the pulse
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1))
@@ -123,9 +126,18 @@ class Parameters:
                 raise ValueError(f"{name} must be positive")
         if not self.trim_step_mv:
             raise ValueError("trim_step_mv must not be zero")
+        for key, value in self.cursor_correction_mv.items():
+            if str(key) not in {str(n) for n in CORRECTED_CURSORS} or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise ValueError(f"cursor correction {key}: {value!r} is not a finite value of a cursor "
+                                 f"{CORRECTED_CURSORS[0]} to {CORRECTED_CURSORS[-1]}")
         for code, pulse in self.other_pulses_mv.items():
             if not str(code).isdigit() or len(pulse) < 8 or not all(math.isfinite(value) for value in pulse):
                 raise ValueError(f"the pulse at CTLE code {code} is too short or holds a value that is not a number")
+
+    def correction(self):
+        """Cursor corrections as {n: mV at vga_reference}."""
+        return {int(key): float(value) for key, value in self.cursor_correction_mv.items()}
 
     def ctle_codes(self):
         """CTLE codes with a pulse, or None for a plant whose CTLE is fixed."""
@@ -284,6 +296,8 @@ class Plant:
         time = self.parameters.pi_time[code]
         sample = np.array([self._at(time + k * UI) for k in range(-80, 80)])
         main = int(np.argmax(sample))
+        for n, value in self.parameters.correction().items():
+            sample[main + n] += value
         return {n: float(sample[main + n]) if 0 <= main + n < len(sample) else 0.0 for n in span}
 
     def _at(self, time):
@@ -318,6 +332,13 @@ class Plant:
         levels = self.sent[np.clip(offsets - self.first, 0, None)].astype(float)
         signal = (weight * levels).sum(axis=1)
         main = offsets[np.arange(count), np.argmax(weight, axis=1)]
+
+        # Cursor corrections of the sampled front end, on the symbols around the main cursor
+        correction = p.correction()
+        if correction:
+            self._extend(int(main.max()) + max(0, -min(correction)))
+            for n, value in correction.items():
+                signal = signal + value * self.sent[main - n - self.first]
 
         # Front end
         gain = p.vga_gain[codes.vga] * (p.zero_residual if codes.zero else 1.0)

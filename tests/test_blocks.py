@@ -233,3 +233,21 @@ def test_header_without_temperature_or_supply_is_refused(tmp_path, monkeypatch):
         blocks.temperature(header)
     with pytest.raises(blocks.BlockRunError, match="no vdd"):
         blocks.supply(header)
+
+
+def test_trained_guess_takes_the_lowest_vga_code_that_reaches_the_error_target():
+    from ourea import model
+
+    parameters = plant.nominal(ctle=2, noise_mv=0.0, jitter_ui=0.0)
+    outer = []
+    for vga in range(16):
+        codes = model.development_codes(parameters, plant.Codes(ctle=2, vga=vga))
+        h, main = model.cursors(parameters, codes)
+        outer.append(3 * h[main])
+    for wanted in (5, 11):
+        target = (outer[wanted - 1] + outer[wanted]) / 2 / parameters.error_step_mv
+        guess = blocks.trained_guess(parameters, target)
+        print(f"error target {target:.2f} codes: VGA {guess.vga}, interpolator {guess.pi}, d {guess.d}")
+        assert guess.vga == wanted
+        assert guess.d == round(outer[wanted] * 2 / 3 / 2 / parameters.d_step_mv)
+    assert blocks.trained_guess(parameters, 10 * outer[15] / parameters.error_step_mv).vga == 15

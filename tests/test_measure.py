@@ -468,3 +468,20 @@ def test_largest_difference_in_both_orders():
 def test_garbled_or_short_record_fails(values, message):
     with pytest.raises(ValueError, match=message):
         measure.fit_cursors(values, transmitter.pattern())
+
+
+def test_cursor_difference_takes_out_the_shared_compression():
+    sent = np.asarray(transmitter.pattern(), dtype=float)
+    linear = held_from_cursors({-1: 0.5, 0: 50.0, 1: 1.0, 2: -4.0}, start=0, count=127)
+    reference = 160.0 * np.tanh(linear / 160.0)
+    delta = {-1: 0.3, 0: 2.0, 1: -2.5, 2: 3.0, 3: 0.0}
+    lane = reference + sum(weight * np.roll(sent, n) for n, weight in delta.items())
+    record = np.roll(lane, -33)[:100]
+    found = measure.cursor_difference(record, reference, sent)
+    print("difference " + ", ".join(f"h({n}) {value:+.3f}" for n, value in found.values.items())
+          + f", residual {found.residual_rms:.4f} mV rms")
+    assert found.offset == 33
+    for n, weight in delta.items():
+        assert found.values[n] == pytest.approx(weight, abs=0.02)
+    with pytest.raises(ValueError, match="one finite sample for each of the 127"):
+        measure.cursor_difference(record, reference[:100], sent)

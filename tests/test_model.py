@@ -323,3 +323,29 @@ def test_phase_scan_finds_the_peak_of_a_known_pulse():
     assert scan[20][2] == pytest.approx(60.0, rel=1e-3)
     assert scan[20][-1] < 1e-12
     assert 28 not in scan or scan[28][-1] > 1e-3
+
+
+# Cursor corrections of the sampled front end
+
+@pytest.mark.parametrize("correction", [{"1": -2.0, "2": 1.5}, {"1": 1.5, "2": -2.0, "-1": 0.5}])
+def test_cursor_correction_adds_to_each_cursor(correction):
+    parameters = parameters_for(triangle(PEAK, 50.0) + triangle(PEAK + UI, 4.0))
+    parameters.cursor_correction_mv = correction
+    parameters.vga_gain = [2.0] * 16
+    h, main = model.cursors(parameters, codes_for(50.0))
+    print("corrected cursors " + ", ".join(f"h({n}) {h[main + n]:+.2f}" for n in (-1, 0, 1, 2)))
+    expected = {-1: 0.0, 0: 50.0, 1: 4.0, 2: 0.0}
+    for n, value in expected.items():
+        assert h[main + n] == pytest.approx(2.0 * (value + float(correction.get(str(n), 0.0))), abs=1e-6)
+
+    # The same correction holds at a phase away from the trained one
+    moved, _ = model.cursors(parameters, codes_for(50.0), offset_ui=0.1)
+    assert moved[main + 1] == pytest.approx(2.0 * (0.9 * 4.0 + float(correction["1"])), abs=1e-6)
+
+
+@pytest.mark.parametrize("key, value", [("4", 1.0), ("one", 1.0), ("1", float("nan")), ("1", "1.0")])
+def test_bad_cursor_correction_fails(key, value):
+    parameters = parameters_for(triangle(PEAK, 50.0))
+    parameters.cursor_correction_mv = {key: value}
+    with pytest.raises(ValueError, match="cursor correction"):
+        parameters.check()

@@ -204,3 +204,28 @@ def test_garbled_pulse_at_another_code_fails(tmp_path):
     path.write_text(json.dumps(table))
     with pytest.raises(ValueError, match="pulse at CTLE code 3 is too short"):
         plant.Parameters.load(path)
+
+
+@pytest.mark.parametrize("correction", [{"1": -6.0, "2": 2.0}, {"1": 2.0, "2": -6.0}])
+def test_plant_adds_the_cursor_correction_to_each_sample(correction, monkeypatch):
+    parameters = plant.nominal(noise_mv=0.0, jitter_ui=0.0)
+    codes = plant.Codes(ctle=parameters.ctle, pi=20)
+    bare = plant.Plant(parameters, seed=3)
+    corrected = plant.Plant(plant.Parameters(**{**parameters.__dict__, "cursor_correction_mv": correction}), seed=3)
+
+    # Capture the held samples that each plant decides on
+    held = {}
+    for name, model in (("bare", bare), ("corrected", corrected)):
+        captured = []
+        original = model._decide
+        monkeypatch.setattr(model, "_decide", lambda codes, values, captured=captured, original=original:
+                            (captured.append(values.copy()), original(codes, values))[1])
+        for _ in range(12):
+            model.cycle(codes)
+        held[name] = np.concatenate(captured[2:])
+    sent = np.concatenate([entry[0] for entry in corrected.log[2:]])
+    gain = parameters.vga_gain[codes.vga]
+    expected = sum(gain * value * np.roll(sent, int(n)) for n, value in correction.items())
+    difference = held["corrected"] - held["bare"]
+    print(f"largest miss of the corrected samples {np.abs(difference[4:] - expected[4:]).max():.2e} mV")
+    assert np.allclose(difference[4:], expected[4:], atol=1e-9)
