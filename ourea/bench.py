@@ -27,10 +27,10 @@ def reset_ctle():
 
 def reset_error_target():
     """The error code of 3d that coarse gain steps the VGA towards, from the register block's reset value."""
-    found = re.search(r"\btarget\s*<=\s*16'h([0-9a-fA-F]+)", (ROOT / "rtl" / "rx_regs.sv").read_text())
+    found = re.search(r"\btarget\s*<=\s*\d+'([hd])([0-9a-fA-F_]+)\s*;", (ROOT / "rtl" / "rx_regs.sv").read_text())
     if not found:
         sys.exit("bench: no reset value of the error target in rtl/rx_regs.sv")
-    return int(found[1], 16) & 0x7F
+    return int(found[2].replace("_", ""), 16 if found[1] == "h" else 10) & 0x7F
 
 
 def block_runs(folder, header, cells, corner):
