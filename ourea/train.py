@@ -236,8 +236,10 @@ class Lane:
         """Run until DONE or TIMEOUT or the cycle limit, reporting each stage's end."""
         stage = None
         start = self.cycles
+        spent = {}
         while True:
             status = self.status()
+            spent[status["stage"]] = spent.get(status["stage"], 0) + 1
             if status["stage"] != stage:
                 if stage:
                     report(f"cycle {self.cycles - start:6d}: stage {stage} ({STAGES[stage]}) ended: "
@@ -250,6 +252,7 @@ class Lane:
             await self.cycle()
         status = self.status()
         status["cycles"] = self.cycles - start
+        status["stage_cycles"] = spent
         status["state"] = "DONE" if status["done"] else "TIMEOUT" if status["timeout"] else "UNFINISHED"
         report(f"cycle {status['cycles']:6d}: {status['state']} in stage {status['stage']} "
                f"({STAGES.get(status['stage'], '?')}), cal_fail {status['cal_fail']}")
@@ -258,7 +261,7 @@ class Lane:
 
 def default_limit():
     """Cycles that cover every stage's reset time-out."""
-    return 8000 + 1000 + 2000 + 16000 + 8000 + 1000
+    return 8000 + 1000 + 4000 + 16000 + 8000 + 1000
 
 
 def write_trace(path, rows):

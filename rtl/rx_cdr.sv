@@ -12,6 +12,7 @@ module rx_cdr (
   input  logic [15:0] gain,
   input  logic [7:0]  gear,
   input  logic [8:0]  lock_bound,
+  input  logic [3:0]  hold_bound,
   output logic [5:0]  pi,
   output logic        locked
 );
@@ -31,14 +32,19 @@ module rx_cdr (
   logic [5:0]  pi_next;
   logic [7:0]  updates;
   logic [8:0]  early, late, early_total, late_total, difference;
-  logic [1:0]  balanced;
+  logic        geared, held, wandered;
   logic [3:0]  proportional_shift, integral_shift;
+  logic signed [27:0] drift, drift_next;
+  logic signed [23:0] last_integral;
+  logic signed [23:0] integral_change, hold_limit;
+  logic        drift_held, integral_held;
 
   // Acquire on the wide gains, prove lock on the middle ones, then track on the narrow ones. The middle
   // gear settles the integral that the wide gains leave a few steps off, which the tracking gains alone
-  // cannot carry on the share of cycles that R0 windows give them.
+  // cannot carry on the share of cycles that R0 windows give them. The loop stays in the middle gear once a
+  // block has balanced, because falling back to the wide gains throws away the integral it has learned.
   always_comb
-    if (acquiring && balanced == 2'd0) begin
+    if (acquiring && !geared) begin
       proportional_shift = gain[11:8];
       integral_shift     = gain[15:12];
     end else if (acquiring) begin
@@ -98,6 +104,18 @@ module rx_cdr (
   assign late_total  = late + 9'(vote < 0);
   assign difference  = early_total > late_total ? early_total - late_total : late_total - early_total;
 
+  // Movement of the interpolator beyond what the integral path predicts. It must stay within two codes for
+  // the whole block, because a slipping loop can still end a block balanced. Its phase sweeps the eye in runs
+  // of early and late votes, which push the proportional path far either way inside the block.
+  assign drift_next = drift + 28'(phase_next) - 28'(phase) - 28'(integral_next) +
+                      (pi_next == pi ? 28'sd0 : pi_next == pi + 1'b1 ? 28'(ONE) : -28'(ONE));
+  assign drift_held = drift_next <= 28'(ONE <<< 1) && drift_next >= -28'(ONE <<< 1);
+
+  // Change of the integral since the end of the previous block, against the bound in 2^-10 codes a cycle
+  assign integral_change = integral_next - last_integral;
+  assign hold_limit      = $signed(24'(hold_bound)) <<< (FRACTION - 10);
+  assign integral_held   = integral_change < hold_limit && integral_change > -hold_limit;
+
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       last_data      <= '0;
@@ -119,7 +137,11 @@ module rx_cdr (
       updates  <= '0;
       early    <= '0;
       late     <= '0;
-      balanced <= '0;
+      geared   <= 1'b0;
+      held     <= 1'b0;
+      drift    <= '0;
+      wandered <= 1'b0;
+      last_integral <= '0;
     end else if (start) begin
       pi       <= start_code;
       integral <= '0;
@@ -127,19 +149,29 @@ module rx_cdr (
       updates  <= '0;
       early    <= '0;
       late     <= '0;
-      balanced <= '0;
+      geared   <= 1'b0;
+      held     <= 1'b0;
+      drift    <= '0;
+      wandered <= 1'b0;
+      last_integral <= '0;
     end else if (enable) begin
       pi       <= pi_next;
       integral <= integral_next;
       phase    <= phase_next;
+      drift    <= drift_next;
+      if (!drift_held) wandered <= 1'b1;
       if (last_valid) updates <= updates + 1'b1;
+
+      // Judge each block on its balance, then on the middle gear also on its phase and integral
       if (last_valid && updates == 8'd255) begin
-        early <= '0;
-        late  <= '0;
+        early         <= '0;
+        late          <= '0;
+        drift         <= '0;
+        wandered      <= 1'b0;
+        last_integral <= integral_next;
         if (difference <= lock_bound) begin
-          if (balanced != 2'd2) balanced <= balanced + 1'b1;
-        end else begin
-          balanced <= '0;
+          geared <= 1'b1;
+          if (geared && drift_held && !wandered && integral_held) held <= 1'b1;
         end
       end else if (last_valid) begin
         early <= early_total;
@@ -147,6 +179,6 @@ module rx_cdr (
       end
     end
 
-  assign locked = balanced == 2'd2;
+  assign locked = held;
 
 endmodule

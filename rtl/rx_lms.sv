@@ -187,7 +187,7 @@ module rx_lms (
           average_h1  <= 14'(sum_h1) <<< 3;
         end
 
-        if (slot_cycle == slot_last) begin
+        if (slot_cycle >= slot_last) begin
           slot_cycle <= '0;
           slot       <= slot + 1'b1;
           above      <= '0;
@@ -233,10 +233,10 @@ module rx_lms (
             // Step the gain when d leaves its window
             if (vga_hold != '0) begin
               vga_hold <= vga_hold - 1'b1;
-            end else if (d_next > d_target + 6'(d_window)) begin
+            end else if (7'(d_next) > 7'(d_target) + 7'(d_window)) begin
               vga_down <= 1'b1;
               vga_hold <= 3'(HOLD_ROTATIONS);
-            end else if (d_next + 6'(d_window) < d_target) begin
+            end else if (7'(d_next) + 7'(d_window) < 7'(d_target)) begin
               vga_up   <= 1'b1;
               vga_hold <= 3'(HOLD_ROTATIONS);
             end

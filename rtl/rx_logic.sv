@@ -33,6 +33,7 @@ module rx_logic (
   logic [5:0]  cdr_start;
   logic [15:0] cdr_gain;
   logic [7:0]  cdr_gear;
+  logic [3:0]  hold_bound;
   logic [8:0]  lock_bound;
   logic [3:0]  settle;
   logic [5:0]  window;
@@ -46,16 +47,15 @@ module rx_logic (
   logic [19:0] trim_pins;
 
   logic [1:0]   state;
-  logic         stage_start, training_start;
+  logic         stage_start, expiring, training_start;
   logic         calibrating, tracking, adapting, checking;
-  logic         train_zero;
+  logic         calibration;
   logic [3:0]   train_vga;
   logic [119:0] train_trim;
   logic [3:0]   train_cal_sel;
   logic         calibrated, cal_failed;
   logic [4:0]   fail_slicer;
-  logic [6:0]   train_error;
-  logic [5:0]   train_d, train_h1, train_vga_offset, train_pi;
+  logic [5:0]   train_vga_offset, train_pi;
   logic [31:0]  levels;
   logic         r0_valid, adapted, vga_up, vga_down, cdr_locked, gain_shrink;
   logic [2:0]   ctle_limit, ctle_raise;
@@ -75,11 +75,12 @@ module rx_logic (
 
   rx_regs regs (
     .clk, .reset_n, .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
-    .train_vga, .train_vga_offset, .train_zero, .train_d, .train_h1, .train_error, .train_pi,
+    .train_vga, .train_vga_offset, .calibration, .train_d(lms_d), .train_h1(lms_h1),
+    .train_error(lms_error), .train_pi,
     .train_cal_sel, .train_trim, .train_ctle_raise(ctle_raise),
     .stage, .state, .cal_fail, .fail_slicer, .prbs_locked, .prbs_errors, .levels,
     .ctle, .ctle_limit, .vga, .vga_offset, .zero, .d, .h1, .error, .pi, .cal_sel, .trim,
-    .enable, .prbs7, .timeouts, .prbs_window, .cdr_start, .cdr_gain, .cdr_gear,
+    .enable, .prbs7, .timeouts, .prbs_window, .cdr_start, .cdr_gain, .cdr_gear, .hold_bound,
     .lock_bound, .settle, .window, .r0_share, .error_target, .acquisition_offset, .d_target, .d_window, .d_scale,
     .h1_scale, .pins, .trim_pins
   );
@@ -88,8 +89,8 @@ module rx_logic (
     .clk, .reset_n, .enable, .timeouts, .pins, .trim_pins, .settle, .err,
     .calibrated, .cal_failed, .cdr_locked, .adapted, .prbs_passed, .vga_up, .vga_down, .ctle, .ctle_limit,
     .d(lms_d), .d_target,
-    .stage, .state, .stage_start, .training_start, .calibrating, .tracking, .adapting, .checking,
-    .zero(train_zero), .vga(train_vga), .shrink(gain_shrink), .ctle_raise
+    .stage, .state, .stage_start, .expiring, .training_start, .calibrating, .tracking, .adapting, .checking,
+    .zero(calibration), .vga(train_vga), .shrink(gain_shrink), .ctle_raise
   );
 
   rx_ofscal ofscal (
@@ -111,18 +112,14 @@ module rx_logic (
   rx_cdr cdr (
     .clk, .reset_n, .start(training_start), .enable(tracking && !pins[6]), .acquiring(state == 2'd1 && stage == 3'd3),
     .valid(r0_valid), .data, .err, .start_code(cdr_start), .gain(cdr_gain), .gear(cdr_gear), .lock_bound,
-    .pi(train_pi), .locked(cdr_locked)
+    .hold_bound, .pi(train_pi), .locked(cdr_locked)
   );
 
   rx_prbs prbs (
     .clk, .reset_n, .start(stage_start && stage == 3'd5), .enable(checking), .prbs7, .window(prbs_window),
-    .data, .locked(prbs_locked), .passed(prbs_passed), .window_done, .errors(prbs_errors)
+    .expired(expiring && stage == 3'd5), .data, .locked(prbs_locked), .passed(prbs_passed), .window_done,
+    .errors(prbs_errors)
   );
-
-  // Every reference reads zero while the slicers are calibrated
-  assign train_error = zero ? 7'd0 : lms_error;
-  assign train_d     = zero ? 6'd0 : lms_d;
-  assign train_h1    = zero ? 6'd0 : lms_h1;
 
   assign done     = state == 2'd2;
   assign timeout  = state == 2'd3;

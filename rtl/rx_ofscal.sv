@@ -41,7 +41,7 @@ module rx_ofscal (
     end
   end
 
-  assign block_end = (cycle == 5'(settle) + 5'(BLOCK - 1));
+  assign block_end = cycle >= 5'(settle) + 5'(BLOCK - 1);
 
   // Judge each phase at the end of a block
   // A positive trim code raises the slicer's threshold, so a block with too many ones moves the code up.

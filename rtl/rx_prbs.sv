@@ -6,6 +6,7 @@ module rx_prbs (
   input  logic        enable,
   input  logic        prbs7,
   input  logic [15:0] window,
+  input  logic        expired,
   input  logic [31:0] data,
   output logic        locked,
   output logic        passed,
@@ -91,7 +92,7 @@ module rx_prbs (
           count     <= saturated;
 
           // Close the window, then pass or lock again
-          if (words == window - 1'b1) begin
+          if (words >= window - 1'b1) begin
             errors      <= saturated;
             window_done <= 1'b1;
             clean_words <= '0;
@@ -102,6 +103,9 @@ module rx_prbs (
           end
         end
       end
+
+      // Leave a count after a time-out that completed no window, so that it cannot read as a clean lane
+      if (expired && errors == '0) errors <= 16'hffff;
     end
 
 endmodule

@@ -9,7 +9,7 @@ module rx_regs (
 
   input  logic [3:0]   train_vga,
   input  logic [5:0]   train_vga_offset,
-  input  logic         train_zero,
+  input  logic         calibration,
   input  logic [5:0]   train_d,
   input  logic [5:0]   train_h1,
   input  logic [6:0]   train_error,
@@ -45,6 +45,7 @@ module rx_regs (
   output logic [5:0]   cdr_start,
   output logic [15:0]  cdr_gain,
   output logic [7:0]   cdr_gear,
+  output logic [3:0]   hold_bound,
   output logic [8:0]   lock_bound,
   output logic [3:0]   settle,
   output logic [5:0]   window,
@@ -86,7 +87,10 @@ module rx_regs (
   localparam logic [7:0] TRIM_OVERRIDE = 8'h40;
   localparam logic [7:0] TRIM_CODE    = 8'h60;
 
-  logic [15:0] control, timing, target, scale;
+  logic [1:0]  control;
+  logic [13:0] timing;
+  logic [6:0]  target;
+  logic [15:0] scale;
   logic [2:0]  ctle_base;
   logic [3:0]  ctle_sum;
   logic [15:0] timeout [5];
@@ -98,21 +102,23 @@ module rx_regs (
   // Write port
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      control     <= 16'h0001;
+      control     <= 2'b01;
       prbs_window <= 16'd512;
       timeout[0]  <= 16'd8000;
       timeout[1]  <= 16'd1000;
-      timeout[2]  <= 16'd2000;
+      timeout[2]  <= 16'd4000;
       timeout[3]  <= 16'd16000;
       timeout[4]  <= 16'd8000;
       ctle_base   <= CTLE_RESET;
       ctle_limit  <= CTLE_RAISE_RESET;
       cdr_start   <= 6'd16;
       cdr_gain    <= 16'h81f5;
-      cdr_gear    <= 8'hc3;
+      cdr_gear    <= 8'ha3;
+      hold_bound  <= 4'd12;
       lock_bound  <= 9'd32;
-      timing      <= 16'h0833;
-      target      <= 16'h0322;
+      timing      <= 14'h0833;
+      target      <= 7'h22;
+      acquisition_offset <= 4'd3;
       d_window    <= 4'd3;
       d_target    <= 6'd25;
       scale       <= 16'h6733;
@@ -122,15 +128,15 @@ module rx_regs (
       for (int i = 0; i < 20; i++) trim_override[i] <= '0;
     end else if (reg_write) begin
       case (reg_addr)
-        CONTROL:      control <= reg_wdata;
-        PRBS_WINDOW:  prbs_window <= reg_wdata;
+        CONTROL:      control <= reg_wdata[1:0];
+        PRBS_WINDOW:  prbs_window <= reg_wdata == '0 ? 16'd1 : reg_wdata;
         CTLE:         {ctle_limit, ctle_base} <= {reg_wdata[6:4], reg_wdata[2:0]};
         CDR_START:    cdr_start <= reg_wdata[5:0];
         CDR_GAIN:     cdr_gain <= reg_wdata;
-        CDR_GEAR:     cdr_gear <= reg_wdata[7:0];
+        CDR_GEAR:     {hold_bound, cdr_gear} <= reg_wdata[11:0];
         LOCK_BOUND:   lock_bound <= reg_wdata[8:0];
-        LMS_TIMING:   timing <= reg_wdata;
-        ERROR_TARGET: target <= reg_wdata;
+        LMS_TIMING:   timing <= {reg_wdata[13:8] == '0 ? 6'd1 : reg_wdata[13:8], reg_wdata[7:0]};
+        ERROR_TARGET: {acquisition_offset, target} <= {reg_wdata[11:8], reg_wdata[6] ? 7'd63 : reg_wdata[6:0]};
         D_TARGET:     {d_window, d_target} <= {reg_wdata[11:8], reg_wdata[5:0]};
         LEVEL_SCALE:  scale <= reg_wdata;
         default: begin
@@ -155,8 +161,7 @@ module rx_regs (
   assign settle             = timing[3:0];
   assign window             = timing[13:8];
   assign r0_share           = timing[7:4];
-  assign error_target       = target[6:0];
-  assign acquisition_offset = target[11:8];
+  assign error_target       = target;
   assign d_scale            = scale[7:0];
   assign h1_scale           = scale[15:8];
 
@@ -165,12 +170,15 @@ module rx_regs (
   assign ctle       = ctle_sum[3] ? 3'd7 : ctle_sum[2:0];
   assign vga        = pins[0] ? override[0][3:0] : train_vga;
   assign vga_offset = pins[1] ? override[1][5:0] : train_vga_offset;
-  assign zero       = pins[2] ? override[2][0]   : train_zero;
-  assign d          = pins[3] ? override[3][5:0] : train_d;
-  assign h1         = pins[4] ? override[4][5:0] : train_h1;
-  assign error      = pins[5] ? override[5]      : train_error;
   assign pi         = pins[6] ? override[6][5:0] : train_pi;
-  assign cal_sel    = pins[7] ? override[7][3:0] : train_cal_sel;
+
+  // Calibration sets the zero switch, the references and cal_sel after the overrides, because a pinned
+  // reference would put an offset on every slicer that the trims then absorb
+  assign zero    = calibration || (pins[2] ? override[2][0] : 1'b0);
+  assign d       = calibration ? 6'd0 : pins[3] ? override[3][5:0] : train_d;
+  assign h1      = calibration ? 6'd0 : pins[4] ? override[4][5:0] : train_h1;
+  assign error   = calibration ? 7'd0 : pins[5] ? override[5] : train_error;
+  assign cal_sel = calibration ? train_cal_sel : pins[7] ? override[7][3:0] : 4'd0;
   always_comb
     for (int i = 0; i < 20; i++)
       trim[6 * i +: 6] = trim_pins[i] ? trim_override[i] : train_trim[6 * i +: 6];
@@ -188,17 +196,17 @@ module rx_regs (
   always_comb begin
     read_value = '0;
     case (reg_addr)
-      CONTROL:      read_value = control;
+      CONTROL:      read_value = 16'(control);
       STATUS:       read_value = {4'd0, fail_slicer, prbs_locked, cal_fail, state, stage};
       PRBS_ERRORS:  read_value = prbs_errors;
       PRBS_WINDOW:  read_value = prbs_window;
       CTLE:         read_value = {5'd0, ctle, 1'b0, ctle_limit, 1'b0, ctle_base};
       CDR_START:    read_value = 16'(cdr_start);
       CDR_GAIN:     read_value = cdr_gain;
-      CDR_GEAR:     read_value = 16'(cdr_gear);
+      CDR_GEAR:     read_value = {4'd0, hold_bound, cdr_gear};
       LOCK_BOUND:   read_value = 16'(lock_bound);
-      LMS_TIMING:   read_value = timing;
-      ERROR_TARGET: read_value = target;
+      LMS_TIMING:   read_value = 16'(timing);
+      ERROR_TARGET: read_value = {4'd0, acquisition_offset, 1'b0, target};
       D_TARGET:     read_value = {4'd0, d_window, 2'd0, d_target};
       LEVEL_SCALE:  read_value = scale;
       default: begin

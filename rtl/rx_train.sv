@@ -22,6 +22,7 @@ module rx_train (
   output logic [2:0]  stage,
   output logic [1:0]  state,
   output logic        stage_start,
+  output logic        expiring,
   output logic        training_start,
   output logic        calibrating,
   output logic        tracking,
@@ -89,6 +90,10 @@ module rx_train (
       default: finished = prbs_passed;
     endcase
 
+  // Time-out of the running stage, on the edge that enters TIMEOUT
+  assign expiring = state == RUN && !stage_start && !(stage == 3'd1 && cal_failed) && !raise && !skip &&
+                    !finished && elapsed >= limit;
+
   // Sequencer
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -129,7 +134,7 @@ module rx_train (
                 elapsed     <= '0;
                 stage_start <= 1'b1;
               end
-            end else if (elapsed >= limit) begin
+            end else if (expiring) begin
               state <= TIMEOUT;
             end
           end
@@ -180,7 +185,7 @@ module rx_train (
       ctle_raise   <= '0;
     end else if (state == RUN && stage == 3'd2 && !gain_done) begin
       shrink <= 1'b0;
-      if (gain_cycle == 5'(settle) + 5'(GAIN_CYCLES - 1)) begin
+      if (gain_cycle >= 5'(settle) + 5'(GAIN_CYCLES - 1)) begin
         gain_cycle <= '0;
         gain_count <= '0;
 

@@ -14,9 +14,15 @@ OUTPUTS = ("reg_rdata", "ctle", "vga", "vga_offset", "zero", "d", "h1", "error",
 
 # Reset values of the read-write registers
 DEFAULTS = {train.CONTROL: 0x0001, train.PRBS_WINDOW: 512, train.TIMEOUT: 8000, train.TIMEOUT + 1: 1000,
-            train.TIMEOUT + 2: 2000, train.TIMEOUT + 3: 16000, train.TIMEOUT + 4: 8000, train.CTLE: 0x0212,
+            train.TIMEOUT + 2: 4000, train.TIMEOUT + 3: 16000, train.TIMEOUT + 4: 8000, train.CTLE: 0x0212,
             train.CDR_START: 16, train.CDR_GAIN: 0x81F5, train.LOCK_BOUND: 32, train.LMS_TIMING: 0x0833,
-            train.ERROR_TARGET: 0x0322, train.D_TARGET: 0x0319, train.LEVEL_SCALE: 0x6733, train.CDR_GEAR: 0x00C3}
+            train.ERROR_TARGET: 0x0322, train.D_TARGET: 0x0319, train.LEVEL_SCALE: 0x6733, train.CDR_GEAR: 0x0CA3}
+
+# Writes beyond a field's range and what reads back
+CLAMPED = ((train.CONTROL, 0xFFFC, 0x0000), (train.PRBS_WINDOW, 0, 1), (train.LMS_TIMING, 0xC033, 0x0133),
+           (train.ERROR_TARGET, 0x0340, 0x033F), (train.ERROR_TARGET, 0xFF7F, 0x0F3F),
+           (train.D_TARGET, 0xFFFF, 0x0F3F), (train.CDR_GEAR, 0xFFFF, 0x0FFF), (train.CDR_START, 0xFFFF, 0x003F),
+           (train.LOCK_BOUND, 0xFFFF, 0x01FF))
 
 
 def report(name, passed, **figures):
@@ -83,17 +89,18 @@ def unknown_bits(dut):
 @cocotb.test()
 async def reset_unknowns(dut):
     """Every output bit known while reset is held and after its release."""
-    lane = train.Lane(dut, Quiet())
+    from cocotb.clock import Clock
     for name in ("a_msb", "a_lsb", "a_err", "b_msb", "b_lsb", "b_err", "reg_addr", "reg_wdata", "reg_write"):
         getattr(dut, name).value = 0
     dut.rst_n.value = 0
     await Timer(1, unit="ps")
-    from cocotb.clock import Clock
     Clock(dut.clk, train.PERIOD_PS, unit="ps").start()
     await Timer(3 * train.PERIOD_PS + train.DRIVE_PS, unit="ps")
     during = unknown_bits(dut)
+
+    # Step on the bare clock, since the lane reads its ports as integers and an unknown bit would stop it
     dut.rst_n.value = 1
-    await lane.cycle(8)
+    await Timer(8 * train.PERIOD_PS, unit="ps")
     after = unknown_bits(dut)
     (RESULTS / "reset_unknowns.json").write_text(json.dumps({"during": during, "after": after}))
     report("reset_unknowns", during + after == 0, during=during, after=after)
@@ -120,11 +127,13 @@ async def registers(dut):
         for address in list(DEFAULTS)[1:]:
             await lane.write(address, pattern)
         for address, width in ((train.PRBS_WINDOW, 0xFFFF), (train.TIMEOUT + 2, 0xFFFF), (train.CTLE, 0x77),
-                               (train.CDR_START, 0x3F), (train.LOCK_BOUND, 0x1FF), (train.ERROR_TARGET, 0xFFFF)):
+                               (train.CDR_START, 0x3F), (train.LOCK_BOUND, 0x1FF), (train.ERROR_TARGET, 0x0F7F)):
             read = await lane.read(address)
 
             # The CTLE register also reads back the code in use, its base with nothing added while idle
             expected = pattern & width | ((pattern & 0x7) << 8 if address == train.CTLE else 0)
+            if address == train.ERROR_TARGET and pattern & 0x40:
+                expected = pattern & 0x0F00 | 0x3F
             if read != expected:
                 misses.append(f"{address:#04x} reads {read:#06x} after {pattern:#06x}")
     ctle = lane.value("ctle")
@@ -154,6 +163,13 @@ async def registers(dut):
             read = train.signed(await lane.read(train.TRIM_CODE + offset), 6)
             if trims[(phase, slicer)] != offset - 10 or read != offset - 10:
                 misses.append(f"trim {phase} {slicer} shows {trims[(phase, slicer)]} and reads {read}")
+
+    # Clamp writes beyond each field's range
+    for address, value, expected in CLAMPED:
+        await lane.write(address, value)
+        read = await lane.read(address)
+        if read != expected:
+            misses.append(f"{address:#04x} reads {read:#06x} after {value:#06x}, not {expected:#06x}")
 
     # Status ignores writes
     before = await lane.read(train.STATUS)
@@ -207,3 +223,31 @@ async def checker_prbs31(dut):
 async def checker_prbs7(dut):
     """The PRBS7 checker counts planted errors and a burst exactly, then passes a clean window."""
     await checker_case(dut, "checker_prbs7", seven=True)
+
+
+@cocotb.test()
+async def window_shrunk(dut):
+    """PRBS_WINDOW written to 64 at word 100 of a 512-word window: the window closes and training ends in DONE."""
+    source = Pattern()
+    lane = train.Lane(dut, source)
+    await lane.start()
+    await lane.write(train.CONTROL, 0)
+
+    # Pin every code so that training goes straight to the PRBS check
+    for slicer in range(20):
+        await lane.write(train.TRIM_OVERRIDE + slicer, train.PIN)
+    for code, value in (("vga", 8), ("pi", 16), ("d", 25), ("h1", 0)):
+        await lane.pin(code, value)
+    await lane.write(train.TIMEOUT + 4, 2000)
+    await lane.write(train.CONTROL, 1)
+
+    # Shrink the window once the checker has counted 100 words
+    words = 0
+    while words < 100 and source.count < 1000:
+        await lane.cycle()
+        words = int(dut.prbs.words.value) if int(dut.prbs.locked.value) else 0
+    await lane.write(train.PRBS_WINDOW, 64)
+    status = await lane.train(3000)
+    errors = await lane.read(train.PRBS_ERRORS)
+    report("window_shrunk", words == 100 and status["state"] == "DONE", word_at_write=words, state=status["state"],
+           stage=status["stage"], cycles=status["cycles"], prbs_errors=errors)

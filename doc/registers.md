@@ -19,12 +19,13 @@ running, and in TIMEOUT every code is held.
 |---|---|---|---|
 | 1 | Offset calibration | every slicer trim has settled | all 20 trims are pinned |
 | 2 | Coarse gain | 24 to 40 of 256 error bits are set, on the second reversal, or at either end of the VGA range (at code 15 the reference first steps down, see below) | VGA is pinned |
-| 3 | CDR acquisition | early and late votes differ by at most LOCK_BOUND in two successive blocks of 256 updates | PI is pinned |
+| 3 | CDR acquisition | a block of 256 updates on the CDR_GEAR gains is balanced and holds its phase and integral | PI is pinned |
 | 4 | Adaptation | the estimates of d and h1 have each reversed direction eight times | d and h1 are both pinned |
 | 5 | PRBS check | a whole PRBS_WINDOW of words is checked with no error | never |
 
-In stage 1 the VGA zero switch is on and d, h1 and the error reference read zero. The slicers are calibrated one
-at a time in trim-bus order, both phases together, with cal_sel naming the slicer. The trim steps by one code after
+In stage 1 the VGA zero switch is on and d, h1 and the error reference read zero. These values and cal_sel are
+set after the overrides, so a pinned zero, d, h1, error or cal_sel takes no part in calibration and returns on its
+port when the stage ends. The slicers are calibrated one at a time in trim-bus order, both phases together, with cal_sel naming the slicer. The trim steps by one code after
 each block of 64 decisions towards an even split of ones and zeros. After the second reversal the search keeps
 whichever of the two reversal codes left its count nearer to 32. If a slicer would have to step beyond the ends of
 its trim range (-32 and +31), cal_fail is set and the stage times out at once. When only one phase of a slicer is
@@ -37,10 +38,23 @@ for the clock recovery. The pattern levels start from the lowered reference.
 Stage 3 runs the clock recovery loop on R0 alone, which is held ERROR_TARGET.offset codes below the error target.
 Past the lock point the main cursor falls, and with R0 at the +3 level every +3 sample there would lie below it,
 leaving the detector with nothing to say on the late side. The loop starts on the acquisition gains of CDR_GAIN.
-After the first balanced block it switches to the gains of CDR_GEAR, and the stage ends when the next block on
-those gains also balances. An unbalanced block returns the loop to the acquisition gains. The middle gear settles
-the integral path to within a few thousandths of a code a cycle, which the tracking gains alone cannot correct on
-the share of cycles that R0 gets in stage 4. From stage 4 on, the loop runs on the tracking gains of CDR_GAIN.
+After the first block of 256 updates whose early and late votes differ by at most LOCK_BOUND, it switches to the
+gains of CDR_GEAR and keeps them for the rest of the stage. A block on those gains ends the stage when three
+conditions hold:
+
+- its early and late votes differ by at most LOCK_BOUND,
+- the interpolator movement since the block began, less the integral at the block start times the cycles
+  elapsed, stays within two codes at every cycle of the block,
+- the integral differs from its value at the end of the previous block by less than CDR_GEAR.hold_bound.
+
+Balanced votes alone also pass a loop that is slipping, whose phase sweeps the unit interval while its integral
+sits far from the frequency offset. Such a loop moves the interpolator in runs of early and late votes, which the
+movement test catches. A frequency offset of 200 ppm needs an integral of about 0.1 code a cycle, and the CDR_GEAR
+integral gain must be able to pull that within one or two blocks (a shift of 10 moves the integral by up to 0.25
+code a cycle in a block). The stage 3 time-out of 4,000 cycles leaves room for the acquisition blocks, a failed
+block and a retry. The middle gear settles the integral path to within a few thousandths of a code a cycle, which
+the tracking gains alone cannot correct on the share of cycles that R0 gets in stage 4. From stage 4 on, the loop
+runs on the tracking gains of CDR_GAIN.
 A shift of n gives a step of 2^-n codes per detector vote, in phase for the proportional path and in codes a cycle
 for the integral path, and the interpolator code still moves by at most one code a cycle.
 
@@ -62,6 +76,10 @@ choice, because before the clock recovery runs a frequency offset drifts the pha
 front end look short of gain. The added codes return to zero when stage 2 starts again. Write 0 to CTLE[6:4] to
 hold the CTLE at its base code.
 
+Stage 5 ends in DONE on the first window with no error. If it times out, PRBS_ERRORS holds the count of the last
+completed window, or 0xFFFF when the checker never completed one (a lane on which it never locked), so a
+time-out never reads as a clean lane.
+
 h1 is an unsigned code. On a lane whose h1 is negative the h1 code holds at zero, while the end test of stage 4
 still uses the signed estimate, so the stage ends normally.
 
@@ -71,9 +89,9 @@ still uses the signed estimate, so the stage ends normally.
 |---|---|---|---|---|
 | 0x00 | CONTROL | read-write | 0x0001 | [0] enable (0 holds the sequencer idle, and training starts again from stage 1 when it returns to 1), [1] PRBS7 instead of PRBS31 |
 | 0x01 | STATUS | read-only | 0x0000 | [2:0] stage, [4:3] state (0 idle, 1 running, 2 DONE, 3 TIMEOUT), [5] cal_fail, [6] PRBS checker locked, [11:7] failing slicer (0 none, otherwise 1 + 10 × phase + slicer) |
-| 0x02 | PRBS_ERRORS | read-only | 0x0000 | bit errors in the last completed PRBS window, saturating at 0xFFFF |
+| 0x02 | PRBS_ERRORS | read-only | 0x0000 | bit errors in the last completed PRBS window, saturating at 0xFFFF, and 0xFFFF after a stage 5 time-out that completed no window |
 | 0x03 | PRBS_WINDOW | read-write | 512 | words (32 bits each) in one PRBS window |
-| 0x04 to 0x08 | TIMEOUT1 to TIMEOUT5 | read-write | 8000, 1000, 2000, 16000, 8000 | time-out of stages 1 to 5, in cycles |
+| 0x04 to 0x08 | TIMEOUT1 to TIMEOUT5 | read-write | 8000, 1000, 4000, 16000, 8000 | time-out of stages 1 to 5, in cycles |
 | 0x09 | CTLE | read-write | 0x0012 | [2:0] base CTLE code, [6:4] codes that coarse gain may add to it, [10:8] CTLE code in use (read-only) |
 | 0x0A | CDR_START | read-write | 16 | [5:0] interpolator code at the start of training |
 | 0x0B | CDR_GAIN | read-write | 0x81F5 | [3:0] tracking proportional shift, [7:4] tracking integral shift, [11:8] acquisition proportional shift, [15:12] acquisition integral shift |
@@ -82,12 +100,24 @@ still uses the signed estimate, so the stage ends normally.
 | 0x0E | ERROR_TARGET | read-write | 0x0322 | [6:0] error code of 3d at the target level, used by stages 2 and 3, [11:8] offset, the codes by which stage 3 holds R0 below it |
 | 0x0F | D_TARGET | read-write | 0x0319 | [5:0] target d code, [11:8] half-width of the d window in codes |
 | 0x10 | LEVEL_SCALE | read-write | 0x6733 | [7:0] d scale, [15:8] h1 scale, in 1/256 of a code per error code of the level sums |
-| 0x11 | CDR_GEAR | read-write | 0x00C3 | [3:0] proportional shift, [7:4] integral shift of the clock recovery loop in the second block of stage 3 |
+| 0x11 | CDR_GEAR | read-write | 0x0CA3 | [3:0] proportional shift, [7:4] integral shift of the clock recovery loop in stage 3 after its first balanced block, [11:8] hold_bound, the largest change of the integral from one block to the next that counts as held, in 2^-10 codes a cycle |
 | 0x20 to 0x27 | override | read-write | 0x0000 | [15] pin, [6:0] value of VGA, VGA offset, zero, d, h1, error, PI and cal_sel, in that order |
 | 0x28 to 0x2F | code | read-only | | the code on each of the same eight ports |
 | 0x30 to 0x33 | level | read-only | | pattern levels R(+3,+3), R(+3,-3), R(-3,-3), R(-3,+3) in error codes, sign-extended |
 | 0x40 to 0x53 | trim override | read-write | 0x0000 | [15] pin, [5:0] value of each slicer trim, at 0x40 + 10 × phase + slicer |
 | 0x60 to 0x73 | trim code | read-only | | the trim on the trim bus, in the same order |
+
+Every field accepts the whole range of its bits except those in the table below. A write beyond a field's range is
+clamped, and the clamped value reads back.
+
+| Register | Field | Range | A write outside it gives |
+|---|---|---|---|
+| PRBS_WINDOW | words | 1 to 65535 | 1 for a write of 0 |
+| LMS_TIMING | window | 1 to 63 | 1 for a write of 0 |
+| ERROR_TARGET | [6:0] target | 0 to 63 | 63 for a write of 64 to 127 |
+
+The error DAC takes a signed 7-bit code, so a target above 63 would turn into a negative reference. The d window
+of D_TARGET may reach beyond code 63 or below code 0, and the adaptation compares d against it without wrapping.
 
 Signed codes (VGA offset, error and trims) are two's complement and read back zero-extended in their field. The
 slicer order is region0, region1, region2, error, candidate0_pair0, candidate0_pair1, candidate0_pair2,
