@@ -322,28 +322,44 @@ second host and from reading the benches.
      - Pinned d, h1, error, zero or cal_sel codes reach the slicers during offset calibration
      - serious
      - Calibration forces its own values after the override mux and returns the pinned ones when it ends
-     - Not covered yet; held in ``signoff/pending`` as ``review-calibration-pins``.
+     - Logic bench, case ``calibration_pinned_d``: with d pinned at 25 the trims equal the unpinned run's and
+       training ends in DONE (before the fix TIMEOUT in stage 1 with cal_fail after 354 cycles). Case
+       ``calibration_pinned_tap``: with h1 pinned at 16 the trims equal the unpinned run's (up to 7 codes off
+       before), but the PRBS check still times out in stage 5. That case stays in the bench as a listed miss,
+       and ``signoff/pending`` holds it as ``review-calibration-pins``.
    * - 24
      - Balanced early and late counts also pass a slipping loop
      - serious
      - Lock on the phase as well, tracking gains kept after the first balanced block, a tracking integral that
        can pull 0.1 code a cycle, and a time-out with room for a retry
-     - Not covered yet; held in ``signoff/pending`` as ``review-cdr-lock``.
+     - The stage ends only when the interpolator stays within two codes of the integral's prediction at every
+       cycle of a block; the tracking gains are kept once a block has balanced, the tracking integral can pull
+       0.25 code a cycle, and the time-out is 4,000 cycles. Logic bench, cases ``ppm_positive`` and
+       ``ppm_negative`` over seeds 1 to 8 each on the nominal plant: 15 of 16 reach DONE (before the fix 5 of 8
+       at -200 ppm). Seed 4 at +200 ppm times out in stage 5 after 14,456 cycles and is a listed miss. At 0 ppm
+       seeds 1 to 12 reach DONE with 2 to 8 blocks in stage 3. The model bench prints model_cdr_ppm at tt, ss
+       and ff.
    * - 25
      - Block and window end tests compare counters with live registers by equality
      - moderate
      - Compare with at least, or latch the register at the stage's start
-     - Not covered yet; held in ``signoff/pending`` as ``review-register-writes``.
+     - Every such end test compares with at least (rx_prbs, rx_lms, rx_train, rx_ofscal). Logic bench, case
+       ``window_shrunk``: PRBS_WINDOW written to 64 at word 100 of a 512-word window ends DONE 2 cycles after the
+       write (TIMEOUT in stage 5 after 1,898 cycles before the fix).
    * - 26
      - Register fields outside their range wrap at the DACs
      - moderate
      - Fields clamped or sized to their range, stated in the register guide
-     - Not covered yet; held in ``signoff/pending`` as ``review-register-ranges``.
+     - ERROR_TARGET clamps to 63, PRBS_WINDOW and the LMS window to at least 1, and the d window is compared
+       in 7 bits; the register guide gives each range. Logic bench, case ``register_ranges``: 0x0340 reads back
+       0x033F, the lowest reference in coarse gain and acquisition is 48, the VGA ends at 15 and training in
+       DONE (before the fix the reference reached -64, the VGA went to 0 and stage 4 timed out).
    * - 27
      - A stage-5 time-out leaves PRBS_ERRORS at 0
      - moderate
      - A stage-5 time-out leaves a non-zero error count
-     - Not covered yet; held in ``signoff/pending`` as ``review-timeout-count``.
+     - The error count is loaded with all ones on the edge that enters TIMEOUT in stage 5. Logic bench, case
+       ``channel_beyond_reach``: PRBS_ERRORS reads 0xFFFF (0 before the fix).
    * - 28
      - ``make test`` failed on a clean clone on a second host with "time does not increase", because wrdata
        at 7 digits printed two time points 1 fs apart alike
@@ -373,11 +389,23 @@ second host and from reading the benches.
      - The model's cursors are not the lane's: at ss the lane's h1 is about -1 mV and its h2 a third of the
        model's
      - serious
-     - Find the cause on transistors; mend the circuit or take the plant's cursors from a run with both
-       phases clocked
-     - Not covered yet; held in ``signoff/pending`` as ``review-lane-cursors``.
+     - The block runs correct the pulse's cursors by a short PRBS7 through the front end with both phases on
+       their real clocks and every slicer firing, at the VGA and interpolator codes the training is expected to
+       reach, fitted on a(k+1) to a(k-3) less the pulse's samples. The plant and the model carry the
+       correction. The T/H's memory itself is not mended (``review-th-memory``)
+     - Cause: front-end runs at ss at the trained codes, each with one effect removed (``doc/failures.md``, Block
+       runs and model). Each T/H's own reconnect gives h(2) +2.9 mV, the switched load on the VGA output h(1)
+       -2.4 mV, the candidate and error slicers h(0) +1.9 to +2.3 mV; with both T/Hs in track and the slicers
+       idle the front end reads within 0.52 mV of the model. After the correction the lane bench's
+       ``cursor_error_mv`` (largest cursor of the lane's held samples less the model's, fitted on a(k+1) to
+       a(k-3)) is 0.66 mV at tt, 0.99 mV at ss and 0.35 mV at ff, against 3.02, 2.80 and 0.83 mV before, with
+       every symbol decided and model_error_pct 0.005, 0.50 and 1.16 % (``python3 -m ourea.bench lane`` at each
+       corner on revision 4184771). The trained h1 is code 2 at ss (1.8 mV), where the model's h1 is 1.03 mV and
+       the lane's own 0.11 mV. ``tests/test_measure.py`` checks the fit on samples made from known cursors, and a
+       garbled or short record fails.
 
-After findings 20 to 22 and the candidate's change, the model bench gives model.ser 3.1e-6 at tt, 4.5e-3 at ss
-and 5.0e-9 at ff (``make model-record CORNER=tt|ss|ff``, model), against 1.5e-7, 4.8e-4 and 3.5e-7 in the
-sign-off run of 2026-12-21, whose figures carried all three faults. ``doc/attempts/model_ser.md`` gives the
-breakdown.
+After findings 20 to 22 and the candidate's change, the model bench gave model.ser 3.1e-6 at tt, 4.5e-3 at ss
+and 5.0e-9 at ff (``make model-record CORNER=tt|ss|ff`` on revision 2e550b9, model), against 1.5e-7, 4.8e-4 and
+3.5e-7 in the sign-off run of 2026-12-21, whose figures carried all three faults. With the cursor correction of
+finding 32 and the logic of findings 23 to 27 it gives 2.4e-9, 3.7e-5 and 5.3e-11 (revision 4184771).
+``doc/attempts/model_ser.md`` gives the breakdown.

@@ -71,57 +71,61 @@ it in Icarus, and hand the codes it ends with to the transistor runs. No code is
 ## Results
 
 Each figure names its run in the last column. "CI of 65c9e9c" is the whole `signoff run signoff/rx.toml` of
-2026-12-21 in CI on revision 65c9e9c (`build/signoff/rx/spec/values.csv`). "Benches of 2e550b9" are the lane
+2026-12-21 in CI on revision 65c9e9c (`build/signoff/rx/spec/values.csv`). "Benches of 4184771" are the lane
 bench (`python3 -m ourea.bench lane --corner C`) and the recorded model bench (`make model-record CORNER=C`) run
-at tt, ss and ff on revision 2e550b9, after the model's corrections and the candidate slicer's matched reference
-gain. Schematic figures are ngspice runs of the leaf cells netlisted from xschem with a 0.15 fF wire load on
+at tt, ss and ff on revision 4184771, after the model's corrections, the candidate slicer's matched reference
+gain, the block runs' cursor correction and the training logic's mends. Schematic figures are ngspice runs of the leaf cells netlisted from xschem with a 0.15 fF wire load on
 every net, with the ASAP7 BSIM-CMG models. Model figures come from the statistical eye built from that corner's
 block runs. No layout exists, so nothing is extracted.
 
 | Figure | tt | ss | ff | Limit | Kind | Run |
 |---|---|---|---|---|---|---|
-| Symbol errors, 127-symbol PRBS7 through the 10 dB channel, trained codes | 0 | 0 | 0 | 0 | schematic | lane bench, benches of 2e550b9 |
-| Symbols compared | 127 | 127 | 127 | at least 127 | schematic | lane bench, benches of 2e550b9 |
-| Energy of the analog path with clock buffers | 0.173 pJ/bit | 0.133 pJ/bit | 0.238 pJ/bit | at most 0.6 at tt | schematic | lane bench, benches of 2e550b9 |
-| Inner eye at the candidates' inputs, lane held node | 82.0 mV | 53.3 mV | 69.3 mV | | schematic | lane bench, benches of 2e550b9 |
-| The same from the model, noiseless | 75.0 mV | 53.6 mV | 66.1 mV | | model | lane bench, benches of 2e550b9 |
-| Model against transistors on that eye | 8.5 % | 0.5 % | 4.6 % | at most 20 % | model and schematic | lane bench, benches of 2e550b9 |
+| Symbol errors, 127-symbol PRBS7 through the 10 dB channel, trained codes | 0 | 0 | 0 | 0 | schematic | lane bench, benches of 4184771 |
+| Symbols compared | 127 | 127 | 127 | at least 127 | schematic | lane bench, benches of 4184771 |
+| Energy of the analog path with clock buffers | 0.173 pJ/bit | 0.133 pJ/bit | 0.238 pJ/bit | at most 0.6 at tt | schematic | lane bench, benches of 4184771 |
+| Inner eye at the candidates' inputs, lane held node | 76.9 mV | 73.8 mV | 63.7 mV | | schematic | lane bench, benches of 4184771 |
+| The same from the model, noiseless | 76.9 mV | 73.5 mV | 64.4 mV | | model | lane bench, benches of 4184771 |
+| Model against transistors on that eye | 0.005 % | 0.50 % | 1.16 % | at most 20 % | model and schematic | lane bench, benches of 4184771 |
+| Largest cursor of the lane's held samples less the model's, h(-1) to h(3) | 0.66 mV | 0.99 mV | 0.35 mV | at most 1 mV (the project's own) | model and schematic | lane bench, benches of 4184771 |
 | Worst inner eye at the trained code | | 58.0 mV | | at least 40 mV at ss | schematic | eye bench, five interpolator codes, CI of 65c9e9c |
 | Inner eye width | | 0.510 UI | | at least 0.25 UI at ss | schematic | eye bench, CI of 65c9e9c |
 | Trained code against the transistor eye's centre | | 2.51 codes late | | one code (design review) | schematic | eye bench, CI of 65c9e9c |
-| SER within 0.15 UI of the trained phase, 10 dB channel | 3.1e-6 (not met) | 4.5e-3 (not met, out of reach) | 5.0e-9 | at most 1e-6 | model | model bench, benches of 2e550b9 |
-| The same on the 13 dB channel (stretch) | 0.083 | 0.084 | 0.17 | at most 1e-6 | model | model bench, benches of 2e550b9 |
-| Frequency offset tracked at both signs (stretch) | 400 ppm | 0 | 800 ppm | at least 200 ppm | model, RTL on the plant | model bench, benches of 2e550b9 |
+| SER within 0.15 UI of the trained phase, 10 dB channel | 2.4e-9 | 3.7e-5 (not met, out of reach) | 5.3e-11 | at most 1e-6 | model | model bench, benches of 4184771 |
+| The same on the 13 dB channel (stretch) | 7.3e-3 | 0.020 | 0.13 | at most 1e-6 | model | model bench, benches of 4184771 |
+| Frequency offset tracked at both signs (stretch) | 800 ppm | 800 ppm | 400 ppm | at least 200 ppm | model, RTL on the plant | model bench, benches of 4184771 |
 | CTLE boost at 8 GHz over DC, code 5 | 9.94 dB | 9.89 dB | 8.31 dB | at least 6 dB | schematic | `benches/ctle.sp`, CI of 65c9e9c |
 | Largest interpolator step | 2.54 ps | 2.84 ps | 3.58 ps | at most 4 ps | schematic | `benches/pi.sp`, CI of 65c9e9c |
 | Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | schematic | `benches/pi.sp`, CI of 65c9e9c |
 | Slicer offset after trim, 20 seeds | 20.9 mV | 21.8 mV | 7.2 mV | at most 12 mV (not met) | schematic | `benches/slicer_trim.py`, CI of 65c9e9c |
-| Logic bench failures, cases, unknown bits after reset | 0, 18, 0 | | | 0, at least 8, 0 | RTL in Icarus on the plant's nominal equations | logic bench, CI of 65c9e9c |
+| Logic bench failures, cases, unknown bits after reset | 0, 22, 0 | | | 0, at least 8, 0 | RTL in Icarus on the plant's nominal equations | `python3 benches/logic/run.py` on revision 4184771 |
+| Logic bench seeds that reach DONE at +-200 ppm | 15 of 16 | | | (the project's own) | RTL in Icarus on the plant's nominal equations | the same run |
 | Channel loss at 8 GHz, SPICE model | 10.003 dB (13.006 dB for the 13 dB channel) | | | 10.0 +- 0.1 dB | | `tests/test_channel.py` |
 
-The codes that the RTL trained on each corner's plant, and that the lane ran with, were (benches of 2e550b9):
+The codes that the RTL trained on each corner's plant, and that the lane ran with, were (benches of 4184771):
 
 | Corner | ctle | vga | vga_offset | d | h1 | error | pi |
 |---|---|---|---|---|---|---|---|
-| tt | 2 | 13 | 0 | 27 | 0 | 35 | 12 |
-| ss | 2 | 10 | +1 | 29 | 2 | 36 | 7 |
-| ff | 3 | 15 | -1 | 23 | 0 | 28 | 21 |
+| tt | 2 | 10 | 0 | 26 | 0 | 34 | 12 |
+| ss | 2 | 11 | 0 | 29 | 2 | 36 | 4 |
+| ff | 3 | 15 | -1 | 23 | 1 | 29 | 22 |
 
 The CTLE resets to code 2, not 5, because code 5 over-equalises the 10 dB channel on transistors, and the
 unsigned h1 code then trained to zero against a tap of about -5 mV. At code 2 h1 trains to code 0 at tt and
 code 2 at ss.
 At ff the CTLE's zero moves up with the smaller passives and the VGA runs out of gain, so the training raises the
-CTLE to code 3 (model.ser 5.0e-9 there, against 0.034 at code 2 in the CTLE scan of `doc/attempts/model_ser.md`,
+CTLE to code 3 (model.ser 5.3e-11 there, against 0.034 at code 2 in the CTLE scan of `doc/attempts/model_ser.md`,
 both from the model). At ss no CTLE code and no sampling phase meets model_ser (`doc/attempts/model_ser.md`): the
-pre-cursor and the second post-cursor of the ss pulse lie beyond a one-tap DFE, so that row stands in
-`signoff/pending` as out of reach for this front end. At tt the row is missed at the early edge of the margin
-alone (3.1e-6 at -0.15 UI, 8.0e-15 at -0.10 UI).
+pre-cursor of the ss pulse grows as the phase moves late, beyond a one-tap DFE, so that row stands in
+`signoff/pending` as out of reach for this front end.
 
-Every model.ser figure before revision 2e550b9, the CI run of 65c9e9c and the attempts of
+Every model.ser figure before revision 2e550b9, the CI run of 65c9e9c and the first attempts of
 `doc/attempts/model_ser.md` included, carries three faults of the model: the candidates' boundaries were taken
 with the region slicer's reference gain, the two candidates' offsets were averaged, and a metastable region
 slicer was counted as an error. The plant carried the first, so the trained codes and the frequency tracking
-figures before that revision carry it too. The lane's symbol counts and energy do not depend on them.
+figures before that revision carry it too. Figures before revision adf93cb also take the cursors of a pulse run
+with one T/H held in track and the slicers idle, which misses the running lane's h(1) and h(2) at ss by 2.6 and
+2.8 mV. The block runs now correct them by a short PRBS through the front end with both phases clocked
+(`doc/failures.md`). The lane's symbol counts and energy do not depend on either.
 
 The lane decides every symbol at tt, ss and ff. At ss it used to miss 12, because the candidates resolved after the
 T/H had reconnected to the live node; the hold now ends on a later tap of the clock path, which slows with ckd,
@@ -129,7 +133,10 @@ and the candidate regenerates sooner with a trim that draws current from one sum
 (`doc/failures.md`).
 
 The 2 GHz bus changes 13.7 to 77.6 ps after an edge of the 1 GHz logic clock at tt, 18.7 to 457.7 ps at ss and
-10.9 to 449.4 ps at ff (lane bench, benches of 2e550b9), so at ss and ff a bus bit can change 42 to 51 ps before a capture edge.
+10.8 to 449.4 ps at ff (lane bench, benches of 4184771), so at ss and ff a bus bit can change 42 to 51 ps before a capture edge.
+
+The logic bench lists two misses that do not count as failures, each with its reason in `signoff/pending`: the
+case `calibration_pinned_tap` (h1 pinned at 16 times out in stage 5) and seed 4 at +200 ppm.
 
 A lane run of 127 symbols is a short run: it shows those symbols decided, and proves no error rate. The model's
 SER is an estimate with the noise and jitter that the model bench prints on every run (at tt 2.36 mV rms at the
@@ -185,7 +192,7 @@ wires the switches of the largest CTLE capacitor to the wrong code bit (ctle_boo
 `tests/faults/vga_tail_mirror_ratio.patch` makes the VGA tail mirror's diode ten times too wide (model_ser). The
 first two are caught. The third raised model.ser to 1.0e-5 at tt, 1.8e-4 at ff and 0.017 at ss in the CI run of
 65c9e9c, before the model's corrections, but signoff cannot count it as caught while model_ser fails without it
-(now at tt and ss), so it stands in `signoff/pending`.
+(now at ss), so it stands in `signoff/pending`.
 
 The last CI run, on a clean clone of revision 65c9e9c with an empty HOME, took 3424 s (57 minutes) of wall
 time, against an aim of 30 minutes. Its spec stage (2559 s) gave every figure of the results table and ended

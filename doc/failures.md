@@ -116,6 +116,11 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | With the CTLE raise made in coarse gain, the tt plant failed to train at +-200 ppm (cdr_tracked_ppm 0, against 800) | Before the clock recovery runs, a frequency offset drifts the phase across the eye, so coarse gain saw too few samples above its reference, climbed to VGA code 15 and raised the CTLE to code 3, which over-equalises at tt | The raise is judged at the end of adaptation, with the clock recovery locked |
 | The logic bench's negative_tap case failed: it expected a time-out and got DONE with h1 at code 0 | The case assumed that a plant whose h1 is negative at the pulse peak (CTLE code 7, h1 -5.4 mV there) has no h1 = h-1 phase near the eye, but h1 crosses zero early of the peak (interpolator code 11, h1 +0.25 mV, h-1 +0.01 mV), so a Mueller-Muller lock exists and the mended clock recovery reaches it | The case now checks what the design must do on that plant: h1 is negative at the peak, the unsigned h1 code holds at zero without wrapping, the interpolator ends within one code of the h1 = h-1 phase, and training reaches DONE |
 | The interpolator code spun through every code at ff and the PRBS check timed out | The front end's gain at ff is short of the target even at VGA code 15, so no +3 sample reached R0 and the detector saw nothing | Coarse gain lowers the reference one code a block while the VGA sits at code 15 and too few samples lie above it (at most 12 codes); ff then trains to DONE at code 24 |
+| With d pinned at 25 training stopped in stage 1 with cal_fail, and with h1 pinned at 16 the candidate trims took up to 7 codes of h1 | The calibration zeroed the trained d, h1 and error codes before the register overrides, so a pinned code reached the slicers under calibration | Calibration forces zero, d = h1 = e = 0 and its own cal_sel after the overrides, and the pinned values return when it ends. With h1 pinned at 16 the PRBS check still times out in stage 5 (not analysed), a listed miss of the bench |
+| At +200 ppm seeds that slipped through the whole UI reached DONE, and at 0 ppm stage 3 used up to 6 of its 7 blocks | Balanced early and late counts over a block also pass a slipping loop, and a failed block returned the loop to the acquisition gains | The block must also hold the interpolator within two codes of the integral's prediction at every cycle; the tracking gains stay once a block balances; the tracking integral can pull 0.25 code a cycle; the time-out is 4,000 cycles |
+| PRBS_WINDOW written below the word count mid-window gave TIMEOUT, and ERROR_TARGET of 64 to 127 drove the VGA to code 0 | End tests compared counters with live registers by equality, and the 7-bit signed error DAC read those targets as negative | End tests compare with at least, and each field is clamped to the range that the register guide states |
+| The beyond-reach case passed with PRBS_ERRORS at 0 | No window completed, so the count was never loaded | A stage-5 time-out loads all ones |
+| The bench's pinned cases passed whatever the logic did | They compared the port with the pinned value, which the override shows anyway | They check the stage that the pin should skip (at most 2 cycles) and the trims against an unpinned run. The negative_tap case now checks the h1 code against the plant's h1 at the trained phase within one code, because the mended loop locks at code 10, where that h1 is +1.84 mV, and no longer at code 11 |
 
 ## Block runs and model
 
@@ -126,6 +131,7 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | The hold run at ss read the wrong edges | The clock path was still settling 1 ns after a uic start | It settles for 1.5 ns |
 | The slicer's integrating capacitance read 0.74 fF at tt and 0.40 fF at ss | Instantaneous current over slope | A charge-based estimate, 2.4 fF at both |
 | Stepping all 64 interpolator codes through ckbuf in one run lost and added ck edges | ckbuf drops and adds edges at a code change (second review, case 3) | One run a code for the interpolator, and the ckbuf delay from one code |
+| The model's cursors missed the lane's at ss by up to 2.8 mV (lane less model h(-1) +0.43, h(0) +1.65, h(1) -2.52, h(2) +2.80 mV in the front-end deck at the trained codes, the same to 0.04 mV as the lane run), so the plant trained h1 against a tap the lane does not have | The pulse run holds both T/Hs in track with the slicers idle, and misses three effects of the running lane. Each T/H dumps its sample of two UI before onto the VGA output when it reconnects (the live node steps by 16 % of the difference, and with 34.2 ps of tracking at ss 5.5 % is left on the held node at the next hold, against 1 %): h(0) -2.2, h(1) -0.6, h(2) +2.9 mV. The VGA output drives at most one hold capacitor in the lane, and none for 28 ps before each reconnect: h(-1) +0.5, h(0) +1.3, h(1) -2.4 mV. The candidate and error slicers are still leaving evaluation as the hold starts (ckd falls 16.6 ps before it): h(0) +1.9 to +2.3 mV. The region slicers and the other phase's reconnect add at most 0.3 mV. With both T/Hs in track and every slicer idle the running front end reads within 0.52 mV of the model | The block runs add a short PRBS7 through the front end with both phases on their real clocks and every slicer firing (48 symbols after 1.6 ns, at the VGA and interpolator codes the training is expected to reach), fit its held samples less the pulse's on a(k+1) to a(k-3), and give the plant and the model those cursor corrections. The T/H's memory stays over its 1 % budget (`review-th-memory`) |
 | The model and the plant put the candidates' ±2d boundaries 7 mV above the circuit's at ss (98.4 against 91.4 mV at d = 29) | Both took every reference level with the region slicer's reference gain, and the candidate's was 0.934 there | The candidates' boundaries take their own d step (`candidate_d_step_mv`); the candidate's gain was then matched in the circuit |
 | The model's SER at tt was 16 times too low with unequal candidate offsets | It averaged the two candidates' offsets, though the mux takes candidate 0 after a -3 and candidate 1 after a +3 | Each slot's error probability with its own offset, weighted by the previous symbols that select it |
 | The model counted 6.3e-3 of errors for samples on the region thresholds, where the plant made none | A region slicer inside its metastable window was counted as an error, though the pair decode resolves either outcome | The window is a coin toss that feeds the raw level |

@@ -101,3 +101,24 @@ on revision 5c21766), so the matched boundaries cost the early edge, where the o
 the late edge stays out of reach for the reasons of attempt 3. The recorded model benches above replace
 `tests/cases/model_*.json`, and `doc/model_bathtub_ss.png` and `doc/model_eye_ss.png` are drawn from the ss record
 (`make model-plots`).
+
+## After the cursor correction of the clocked front end
+
+The block runs now correct the pulse's cursors by a short PRBS7 through the front end with both phases on their
+real clocks and every slicer firing (`doc/failures.md`, Block runs and model). The running lane's h1 at ss is
+lower than the pulse's by about 2.6 mV and its h2 higher by about 2.8 mV, and at tt its h0 is higher by about
+2.9 mV, so the plant that the RTL trains on, and the model, change at every corner. The training logic changed
+in the same revision (its clock recovery now locks on the phase as well).
+
+| Corner | model.ser | Trained codes (ctle, vga, d, h1, pi) | Worst phase | Run |
+|---|---|---|---|---|
+| tt | 2.4e-9 | 2, 10, 26, 0, 12 | -0.15 UI | `make model-record CORNER=tt` on revision 4184771 |
+| ss | 3.7e-5 | 2, 11, 29, 2, 4 | +0.15 UI (1.6e-18 at the trained phase, 5.6e-8 at +0.10 UI) | `make model-record CORNER=ss`, same revision |
+| ff | 5.3e-11 | 3, 15, 23, 1, 22 | +0.15 UI | `make model-record CORNER=ff`, same revision |
+
+The row is met at tt and ff and missed at ss, by a factor of 37 where it was 4,500 before the correction. At ss the
+lane's own h2 is a third of the pulse's, which the one-tap DFE could not cancel, and its h1 is smaller, so the
+late edge of the margin opens. What remains at +0.15 UI is the pre-cursor, which grows as the phase moves late,
+and the late edge stays beyond this front end (attempt 3). The frequency tracking figure model_cdr_ppm reads 800
+at tt and ss and 400 at ff in the same runs. The recorded model benches replace `tests/cases/model_*.json`, and
+`doc/model_bathtub_ss.png` and `doc/model_eye_ss.png` are drawn from the ss record (`make model-plots`).
