@@ -180,17 +180,21 @@ async def registers(dut):
     report("registers", not misses, misses=misses[:6], count=len(misses))
 
 
+async def pin_all(lane):
+    """Pin every code, so that training goes straight to the PRBS check."""
+    for slicer in range(20):
+        await lane.write(train.TRIM_OVERRIDE + slicer, train.PIN)
+    for code, value in (("vga", 8), ("pi", 16), ("d", 25), ("h1", 0)):
+        await lane.pin(code, value)
+
+
 async def checker_case(dut, name, seven):
     source = Pattern(seven=seven)
     lane = train.Lane(dut, source)
     await lane.start()
     await lane.write(train.CONTROL, 0)
 
-    # Pin every code so that training goes straight to the PRBS check
-    for slicer in range(20):
-        await lane.write(train.TRIM_OVERRIDE + slicer, train.PIN)
-    for code, value in (("vga", 8), ("pi", 16), ("d", 25), ("h1", 0)):
-        await lane.pin(code, value)
+    await pin_all(lane)
     await lane.write(train.PRBS_WINDOW, 64)
     await lane.write(train.CONTROL, 0x0003 if seven else 0x0001)
     while not (await lane.read(train.STATUS)) & 0x40:
@@ -233,11 +237,7 @@ async def window_shrunk(dut):
     await lane.start()
     await lane.write(train.CONTROL, 0)
 
-    # Pin every code so that training goes straight to the PRBS check
-    for slicer in range(20):
-        await lane.write(train.TRIM_OVERRIDE + slicer, train.PIN)
-    for code, value in (("vga", 8), ("pi", 16), ("d", 25), ("h1", 0)):
-        await lane.pin(code, value)
+    await pin_all(lane)
     await lane.write(train.TIMEOUT + 4, 2000)
     await lane.write(train.CONTROL, 1)
 
