@@ -325,8 +325,10 @@ second host and from reading the benches.
      - Logic bench, case ``calibration_pinned_d``: with d pinned at 25 the trims equal the unpinned run's and
        training ends in DONE (before the fix TIMEOUT in stage 1 with cal_fail after 354 cycles). Case
        ``calibration_pinned_tap``: with h1 pinned at 16 the trims equal the unpinned run's (up to 7 codes off
-       before), but the PRBS check still times out in stage 5. That case stays in the bench as a listed miss,
-       and ``signoff/pending`` holds it as ``review-calibration-pins``.
+       before), but the PRBS check still times out in stage 5. At h1 code 16 the nominal plant's noiseless inner
+       eye is -3.2 mV (model, at the codes that ``nominal_training`` ends with, against 52.1 mV at its own h1
+       code 4), so no zero-error window can end that run. The case stays in the bench as a listed miss, and
+       ``signoff/pending`` holds it as ``review-calibration-pins``.
    * - 24
      - Balanced early and late counts also pass a slipping loop
      - serious

@@ -43,7 +43,8 @@ PPM_CASES = ("ppm_positive", "ppm_negative")
 # Cases known to fail, each with its reason: they run and print, and do not count as failures
 KNOWN_MISSES = {
     "calibration_pinned_tap": "with h1 pinned at 16 the trims match the unpinned run, but the PRBS check times out in "
-                              "stage 5; not analysed",
+                              "stage 5: at that tap the nominal plant's noiseless inner eye is -3.2 mV (model, trained "
+                              "codes of nominal_training), so no window can pass",
 }
 
 

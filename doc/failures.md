@@ -116,7 +116,7 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | With the CTLE raise made in coarse gain, the tt plant failed to train at +-200 ppm (cdr_tracked_ppm 0, against 800) | Before the clock recovery runs, a frequency offset drifts the phase across the eye, so coarse gain saw too few samples above its reference, climbed to VGA code 15 and raised the CTLE to code 3, which over-equalises at tt | The raise is judged at the end of adaptation, with the clock recovery locked |
 | The logic bench's negative_tap case failed: it expected a time-out and got DONE with h1 at code 0 | The case assumed that a plant whose h1 is negative at the pulse peak (CTLE code 7, h1 -5.4 mV there) has no h1 = h-1 phase near the eye, but h1 crosses zero early of the peak (interpolator code 11, h1 +0.25 mV, h-1 +0.01 mV), so a Mueller-Muller lock exists and the mended clock recovery reaches it | The case now checks what the design must do on that plant: h1 is negative at the peak, the unsigned h1 code holds at zero without wrapping, the interpolator ends within one code of the h1 = h-1 phase, and training reaches DONE |
 | The interpolator code spun through every code at ff and the PRBS check timed out | The front end's gain at ff is short of the target even at VGA code 15, so no +3 sample reached R0 and the detector saw nothing | Coarse gain lowers the reference one code a block while the VGA sits at code 15 and too few samples lie above it (at most 12 codes); ff then trains to DONE at code 24 |
-| With d pinned at 25 training stopped in stage 1 with cal_fail, and with h1 pinned at 16 the candidate trims took up to 7 codes of h1 | The calibration zeroed the trained d, h1 and error codes before the register overrides, so a pinned code reached the slicers under calibration | Calibration forces zero, d = h1 = e = 0 and its own cal_sel after the overrides, and the pinned values return when it ends. With h1 pinned at 16 the PRBS check still times out in stage 5 (not analysed), a listed miss of the bench |
+| With d pinned at 25 training stopped in stage 1 with cal_fail, and with h1 pinned at 16 the candidate trims took up to 7 codes of h1 | The calibration zeroed the trained d, h1 and error codes before the register overrides, so a pinned code reached the slicers under calibration | Calibration forces zero, d = h1 = e = 0 and its own cal_sel after the overrides, and the pinned values return when it ends. With h1 pinned at 16 the PRBS check still times out in stage 5, because that tap closes the nominal plant's eye (-3.2 mV noiseless), a listed miss of the bench |
 | At +200 ppm seeds that slipped through the whole UI reached DONE, and at 0 ppm stage 3 used up to 6 of its 7 blocks | Balanced early and late counts over a block also pass a slipping loop, and a failed block returned the loop to the acquisition gains | The block must also hold the interpolator within two codes of the integral's prediction at every cycle; the tracking gains stay once a block balances; the tracking integral can pull 0.25 code a cycle; the time-out is 4,000 cycles |
 | PRBS_WINDOW written below the word count mid-window gave TIMEOUT, and ERROR_TARGET of 64 to 127 drove the VGA to code 0 | End tests compared counters with live registers by equality, and the 7-bit signed error DAC read those targets as negative | End tests compare with at least, and each field is clamped to the range that the register guide states |
 | The beyond-reach case passed with PRBS_ERRORS at 0 | No window completed, so the count was never loaded | A stage-5 time-out loads all ones |
