@@ -158,13 +158,14 @@ wire-loads: $(PACKAGES) netlists channels wire-netlists
 	$(WIRES_RUN) || [ $$? = 1 ]
 	$(PYTHON) scripts/wire_loads.py --one $(WIRES_ONE) --two $(WIRES_TWO) --two-command '$(WIRES_RUN)' --out doc/wire_loads.md
 
-# Pictures of the CTLE and candidate slicer drawings for the documents (xschem on a virtual display)
-SCHEMATIC_PNGS := doc/ctle_schematic.png doc/slicer_candidate_schematic.png
+# Pictures of the CTLE and slicer drawings for the documents (xschem on a virtual display)
+SCHEMATIC_PNGS := doc/ctle_schematic.png doc/slicer_candidate_schematic.png doc/slicer_schematic.png
 .PHONY: schematic-pngs
 schematic-pngs: $(SCHEMATIC_PNGS)
 
 doc/ctle_schematic.png: GEOMETRY := 2400x760
 doc/slicer_candidate_schematic.png: GEOMETRY := 1700x990
+doc/slicer_schematic.png: GEOMETRY := 2600x720
 doc/%_schematic.png: cells/%.sch xschem/xschemrc $(wildcard xschem/symbols/*.sym)
 	@mkdir -p $(HOME)/.xschem
 	xvfb-run -a -s '-screen 0 3000x1400x24' xschem -q --rcfile xschem/xschemrc \

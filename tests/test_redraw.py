@@ -11,7 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "redraw"
-CELLS = ["term", "ctle", "vga", "bias", "ckin", "th", "slicer_candidate"]
+CELLS = ["term", "ctle", "vga", "bias", "ckin", "th", "slicer_candidate", "slicer", "pi"]
 
 
 def xschem_command(cell, folder):
