@@ -39,8 +39,9 @@ Findings of the first review
      - Error slicer on the held node at ckd; VGA output at mid-supply; T/H time constant at most 8 ps at ss
      - ``make review-held_skew``: -1.86 ps (-0.030 UI) at tt, -1.38 ps at ss and -2.37 ps at ff, against
        0.05 UI (3.1 ps). T/H time constant 3.06 ps at tt, 5.18 ps at ss and 1.92 ps at ff
-       (``benches/slicer_th.sp``). Trained code against the centre of the transistor eye at ss: 2.51 codes late
-       (eye bench), against one code; held in ``signoff/pending`` as ``review-trained-code``.
+       (``benches/slicer_th.sp``). Trained code against the centre of the transistor eye at ss: 0.21 codes
+       (eye bench, CI run of 1547b6a), against one code; it was 2.51 codes late before the block runs' cursor
+       correction.
    * - 3
      - The hold window is fixed while ckd and the candidates slow down at ss
      - serious
@@ -99,8 +100,8 @@ Findings of the first review
      - Eye bench as an interpolator-code scan; lane run with a tail
      - The lane runs 1.6 ns past the last compared symbol and prints symbols_compared (127 at every corner).
        Eye bench at ss with the trained codes, five codes from the trained one -12 to +8, the candidates'
-       thresholds with the trained h1: 61.2 mV high at the trained code and 0.447 UI wide (open from
-       -17.2 to +10.7 ps). The measurement has known-eye tests (``tests/test_eye.py``).
+       thresholds with the trained h1: 69.9 mV high at the trained code and 0.506 UI wide (open from -16.2 to
+       +15.4 ps, CI run of 1547b6a). The measurement has known-eye tests (``tests/test_eye.py``).
    * - 10
      - a(k) captured on a ck edge misses its valid window at ss or ff
      - moderate
@@ -113,8 +114,8 @@ Findings of the first review
      - A 0.25 UI noiseless eye leaves nothing for 0.15 UI of SER margin plus interpolator dither
      - moderate
      - Budget at least 0.4 UI of noiseless width
-     - Model bench (model.ser, worst SER within 0.15 UI of the trained phase): 1.5e-7 at tt, 4.8e-4 at ss and
-       3.5e-7 at ff (whole sign-off run of 2026-12-21), so the row is missed at ss (``doc/attempts/model_ser.md``). Bathtub at ss in
+     - Model bench (model.ser, worst SER within 0.15 UI of the trained phase): 2.4e-9 at tt, 3.7e-5 at ss and
+       5.3e-11 at ff (CI run of 1547b6a), so the row is missed at ss (``doc/attempts/model_ser.md``). Bathtub at ss in
        ``doc/model_bathtub_ss.png`` (``make model-plots``, from the recorded model bench at ss), with the noise
        and jitter it assumes in its title.
 
@@ -204,8 +205,8 @@ Third round: training and corner closure
      - CDR acquisition never ends under a frequency offset
      - serious
      - End on balanced early and late counts over 256 updates; 2,000 cycles stays the time-out
-     - Logic bench, cases ``ppm_positive`` and ``ppm_negative``: DONE at 5,704 and 6,186 cycles. Model bench:
-       the training reaches DONE at +-200, +-400 and +-800 ppm at tt (model.cdr_tracked_ppm 800).
+     - Logic bench, cases ``ppm_positive`` and ``ppm_negative`` over seeds 1 to 8 each: 15 of 16 reach DONE
+       (finding 24). Model bench: model.cdr_tracked_ppm 800 at tt and ss and 400 at ff (CI run of 1547b6a).
    * - 14
      - A channel beyond reach finishes with an error count, not a flagged time-out
      - serious
