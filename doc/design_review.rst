@@ -387,12 +387,13 @@ second host and from reading the benches.
      - serious
      - Equalise the outputs during precharge and precharge the summing nodes harder, with the q stage loading
        both outputs alike
-     - Built in the slicer cell: a 2-fin equaliser on ck, 4-fin summing-node precharge and 1-fin gate
-       capacitors that match the q drivers' load. ``benches/slicer_memory.sp`` (three lows, then three highs,
-       then the threshold bisected; ``python3 scripts/run_deck.py benches/slicer_memory.sp --corner ss``, and a
-       copy on ``build/wires2/slicer.spice`` for 2x): -0.15 mV at ss at 1x and 2x and +0.16 mV at tt, against
-       -0.73, +1.71 and -0.59 mV before. The 2x sign-off run at ss is recorded in ``doc/wire_loads.md``
-       (``report-wire-loads`` while it is not).
+     - Not installed. ``benches/slicer_memory.sp`` (three lows, then three highs, then the threshold
+       bisected; ``python3 scripts/run_deck.py benches/slicer_memory.sp --corner ss``, and a copy on
+       ``build/wires2/slicer.spice`` for 2x) gives -0.73 mV at ss at 1x, +1.71 mV at 2x and -0.59 mV at tt on the
+       cell in use. A cell with a 2-fin equaliser on ck, 4-fin summing-node precharge and 1-fin gate capacitors
+       that match the q drivers' load gives -0.15, -0.15 and +0.16 mV, but with it the block runs' regeneration
+       run, which decides 0.03 mV above the DC threshold after three lows, never resolves at tt and ss, so it is
+       kept as ``doc/attempts/slicer_memory.patch``. Held in ``signoff/pending`` as ``report-wire-loads``.
    * - 32
      - The model's cursors are not the lane's: at ss the lane's h1 is about -1 mV and its h2 a third of the
        model's
