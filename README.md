@@ -70,38 +70,38 @@ it in Icarus, and hand the codes it ends with to the transistor runs. No code is
 
 ## Results
 
-Each figure names its run in the last column. "CI of 65c9e9c" is the whole `signoff run signoff/rx.toml` of
-2026-12-21 in CI on revision 65c9e9c (`build/signoff/rx/spec/values.csv`). "Benches of 4184771" are the lane
-bench (`python3 -m ourea.bench lane --corner C`) and the recorded model bench (`make model-record CORNER=C`) run
-at tt, ss and ff on revision 4184771, after the model's corrections, the candidate slicer's matched reference
-gain, the block runs' cursor correction and the training logic's mends. Schematic figures are ngspice runs of the leaf cells netlisted from xschem with a 0.15 fF wire load on
-every net, with the ASAP7 BSIM-CMG models. Model figures come from the statistical eye built from that corner's
-block runs. No layout exists, so nothing is extracted.
+Every figure below comes from the whole `signoff run signoff/rx.toml` of 2026-12-21 by `bash .ci/run` on a clean
+clone of revision 1547b6a with an empty HOME (`build/signoff/rx/spec/values.csv` and the benches' logs), unless
+its row names another run. The revisions after it change the drawings of the slicer and the interpolator, whose
+netlists stay the same device for device (`tests/test_redraw.py`), and the documents. Schematic figures are ngspice
+runs of the leaf cells netlisted from xschem with a 0.15 fF wire load on every net, with the ASAP7 BSIM-CMG
+models. Model figures come from the statistical eye built from that corner's block runs. No layout exists, so
+nothing is extracted.
 
 | Figure | tt | ss | ff | Limit | Kind | Run |
 |---|---|---|---|---|---|---|
-| Symbol errors, 127-symbol PRBS7 through the 10 dB channel, trained codes | 0 | 0 | 0 | 0 | schematic | lane bench, benches of 4184771 |
-| Symbols compared | 127 | 127 | 127 | at least 127 | schematic | lane bench, benches of 4184771 |
-| Energy of the analog path with clock buffers | 0.173 pJ/bit | 0.133 pJ/bit | 0.238 pJ/bit | at most 0.6 at tt | schematic | lane bench, benches of 4184771 |
-| Inner eye at the candidates' inputs, lane held node | 76.9 mV | 73.8 mV | 63.7 mV | | schematic | lane bench, benches of 4184771 |
-| The same from the model, noiseless | 76.9 mV | 73.5 mV | 64.4 mV | | model | lane bench, benches of 4184771 |
-| Model against transistors on that eye | 0.005 % | 0.50 % | 1.16 % | at most 20 % | model and schematic | lane bench, benches of 4184771 |
-| Largest cursor of the lane's held samples less the model's, h(-1) to h(3) | 0.66 mV | 0.99 mV | 0.35 mV | at most 1 mV (the project's own) | model and schematic | lane bench, benches of 4184771 |
-| Worst inner eye at the trained code | | 58.0 mV | | at least 40 mV at ss | schematic | eye bench, five interpolator codes, CI of 65c9e9c |
-| Inner eye width | | 0.510 UI | | at least 0.25 UI at ss | schematic | eye bench, CI of 65c9e9c |
-| Trained code against the transistor eye's centre | | 2.51 codes late | | one code (design review) | schematic | eye bench, CI of 65c9e9c |
-| SER within 0.15 UI of the trained phase, 10 dB channel | 2.4e-9 | 3.7e-5 (not met, out of reach) | 5.3e-11 | at most 1e-6 | model | model bench, benches of 4184771 |
-| The same on the 13 dB channel (stretch) | 7.3e-3 | 0.020 | 0.13 | at most 1e-6 | model | model bench, benches of 4184771 |
-| Frequency offset tracked at both signs (stretch) | 800 ppm | 800 ppm | 400 ppm | at least 200 ppm | model, RTL on the plant | model bench, benches of 4184771 |
-| CTLE boost at 8 GHz over DC, code 5 | 9.94 dB | 9.89 dB | 8.31 dB | at least 6 dB | schematic | `benches/ctle.sp`, CI of 65c9e9c |
-| Largest interpolator step | 2.54 ps | 2.84 ps | 3.58 ps | at most 4 ps | schematic | `benches/pi.sp`, CI of 65c9e9c |
-| Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | schematic | `benches/pi.sp`, CI of 65c9e9c |
-| Slicer offset after trim, 20 seeds | 20.9 mV | 21.8 mV | 7.2 mV | at most 12 mV (not met) | schematic | `benches/slicer_trim.py`, CI of 65c9e9c |
-| Logic bench failures, cases, unknown bits after reset | 0, 22, 0 | | | 0, at least 8, 0 | RTL in Icarus on the plant's nominal equations | `python3 benches/logic/run.py` on revision 4184771 |
+| Symbol errors, 127-symbol PRBS7 through the 10 dB channel, trained codes | 0 | 0 | 0 | 0 | schematic | lane bench, CI of 1547b6a |
+| Symbols compared | 127 | 127 | 127 | at least 127 | schematic | lane bench, CI of 1547b6a |
+| Energy of the analog path with clock buffers | 0.173 pJ/bit | 0.133 pJ/bit | 0.238 pJ/bit | at most 0.6 at tt | schematic | lane bench, CI of 1547b6a |
+| Inner eye at the candidates' inputs, lane held node | 76.9 mV | 73.8 mV | 63.7 mV | | schematic | lane bench, CI of 1547b6a |
+| The same from the model, noiseless | 76.9 mV | 73.5 mV | 64.4 mV | | model | lane bench, CI of 1547b6a |
+| Model against transistors on that eye | 0.005 % | 0.50 % | 1.16 % | at most 20 % | model and schematic | lane bench, CI of 1547b6a |
+| Largest cursor of the lane's held samples less the model's, h(-1) to h(3) | 0.66 mV | 0.99 mV | 0.35 mV | at most 1 mV (the project's own) | model and schematic | lane bench, CI of 1547b6a |
+| Worst inner eye at the trained code | | 69.9 mV | | at least 40 mV at ss | schematic | eye bench, five interpolator codes, CI of 1547b6a |
+| Inner eye width | | 0.506 UI | | at least 0.25 UI at ss | schematic | eye bench, CI of 1547b6a |
+| Trained code against the transistor eye's centre | | 0.21 codes | | one code (design review) | schematic | eye bench, CI of 1547b6a |
+| SER within 0.15 UI of the trained phase, 10 dB channel | 2.4e-9 | 3.7e-5 (not met, out of reach) | 5.3e-11 | at most 1e-6 | model | model bench, CI of 1547b6a |
+| The same on the 13 dB channel (stretch) | 7.3e-3 | 0.020 | 0.13 | at most 1e-6 | model | model bench, CI of 1547b6a |
+| Frequency offset tracked at both signs (stretch) | 800 ppm | 800 ppm | 400 ppm | at least 200 ppm | model, RTL on the plant | model bench, CI of 1547b6a |
+| CTLE boost at 8 GHz over DC, code 5 | 9.94 dB | 9.89 dB | 8.31 dB | at least 6 dB | schematic | `benches/ctle.sp`, CI of 1547b6a |
+| Largest interpolator step | 2.54 ps | 2.84 ps | 3.58 ps | at most 4 ps | schematic | `benches/pi.sp`, CI of 1547b6a |
+| Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | schematic | `benches/pi.sp`, CI of 1547b6a |
+| Slicer offset after trim, 20 seeds | 20.9 mV | 21.8 mV | 7.2 mV | at most 12 mV (not met) | schematic | `benches/slicer_trim.py`, CI of 1547b6a |
+| Logic bench failures, cases, unknown bits after reset | 0, 22, 0 | | | 0, at least 8, 0 | RTL in Icarus on the plant's nominal equations | logic bench, CI of 1547b6a |
 | Logic bench seeds that reach DONE at +-200 ppm | 15 of 16 | | | (the project's own) | RTL in Icarus on the plant's nominal equations | the same run |
 | Channel loss at 8 GHz, SPICE model | 10.003 dB (13.006 dB for the 13 dB channel) | | | 10.0 +- 0.1 dB | | `tests/test_channel.py` |
 
-The codes that the RTL trained on each corner's plant, and that the lane ran with, were (benches of 4184771):
+The codes that the RTL trained on each corner's plant, and that the lane ran with, were (CI of 1547b6a):
 
 | Corner | ctle | vga | vga_offset | d | h1 | error | pi |
 |---|---|---|---|---|---|---|---|
@@ -133,7 +133,7 @@ and the candidate regenerates sooner with a trim that draws current from one sum
 (`doc/failures.md`).
 
 The 2 GHz bus changes 13.7 to 77.6 ps after an edge of the 1 GHz logic clock at tt, 18.7 to 457.7 ps at ss and
-10.8 to 449.4 ps at ff (lane bench, benches of 4184771), so at ss and ff a bus bit can change 42 to 51 ps before a capture edge.
+10.8 to 449.4 ps at ff (lane bench, CI of 1547b6a), so at ss and ff a bus bit can change 42 to 51 ps before a capture edge.
 
 The logic bench lists two misses that do not count as failures, each with its reason in `signoff/pending`: the
 case `calibration_pinned_tap` (h1 pinned at 16 times out in stage 5) and seed 4 at +200 ppm.
@@ -175,6 +175,7 @@ These runs are longer than CI allows, or record a figure for the documents. Each
 | `make rtl-check` | Yosys (read_slang) synthesis of the RTL, failing on a latch, an initial value or a delay |
 | `make wire-loads WIRES_ONE=FOLDER` | The specification rows on netlists with twice the wire load on every net (`signoff run signoff/rx.toml -D netlists=build/wires2`), then `doc/wire_loads.md` beside the whole 1x run in FOLDER |
 | `python3 scripts/run_deck.py benches/pi_code_step.sp --corner ss --dir build/pi_step/ss` | The clock path stepped through every interpolator code, counting clock edges (about 7 minutes a corner; fails today, see `case-pi-code-glitch`) |
+| `python3 scripts/run_deck.py benches/slicer_memory.sp --corner ss --dir build/slicer_memory/ss` | The region slicer's threshold after three low and after three high decisions, and their difference (memory_mv) |
 | `make schematic-pngs` | Pictures of the CTLE, slicer and candidate slicer drawings in `doc/` (needs `xvfb-run` and `xauth`) |
 
 ## Sign-off
@@ -190,24 +191,21 @@ The configuration plants three faults, each of which its row must catch: `tests/
 wires the switches of the largest CTLE capacitor to the wrong code bit (ctle_boost),
 `tests/faults/logic_detector_sign.patch` swaps the sign of the Mueller-Muller detector (logic_failures), and
 `tests/faults/vga_tail_mirror_ratio.patch` makes the VGA tail mirror's diode ten times too wide (model_ser). The
-first two are caught. The third raised model.ser to 1.0e-5 at tt, 1.8e-4 at ff and 0.017 at ss in the CI run of
-65c9e9c, before the model's corrections, but signoff cannot count it as caught while model_ser fails without it
-(now at ss), so it stands in `signoff/pending`.
+first two are caught. In the CI run of 1547b6a the third raises model.ser to 7.4e-3 at tt, 5.8e-3 at ss and
+8.4e-6 at ff, over the limit at the two corners where the row is met without it, but signoff cannot count it as
+caught while model_ser fails at ss without it, so it stands in `signoff/pending`.
 
-The last CI run, on a clean clone of revision 65c9e9c with an empty HOME, took 3424 s (57 minutes) of wall
-time, against an aim of 30 minutes. Its spec stage (2559 s) gave every figure of the results table and ended
-OPEN, with every miss in `signoff/pending`. Its faults stage (735 s) ended in ERROR, because the CTLE and VGA
-fault patches still carried the context of the drawings before the redraw and did not apply, so that run ended
-SIGNOFF FAIL. The patches are made again against the redrawn cells in the next revision, and the CTLE fault
-then gives 4.88 dB of boost at ff on a patched copy (schematic, `signoff sim signoff/rx.toml ctle --corner ff`),
-under the 6 dB limit; no CI run has been made since. Each of
-the lane, model and eye benches makes its own block runs at its corner (about 6 CPU minutes at tt), the three
-lanes take about 15 CPU minutes each, the eye bench's five front-end runs about 11 each, and each fault runs its
-row's bench at every corner again.
+The last CI run, `bash .ci/run` on a clean clone of revision 1547b6a with an empty HOME on 2026-12-21, ended
+`SIGNOFF OPEN` with exit 0: 364 tests passed, the spec stage took 1157 s and the faults stage 782 s, and every
+miss stands in `signoff/pending`. It took 1996 s (33 minutes) of wall time on eight cores and 10177 CPU seconds
+(170 CPU minutes), which `.ci/run` prints as it ends; on two cores that is about 85 minutes of wall time, inside
+CI's 120. Each of the lane, model and eye benches makes its own block runs at its corner (about 9 CPU minutes,
+the clocked front-end run included), a lane takes about 19 CPU minutes with its block runs, the eye bench's five
+front-end runs about 5 each, and each fault runs its row's bench at every corner again.
 
 The doubled wire-load run (`make wire-loads`) does not fit CI's time and is not part of it. Its one run so far,
-on 2026-12-21 on the cells of this revision, took 3770 s of wall time with four benches at once and stopped at ss
-in the slicer block runs (`signoff/pending`, `report-wire-loads`).
+on 2026-12-21 on the cells of revision 65c9e9c, took 3770 s of wall time with four benches at once and stopped at
+ss in the slicer block runs (`signoff/pending`, `report-wire-loads`). It has not been run on the present cells.
 
 ## Documents
 
@@ -218,7 +216,7 @@ in the slicer block runs (`signoff/pending`, `report-wire-loads`).
 | `doc/registers.md` | The logic's register map and training sequence |
 | `doc/crossed_corners.md` | Every block's shortest bench at the crossed corners |
 | `doc/lane_run_time.md` | The lane's simulator settings, with the runs that chose them |
-| `doc/attempts/` | The recorded attempts on the missed rows (slicer offset, model SER) |
+| `doc/attempts/` | The recorded attempts on the missed rows (slicer offset, model SER) and the slicer memory mend that is not installed |
 | `doc/channel_loss.png` | Loss of the 10 dB and 13 dB channels (generated by `python3 -m ourea.channel --plot`) |
 | `doc/model_bathtub_ss.png`, `doc/model_eye_ss.png` | Model bathtub and eye at ss (generated by `make model-plots`) |
 | `doc/training_trace.png` | Codes against cycles of one training (generated by `make training-trace`) |
