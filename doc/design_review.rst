@@ -392,8 +392,11 @@ second host and from reading the benches.
        ``build/wires2/slicer.spice`` for 2x) gives -0.73 mV at ss at 1x, +1.71 mV at 2x and -0.59 mV at tt on the
        cell in use. A cell with a 2-fin equaliser on ck, 4-fin summing-node precharge and 1-fin gate capacitors
        that match the q drivers' load gives -0.15, -0.15 and +0.16 mV, but with it the block runs' regeneration
-       run, which decides 0.03 mV above the DC threshold after three lows, never resolves at tt and ss, so it is
-       kept as ``doc/attempts/slicer_memory.patch``. Held in ``signoff/pending`` as ``report-wire-loads``.
+       run, which decides 0.03 mV above the DC threshold after three lows, never resolves at tt and ss. With that
+       run's threshold taken after its own history, the lane decides every symbol at every corner, but
+       cursor_error_mv at ss is 1.03 mV, over the project's 1 mV, so both are kept as
+       ``doc/attempts/slicer_memory.patch`` (``python3 -m ourea.bench lane`` at each corner on a copy with the
+       patch). Held in ``signoff/pending`` as ``report-wire-loads``.
    * - 32
      - The model's cursors are not the lane's: at ss the lane's h1 is about -1 mV and its h2 a third of the
        model's
