@@ -195,11 +195,13 @@ first two are caught. In the CI run of 1547b6a the third raises model.ser to 7.4
 8.4e-6 at ff, over the limit at the two corners where the row is met without it, but signoff cannot count it as
 caught while model_ser fails at ss without it, so it stands in `signoff/pending`.
 
-The last CI run, `bash .ci/run` on a clean clone of revision 1547b6a with an empty HOME on 2026-12-21, ended
+The CI run of revision 1547b6a, `bash .ci/run` on a clean clone with an empty HOME on 2026-12-21, ended
 `SIGNOFF OPEN` with exit 0: 364 tests passed, the spec stage took 1157 s and the faults stage 782 s, and every
 miss stands in `signoff/pending`. It took 1996 s (33 minutes) of wall time on eight cores and 10177 CPU seconds
 (170 CPU minutes), which `.ci/run` prints as it ends; on two cores that is about 85 minutes of wall time, inside
-CI's 120. Each of the lane, model and eye benches makes its own block runs at its corner (about 9 CPU minutes,
+CI's 120. The same run on revision 3dfb8d8 (the redrawn slicer and interpolator, same netlists) gave the same
+figures to the last digit, with 367 tests passed, in 2652 s of wall time and 11303 CPU seconds (188 CPU
+minutes), while other simulations shared the machine. Each of the lane, model and eye benches makes its own block runs at its corner (about 9 CPU minutes,
 the clocked front-end run included), a lane takes about 19 CPU minutes with its block runs, the eye bench's five
 front-end runs about 5 each, and each fault runs its row's bench at every corner again.
 
