@@ -205,9 +205,11 @@ minutes), while other simulations shared the machine. Each of the lane, model an
 the clocked front-end run included), a lane takes about 19 CPU minutes with its block runs, the eye bench's five
 front-end runs about 5 each, and each fault runs its row's bench at every corner again.
 
-The doubled wire-load run (`make wire-loads`) does not fit CI's time and is not part of it. Its one run so far,
-on 2026-12-21 on the cells of revision 65c9e9c, took 3770 s of wall time with four benches at once and stopped at
-ss in the slicer block runs (`signoff/pending`, `report-wire-loads`). It has not been run on the present cells.
+The doubled wire-load run (`make wire-loads`) does not fit CI's time and is not part of it. Its last run, on
+2026-12-22 on revision 0c68889 (the cells of the CI run of 3dfb8d8), took 1074 s of wall time and 95 CPU minutes
+and stopped at ss in the block runs, because the region slicer remembers its last decisions at 2x.
+`doc/wire_loads.md` puts its figures beside those of the CI run, and `signoff/pending` (`report-wire-loads`) gives
+the rows it misses.
 
 ## Documents
 

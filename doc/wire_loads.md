@@ -29,8 +29,8 @@ not touched.
 
 | Wire load | Command | Folder | Verdict |
 |---|---|---|---|
-| 1x | `signoff run signoff/rx.toml (by bash .ci/run on a clean clone of 65c9e9c, 2026-12-21)` | build/signoff/rx | FAIL |
-| 2x | `signoff run signoff/rx.toml -D netlists=build/wires2 --only spec -j 4 --out build/signoff/wires2` | build/signoff/wires2 | FAIL |
+| 1x | `signoff run signoff/rx.toml (by bash .ci/run on a clean clone of 3dfb8d8, 2026-12-21)` | build/signoff/rx | OPEN |
+| 2x | `signoff run signoff/rx.toml -D netlists=build/wires2 --only spec --out build/signoff/wires2 (make wire-loads on 0c68889, 2026-12-22, 1074 s of wall time)` | build/signoff/wires2 | FAIL |
 
 Every figure comes from the schematic netlists with wire loads, or from the model and the RTL where the
 Source column says so. A margin is the distance to the limit in the row's unit, and a negative margin
@@ -41,6 +41,8 @@ means that the row is missed. The log path is the same under each run's folder.
 Rows that change between met and missed:
 
 - slicer_offset at ff is met at 1x and missed at 2x
+- model_ser at tt is met at 1x and missed at 2x
+- model_ser at ff is met at 1x and missed at 2x
 
 | Row | Limit | Corner | Figure at 1x | Margin at 1x | Figure at 2x | Margin at 2x | Source | Log in each run |
 |---|---|---|---|---|---|---|---|---|
@@ -51,12 +53,12 @@ Rows that change between met and missed:
 | prbs_symbols | at least 127 | tt | 127 | 0 | 127 (log) | 0 | schematic | spec/lane/tt/command.log |
 | prbs_symbols | at least 127 | ss | 127 | 0 | none | none | schematic | spec/lane/ss/command.log |
 | prbs_symbols | at least 127 | ff | 127 | 0 | 127 (log) | 0 | schematic | spec/lane/ff/command.log |
-| inner_eye_height | at least 40 mV | ss | 57.97 | 17.97 | none | none | schematic | spec/eye/ss/command.log |
-| inner_eye_width | at least 0.25 UI | ss | 0.5095 | 0.2595 | none | none | schematic | spec/eye/ss/command.log |
-| energy | at most 0.6 pJ/bit | tt | 0.173 | 0.427 | 0.1791 | 0.4209 | schematic | spec/lane/tt/command.log |
-| model_agreement | at most 20 % | tt | 8.641 | 11.36 | 3.406 (log) | 16.59 | schematic and model | spec/lane/tt/command.log |
-| model_agreement | at most 20 % | ss | 2.12 | 17.88 | none | none | schematic and model | spec/lane/ss/command.log |
-| model_agreement | at most 20 % | ff | 4.754 | 15.25 | 3.561 (log) | 16.44 | schematic and model | spec/lane/ff/command.log |
+| inner_eye_height | at least 40 mV | ss | 69.93 | 29.93 | none | none | schematic | spec/eye/ss/command.log |
+| inner_eye_width | at least 0.25 UI | ss | 0.5056 | 0.2556 | none | none | schematic | spec/eye/ss/command.log |
+| energy | at most 0.6 pJ/bit | tt | 0.1728 | 0.4272 | 0.179 | 0.421 | schematic | spec/lane/tt/command.log |
+| model_agreement | at most 20 % | tt | 0.00469 | 20 | 0.9045 (log) | 19.1 | schematic and model | spec/lane/tt/command.log |
+| model_agreement | at most 20 % | ss | 0.5003 | 19.5 | none | none | schematic and model | spec/lane/ss/command.log |
+| model_agreement | at most 20 % | ff | 1.158 | 18.84 | 0.5431 (log) | 19.46 | schematic and model | spec/lane/ff/command.log |
 | ctle_boost | at least 6 dB | tt | 9.941 | 3.941 | 9.924 | 3.924 | schematic | spec/ctle/tt/run.log |
 | ctle_boost | at least 6 dB | ss | 9.886 | 3.886 | 9.864 | 3.864 | schematic | spec/ctle/ss/run.log |
 | ctle_boost | at least 6 dB | ff | 8.313 | 2.313 | 8.303 | 2.303 | schematic | spec/ctle/ff/run.log |
@@ -75,17 +77,17 @@ Rows that change between met and missed:
 | pi_codes | at least 64 | tt | 64 | 0 | 64 | 0 | schematic | spec/pi/tt/run.log |
 | pi_codes | at least 64 | ss | 64 | 0 | 64 | 0 | schematic | spec/pi/ss/run.log |
 | pi_codes | at least 64 | ff | 64 | 0 | 64 | 0 | schematic | spec/pi/ff/run.log |
-| model_ser | at most 1e-06 | tt | 1.467e-07 | 8.533e-07 | 1.782e-12 (log) | 1e-06 | model | spec/model/tt/command.log |
-| model_ser | at most 1e-06 | ss | 0.0004805 | -0.0004795 | none | none | model | spec/model/ss/command.log |
-| model_ser | at most 1e-06 | ff | 3.473e-07 | 6.527e-07 | 4.784e-10 (log) | 9.995e-07 | model | spec/model/ff/command.log |
-| model_ser_13db (stretch) | at most 1e-06 | tt | 0.07813 | -0.07813 | 0.08489 (log) | -0.08489 | model | spec/model/tt/command.log |
-| model_ser_13db (stretch) | at most 1e-06 | ss | 0.07933 | -0.07933 | none | none | model | spec/model/ss/command.log |
-| model_ser_13db (stretch) | at most 1e-06 | ff | 0.1705 | -0.1705 | 0.171 (log) | -0.171 | model | spec/model/ff/command.log |
-| model_cdr_ppm (stretch) | at least 200 ppm | tt | 400 | 200 | 800 (log) | 600 | model | spec/model/tt/command.log |
-| model_cdr_ppm (stretch) | at least 200 ppm | ss | 0 | -200 | none | none | model | spec/model/ss/command.log |
-| model_cdr_ppm (stretch) | at least 200 ppm | ff | 800 | 600 | 800 (log) | 600 | model | spec/model/ff/command.log |
+| model_ser | at most 1e-06 | tt | 2.364e-09 | 9.976e-07 | 1.425e-06 (log) | -4.252e-07 | model | spec/model/tt/command.log |
+| model_ser | at most 1e-06 | ss | 3.677e-05 | -3.577e-05 | none | none | model | spec/model/ss/command.log |
+| model_ser | at most 1e-06 | ff | 5.322e-11 | 9.999e-07 | 5.677e-06 (log) | -4.677e-06 | model | spec/model/ff/command.log |
+| model_ser_13db (stretch) | at most 1e-06 | tt | 0.007253 | -0.007252 | 0.03449 (log) | -0.03449 | model | spec/model/tt/command.log |
+| model_ser_13db (stretch) | at most 1e-06 | ss | 0.01955 | -0.01955 | none | none | model | spec/model/ss/command.log |
+| model_ser_13db (stretch) | at most 1e-06 | ff | 0.1335 | -0.1335 | 0.1433 (log) | -0.1433 | model | spec/model/ff/command.log |
+| model_cdr_ppm (stretch) | at least 200 ppm | tt | 800 | 600 | 800 (log) | 600 | model | spec/model/tt/command.log |
+| model_cdr_ppm (stretch) | at least 200 ppm | ss | 800 | 600 | none | none | model | spec/model/ss/command.log |
+| model_cdr_ppm (stretch) | at least 200 ppm | ff | 400 | 200 | 400 (log) | 200 | model | spec/model/ff/command.log |
 | logic_failures | at most 0 | tt | 0 | 0 | 0 | 0 | RTL | spec/logic/tt/command.log |
-| logic_cases | at least 8 | tt | 18 | 10 | 18 | 10 | RTL | spec/logic/tt/command.log |
+| logic_cases | at least 8 | tt | 22 | 14 | 22 | 14 | RTL | spec/logic/tt/command.log |
 | logic_reset | at most 0 | tt | 0 | 0 | 0 | 0 | RTL | spec/logic/tt/command.log |
 
 A figure marked (log) was printed by its bench but left out of the run's values.csv, because another
@@ -110,9 +112,9 @@ loop absorbed the extra load.
 
 | Corner | Wire load | ctle | vga | vga_offset | zero | d | h1 | error | pi | Codes file |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1x | 2 | 13 | 0 | 0 | 27 | 0 | 35 | 12 | build/signoff/rx/spec/lane/tt/train/codes.toml |
-| tt | 2x | 2 | 15 | 1 | 0 | 28 | 0 | 36 | 11 | build/signoff/wires2/spec/lane/tt/train/codes.toml |
-| ss | 1x | 2 | 11 | 1 | 0 | 29 | 2 | 35 | 6 | build/signoff/rx/spec/lane/ss/train/codes.toml |
+| tt | 1x | 2 | 10 | 0 | 0 | 26 | 0 | 34 | 12 | build/signoff/rx/spec/lane/tt/train/codes.toml |
+| tt | 2x | 2 | 10 | 1 | 0 | 27 | 1 | 34 | 9 | build/signoff/wires2/spec/lane/tt/train/codes.toml |
+| ss | 1x | 2 | 11 | 0 | 0 | 29 | 2 | 36 | 4 | build/signoff/rx/spec/lane/ss/train/codes.toml |
 | ss | 2x | none | none | none | none | none | none | none | none | none |
-| ff | 1x | 3 | 15 | -1 | 0 | 23 | 0 | 28 | 21 | build/signoff/rx/spec/lane/ff/train/codes.toml |
-| ff | 2x | 3 | 15 | -1 | 0 | 23 | 1 | 29 | 21 | build/signoff/wires2/spec/lane/ff/train/codes.toml |
+| ff | 1x | 3 | 15 | -1 | 0 | 23 | 1 | 29 | 22 | build/signoff/rx/spec/lane/ff/train/codes.toml |
+| ff | 2x | 3 | 15 | -1 | 0 | 23 | 1 | 30 | 22 | build/signoff/wires2/spec/lane/ff/train/codes.toml |
