@@ -822,10 +822,9 @@ def timing_figures(tables, vdd):
 
 # All runs at one corner
 
-def measure(folder, header, cells, codes=None, corner=None, workers=3, log=print, other_ctle=(), clocked=True):
+def measure(folder, header, cells, codes=None, corner=None, workers=3, log=print, other_ctle=()):
     """Every block run at one corner, and the plant parameters they give for the 10 dB channel, with the pulse
-    at each CTLE code of other_ctle as well, and the cursor corrections of a clocked front-end run unless clocked
-    is False."""
+    at each CTLE code of other_ctle as well, and the cursor corrections of a clocked front-end run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     codes = codes or plant.Codes()
@@ -864,22 +863,21 @@ def measure(folder, header, cells, codes=None, corner=None, workers=3, log=print
         parameters.check()
 
     # Correct the pulse's cursors by a run with both phases clocked
-    if clocked:
-        log(f"blocks: clocked front end, both phases, {CLOCKED_SYMBOLS} symbols", flush=True)
-        found = clocked_run(folder / "clocked", header, cells, parameters)
-        difference = found["difference"]
-        run = found["codes"]
-        gain = parameters.vga_gain[run.vga]
-        parameters.cursor_correction_mv = {str(n): round(value / gain, 4) for n, value in difference.values.items()}
-        parameters.notes["cursors"] = (
-            "corrections " + ", ".join(f"h({n}) {value:+.2f}" for n, value in difference.values.items())
-            + f" mV at VGA code {run.vga}, kept divided by its gain {gain:.3f}: the held samples of both phases on their "
-            f"real clocks with every slicer firing ({difference.count} samples of PRBS7 through the 10 dB channel at "
-            f"interpolator code {run.pi}, d {run.d}), fitted on a(k+1) to a(k-3) less the pulse's samples at the same "
-            f"codes, {difference.residual_rms:.2f} mV rms left")
-        parameters.notes["cpu_seconds"] = f"{cpu + found['cpu_seconds']:.0f}"
-        parameters.check()
-        log("blocks: " + parameters.notes["cursors"], flush=True)
+    log(f"blocks: clocked front end, both phases, {CLOCKED_SYMBOLS} symbols", flush=True)
+    found = clocked_run(folder / "clocked", header, cells, parameters)
+    difference = found["difference"]
+    run = found["codes"]
+    gain = parameters.vga_gain[run.vga]
+    parameters.cursor_correction_mv = {str(n): round(value / gain, 4) for n, value in difference.values.items()}
+    parameters.notes["cursors"] = (
+        "corrections " + ", ".join(f"h({n}) {value:+.2f}" for n, value in difference.values.items())
+        + f" mV at VGA code {run.vga}, kept divided by its gain {gain:.3f}: the held samples of both phases on their "
+        f"real clocks with every slicer firing ({difference.count} samples of PRBS7 through the 10 dB channel at "
+        f"interpolator code {run.pi}, d {run.d}), fitted on a(k+1) to a(k-3) less the pulse's samples at the same "
+        f"codes, {difference.residual_rms:.2f} mV rms left")
+    parameters.notes["cpu_seconds"] = f"{cpu + found['cpu_seconds']:.0f}"
+    parameters.check()
+    log("blocks: " + parameters.notes["cursors"], flush=True)
     return parameters
 
 
@@ -902,7 +900,7 @@ def trained_guess(parameters, error_target):
 
 def clocked_run(folder, header, cells, parameters):
     """The pad to both phases' held nodes on their real clocks, every slicer firing, a short PRBS7 through the
-    10 dB channel, at the interpolator code of the Mueller-Muller lock on the pulse.
+    10 dB channel, at the codes of trained_guess.
 
     Returns the cursors of the held samples less the pulse's own samples at the same codes, which the pulse run
     misses because it holds one T/H in track with the slicers idle.

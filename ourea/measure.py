@@ -342,6 +342,11 @@ def change_window(times, edges, half_period):
     return float(delay.min()), float(delay.max())
 
 
+def _symbol_matrix(sent, index, taps):
+    """Columns a(k - n) for each tap n at pattern positions index, and a constant."""
+    return np.stack([sent[(index - n) % len(sent)] for n in taps] + [np.ones(len(index))], axis=1)
+
+
 def fit_cursors(values, sent, pre=1, post=3, minimum=32):
     """Fit held samples on a(k + pre) to a(k - post) of the cyclic pattern sent and a constant.
 
@@ -369,8 +374,7 @@ def fit_cursors(values, sent, pre=1, post=3, minimum=32):
     offset = int(np.argmax(score))
 
     # Least squares on the neighbouring symbols
-    columns = [sent[(steps + offset - n) % len(sent)] for n in taps] + [np.ones(len(values))]
-    matrix = np.stack(columns, axis=1)
+    matrix = _symbol_matrix(sent, steps + offset, taps)
     solution, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
     if rank < matrix.shape[1]:
         raise ValueError(f"the pattern under {len(values)} samples does not separate {len(taps)} cursors")
@@ -393,10 +397,9 @@ def cursor_difference(values, reference, sent, pre=1, post=3, minimum=32):
         raise ValueError(f"the reference must hold one finite sample for each of the {len(sent)} pattern symbols")
     own = fit_cursors(values, sent, pre, post, minimum)
     index = np.arange(len(values)) + own.offset
-    levels = np.asarray(sent, dtype=float)
     difference = np.asarray(values, dtype=float) - reference[index % len(sent)]
-    taps = list(range(-pre, post + 1))
-    matrix = np.stack([levels[(index - n) % len(sent)] for n in taps] + [np.ones(len(values))], axis=1)
+    taps = list(own.values)
+    matrix = _symbol_matrix(np.asarray(sent, dtype=float), index, taps)
     solution = np.linalg.lstsq(matrix, difference, rcond=None)[0]
     residual = float(np.sqrt(np.mean((difference - matrix @ solution) ** 2)))
     return Cursors({n: float(value) for n, value in zip(taps, solution[:-1])}, float(solution[-1]), residual,
