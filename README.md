@@ -99,7 +99,7 @@ nothing is extracted.
 | Slicer offset after trim, 20 seeds | 20.9 mV | 21.8 mV | 7.2 mV | at most 12 mV (not met) | schematic | `benches/slicer_trim.py`, CI of 1547b6a |
 | Logic bench failures, cases, unknown bits after reset | 0, 22, 0 | | | 0, at least 8, 0 | RTL in Icarus on the plant's nominal equations | logic bench, CI of 1547b6a |
 | Logic bench seeds that reach DONE at +-200 ppm | 15 of 16 | | | (the project's own) | RTL in Icarus on the plant's nominal equations | the same run |
-| Channel loss at 8 GHz, SPICE model | 10.003 dB (13.006 dB for the 13 dB channel) | | | 10.0 +- 0.1 dB | | `tests/test_channel.py` |
+| Channel loss at 8 GHz, SPICE model | 10.003 dB (13.006 dB for the 13 dB channel) | | | 10.0 +- 0.1 dB | model (the channel's fitted SPICE netlist in ngspice) | `tests/test_channel.py`, CI of 1547b6a |
 
 The codes that the RTL trained on each corner's plant, and that the lane ran with, were (CI of 1547b6a):
 
@@ -110,11 +110,11 @@ The codes that the RTL trained on each corner's plant, and that the lane ran wit
 | ff | 3 | 15 | -1 | 23 | 1 | 29 | 22 |
 
 The CTLE resets to code 2, not 5, because code 5 over-equalises the 10 dB channel on transistors, and the
-unsigned h1 code then trained to zero against a tap of about -5 mV. At code 2 h1 trains to code 0 at tt and
-code 2 at ss.
+unsigned h1 code then trained to zero against a tap of about -5 mV (schematic block runs, attempt 1 of
+`doc/attempts/model_ser.md`). At code 2 h1 trains to code 0 at tt and code 2 at ss (CI of 1547b6a).
 At ff the CTLE's zero moves up with the smaller passives and the VGA runs out of gain, so the training raises the
-CTLE to code 3 (model.ser 5.3e-11 there, against 0.034 at code 2 in the CTLE scan of `doc/attempts/model_ser.md`,
-both from the model). At ss no CTLE code and no sampling phase meets model_ser (`doc/attempts/model_ser.md`): the
+CTLE to code 3 (model.ser 5.3e-11 there in the CI of 1547b6a, against 0.034 at code 2 in the CTLE scan of
+`doc/attempts/model_ser.md`, made before the model's corrections; both from the model). At ss no CTLE code and no sampling phase meets model_ser (`doc/attempts/model_ser.md`): the
 pre-cursor of the ss pulse grows as the phase moves late, beyond a one-tap DFE, so that row stands in
 `signoff/pending` as out of reach for this front end.
 
@@ -127,7 +127,8 @@ with one T/H held in track and the slicers idle, which misses the running lane's
 2.8 mV. The block runs now correct them by a short PRBS through the front end with both phases clocked
 (`doc/failures.md`). The lane's symbol counts and energy do not depend on either.
 
-The lane decides every symbol at tt, ss and ff. At ss it used to miss 12, because the candidates resolved after the
+The lane decides every symbol at tt, ss and ff. At ss it used to miss 12 (lane bench, schematic, before the
+mends of `doc/failures.md`), because the candidates resolved after the
 T/H had reconnected to the live node; the hold now ends on a later tap of the clock path, which slows with ckd,
 and the candidate regenerates sooner with a trim that draws current from one summing node only
 (`doc/failures.md`).
@@ -140,7 +141,7 @@ case `calibration_pinned_tap` (h1 pinned at 16 times out in stage 5) and seed 4 
 
 A lane run of 127 symbols is a short run: it shows those symbols decided, and proves no error rate. The model's
 SER is an estimate with the noise and jitter that the model bench prints on every run (at tt 2.36 mV rms at the
-slicer input and 0.0026 UI rms). The trained codes at each corner are printed by the lane bench. Rows not met
+slicer input and 0.0026 UI rms, from the schematic block runs of the CI of 1547b6a). The trained codes at each corner are printed by the lane bench. Rows not met
 stand in `signoff/pending` with their reason; the recorded attempts on missed rows are under `doc/attempts/`.
 
 The design review runs (`make review-NAME`) are recorded in `doc/design_review.rst`.
