@@ -202,7 +202,10 @@ miss stands in `signoff/pending`. It took 1996 s (33 minutes) of wall time on ei
 (170 CPU minutes), which `.ci/run` prints as it ends; on two cores that is about 85 minutes of wall time, inside
 CI's 120. The same run on revision 3dfb8d8 (the redrawn slicer and interpolator, same netlists) gave the same
 figures to the last digit, with 367 tests passed, in 2652 s of wall time and 11303 CPU seconds (188 CPU
-minutes), while other simulations shared the machine. Each of the lane, model and eye benches makes its own block runs at its corner (about 9 CPU minutes,
+minutes), while other simulations shared the machine. On revision 678e92e, with nothing else running, it again
+gave the same figures and ended `SIGNOFF OPEN` with exit 0 (spec 1419 s, faults 917 s), in 2398 s of wall time
+and 12277 CPU seconds (205 CPU minutes). That is over the budget of 200 CPU minutes, and `signoff/pending` holds
+it as `ci-cpu-budget`; on two cores it would take about 102 minutes of wall time. Each of the lane, model and eye benches makes its own block runs at its corner (about 9 CPU minutes,
 the clocked front-end run included), a lane takes about 19 CPU minutes with its block runs, the eye bench's five
 front-end runs about 5 each, and each fault runs its row's bench at every corner again.
 
