@@ -73,7 +73,8 @@ it in Icarus, and hand the codes it ends with to the transistor runs. No code is
 Every figure below comes from the whole `signoff run signoff/rx.toml` of 2026-12-21 by `bash .ci/run` on a clean
 clone of revision 1547b6a with an empty HOME (`build/signoff/rx/spec/values.csv` and the benches' logs), unless
 its row names another run. The revisions after it change the drawings of the slicer and the interpolator, whose
-netlists stay the same device for device (`tests/test_redraw.py`), and the documents. Schematic figures are ngspice
+netlists stay the same device for device (`tests/test_redraw.py`), the cursor fit's code without changing its
+results, and the documents; the CI run of 678e92e gave every figure again to the last digit. Schematic figures are ngspice
 runs of the leaf cells netlisted from xschem with a 0.15 fF wire load on every net, with the ASAP7 BSIM-CMG
 models. Model figures come from the statistical eye built from that corner's block runs. No layout exists, so
 nothing is extracted.
