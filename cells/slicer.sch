@@ -98,17 +98,17 @@ N -600 -1000 -200 -1000 {lab=vdd}
 N -200 -1000 200 -1000 {lab=vdd}
 N 200 -1000 600 -1000 {lab=vdd}
 C {lab_pin.sym} -680 -1000 0 0 {name=l23 lab=vdd}
-C {pfet.sym} -1060 -800 2 1 {name=Nprechargesump model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} -1060 -800 2 1 {name=Nprechargesump model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} -1080 -800 0 0 {name=l24 lab=ck}
 C {lab_pin.sym} -1040 -830 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} -1040 -800 0 1 {name=l26 lab=vdd}
-T {summing node precharge} -1035 -778 0 0 0.2 0.2 {}
+T {4 fins so the summing nodes recover fully by ck rise} -1035 -778 0 0 0.2 0.2 {}
 N -1040 -770 -1040 -720 {lab=sump}
-C {pfet.sym} 1060 -800 2 0 {name=Nprechargesumn model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 1060 -800 2 0 {name=Nprechargesumn model=pmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 1080 -800 0 1 {name=l27 lab=ck}
 C {lab_pin.sym} 1040 -830 0 0 {name=l28 lab=vdd}
 C {lab_pin.sym} 1040 -800 0 0 {name=l29 lab=vdd}
-T {summing node precharge} 1035 -778 0 1 0.2 0.2 {}
+T {matches Nprechargesump} 1035 -778 0 1 0.2 0.2 {}
 N 1040 -770 1040 -720 {lab=sumn}
 N -1040 -720 -600 -720 {lab=sump}
 N -600 -720 -200 -720 {lab=sump}
@@ -336,3 +336,23 @@ N 1600 -150 1600 -10 {lab=reset}
 N 1600 -10 40 -10 {lab=reset}
 N 40 -10 40 -100 {lab=reset}
 C {lab_wire.sym} 1860 -150 0 0 {name=l91 lab=reset}
+C {pfet.sym} 20 -800 2 0 {name=Nequalise model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 40 -800 0 1 {name=l92 lab=ck}
+C {lab_pin.sym} 0 -800 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 0 -830 0 0 {name=l94 lab=outp}
+C {lab_pin.sym} 0 -770 0 0 {name=l95 lab=outn}
+T {shorts the outputs in precharge, so the last decision leaves no split} 45 -778 0 0 0.2 0.2 {}
+C {pfet.sym} 400 -200 2 1 {name=Nmirrorn model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 420 -230 0 1 {name=l96 lab=qb}
+C {lab_pin.sym} 420 -200 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 420 -170 0 1 {name=l98 lab=qb}
+T {gate capacitor to qb, so outn sees the same load whatever q holds} 425 -178 0 0 0.2 0.2 {}
+N 40 -260 380 -260 {lab=outn}
+N 380 -260 380 -200 {lab=outn}
+C {pfet.sym} 1200 -200 2 0 {name=Nmirrorp model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1180 -230 0 0 {name=l99 lab=q}
+C {lab_pin.sym} 1180 -200 0 0 {name=l100 lab=vdd}
+C {lab_pin.sym} 1180 -170 0 0 {name=l101 lab=q}
+T {matches Nmirrorn on outp} 1175 -178 0 1 0.2 0.2 {}
+N 1560 -260 1220 -260 {lab=outp}
+N 1220 -260 1220 -200 {lab=outp}

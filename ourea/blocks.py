@@ -1,5 +1,6 @@
 """Block runs for the model"""
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -31,7 +32,7 @@ SINE_VOLTS = 0.4
 
 # Clocked front-end run: both phases on their real clocks, a short PRBS7
 CLOCKED_SETTLE = 1.6e-9
-CLOCKED_SYMBOLS = 48
+CLOCKED_SYMBOLS = 36
 
 # Slicer runs
 SLICER_EDGE = 10e-12
@@ -46,6 +47,8 @@ APERTURE_SPLITS = (0.2, 0.5, 0.8)
 APERTURE_SWING = 0.01
 APERTURE_SPAN = 30e-12
 APERTURE_BISECTIONS = 8
+HISTORY_BISECTIONS = 14
+HISTORY_SPAN = 0.004
 
 PROBLEMS = re.compile(r"(?m)^\s*(?:(?:Error|ERROR|Fatal|FATAL)\b(?!\s*=).*|.*(?:simulation\(s\) aborted|interrupted due to error"
                       r"|Timestep too small|Unable to open input file|Too (?:few|many) parameters for subcircuit"
@@ -647,10 +650,12 @@ def decide_lines(tags, vdd):
     return lines + ["echo END_MARKER", ".endc", ".end", ""]
 
 
-def bisect(folder, name, build, steps, span, vdd, rising_high=True):
+def bisect(folder, name, build, steps, span, vdd, rising_high=True, undecided_ends=False):
     """Bisect one slicer deck's free value for the flip of its decision, one single-instance transient a step.
 
-    Each instance runs alone, because the operating point of several latches together fails.
+    Each instance runs alone, because the operating point of several latches together fails. With undecided_ends,
+    a step that leaves the slicer undecided ends the search there, since the value is then within the slicer's
+    metastable window of the flip.
     """
     low, high = -span, span
     for step in range(steps):
@@ -660,6 +665,8 @@ def bisect(folder, name, build, steps, span, vdd, rising_high=True):
         log = simulate(folder, name, "\n".join(lines + build(middle) + decide_lines([name], vdd)))
         level = figures(log, [f"decision_{name}"], folder / f"{name}.log")[f"decision_{name}"]
         if 0.2 * vdd < level < 0.8 * vdd:
+            if undecided_ends:
+                return middle
             raise BlockRunError(f"slicer {name} is undecided ({level:.3f} V) at step {step}")
         if (level > vdd / 2) == rising_high:
             high = middle
@@ -741,6 +748,12 @@ def timing_run(folder, header, cells, vdd, threshold):
     prepare(folder, header, cells)
     common = ["vdd vdd 0 {vdd}", f"Vcm vcm 0 {SLICER_COMMON_MODE}"]
     stop = SLICER_CLOCK_DELAY + SLICER_CYCLES * PERIOD
+
+    # Take the threshold after the runs' own history of low decisions, which a slicer with a little memory of its
+    # last decisions moves by more than the smallest overdrive
+    shift = bisect(folder, "history", lambda value: timing_instance("history", value, threshold, vdd), HISTORY_BISECTIONS,
+                   HISTORY_SPAN, vdd, undecided_ends=True)
+    threshold = threshold + shift
     tables = []
     for index, overdrive in enumerate(OVERDRIVES_MV):
         tag = f"over{index}"
@@ -756,6 +769,7 @@ def timing_run(folder, header, cells, vdd, threshold):
         simulate(folder, tag, "\n".join(lines))
         tables.append(read_table(folder / f"{tag}.txt", saved))
     result = timing_figures(tables, vdd)
+    result["history_shift_mv"] = shift * 1e3
 
     # Bisect each step time for its share of the decision; a later step leaves the lower level in charge
     instants = []
@@ -863,8 +877,32 @@ def measure(folder, header, cells, codes=None, corner=None, workers=3, log=print
         parameters.check()
 
     # Correct the pulse's cursors by a run with both phases clocked
+    from ourea import bench
+
     log(f"blocks: clocked front end, both phases, {CLOCKED_SYMBOLS} symbols", flush=True)
-    found = clocked_run(folder / "clocked", header, cells, parameters)
+    error_target = bench.reset_error_target()
+    found = clocked_run(folder / "clocked", header, cells, parameters, trained_guess(parameters, error_target))
+    runs = [found]
+    correct(parameters, found)
+
+    # Run again at the lock that the corrected cursors give, because the corrections follow the sampling phase
+    again = trained_guess(parameters, error_target)
+    moved = phase_distance(again.pi, found["codes"].pi)
+    if moved > 1:
+        log(f"blocks: the corrected cursors move the lock by {moved} codes to {again.pi}; clocked front end again",
+            flush=True)
+        uncorrected = dataclasses.replace(parameters, cursor_correction_mv={})
+        found = clocked_run(folder / "clocked_again", header, cells, uncorrected, again)
+        runs.append(found)
+        correct(parameters, found)
+    parameters.notes["cpu_seconds"] = f"{cpu + sum(run['cpu_seconds'] for run in runs):.0f}"
+    parameters.check()
+    log("blocks: " + parameters.notes["cursors"], flush=True)
+    return parameters
+
+
+def correct(parameters, found):
+    """Take the cursor corrections of a clocked run into the parameters, divided by the VGA gain of its code."""
     difference = found["difference"]
     run = found["codes"]
     gain = parameters.vga_gain[run.vga]
@@ -875,10 +913,13 @@ def measure(folder, header, cells, codes=None, corner=None, workers=3, log=print
         f"real clocks with every slicer firing ({difference.count} samples of PRBS7 through the 10 dB channel at "
         f"interpolator code {run.pi}, d {run.d}), fitted on a(k+1) to a(k-3) less the pulse's samples at the same "
         f"codes, {difference.residual_rms:.2f} mV rms left")
-    parameters.notes["cpu_seconds"] = f"{cpu + found['cpu_seconds']:.0f}"
     parameters.check()
-    log("blocks: " + parameters.notes["cursors"], flush=True)
-    return parameters
+
+
+def phase_distance(first, second):
+    """Interpolator codes between two codes, the short way round the turn."""
+    step = (first - second) % plant.PI_CODES
+    return min(step, plant.PI_CODES - step)
 
 
 def trained_guess(parameters, error_target):
@@ -898,18 +939,17 @@ def trained_guess(parameters, error_target):
     return codes
 
 
-def clocked_run(folder, header, cells, parameters):
+def clocked_run(folder, header, cells, parameters, codes):
     """The pad to both phases' held nodes on their real clocks, every slicer firing, a short PRBS7 through the
-    10 dB channel, at the codes of trained_guess.
+    10 dB channel, at the given codes.
 
     Returns the cursors of the held samples less the pulse's own samples at the same codes, which the pulse run
-    misses because it holds one T/H in track with the slicers idle.
+    misses because it holds one T/H in track with the slicers idle. The parameters must carry no corrections.
     """
     from ourea import bench, eye, lane, model
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    codes = trained_guess(parameters, bench.reset_error_target())
     front = folder / "front_end_cells.spice"
     front.write_text(eye.front_end_cells(Path(cells).read_text()))
     sent = transmitter.pattern()
@@ -1020,6 +1060,8 @@ def assemble(results, codes, kelvin, cpu, folder, corner=None):
         "reference_gain": f"region slicer {reference_gain:.4f}, candidate slicer {candidate_gain:.4f} (threshold per "
                           "reference volt), applied to the DAC steps",
         "regeneration": f"tau {slicer['regeneration_ps']:.2f} ps, enable tau {slicer['enable_tau_ps']:.2f} ps, "
+                        f"taken {slicer['history_shift_mv']:+.3f} mV from the DC threshold, where the slicer flips after "
+                        "three low decisions, "
                         f"ckd {available:.2f} ps after ck",
         "aperture": f"region slicer samples {slicer['sampling_instant_ps']:.2f} ps after its clock crossing, "
                     f"20 to 80 percent width {slicer['aperture_ps']:.2f} ps",

@@ -101,11 +101,19 @@ def deck(header, cells, channel, source, codes, stop, clock_delay, common_mode, 
              "v(xrx.xphase_b.heldp)", "v(xrx.xphase_b.heldn)", "v(xrx.ckd_a)", "v(xrx.ckd_b)",
              *(f"v({probe})" for probe in probes)]
     lines += ["", *(f".ic v({name})={value:.6f}" for name, value in start.items())]
-    # A 1.5 ps largest step moves the held node by at most 0.39 mV at tt (Lane run time, Runs). KLU would save
-    # another 12 percent on transistors, but it runs out of memory on the behavioural cells of the tests.
-    lines += ["", f".tran 0.5p {stop:.4e} 0 1.5p uic", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              "save " + " ".join(saved), "run", "wrdata lane.txt " + " ".join(saved), "echo lane_finished", ".endc", ".end", ""]
+    # A 1.5 ps largest step moves the held node by at most 0.39 mV at tt (Lane run time, Runs). The sign-off
+    # .spiceinit sets norefvalue, which silences ngspice's progress lines, so the deck turns them back on.
+    lines += ["", *solver_lines(cells), f".tran 0.5p {stop:.4e} 0 1.5p uic", ".control", "unset norefvalue",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "save " + " ".join(saved), "run",
+              "wrdata lane.txt " + " ".join(saved), "echo lane_finished", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def solver_lines(cells):
+    """KLU for transistor cells: the same solution as the default solver, with less time factoring. ngspice runs
+    out of memory under KLU on behavioural sources and switches, so cells that hold any keep the default."""
+    behavioural = re.search(r"(?mi)^\s*[abs]\S*\s", Path(cells).read_text())
+    return [] if behavioural else [".options klu"]
 
 
 def slow_nodes(folder, header, cells, codes):

@@ -251,3 +251,31 @@ def test_trained_guess_takes_the_lowest_vga_code_that_reaches_the_error_target()
         assert guess.vga == wanted
         assert guess.d == round(outer[wanted] * 2 / 3 / 2 / parameters.d_step_mv)
     assert blocks.trained_guess(parameters, 10 * outer[15] / parameters.error_step_mv).vga == 15
+
+
+@pytest.mark.parametrize("flip", [-1.3e-3, 0.7e-3])
+def test_bisect_finds_a_known_flip_and_ends_in_an_undecided_window(flip, tmp_path, monkeypatch):
+    """A fake slicer that decides high above flip, and stays undecided within 20 uV of it."""
+    calls = []
+
+    def simulate(folder, name, text):
+        value = float(text.split("VALUE=")[1].split()[0])
+        calls.append(value)
+        level = 0.35 if abs(value - flip) < 20e-6 else (VDD if value > flip else 0.0)
+        return f"decision_{name} = {level}\n"
+
+    monkeypatch.setattr(blocks, "simulate", simulate)
+    blocks.prepare(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    (tmp_path / "header.spice").write_text(".param vdd=0.7\n")
+    found = blocks.bisect(tmp_path, "fake", lambda value: [f"* VALUE={value:.9f}"], 14, 0.004, VDD, undecided_ends=True)
+    print(f"flip {flip * 1e3:+.3f} mV found at {found * 1e3:+.4f} mV after {len(calls)} steps")
+    assert found == pytest.approx(flip, abs=25e-6)
+    assert len(calls) < 14
+    with pytest.raises(blocks.BlockRunError, match="undecided"):
+        blocks.bisect(tmp_path, "fake", lambda value: [f"* VALUE={value:.9f}"], 14, 0.004, VDD)
+
+
+@pytest.mark.parametrize("first, second, codes", [(4, 6, 2), (6, 4, 2), (63, 1, 2), (0, 32, 32), (10, 10, 0)])
+def test_phase_distance_takes_the_short_way_round(first, second, codes):
+    print(f"codes {first} and {second}: {blocks.phase_distance(first, second)} apart")
+    assert blocks.phase_distance(first, second) == codes

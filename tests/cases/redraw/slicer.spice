@@ -1,4 +1,4 @@
-* slicer: netlisted by xschem and scripts/wireload.py from cells/slicer.sch before the redraw (make netlists)
+* slicer: netlisted by xschem and scripts/wireload.py from cells/slicer.sch, with the output equaliser and the matched q-stage loads (make netlists)
 * slicer: netlisted from cells/slicer.sch by xschem, with wire loads added by scripts/wireload.py
 .subckt slicer inp inn refp refn ck trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss
 Ntail tail ck vss vss nmos_lvt l=20n nfin=16
@@ -12,8 +12,8 @@ Nloadn outn outp vdd vdd pmos_lvt l=20n nfin=2
 Nloadp outp outn vdd vdd pmos_lvt l=20n nfin=2
 Nprechargeoutn outn ck vdd vdd pmos_lvt l=20n nfin=2
 Nprechargeoutp outp ck vdd vdd pmos_lvt l=20n nfin=2
-Nprechargesump sump ck vdd vdd pmos_lvt l=20n nfin=2
-Nprechargesumn sumn ck vdd vdd pmos_lvt l=20n nfin=2
+Nprechargesump sump ck vdd vdd pmos_lvt l=20n nfin=4
+Nprechargesumn sumn ck vdd vdd pmos_lvt l=20n nfin=4
 Rbias vdd bias {15k*rscale} m=1
 Nbias bias bias vss vss nmos_rvt l=20n nfin=1
 Cbias bias vss {20f*cscale} m=1
@@ -42,6 +42,9 @@ Nkeepqup q qb vdd vdd pmos_rvt l=20n nfin=1
 Nkeepqdown q qb vss vss nmos_rvt l=20n nfin=1
 Nkeepqbup qb q vdd vdd pmos_rvt l=20n nfin=1
 Nkeepqbdown qb q vss vss nmos_rvt l=20n nfin=1
+Nequalise outn ck outp vdd pmos_lvt l=20n nfin=2
+Nmirrorn qb outn qb vdd pmos_lvt l=20n nfin=1
+Nmirrorp q outp q vdd pmos_lvt l=20n nfin=1
 * wire loads
 Cwire_tail tail vss {cwire*cscale}
 Cwire_ck ck vss {cwire*cscale}
