@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from ourea import plant, transmitter, waveform
+from ourea.lane import solver_lines
 from ourea.measure import cursor_difference
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -282,7 +283,7 @@ def pulse_run(folder, header, cells, pins, channel):
     lines += static + held_loads("a", "heldp", "heldn") + held_loads("b", "heldbp", "heldbn") + region_loads("a") + region_loads("b")
     lines += initial_lines(nodes)
     saved = "v(heldp) v(heldn) v(vgap) v(vgan)"
-    lines += [f".tran {TIME_STEP:.3e} {stop:.4e} 0 {TIME_STEP:.3e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [*solver_lines(cells), f".tran {TIME_STEP:.3e} {stop:.4e} 0 {TIME_STEP:.3e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12", f"save {saved}", "run", f"wrdata pulse.txt {saved}", "echo END_MARKER", ".endc", ".end", ""]
     simulate(folder, "pulse", "\n".join(lines))
     table = read_table(folder / "pulse.txt", ["v(heldp)", "v(heldn)", "v(vgap)", "v(vgan)"])
@@ -461,7 +462,7 @@ def interpolator_run(folder, header, cells, vdd):
               f"Xpi clock_ip clock_in clock_qp clock_qn {' '.join(PI_PINS)} ib_pi pip pin vdd 0 pi",
               "Cloadp pip 0 2f", "Cloadn pin 0 2f"]
     lines += wire_loads(["clock_ip", "clock_in", "clock_qp", "clock_qn", "pip", "pin", "ib_ckin", "ib_pi"], cells)
-    control = [".control"]
+    control = [*solver_lines(cells), ".control"]
     for code in range(plant.PI_CODES):
         control += [f"alter vpi{bit} dc = {vdd * level}" for bit, level in enumerate(bits(code, 6))]
         control += ["tran 0.5p 400p", "let output = v(pip) - v(pin)", "let crossing = -1",
@@ -490,7 +491,7 @@ def hold_run(folder, header, cells, pins, vdd):
     lines += held_loads("a", "heldp", "heldn") + held_loads("t", "trackp", "trackn")
     lines += initial_lines(nodes)
     saved = "v(trk_a) v(ck_a) v(ckd_a) v(pip) v(pin) v(heldp) v(heldn) v(trackp) v(trackn)"
-    lines += [f".tran {TIME_STEP:.3e} {stop:.4e} 0 {TIME_STEP:.3e} uic", ".control", "set wr_singlescale",
+    lines += [*solver_lines(cells), f".tran {TIME_STEP:.3e} {stop:.4e} 0 {TIME_STEP:.3e} uic", ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=12", f"save {saved}", "run", f"wrdata hold.txt {saved}", "echo END_MARKER",
               ".endc", ".end", ""]
     simulate(folder, "hold", "\n".join(lines))

@@ -101,12 +101,22 @@ def deck(header, cells, channel, source, codes, stop, clock_delay, common_mode, 
              "v(xrx.xphase_b.heldp)", "v(xrx.xphase_b.heldn)", "v(xrx.ckd_a)", "v(xrx.ckd_b)",
              *(f"v({probe})" for probe in probes)]
     lines += ["", *(f".ic v({name})={value:.6f}" for name, value in start.items())]
-    # A 1.5 ps largest step moves the held node by at most 0.39 mV at tt (Lane run time, Runs). The sign-off
-    # .spiceinit sets norefvalue, which silences ngspice's progress lines, so the deck turns them back on.
-    lines += ["", *solver_lines(cells), f".tran 0.5p {stop:.4e} 0 1.5p uic", ".control", "unset norefvalue",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "save " + " ".join(saved), "run",
+    # A 1.5 ps largest step moves the held node by at most 0.39 mV at tt (Lane run time, Runs)
+    lines += ["", *solver_lines(cells), f".tran 0.5p {stop:.4e} 0 1.5p uic", ".control", "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=12", "save " + " ".join(saved), *progress_lines(stop),
               "wrdata lane.txt " + " ".join(saved), "echo lane_finished", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def progress_lines(stop, parts=10):
+    """Run the transient in parts, echoing the time reached after each. The sign-off .spiceinit sets norefvalue,
+    which silences ngspice's own progress lines, and unsetting it in the deck does not turn them back on."""
+    lines = []
+    for part in range(1, parts):
+        reached = stop * part / parts
+        lines += [f"stop when time > {reached:.4e}", "run" if part == 1 else "resume", f"echo lane_progress {reached:.4e}",
+                  "delete all"]
+    return lines + ["resume"]
 
 
 def solver_lines(cells):
@@ -154,19 +164,19 @@ def simulate(folder, text):
     stop = re.search(r"(?m)^\.tran\s+\S+\s+(\S+)", text)
     stop = float(stop[1]) if stop else None
     print(f"lane: running ngspice in {folder}", flush=True)
-    process = subprocess.Popen(["ngspice", "-b", "lane.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                               env=dict(os.environ, OMP_NUM_THREADS="1"))
+    # Line-buffer ngspice's output, which it would otherwise hold back until the run ends
+    process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "lane.sp"], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
 
-    # Report every tenth of the run from ngspice's own progress lines
-    chunks, reported, pending = [], 0, b""
-    for chunk in iter(lambda: process.stdout.read(4096), b""):
+    # Report each part of the run as the deck echoes it
+    chunks, pending = [], b""
+    for chunk in iter(lambda: process.stdout.read1(4096), b""):
         chunks.append(chunk)
         pending += chunk
         *lines, pending = re.split(rb"[\r\n]", pending)
-        times = [float(found[1]) for line in lines if (found := re.match(rb"\s*Reference value\s*:\s*(\S+)", line))]
-        if stop and times and int(10 * times[-1] / stop) > reported:
-            reported = int(10 * times[-1] / stop)
-            print(f"lane: {times[-1] * 1e9:.2f} of {stop * 1e9:.2f} ns simulated", flush=True)
+        for line in lines:
+            if stop and (found := re.match(rb"lane_progress (\S+)", line)):
+                print(f"lane: {float(found[1]) * 1e9:.2f} of {stop * 1e9:.2f} ns simulated", flush=True)
     returncode = process.wait()
     log = b"".join(chunks).decode(errors="replace")
     (folder / "lane.log").write_text(log)

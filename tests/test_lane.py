@@ -50,3 +50,9 @@ def test_missing_channel_fails(tmp_path):
     done = run_lane(tmp_path, "--channel", str(tmp_path / "absent.sp"))
     assert done.returncode != 0
     assert "ngspice failed" in done.stdout + done.stderr
+
+
+def test_lane_reports_each_tenth_of_its_run(clean_run):
+    progress = [line for line in clean_run.stdout.splitlines() if line.endswith("ns simulated")]
+    print("\n".join(progress))
+    assert len(progress) == 9

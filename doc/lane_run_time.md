@@ -15,24 +15,38 @@ the maximum step, which sets the number of points, and the linear solver, which 
 
 ## Settings to use
 
-The lane deck uses this line:
+The lane deck uses these lines on transistor cells:
 
 ```
+.options klu
 .tran 0.5p STOP 0 1.5p uic
 ```
 
-With `.options klu` as well it cut the CPU time at tt from 1,243 s to 906 s (3.6 CPU s a bit) and changed no lane
-figure by more than its tolerance. The symbol errors are the same (0 in 127, at the same alignment), the energy
-moves by 0.01 percent and no held-node sample moves by more than 0.39 mV. KLU is left out, because ngspice
-stops with "out of memory" under KLU on the behavioural cells that the lane's tests use. The 1.5 ps step alone
-was not timed; the KLU row below puts KLU's own share at about 12 percent.
+Together they cut the CPU time at tt from 1,243 s to 906 s (3.6 CPU s a bit) and changed no lane figure by more
+than its tolerance. The symbol errors are the same (0 in 127, at the same alignment), the energy moves by 0.01
+percent and no held-node sample moves by more than 0.39 mV, which is the 1.5 ps step's share. KLU alone keeps
+every figure to the printed digits, because it solves the same equations, and cuts the matrix factoring from
+149 s to 53 s. The block runs' clocked front-end run at tt (36 symbols, the deck of the eye bench) gave the same
+held samples to 2 nV on both solvers, in 141.7 CPU s with KLU against 172.5 s without, both run side by side on
+the same machine.
+
+The block runs' pulse, hold and interpolator runs take KLU as well. At tt the hold run went from 52.1 to
+50.2 CPU s with the same held and tracked nodes to 5 nV, and the interpolator run from 82.6 to 75.4 CPU s with
+the same crossings. On a single slicer it gains nothing (1.44 against 1.43 s), so the slicer runs keep the
+default solver.
+
+ngspice stops with "out of memory" under KLU on the behavioural sources and switches of the lane's tests, so
+`ourea/lane.py` writes `.options klu` only for cells that hold none. KLU also breaks `.noise`, so the block
+runs' noise runs keep the default solver.
 
 A 2 ps maximum step is cheaper still (733 s), but it moves a held sample by 0.92 mV, close to the 1 mV
 tolerance, and it was compared at tt only. A maximum step above 1.5 ps must not be used without repeating the
 comparison at ss and ff.
 
-On transistors alone, `.options klu` keeps every figure to the printed digits, because it solves the same
-equations, and cuts the matrix factoring from 149 s to 53 s. Note that KLU also breaks `.noise`.
+The sign-off `.spiceinit` sets `norefvalue`, which stops ngspice's progress lines, and unsetting it in the deck
+does not turn them back on. The lane deck therefore runs the transient in ten parts (`stop when time > T`, then
+`resume`) and echoes the time reached after each, and ngspice runs under `stdbuf -oL`, so that the lane, eye and
+clocked runs report each tenth as they go. The stops add a few time points to the run.
 
 ## Runs
 
@@ -64,4 +78,4 @@ load, so compare those first. The saved vectors are written after the analysis a
 Loosening reltol to 2e-3 removes only 2 percent of the iterations, because the step is limited by the maximum
 step and not by the truncation error, so it is not worth its loss of accuracy. The following were not run: a
 maximum step above 2 ps, vntol, abstol and chgtol, method=gear, and fewer saved vectors. The other corners were
-not run either, so check the held-node change at ss and ff once the lane bench adopts the new lines.
+not run with these variants.
