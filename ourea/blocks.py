@@ -918,9 +918,11 @@ def correct(parameters, found):
 
 
 def phase_distance(first, second):
-    """Interpolator codes between two codes, the short way round the turn."""
-    step = (first - second) % plant.PI_CODES
-    return min(step, plant.PI_CODES - step)
+    """Interpolator codes between two sampling phases, the short way round one UI: a turn of the interpolator
+    spans two UI, and codes half a turn apart sample the same instants with the phases swapped."""
+    ui = plant.PI_CODES // 2
+    step = (first - second) % ui
+    return min(step, ui - step)
 
 
 def trained_guess(parameters, error_target):

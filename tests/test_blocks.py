@@ -275,7 +275,7 @@ def test_bisect_finds_a_known_flip_and_ends_in_an_undecided_window(flip, tmp_pat
         blocks.bisect(tmp_path, "fake", lambda value: [f"* VALUE={value:.9f}"], 14, 0.004, VDD)
 
 
-@pytest.mark.parametrize("first, second, codes", [(4, 6, 2), (6, 4, 2), (63, 1, 2), (0, 32, 32), (10, 10, 0)])
-def test_phase_distance_takes_the_short_way_round(first, second, codes):
+@pytest.mark.parametrize("first, second, codes", [(4, 6, 2), (6, 4, 2), (63, 1, 2), (0, 32, 0), (45, 11, 2), (0, 16, 16)])
+def test_phase_distance_takes_the_short_way_round_one_ui(first, second, codes):
     print(f"codes {first} and {second}: {blocks.phase_distance(first, second)} apart")
     assert blocks.phase_distance(first, second) == codes
