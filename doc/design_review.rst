@@ -387,16 +387,16 @@ second host and from reading the benches.
      - serious
      - Equalise the outputs during precharge and precharge the summing nodes harder, with the q stage loading
        both outputs alike
-     - Not installed. ``benches/slicer_memory.sp`` (three lows, then three highs, then the threshold
-       bisected; ``python3 scripts/run_deck.py benches/slicer_memory.sp --corner ss``, and a copy on
-       ``build/wires2/slicer.spice`` for 2x) gives -0.73 mV at ss at 1x, +1.71 mV at 2x and -0.59 mV at tt on the
-       cell in use. A cell with a 2-fin equaliser on ck, 4-fin summing-node precharge and 1-fin gate capacitors
-       that match the q drivers' load gives -0.15, -0.15 and +0.16 mV, but with it the block runs' regeneration
-       run, which decides 0.03 mV above the DC threshold after three lows, never resolves at tt and ss. With that
-       run's threshold taken after its own history, the lane decides every symbol at every corner, but
-       cursor_error_mv at ss is 1.03 mV, over the project's 1 mV, so both are kept as
-       ``doc/attempts/slicer_memory.patch`` (``python3 -m ourea.bench lane`` at each corner on a copy with the
-       patch). Held in ``signoff/pending`` as ``report-wire-loads``.
+     - Installed in the region and error slicer cell (2-fin PMOS equaliser between the outputs on ck, 4-fin
+       summing-node precharge, 1-fin PMOS gate capacitors that give each output the load of the other q driver).
+       ``benches/slicer_memory.sp`` (three lows, then three highs, then the threshold bisected;
+       ``python3 scripts/run_deck.py benches/slicer_memory.sp --corner ss``, and a copy on
+       ``build/wires2/slicer.spice`` for 2x) gives -0.15 mV at ss at 1x and at 2x and +0.16 mV at tt, against
+       -0.73, +1.71 and -0.59 mV before. The block runs' regeneration run takes its threshold after its own three
+       lows, since a cell whose memory has the other sign never resolves 0.03 mV above the DC threshold. Lane
+       bench on revision 47090ed (``signoff sim signoff/rx.toml lane`` at each corner, schematic): every symbol
+       decided at tt, ss and ff, cursor_error_mv 0.80, 0.79 and 0.34 mV. The 2x sign-off run is in
+       ``doc/wire_loads.md``.
    * - 32
      - The model's cursors are not the lane's: at ss the lane's h1 is about -1 mV and its h2 a third of the
        model's
@@ -412,9 +412,13 @@ second host and from reading the benches.
        ``cursor_error_mv`` (largest cursor of the lane's held samples less the model's, fitted on a(k+1) to
        a(k-3)) is 0.66 mV at tt, 0.99 mV at ss and 0.35 mV at ff, against 3.02, 2.80 and 0.83 mV before, with
        every symbol decided and model_error_pct 0.005, 0.50 and 1.16 % (``python3 -m ourea.bench lane`` at each
-       corner on revision 4184771). The trained h1 is code 2 at ss (1.8 mV), where the model's h1 is 1.03 mV and
-       the lane's own 0.11 mV. ``tests/test_measure.py`` checks the fit on samples made from known cursors, and a
-       garbled or short record fails.
+       corner on revision 4184771). Since the corrections follow the sampling phase, the clocked run (now 36
+       symbols) runs a second time at the lock of the corrected cursors when that lies more than one code from
+       the first; at ss it moves from code 6 to 4. With that and the region slicer of finding 31 the lane bench
+       on revision 47090ed gives cursor_error_mv 0.80, 0.79 and 0.34 mV at tt, ss and ff, every symbol decided,
+       model_error_pct 1.79, 0.94 and 0.73 %, and the trained h1 at ss is code 1 (0.9 mV), where the lane's own
+       h1 is 0.08 mV and the model's 0.69 mV. ``tests/test_measure.py`` checks the fit on samples made from known
+       cursors, and a garbled or short record fails.
 
 After findings 20 to 22 and the candidate's change, the model bench gave model.ser 3.1e-6 at tt, 4.5e-3 at ss
 and 5.0e-9 at ff (``make model-record CORNER=tt|ss|ff`` on revision 2e550b9, model), against 1.5e-7, 4.8e-4 and

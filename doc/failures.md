@@ -56,7 +56,7 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | The slicer misses 12 mV after trim (20.9 mV at tt, 21.8 mV at ss) | The two's complement trim jumps 11 to 18 mV from code -1 to 0 and steps back at every fourth code. The trim acts mostly by moving charge at each clock edge, and each bit's weight and switch meet at a node of its own whose fixed 0.15 fF wire load makes the small bits count for too much: with those loads removed, a steered variant's sign-bit step fell from 12.7 to 4.4 mV at tt | Open: see signoff/pending |
 | A trim steered on the drain side reversed, with 10 to 25 mV steps | The bit's internal node capacitance moves to whichever side carries its current | Not kept; steering from below with two weights a bit was better but still jumped 12.7 mV at the sign bit |
 | Trim current returned to ground without a clock gave -42 to -66 mV of offset at code 0 | Not found | Not kept |
-| With doubled wire loads the region slicer carried its last decisions into the next one at ss, so the 2x block runs stopped: threshold after three lows less threshold after three highs +1.71 mV at 2x, -0.73 mV at 1x and -0.59 mV at tt (`benches/slicer_memory.sp`) | At 2x the 2-fin output precharge left outp - outn at -7.9 mV 5 ps before ck rose. At 1x the 5-fin q pull-ups, whose gate load on outn and outp follows the state of q, and the 2-fin summing-node precharge left a memory of the other sign, which hid the first. An equaliser alone left -1.64 and -1.74 mV at 1x and 2x | Open. A 2-fin PMOS equaliser between the outputs on ck, 4-fin summing-node precharge, and 1-fin PMOS gate capacitors that give each output the load of the other q driver leave -0.15 mV at ss 1x and 2x and +0.16 mV at tt, with clock-to-q at 5 mV of overdrive at ss rising from 31.6 to 33.1 ps. With that cell the block runs stop at tt and ss: their regeneration run decides 0.03 mV above the DC threshold after three lows, and the new cell's threshold after three lows lies more than 0.03 mV above its DC threshold, so q never rises. The old cell passed that run only because its memory has the helpful sign. With the regeneration run taking its threshold after its own three lows (14-step bisection that ends in the slicer's metastable window), the block runs pass: regeneration tau 3.75 ps at tt and 5.91 ps at ss, and the lane decides every symbol at tt, ss and ff, with model_error_pct 0.02, 0.56 and 0.53 %. But the lane bench's cursor_error_mv at ss rises from 0.99 to 1.03 mV, over the 1 mV the project keeps (0.64 and 0.35 mV at tt and ff), so the cell and the bisection are kept as `doc/attempts/slicer_memory.patch` |
+| With doubled wire loads the region slicer carried its last decisions into the next one at ss, so the 2x block runs stopped: threshold after three lows less threshold after three highs +1.71 mV at 2x, -0.73 mV at 1x and -0.59 mV at tt (`benches/slicer_memory.sp`) | At 2x the 2-fin output precharge left outp - outn at -7.9 mV 5 ps before ck rose. At 1x the 5-fin q pull-ups, whose gate load on outn and outp follows the state of q, and the 2-fin summing-node precharge left a memory of the other sign, which hid the first. An equaliser alone left -1.64 and -1.74 mV at 1x and 2x | A 2-fin PMOS equaliser between the outputs on ck, 4-fin summing-node precharge, and 1-fin PMOS gate capacitors that give each output the load of the other q driver leave -0.15 mV at ss 1x and 2x and +0.16 mV at tt, with clock-to-q at 5 mV of overdrive at ss rising from 31.6 to 33.1 ps. The block runs' regeneration run decided 0.03 mV above the DC threshold after three lows, which the new cell, whose memory has the other sign, never resolves, so the run now takes its threshold after its own three lows (a bisection that ends in the slicer's metastable window). A first try gave cursor_error_mv 1.03 mV at ss; with the clocked run repeated at the corrected lock (Block runs and model) the lane decides every symbol at tt, ss and ff with 0.80, 0.79 and 0.34 mV (revision 47090ed) |
 | The candidate slicer's threshold per reference volt was 0.963 at tt, 0.934 at ss and 0.960 at ff, against 1.004 to 1.006 for the region slicer, so one d code could not put both the region thresholds and the candidate boundaries in place | The idle pairs' tails float near 0.3 V and discharge through the idle pairs into the summing nodes as these fall during the decision, against the enabled pair (2.3 % at tt, 5.0 % at ss with every pair at the same reference). The reference tail also carries the two idle enable switches (another 1.4 %). The trim weights on the signal tail are not the cause: moving their switches off that tail lowers the figure to 0.945 at tt | The signal pair's tail switch narrowed from 16 to 9 fins, so the signal pair loses as much gain as the reference pair, most at ss, where the idle tails cost most. Each of the three pairs measures 1.009 at tt, 1.004 at ss and 0.992 at ff (14-step bisection of the block runs' threshold instances); 10 fins leave ff 2.5 % short and 8 fins put tt 3 % high |
 
 ## Decision logic and demultiplexer
@@ -136,12 +136,13 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | The model and the plant put the candidates' ±2d boundaries 7 mV above the circuit's at ss (98.4 against 91.4 mV at d = 29) | Both took every reference level with the region slicer's reference gain, and the candidate's was 0.934 there | The candidates' boundaries take their own d step (`candidate_d_step_mv`); the candidate's gain was then matched in the circuit |
 | The model's SER at tt was 16 times too low with unequal candidate offsets | It averaged the two candidates' offsets, though the mux takes candidate 0 after a -3 and candidate 1 after a +3 | Each slot's error probability with its own offset, weighted by the previous symbols that select it |
 | The model counted 6.3e-3 of errors for samples on the region thresholds, where the plant made none | A region slicer inside its metastable window was counted as an error, though the pair decode resolves either outcome | The window is a coin toss that feeds the raw level |
+| With the region slicer of finding 31 the lane's h(0) and h(1) at ss missed the model's by 1.0 mV (cursor_error_mv 1.03) | The clocked run took its corrections at interpolator code 6, the lock that the uncorrected pulse gives, while the training locked at 4; the corrections follow the sampling phase | The block runs run the clocked front end a second time at the lock of the corrected cursors when it lies more than one code from the first, within one UI: at ss code 4 gives h(0) +2.26 and h(1) -2.95 mV against +2.06 and -2.61 mV at code 6, and cursor_error_mv becomes 0.79 mV (revision 47090ed) |
 
 ## Bench runs at the corners
 
 | Failure | Cause | Fix |
 |---|---|---|
-| ngspice stopped with "out of memory" on the behavioural lane of the tests | `.options klu`, adopted for its 12 percent on transistors | The lane deck leaves KLU out and keeps the 1.5 ps largest step |
+| ngspice stopped with "out of memory" on the behavioural lane of the tests | `.options klu`, adopted for its 12 percent on transistors | The lane deck writes KLU only for cells with no behavioural sources or switches, and keeps the 1.5 ps largest step |
 | `make test` failed on a clean clone on another host with "time does not increase" in the eye test's lane file | wrdata at 7 digits printed two time points 1 fs apart alike, and ngspice's step control differs from host to host | Every wrdata writer prints 12 digits, and the reader keeps the last row of each run of equal times |
 | slicer_th and decode_demux failed their operating point at slow and cold (crossed corner) | Latches with no defined state at the operating point | Both benches ramp the supply over the first 40 ps; at ss_cold the T/H time constant is then 6.09 ps and the demux loads 7 of 7 words right, and at tt the T/H figures move by less than 0.002 ps and 0.003 mV |
 | decode_demux printed PASS with no data at a failed start | The bench's own check counts only the words it read | The bench prints FAIL when it checks fewer than its 7 words |
