@@ -48,7 +48,7 @@ APERTURE_SPLITS = (0.2, 0.5, 0.8)
 APERTURE_SWING = 0.01
 APERTURE_SPAN = 30e-12
 APERTURE_BISECTIONS = 8
-HISTORY_BISECTIONS = 14
+HISTORY_BISECTIONS = 10
 HISTORY_SPAN = 0.004
 
 PROBLEMS = re.compile(r"(?m)^\s*(?:(?:Error|ERROR|Fatal|FATAL)\b(?!\s*=).*|.*(?:simulation\(s\) aborted|interrupted due to error"
