@@ -9,7 +9,7 @@ CHANNELS := build/channel/channel_10db.sp build/channel/channel_13db.sp
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 PACKAGES := build/.packages
 
-.PHONY: all netlists channels test lane review-% crossed-corners clean FORCE
+.PHONY: all netlists channels test lane review-% pi-code-step crossed-corners clean FORCE
 all: netlists channels
 
 # Python packages the benches and tests import
@@ -61,6 +61,10 @@ lane: $(PACKAGES) netlists channels
 # A design review run at one corner
 review-%: netlists
 	$(PYTHON) scripts/run_deck.py benches/review/$*.sp --corner $(CORNER) --dir build/review/$*-$(CORNER)
+
+# Every interpolator code stepped through the clock path at one corner, counting clock edges
+pi-code-step: netlists
+	$(PYTHON) scripts/run_deck.py benches/pi_code_step.sp --corner $(CORNER) --dir build/review/pi_code_step-$(CORNER)
 
 # Each block's shortest bench at the crossed corners of scripts/corner.py, outside CI
 CROSSED := ss_cold ff_hot ss_small_rc ff_large_rc

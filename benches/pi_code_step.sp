@@ -3,7 +3,7 @@ pi code step edge count
 .include ../build/pi.spice
 .include ../build/ckbuf.spice
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
-.param edge=15p code_edge=20p first_step=2n step=500p
+.param edge=15p code_edge=20p launch=10p skew=20p
 
 * Supply the cells and their bias
 vdd vdd 0 {vdd}
@@ -21,13 +21,41 @@ rin srcin ckin 50
 rqp srcqp ckqp 50
 rqn srcqn ckqn 50
 
-* Count the code up one step every 500 ps from code 0, wrapping 63 to 0
-vpi0 pi0 0 pulse(0 {vdd} {first_step} {code_edge} {code_edge} {step-code_edge} {2*step})
-vpi1 pi1 0 pulse(0 {vdd} {first_step+step} {code_edge} {code_edge} {2*step-code_edge} {4*step})
-vpi2 pi2 0 pulse(0 {vdd} {first_step+3*step} {code_edge} {code_edge} {4*step-code_edge} {8*step})
-vpi3 pi3 0 pulse(0 {vdd} {first_step+7*step} {code_edge} {code_edge} {8*step-code_edge} {16*step})
-vpi4 pi4 0 pulse(0 {vdd} {first_step+15*step} {code_edge} {code_edge} {16*step-code_edge} {32*step})
-vpi5 pi5 0 pulse(0 {vdd} {first_step+31*step} {code_edge} {code_edge} {32*step-code_edge} {64*step})
+* Launch the code from clk2g_a as the logic launches it from its divided clock, the MSB earliest
+venable enable 0 pwl(0 0 1.9n 0 1.91n {vdd})
+abridgein [clk2g_a enable] [clock_digital enable_digital] bridge_in
+.model bridge_in adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p)
+
+* Count up 64 steps, so the code turns once and ends on 0 after 63
+acounting [enable_digital done_bar] counting gate
+acarry1 [counting count0] carry1 gate
+acarry2 [carry1 count1] carry2 gate
+acarry3 [carry2 count2] carry3 gate
+acarry4 [carry3 count3] carry4 gate
+acarry5 [carry4 count4] carry5 gate
+acarry6 [carry5 count5] carry6 gate
+acount0 counting clock_digital NULL NULL count0 NULL toggle
+acount1 carry1 clock_digital NULL NULL count1 NULL toggle
+acount2 carry2 clock_digital NULL NULL count2 NULL toggle
+acount3 carry3 clock_digital NULL NULL count3 NULL toggle
+acount4 carry4 clock_digital NULL NULL count4 NULL toggle
+acount5 carry5 clock_digital NULL NULL count5 NULL toggle
+adone carry6 clock_digital NULL NULL done done_bar toggle
+.model gate d_and(rise_delay=1p fall_delay=1p)
+.model toggle d_tff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+
+* Skew the bits, pi5 first and pi0 to pi3 last
+alaunch0 count0 late0 launch_late
+alaunch1 count1 late1 launch_late
+alaunch2 count2 late2 launch_late
+alaunch3 count3 late3 launch_late
+alaunch4 count4 middle4 launch_middle
+alaunch5 count5 early5 launch_early
+.model launch_early d_buffer(rise_delay={launch} fall_delay={launch})
+.model launch_middle d_buffer(rise_delay={launch+skew/2} fall_delay={launch+skew/2})
+.model launch_late d_buffer(rise_delay={launch+skew} fall_delay={launch+skew})
+abridgeout [late0 late1 late2 late3 middle4 early5] [pi0 pi1 pi2 pi3 pi4 pi5] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise={code_edge} t_fall={code_edge})
 
 * Place the clock path
 xckin ckip ckin ckqp ckqn ibias_clock ip in qp qn vdd 0 ckin
@@ -52,27 +80,24 @@ cclk1g clk1g 0 2f
 
 .control
 set noaskquit
-let first_step = 2n
-let step = 500p
 let period = 125p
 let steps = 64
-let finish = first_step + steps*step
-let start = first_step - step
-save v(vdd) v(srcip) v(srcin) v(outp) v(outn) v(ck_a) v(ck_b) v(clk2g_a) v(clk2g_b) v(clk1g)
+let finish_run = 35.5n
+let skew = 20p
+let code_edge = 20p
+save v(vdd) v(srcip) v(srcin) v(outp) v(outn) v(ck_a) v(ck_b) v(clk2g_a) v(clk2g_b) v(clk1g) v(pi0) v(pi5) v(xpi.capture)
 
 * Pause every 4 ns to report progress
 let pause = 4n
-while pause < finish
+while pause < finish_run
   stop when time = $&pause
   let pause = pause + 4n
 end
-echo "pi_code_step: 64 code steps of 500 ps from 2 ns, transient to $&finish s"
-tran 1p $&finish 0 1.5p
+echo "pi_code_step: 64 code steps launched from clk2g_a, transient to $&finish_run s"
+tran 1p $&finish_run 0 1.5p
 let reached = 4n
-while reached < finish
-  let code = floor((reached - first_step)/step) + 1
-  let code = code - 64*floor(code/64)
-  echo "pi_code_step: $&reached s reached, code $&code"
+while reached < finish_run
+  echo "pi_code_step: $&reached s reached"
   resume
   let reached = reached + 4n
 end
@@ -82,7 +107,7 @@ let points = length(time)
 if points > 1
   let ended = time[points - 1]
 end
-if ended < finish - 1p
+if ended < finish_run - 1p
   echo "Error: the transient stopped at $&ended s"
   echo FAIL
   quit 1
@@ -92,14 +117,72 @@ let supply = v(vdd)[0]
 let half = supply/2
 let failures = 0
 
-* Phase of the output against the input clock in the last two cycles of every step
+* Step instants from pi0, which changes at every step
+let change = vector(steps + 1)
+let index = 1
+while index <= steps
+  let instant = -1
+  meas tran instant when v(pi0)=$&half cross=$&index
+  if instant < 0
+    echo "Error: code step $&index never came"
+    echo FAIL
+    quit 1
+  end
+  let change[index] = instant
+  let index = index + 1
+end
+let start = change[1] - 500p
+let finish = change[steps] + 500p
+if finish > finish_run
+  echo "Error: the last step came too late for the run"
+  echo FAIL
+  quit 1
+end
+
+* Capture window against the code: from the last bit's settling to the opening, and from the closing to the first bit's start
+let setup = 1
+let hold = 1
+let index = 1
+while index <= steps
+  let opened = -1
+  let closed = -1
+  let instant = change[index]
+  let before = instant - period
+  meas tran opened when v(xpi.capture)=$&half rise=1 td=$&instant
+  meas tran closed when v(xpi.capture)=$&half fall=1 td=$&before
+  if opened < 0 or closed < 0
+    echo "Error: no capture window around step $&index"
+    let failures = failures + 1
+  else
+    let margin = opened - change[index] - code_edge/2
+    if margin < setup
+      let setup = margin
+    end
+    let margin = change[index] - skew - code_edge/2 - closed
+    if closed > change[index]
+      let margin = change[index] - skew - code_edge/2 - (closed - period)
+    end
+    if margin < hold
+      let hold = margin
+    end
+  end
+  let index = index + 1
+end
+let setup_ps = 1e12*setup
+let hold_ps = 1e12*hold
+
+* Phase of the output against the input clock in the last two cycles of every code
 let reference = v(srcip) - v(srcin)
 let output = v(outp) - v(outn)
 let phase = vector(steps + 1)
 let settle = 0
 let window = 0
 while window <= steps
-  let window_end = first_step + window*step
+  if window < steps
+    let window_end = change[window + 1]
+  else
+    let window_end = finish
+  end
   let from = window_end - 275p
   let tref1 = -1
   let tref2 = -1
@@ -140,65 +223,88 @@ let total = 0
 let window = 1
 while window <= steps
   let difference = phase[window] - phase[window - 1]
-  let change = difference - 125*floor((difference + 62.5)/125)
-  let total = total + change
-  if abs(change) > largest
-    let largest = abs(change)
+  let change_ps = difference - 125*floor((difference + 62.5)/125)
+  let total = total + change_ps
+  if abs(change_ps) > largest
+    let largest = abs(change_ps)
   end
-  if change < 0
+  if change_ps < 0
     let reversals = reversals + 1
   end
   let window = window + 1
 end
 
-* Count rising edges from 500 ps before the first step to the end
-let samples = length(time)
-let later = time[1, samples - 1]
-let inside = (later ge start) and (later le finish)
+* Count rising edges and sort every gap between them: a gap under half a period holds an extra edge,
+* one over one and a half periods misses edges, and a divider gap that is whole 8 GHz periods off has slipped
 set names = ( ck_a ck_b clk2g_a clk2g_b clk1g )
 set periods = ( 125e-12 125e-12 500e-12 500e-12 1e-9 )
-let missing_or_extra = 0
+let missing_total = 0
+let extra_total = 0
+let slipped_total = 0
 let index = 1
 while index <= 5
   set signal = $names[$&index]
   let clock_period = $periods[$&index]
-  let above = v($signal) gt half
-  let rises = above[1, samples - 1] * (1 - above[0, samples - 2]) * inside
-  let edges = mean(rises)*length(rises)
-  let first = -1
-  let last = -1
-  meas tran first when v($signal)=$&half rise=1 td=$&start
-  let last_sample = vecmax(rises*later)
-  let from = last_sample - 20p
-  meas tran last when v($signal)=$&half rise=1 td=$&from
-  if edges < 2 or first < 0 or last < 0
+  let edges = 0
+  let missing = 0
+  let extra = 0
+  let slipped = 0
+  let previous = -1
+  let edge_time = 0
+  let count = 1
+  while edge_time >= 0
+    let edge_time = -1
+    meas tran edge_time when v($signal)=$&half rise=$&count td=$&start
+    if edge_time > finish
+      let edge_time = -1
+    end
+    if edge_time >= 0
+      let edges = edges + 1
+      if previous >= 0
+        let ratio = (edge_time - previous)/clock_period
+        if ratio < 0.5
+          let extra = extra + 1
+        end
+        if ratio > 1.5
+          let missing = missing + floor(ratio + 0.5) - 1
+        end
+        if ratio >= 0.5 and ratio <= 1.5
+          let slipped = slipped + abs(floor((edge_time - previous - clock_period)/period + 0.5))
+        end
+      end
+      let previous = edge_time
+    end
+    let count = count + 1
+  end
+  if edges < 2
     echo "Error: no edges of $signal"
     let failures = failures + 1
-  else
-
-    * The phase moved by one 8 GHz period over the 64 steps, which delays the last edge by as much
-    let expected = (last - first - period)/clock_period + 1
-    let slip = (edges - expected)*clock_period/period
-    let missed = abs(floor(slip + 0.5))
-    let missing_or_extra = missing_or_extra + missed
-    echo edges_$signal = $&edges
-    echo expected_$signal = $&expected
-    echo slip_cycles_$signal = $&slip
-    if abs(slip) > 0.25
-      echo "Error: $signal is $&slip periods of 8 GHz away from its expected edges"
-      let failures = failures + 1
-    end
   end
+  echo edges_$signal = $&edges
+  echo missing_edges_$signal = $&missing
+  echo extra_edges_$signal = $&extra
+  echo slipped_cycles_$signal = $&slipped
+  let missing_total = missing_total + missing
+  let extra_total = extra_total + extra
+  let slipped_total = slipped_total + slipped
   let index = index + 1
 end
 
 * Report
 echo steps = $&steps
-echo missing_or_extra_cycles = $&missing_or_extra
+echo missing_edges = $&missing_total
+echo extra_edges = $&extra_total
+echo slipped_cycles = $&slipped_total
+echo max_step_ps = $&largest
+echo reversals = $&reversals
 echo phase_turn_ps = $&total
-echo run_max_step_ps = $&largest
-echo run_reversals = $&reversals
 echo settle_ps = $&settle
+echo code_setup_ps = $&setup_ps
+echo code_hold_ps = $&hold_ps
+if missing_total > 0 or extra_total > 0 or slipped_total > 0
+  echo "Error: the clocks lost, gained or slipped edges over the code steps"
+  let failures = failures + 1
+end
 if abs(total - 125) > 1
   echo "Error: the phase moved $&total ps over the 64 steps, not 125"
   let failures = failures + 1
