@@ -3,7 +3,7 @@ pi code step edge count
 .include ../build/pi.spice
 .include ../build/ckbuf.spice
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
-.param edge=15p code_edge=20p launch=10p skew=20p
+.param edge=15p code_edge=20p launch=70p skew=20p
 
 * Supply the cells and their bias
 vdd vdd 0 {vdd}
@@ -139,29 +139,28 @@ if finish > finish_run
   quit 1
 end
 
-* Capture window against the code: from the last bit's settling to the opening, and from the closing to the first bit's start
+* Capture window against the code: from the last bit's settling to the next opening, and from the closing one
+* period before that opening to the first bit's start
 let setup = 1
 let hold = 1
 let index = 1
 while index <= steps
+  let instant = change[index]
   let opened = -1
   let closed = -1
-  let instant = change[index]
-  let before = instant - period
   meas tran opened when v(xpi.capture)=$&half rise=1 td=$&instant
-  meas tran closed when v(xpi.capture)=$&half fall=1 td=$&before
+  if opened > 0
+    meas tran closed when v(xpi.capture)=$&half fall=1 td=$&opened
+  end
   if opened < 0 or closed < 0
-    echo "Error: no capture window around step $&index"
+    echo "Error: no capture window after step $&index"
     let failures = failures + 1
   else
-    let margin = opened - change[index] - code_edge/2
+    let margin = opened - instant - code_edge/2
     if margin < setup
       let setup = margin
     end
-    let margin = change[index] - skew - code_edge/2 - closed
-    if closed > change[index]
-      let margin = change[index] - skew - code_edge/2 - (closed - period)
-    end
+    let margin = instant - skew - code_edge/2 - (closed - period)
     if margin < hold
       let hold = margin
     end
