@@ -38,12 +38,13 @@ N 400 -160 800 -160 {lab=outp}
 N 800 -160 1100 -160 {lab=outp}
 C {nfet.sym} 300 0 0 1 {name=Nip[15:0] model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 280 0 0 0 {name=l4 lab=vss}
-C {lab_pin.sym} 320 0 0 1 {name=l5 lab=isp}
-T {6 fins a unit, for a linear range that evens the ff steps} 265 -75 0 1 0.2 0.2 {}
+N 320 0 320 -50 {lab=isp}
+C {lab_pin.sym} 320 -50 0 0 {name=l5 lab=isp}
+T {6 fins a unit each side, for a linear range that evens the ff steps} 265 -75 0 1 0.2 0.2 {}
 C {nfet.sym} 380 0 0 0 {name=Nin[15:0] model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 400 0 0 1 {name=l6 lab=vss}
-C {lab_pin.sym} 360 0 0 0 {name=l7 lab=isn}
-T {6 fins a unit, for a linear range that evens the ff steps} 415 -75 0 0 0.2 0.2 {}
+N 360 0 360 -50 {lab=isn}
+C {lab_pin.sym} 360 -50 0 1 {name=l7 lab=isn}
 N 280 -30 280 -100 {lab=outn}
 N 400 -30 400 -160 {lab=outp}
 N 280 30 340 30 {lab=itail[15:0]}
@@ -52,12 +53,13 @@ N 340 30 340 120 {lab=itail[15:0]}
 C {lab_wire.sym} 340 80 0 1 {name=l8 lab=itail[15:0]}
 C {nfet.sym} 700 0 0 1 {name=Nqp[15:0] model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 680 0 0 0 {name=l9 lab=vss}
-C {lab_pin.sym} 720 0 0 1 {name=l10 lab=qsp}
-T {6 fins a unit, for a linear range that evens the ff steps} 665 -75 0 1 0.2 0.2 {}
+N 720 0 720 -50 {lab=qsp}
+C {lab_pin.sym} 720 -50 0 0 {name=l10 lab=qsp}
 C {nfet.sym} 780 0 0 0 {name=Nqn[15:0] model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 800 0 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 760 0 0 0 {name=l12 lab=qsn}
-T {6 fins a unit, for a linear range that evens the ff steps} 815 -75 0 0 0.2 0.2 {}
+N 760 0 760 -50 {lab=qsn}
+C {lab_pin.sym} 760 -50 0 1 {name=l12 lab=qsn}
+T {6 fins a unit each side, for a linear range that evens the ff steps} 815 -75 0 0 0.2 0.2 {}
 N 680 -30 680 -100 {lab=outn}
 N 800 -30 800 -160 {lab=outp}
 N 680 30 740 30 {lab=qtail[15:0]}
@@ -82,7 +84,7 @@ C {nfet.sym} 520 280 0 0 {name=Nunit[15:0] model=nmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 540 280 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 540 310 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} 500 280 0 0 {name=l21 lab=ibias}
-T {one of 16 units, 80 uA at 5 uA a fin} 560 320 0 0 0.2 0.2 {}
+T {one of 16 units, 80 uA at 5 uA a fin} 560 345 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 280 0 1 {name=Nbias model=nmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 980 310 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 980 280 0 0 {name=l23 lab=vss}
@@ -97,13 +99,14 @@ C {lab_pin.sym} 1420 -30 0 1 {name=ls1 lab=ip}
 C {lab_pin.sym} 1380 0 0 0 {name=ls2 lab=negib}
 C {lab_pin.sym} 1420 30 0 1 {name=ls3 lab=isp}
 C {lab_pin.sym} 1420 0 0 1 {name=ls4 lab=vss}
-T {sign mux, 4 fins: its RC with the pair gates keeps the edges near-sine at ff} 1340 -90 0 0 0.2 0.2 {}
+T {sign mux, 4 fins: its RC with the pair gates keeps the edges near-sine at ff} 1340 -130 0 0 0.2 0.2 {}
 C {pfet.sym} 1400 120 2 1 {name=Nsign1p model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 1420 150 0 1 {name=ls5 lab=ip}
 C {lab_pin.sym} 1380 120 0 0 {name=ls6 lab=negi}
 C {lab_pin.sym} 1420 90 0 1 {name=ls7 lab=isp}
 C {lab_pin.sym} 1420 120 0 1 {name=ls8 lab=vdd}
 C {nfet.sym} 1600 0 0 0 {name=Nsign2n model=nmos_slvt l=20n nfin=4}
+T {sign mux, 4 fins} 1540 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -30 0 1 {name=ls9 lab=in}
 C {lab_pin.sym} 1580 0 0 0 {name=ls10 lab=negi}
 C {lab_pin.sym} 1620 30 0 1 {name=ls11 lab=isp}
@@ -114,6 +117,7 @@ C {lab_pin.sym} 1580 120 0 0 {name=ls14 lab=negib}
 C {lab_pin.sym} 1620 90 0 1 {name=ls15 lab=isp}
 C {lab_pin.sym} 1620 120 0 1 {name=ls16 lab=vdd}
 C {nfet.sym} 1800 0 0 0 {name=Nsign3n model=nmos_slvt l=20n nfin=4}
+T {sign mux, 4 fins} 1740 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 -30 0 1 {name=ls17 lab=in}
 C {lab_pin.sym} 1780 0 0 0 {name=ls18 lab=negib}
 C {lab_pin.sym} 1820 30 0 1 {name=ls19 lab=isn}
@@ -124,6 +128,7 @@ C {lab_pin.sym} 1780 120 0 0 {name=ls22 lab=negi}
 C {lab_pin.sym} 1820 90 0 1 {name=ls23 lab=isn}
 C {lab_pin.sym} 1820 120 0 1 {name=ls24 lab=vdd}
 C {nfet.sym} 2000 0 0 0 {name=Nsign4n model=nmos_slvt l=20n nfin=4}
+T {sign mux, 4 fins} 1940 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2020 -30 0 1 {name=ls25 lab=ip}
 C {lab_pin.sym} 1980 0 0 0 {name=ls26 lab=negi}
 C {lab_pin.sym} 2020 30 0 1 {name=ls27 lab=isn}
@@ -134,6 +139,7 @@ C {lab_pin.sym} 1980 120 0 0 {name=ls30 lab=negib}
 C {lab_pin.sym} 2020 90 0 1 {name=ls31 lab=isn}
 C {lab_pin.sym} 2020 120 0 1 {name=ls32 lab=vdd}
 C {nfet.sym} 2200 0 0 0 {name=Nsign5n model=nmos_slvt l=20n nfin=4}
+T {sign mux, 4 fins} 2140 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 -30 0 1 {name=ls33 lab=qp}
 C {lab_pin.sym} 2180 0 0 0 {name=ls34 lab=negqb}
 C {lab_pin.sym} 2220 30 0 1 {name=ls35 lab=qsp}
@@ -144,6 +150,7 @@ C {lab_pin.sym} 2180 120 0 0 {name=ls38 lab=negq}
 C {lab_pin.sym} 2220 90 0 1 {name=ls39 lab=qsp}
 C {lab_pin.sym} 2220 120 0 1 {name=ls40 lab=vdd}
 C {nfet.sym} 2400 0 0 0 {name=Nsign6n model=nmos_slvt l=20n nfin=4}
+T {sign mux, 4 fins} 2340 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2420 -30 0 1 {name=ls41 lab=qn}
 C {lab_pin.sym} 2380 0 0 0 {name=ls42 lab=negq}
 C {lab_pin.sym} 2420 30 0 1 {name=ls43 lab=qsp}
@@ -154,6 +161,7 @@ C {lab_pin.sym} 2380 120 0 0 {name=ls46 lab=negqb}
 C {lab_pin.sym} 2420 90 0 1 {name=ls47 lab=qsp}
 C {lab_pin.sym} 2420 120 0 1 {name=ls48 lab=vdd}
 C {nfet.sym} 2600 0 0 0 {name=Nsign7n model=nmos_slvt l=20n nfin=4}
+T {sign mux, 4 fins} 2540 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2620 -30 0 1 {name=ls49 lab=qn}
 C {lab_pin.sym} 2580 0 0 0 {name=ls50 lab=negqb}
 C {lab_pin.sym} 2620 30 0 1 {name=ls51 lab=qsn}
@@ -164,6 +172,7 @@ C {lab_pin.sym} 2580 120 0 0 {name=ls54 lab=negq}
 C {lab_pin.sym} 2620 90 0 1 {name=ls55 lab=qsn}
 C {lab_pin.sym} 2620 120 0 1 {name=ls56 lab=vdd}
 C {nfet.sym} 2800 0 0 0 {name=Nsign8n model=nmos_slvt l=20n nfin=4}
+T {sign mux, 4 fins} 2740 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2820 -30 0 1 {name=ls57 lab=qp}
 C {lab_pin.sym} 2780 0 0 0 {name=ls58 lab=negq}
 C {lab_pin.sym} 2820 30 0 1 {name=ls59 lab=qsn}
@@ -308,7 +317,7 @@ C {lab_pin.sym} 2620 670 0 1 {name=lf49 lab=code5}
 C {lab_pin.sym} 2580 700 0 0 {name=lf50 lab=pi4b}
 C {lab_pin.sym} 2620 730 0 1 {name=lf51 lab=sign_i}
 C {lab_pin.sym} 2620 700 0 1 {name=lf52 lab=vss}
-T {I negative in quadrants 1 and 2, pi5 xor pi4} 2560 860 0 0 0.2 0.2 {}
+T {I negative in quadrants 1 and 2, pi5 xor pi4, minimum mux} 2560 860 0 0 0.2 0.2 {}
 C {pfet.sym} 2600 820 2 1 {name=Nsigni1p model=pmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 2620 850 0 1 {name=lf53 lab=code5}
 C {lab_pin.sym} 2580 820 0 0 {name=lf54 lab=code4}
@@ -489,7 +498,7 @@ C {lab_pin.sym} 4020 1990 0 1 {name=ld125 lab=onq[15:8]}
 C {lab_pin.sym} 3980 2020 0 0 {name=ld126 lab=third_b[7:0]}
 C {lab_pin.sym} 4020 2050 0 1 {name=ld127 lab=vss}
 C {lab_pin.sym} 4020 2020 0 1 {name=ld128 lab=vss}
-T {Each control is held outside a short window after the output rises, so nothing moves at a crossing} 40 520 0 0 0.25 0.25 {}
+T {Each control is held outside a short window after the output falls, so nothing moves at a crossing} 40 520 0 0 0.25 0.25 {}
 C {nfet.sym} 100 600 0 0 {name=Nholdn[15:0] model=nmos_slvt l=20n nfin=1}
 C {lab_pin.sym} 120 570 0 1 {name=lh1 lab=onq[15:0]}
 C {lab_pin.sym} 80 600 0 0 {name=lh2 lab=window}
