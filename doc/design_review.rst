@@ -90,8 +90,9 @@ Findings of the first review
      - With 15 ps clock edges the interpolator's mid-quadrant step reaches about 8 ps
      - serious
      - ckin slows the edges to near-sine (10-90 percent at least 35 ps at ff)
-     - ``benches/pi.sp`` (the pi_step row): 2.54 ps at tt, 2.84 ps at ss, 3.58 ps at ff.
-       ``make review-pi_edges`` with 10 ps bench edges: 2.53 ps at tt, 2.88 ps at ss, 3.51 ps at ff.
+     - ``benches/pi.sp`` (the pi_step row, ``signoff sim`` on revision 2eda6ef): 2.46 ps at tt, 2.35 ps
+       at ss, 3.69 ps at ff. ``make review-pi_edges`` with 10 ps bench edges, on the same revision: 2.45 ps at
+       tt, 2.88 ps at ss, 3.63 ps at ff.
        ckin rise 42.7 ps at tt and 40.7 ps at ff.
    * - 9
      - The eye width cannot come from one run on a held node, and 127 symbols plus 3 ns end before the last
@@ -152,15 +153,20 @@ Cases of the second review
      - serious
      - Retime the decoded interpolator controls inside the PI, one unit changing a step, and limit the CDR to
        +-1 code an update; a transient bench that steps through every code and counts edges
-     - The CDR moves the code by at most one step a cycle (``rx_cdr``). ``benches/pi_code_step.sp`` (ckin, pi
-       and ckbuf, run by ``python3 scripts/run_deck.py benches/pi_code_step.sp --corner CORNER``) steps the code
-       through all 64 codes and from 63 to 0, one step every 500 ps, and counts the edges of ck, clk2g and clk1g
-       against the elapsed time and the one period that the phase turns. The interpolator still decodes its code
-       combinationally, and the bench fails at every corner: ck_a misses 7, 14 and 5 periods of 8 GHz at tt, ss
-       and ff, and the dividers slip with it. A retimed interpolator with 16 unit slices, one moving per step,
-       and a code register on its own output clock lost no edge at tt and ss, but its operating point fails at
-       some codes and its largest step at ff is 4.8 ps, so it is not in the cell. Held in ``signoff/pending``
-       as ``case-pi-code-glitch``.
+     - Built in the interpolator cell. Each of its sixteen 80 uA units is steered onto an I bus or a Q bus, and
+       a bus changes sign only at the step where it gives up its last unit, so exactly one unit moves a
+       step. The code is captured in a short window after the output's own rising crossing and decoded while the
+       units are held. The unit and sign controls move only in a short window after the falling crossing. The
+       CDR moves the code by at most one step a cycle (``rx_cdr``).
+       ``make pi-code-step CORNER=CORNER`` (``benches/pi_code_step.sp`` on ckin, pi and ckbuf) launches the code
+       from clk2g_a 70 ps after its rising edge, with 20 ps edges and pi5 20 ps ahead of pi0 to pi3, steps it
+       through all 64 codes and from 63 to 0, and sorts every gap between rising edges of ck_a, ck_b, clk2g_a,
+       clk2g_b and clk1g. No edge is missing, extra or slipped at tt, ss and ff. The largest step in that run is
+       2.45, 2.32 and 3.68 ps, and the last bit settles 41.2, 3.6 and 61.8 ps before the capture window opens
+       while the first bit starts 26.9, 56.6 and 9.2 ps after the previous window shuts (tt, ss and ff,
+       schematic, runs of revision 57d783b). The ss setup margin is thin, so the logic's
+       launch of the code must be constrained when the flow is written. Each corner takes 4.5 to 5.5 CPU
+       minutes, which is more than CI allows.
    * - 4
      - Freezing an undecided region slicer does not give a consistent decision
      - serious

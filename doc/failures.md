@@ -98,6 +98,8 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | Max step 6.0 ps at ff | The pairs saturated, so the output crossing jumped from the I edge to the Q edge | ckin capacitors from 30 to 40 fF and retuned pair density |
 | Max step 3.6 ps at ss at the quadrant ends | A shared pair's current density changed with the code | One pair per weight slice with 8 fins per unit; ss 2.84 ps, ff 3.58 ps |
 | ckin rise at ff on the 35 ps limit | 600 Ohm and 40 fF | 800 Ohm and 40 fF; 40.7 ps |
+| An earlier retimed interpolator (16 unit slices, one moving a step, a code register on its own output clock) failed its operating point at some codes and stepped 4.8 ps at ff | Not analysed before the cell was dropped | The present cell holds the code and the controls on dynamic pass gates, whose nodes follow their inputs at the operating point, so every code has one |
+| The retimed interpolator stepped 4.61 ps at ff from code 7 to 8 (`signoff sim` pi at ff, stopped at code 8) | With the quadrant mux gone, one 6-fin sign gate fed the 8-fin unit pairs, so the ckin edges reached the pair gates less filtered and the pairs switched hard in the middle of each quadrant | 4-fin sign gates and 6-fin unit pairs: 3.69 ps at ff over all 64 codes in the final cell. 3-fin gates with the 8-fin pairs gave 3.53 ps at ff (codes 5 to 9) but only 0.27 to 0.29 V peak-to-peak differential at ss (codes 5 to 9), against 0.29 to 0.33 V with the 4-fin gates and 6-fin pairs and 0.32 to 0.36 V in the combinational cell |
 
 ## Training logic
 
