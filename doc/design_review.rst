@@ -165,7 +165,8 @@ Cases of the second review
        2.45, 2.32 and 3.68 ps, and the last bit settles 41.2, 3.6 and 61.8 ps before the capture window opens
        while the first bit starts 26.9, 56.6 and 9.2 ps after the previous window shuts (tt, ss and ff,
        schematic, runs of revision 57d783b). The ss setup margin is thin, so the logic's
-       launch of the code must be constrained when the flow is written. Each corner takes 4.5 to 5.5 CPU
+       launch of the code must be constrained when the flow is written (``case-pi-code-launch`` in
+       ``signoff/pending``). Each corner takes 4.5 to 5.5 CPU
        minutes, which is more than CI allows.
    * - 4
      - Freezing an undecided region slicer does not give a consistent decision

@@ -5,7 +5,9 @@ ourea-rx is a 16 GBd PAM4 receiver lane (32 Gb/s) on the ASAP7 predictive FinFET
 source-degenerated CTLE, a VGA, and two half-rate phases, each with a track-and-hold and a partially unrolled
 one-tap DFE on the held sample. Three region slicers on the live node discard two of the four previous-symbol
 candidates, so each phase needs only two candidate slicers, a 2:1 decision mux selected by the other phase,
-and one error slicer. A 64-code phase interpolator on quadrature 8 GHz clocks sets the sampling phase.
+and one error slicer. A 64-code phase interpolator on quadrature 8 GHz clocks sets the sampling phase. It
+captures its code on its own output clock and moves one of its 16 units a step, so the code can change while
+the lane runs.
 
 ```
  rxp/rxn - term - ctle - vga -+- region slicers x3 (live node, ck) ---------- raw level t0 t1 t2
@@ -31,7 +33,7 @@ vdd), LSB first.
 | ctle0..ctle2 | in | CTLE boost code |
 | vga0..vga3, vofs0..vofs5, zero | in | VGA gain code, signed VGA offset trim, calibration short |
 | d0..d5, h0..h5, e0..e6 | in | Reference DAC codes: d, h1, and the signed error level |
-| pi0..pi5 | in | Interpolator code |
+| pi0..pi5 | in | Interpolator code, captured just after the interpolator's output rises |
 | a_msb0..3, a_lsb0..3, a_err0..3 | out | Phase A's 2 GHz word: Gray MSB, LSB and error bit, index 3 the newest symbol |
 | b_msb0..3, b_lsb0..3, b_err0..3 | out | Phase B's 2 GHz word |
 | clk2g_a, clk2g_b, clk1g | out | The 2 GHz word clocks of each phase and the 1 GHz logic clock |
