@@ -92,7 +92,7 @@ Findings of the first review
      - ckin slows the edges to near-sine (10-90 percent at least 35 ps at ff)
      - ``benches/pi.sp`` (the pi_step row, ``signoff sim`` on revision 2eda6ef): 2.46 ps at tt, 2.35 ps
        at ss, 3.69 ps at ff. ``make review-pi_edges`` with 10 ps bench edges, on the same revision: 2.45 ps at
-       tt, 2.88 ps at ss, 3.63 ps at ff.
+       tt, 2.40 ps at ss, 3.63 ps at ff.
        ckin rise 42.7 ps at tt and 40.7 ps at ff.
    * - 9
      - The eye width cannot come from one run on a held node, and 127 symbols plus 3 ns end before the last
