@@ -90,9 +90,8 @@ Findings of the first review
      - With 15 ps clock edges the interpolator's mid-quadrant step reaches about 8 ps
      - serious
      - ckin slows the edges to near-sine (10-90 percent at least 35 ps at ff)
-     - ``benches/pi.sp`` (the pi_step row, ``signoff sim`` on revision 2eda6ef): 2.46 ps at tt, 2.35 ps
-       at ss, 3.69 ps at ff. ``make review-pi_edges`` with 10 ps bench edges, on the same revision: 2.45 ps at
-       tt, 2.40 ps at ss, 3.63 ps at ff.
+     - ``benches/pi.sp`` (the pi_step row): 2.54 ps at tt, 2.84 ps at ss, 3.58 ps at ff.
+       ``make review-pi_edges`` with 10 ps bench edges: 2.53 ps at tt, 2.88 ps at ss, 3.51 ps at ff.
        ckin rise 42.7 ps at tt and 40.7 ps at ff.
    * - 9
      - The eye width cannot come from one run on a held node, and 127 symbols plus 3 ns end before the last
@@ -138,9 +137,16 @@ Cases of the second review
      - serious
      - One trim code per boundary pair, switched with the pair's enable; calibration forces each pair in
        turn; the trim row reports the worst pair
-     - The logic calibrates each pair (ten trims a phase) and the plant carries the route. The candidate
-       slicer cell still has one trim code, and the lane gives it the middle pair's code. Held in
-       ``signoff/pending`` as ``case-trim-per-pair``.
+     - The logic calibrates each pair (ten trims a phase) and the plant carries the route; the logic bench
+       case ``pair_offsets`` plants +14, -6 and +21 mV on one candidate's pairs and -17, +9 and -2 mV on the
+       other's, and each pair's trim cancels its own within 2.0 mV. A candidate cell with one trim code a pair,
+       each on its pair's enabled tail and returned through a switch on that enable, was built and measured
+       (``doc/attempts/trim_per_pair.patch``, slicer trim bench over 20 seeds at tt, ss and ff, schematic): the
+       worst candidate pair is 17.0, 25.0 and 12.6 mV, set by the candidate's memory of its last decisions, and
+       with it the ss plant's training times out in stage 5. It is not installed: the candidate slicer cell
+       still has one trim code, and the lane gives it the middle pair's code. The calibration route in
+       transistors (cal_sel onto the error bit, a forced pair enable) is not built. Held in ``signoff/pending``
+       as ``case-trim-per-pair``.
    * - 2
      - The two phases' decision muxes select each other with no latch, so a(k) can be re-selected by a wrong
        previous symbol before capture
@@ -153,21 +159,18 @@ Cases of the second review
      - serious
      - Retime the decoded interpolator controls inside the PI, one unit changing a step, and limit the CDR to
        +-1 code an update; a transient bench that steps through every code and counts edges
-     - Built in the interpolator cell. Each of its sixteen 80 uA units is steered onto an I bus or a Q bus, and
-       a bus changes sign only at the step where it gives up its last unit, so exactly one unit moves a
-       step. The code is captured in a short window after the output's own rising crossing and decoded while the
-       units are held. The unit and sign controls move only in a short window after the falling crossing. The
-       CDR moves the code by at most one step a cycle (``rx_cdr``).
-       ``make pi-code-step CORNER=CORNER`` (``benches/pi_code_step.sp`` on ckin, pi and ckbuf) launches the code
-       from clk2g_a 70 ps after its rising edge, with 20 ps edges and pi5 20 ps ahead of pi0 to pi3, steps it
-       through all 64 codes and from 63 to 0, and sorts every gap between rising edges of ck_a, ck_b, clk2g_a,
-       clk2g_b and clk1g. No edge is missing, extra or slipped at tt, ss and ff. The largest step in that run is
-       2.45, 2.32 and 3.68 ps, and the last bit settles 41.2, 3.6 and 61.8 ps before the capture window opens
-       while the first bit starts 26.9, 56.6 and 9.2 ps after the previous window shuts (tt, ss and ff,
-       schematic, runs of revision 57d783b). The ss setup margin is thin, so the logic's
-       launch of the code must be constrained when the flow is written (``case-pi-code-launch`` in
-       ``signoff/pending``). Each corner takes 4.5 to 5.5 CPU
-       minutes, which is more than CI allows.
+     - The CDR moves the code by at most one step a cycle (``rx_cdr``). ``make pi-code-step CORNER=CORNER``
+       (``benches/pi_code_step.sp`` on ckin, pi and ckbuf) launches the code from clk2g_a 70 ps after its rising
+       edge, with 20 ps edges and pi5 20 ps ahead of pi0 to pi3, steps it through all 64 codes and from 63 to 0,
+       and sorts every gap between rising edges of ck_a, ck_b, clk2g_a, clk2g_b and clk1g into missing, extra
+       and slipped. The cell in use decodes its code combinationally. A retimed cell
+       (``doc/attempts/pi_retimed.patch``: sixteen 80 uA units steered between the I and Q buses, one moving a
+       step, the code held in a window after the output rises and the unit and sign controls outside a window
+       after it falls) counts no missing, extra or slipped edge at tt, ss and ff, with largest steps of 2.45,
+       2.32 and 3.68 ps in that run and 2.46, 2.35 and 3.69 ps on ``benches/pi.sp`` (schematic, revisions 57d783b
+       and 2eda6ef). It is not installed: with 405 devices against 88, one code of the block runs'
+       interpolator run costs 6.6 CPU s against 1.2 s and the clocked front-end run 196 against 142 CPU s, which
+       the CI budget of 200 CPU minutes cannot carry. Held in ``signoff/pending`` as ``case-pi-code-glitch``.
    * - 4
      - Freezing an undecided region slicer does not give a consistent decision
      - serious

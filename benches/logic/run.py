@@ -21,6 +21,7 @@ CASES = (
     ("block_cases", "checker_prbs7"),
     ("training_cases", "nominal_training"),
     ("training_cases", "calibration_fails"),
+    ("training_cases", "pair_offsets"),
     ("training_cases", "channel_beyond_reach"),
     ("training_cases", "offset_positive"),
     ("training_cases", "offset_negative"),

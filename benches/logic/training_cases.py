@@ -94,6 +94,29 @@ async def calibration_fails(dut):
 
 
 @cocotb.test()
+async def pair_offsets(dut):
+    """Three unequal offsets on the pairs of one candidate a phase, each cancelled by that pair's own trim."""
+    planted = {("a", "candidate0_pair0"): 14.0, ("a", "candidate0_pair1"): -6.0, ("a", "candidate0_pair2"): 21.0,
+               ("b", "candidate1_pair0"): -17.0, ("b", "candidate1_pair1"): 9.0, ("b", "candidate1_pair2"): -2.0}
+    parameters = nominal(slicer_offset_mv={f"{phase}_{slicer}": value for (phase, slicer), value in planted.items()})
+    lane = train.Lane(dut, plant.Plant(parameters, seed=SEED))
+    await lane.start()
+
+    # Run the offset calibration only
+    while lane.status()["stage"] < 2 and not lane.status()["timeout"] and lane.cycles < 20000:
+        await lane.cycle()
+    status = lane.status()
+    trims = lane.codes().trim
+    left = {f"{phase}_{slicer}": round(value + trims[(phase, slicer)] * parameters.trim_step_mv, 2)
+            for (phase, slicer), value in planted.items()}
+    codes = {f"{phase}_{slicer}": trims[(phase, slicer)] for phase, slicer in planted}
+    print(f"pair_offsets: codes {codes}", flush=True)
+    report("pair_offsets", status["stage"] >= 2 and not status["cal_fail"]
+           and all(abs(value) <= abs(parameters.trim_step_mv) for value in left.values()),
+           stage=status["stage"], cal_fail=status["cal_fail"], residual_mv=left, step_mv=parameters.trim_step_mv)
+
+
+@cocotb.test()
 async def channel_beyond_reach(dut):
     """A 20 dB channel ends in a flagged time-out of the PRBS check."""
     async def setup(lane):

@@ -5,9 +5,7 @@ ourea-rx is a 16 GBd PAM4 receiver lane (32 Gb/s) on the ASAP7 predictive FinFET
 source-degenerated CTLE, a VGA, and two half-rate phases, each with a track-and-hold and a partially unrolled
 one-tap DFE on the held sample. Three region slicers on the live node discard two of the four previous-symbol
 candidates, so each phase needs only two candidate slicers, a 2:1 decision mux selected by the other phase,
-and one error slicer. A 64-code phase interpolator on quadrature 8 GHz clocks sets the sampling phase. It
-captures its code on its own output clock and moves one of its 16 units a step, so the code can change while
-the lane runs.
+and one error slicer. A 64-code phase interpolator on quadrature 8 GHz clocks sets the sampling phase.
 
 ```
  rxp/rxn - term - ctle - vga -+- region slicers x3 (live node, ck) ---------- raw level t0 t1 t2
@@ -33,7 +31,7 @@ vdd), LSB first.
 | ctle0..ctle2 | in | CTLE boost code |
 | vga0..vga3, vofs0..vofs5, zero | in | VGA gain code, signed VGA offset trim, calibration short |
 | d0..d5, h0..h5, e0..e6 | in | Reference DAC codes: d, h1, and the signed error level |
-| pi0..pi5 | in | Interpolator code, captured just after the interpolator's output rises |
+| pi0..pi5 | in | Interpolator code |
 | a_msb0..3, a_lsb0..3, a_err0..3 | out | Phase A's 2 GHz word: Gray MSB, LSB and error bit, index 3 the newest symbol |
 | b_msb0..3, b_lsb0..3, b_err0..3 | out | Phase B's 2 GHz word |
 | clk2g_a, clk2g_b, clk1g | out | The 2 GHz word clocks of each phase and the 1 GHz logic clock |
@@ -76,10 +74,7 @@ Every figure below comes from the whole `signoff run signoff/rx.toml` of 2026-12
 clone of revision 1547b6a with an empty HOME (`build/signoff/rx/spec/values.csv` and the benches' logs), unless
 its row names another run. The revisions after it change the drawings of the slicer and the interpolator, whose
 netlists stay the same device for device (`tests/test_redraw.py`), the cursor fit's code without changing its
-results, and the documents; the CI run of 678e92e gave every figure again to the last digit. Revision 2eda6ef
-retimes the interpolator, which changes its netlist, so its two rows come from `signoff sim` on that revision;
-the lane, model and eye benches, which run the interpolator inside the clock path, have not been run on it.
-Schematic figures are ngspice
+results, and the documents; the CI run of 678e92e gave every figure again to the last digit. Schematic figures are ngspice
 runs of the leaf cells netlisted from xschem with a 0.15 fF wire load on every net, with the ASAP7 BSIM-CMG
 models. Model figures come from the statistical eye built from that corner's block runs. No layout exists, so
 nothing is extracted.
@@ -100,8 +95,8 @@ nothing is extracted.
 | The same on the 13 dB channel (stretch) | 7.3e-3 | 0.020 | 0.13 | at most 1e-6 | model | model bench, CI of 1547b6a |
 | Frequency offset tracked at both signs (stretch) | 800 ppm | 800 ppm | 400 ppm | at least 200 ppm | model, RTL on the plant | model bench, CI of 1547b6a |
 | CTLE boost at 8 GHz over DC, code 5 | 9.94 dB | 9.89 dB | 8.31 dB | at least 6 dB | schematic | `benches/ctle.sp`, CI of 1547b6a |
-| Largest interpolator step | 2.46 ps | 2.35 ps | 3.69 ps | at most 4 ps | schematic | `benches/pi.sp`, `signoff sim` on revision 2eda6ef |
-| Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | schematic | `benches/pi.sp`, `signoff sim` on revision 2eda6ef |
+| Largest interpolator step | 2.54 ps | 2.84 ps | 3.58 ps | at most 4 ps | schematic | `benches/pi.sp`, CI of 1547b6a |
+| Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | schematic | `benches/pi.sp`, CI of 1547b6a |
 | Slicer offset after trim, 20 seeds | 20.9 mV | 21.8 mV | 7.2 mV | at most 12 mV (not met) | schematic | `benches/slicer_trim.py`, CI of 1547b6a |
 | Logic bench failures, cases, unknown bits after reset | 0, 22, 0 | | | 0, at least 8, 0 | RTL in Icarus on the plant's nominal equations | logic bench, CI of 1547b6a |
 | Logic bench seeds that reach DONE at +-200 ppm | 15 of 16 | | | (the project's own) | RTL in Icarus on the plant's nominal equations | the same run |
@@ -181,7 +176,7 @@ These runs are longer than CI allows, or record a figure for the documents. Each
 | `make crossed-corners` | Each block's shortest bench at the crossed corners, recorded in `doc/crossed_corners.md` |
 | `make rtl-check` | Yosys (read_slang) synthesis of the RTL, failing on a latch, an initial value or a delay |
 | `make wire-loads WIRES_ONE=FOLDER` | The specification rows on netlists with twice the wire load on every net (`signoff run signoff/rx.toml -D netlists=build/wires2`), then `doc/wire_loads.md` beside the whole 1x run in FOLDER |
-| `make pi-code-step CORNER=ss` | The clock path with the code launched from clk2g_a and stepped through every interpolator code, counting missing, extra and slipped clock edges (4.5 to 5.5 CPU minutes a corner) |
+| `python3 scripts/run_deck.py benches/pi_code_step.sp --corner ss --dir build/pi_step/ss` | The clock path stepped through every interpolator code, counting clock edges (about 7 minutes a corner; fails today, see `case-pi-code-glitch`) |
 | `python3 scripts/run_deck.py benches/slicer_memory.sp --corner ss --dir build/slicer_memory/ss` | The region slicer's threshold after three low and after three high decisions, and their difference (memory_mv) |
 | `make schematic-pngs` | Pictures of the CTLE, slicer and candidate slicer drawings in `doc/` (needs `xvfb-run` and `xauth`) |
 

@@ -47,7 +47,7 @@ python3 scripts/run_deck.py benches/pi.sp --corner ss_cold --dir build/crossed/s
 All figures are schematic (`build/*.spice` with wire loads) from one run of `make crossed-corners`. The th and
 ckbuf rows come from a later run of their two benches, after the hold end and the T/H switches changed, and the
 hold window rows from `python3 scripts/run_deck.py benches/review/hold_window.sp --corner CORNER` on the same
-cells. The pi rows come from `benches/pi.sp` alone on the retimed interpolator of revision 2eda6ef. The last column gives the specification's limit or the plan's budget where one exists. The power
+cells. The last column gives the specification's limit or the plan's budget where one exists. The power
 budgets hold at typical, so they are shown for scale only.
 
 | Block | Figure | ss_cold | ff_hot | ss_small_rc | ff_large_rc | Limit or budget |
@@ -63,7 +63,7 @@ budgets hold at typical, so they are shown for scale only.
 | front end | VGA offset trim, code -32 and 31 | -70.4, 68.2 mV | -76.3, 73.9 mV | -69.1, 66.8 mV | -86.3, 83.6 mV | |
 | front end | zero switch residual | 9.1 mV | 7.5 mV | 11.5 mV | 5.0 mV | |
 | front end | power of term, ctle, vga, bias | 0.01, 0.70, 1.27, 0.07 mW | 0.02, 1.18, 1.99, 0.12 mW | 0.02, 0.96, 1.72, 0.10 mW | 0.01, 1.04, 1.85, 0.10 mW | 0.05, 1.1, 1.8, 0.15 mW |
-| pi | largest step | 2.30 ps | 3.13 ps | 2.42 ps | 2.65 ps | at most 4 ps |
+| pi | largest step | 2.61 ps | 2.98 ps | 2.42 ps | 2.85 ps | at most 4 ps |
 | pi | reversals, codes | 0, 64 | 0, 64 | 0, 64 | 0, 64 | 0, at least 64 |
 | slicer | clock to q at 20 mV (rise, fall) | 26.0, 25.7 ps | 18.8, 19.0 ps | 26.1, 26.4 ps | 16.6, 16.5 ps | |
 | slicer | clock to q at 5 mV (rise, fall) | 30.6, 30.3 ps | 21.4, 22.5 ps | 29.5, 31.5 ps | 19.4, 19.4 ps | candidate 20 ps at tt |

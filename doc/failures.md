@@ -58,6 +58,11 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | Trim current returned to ground without a clock gave -42 to -66 mV of offset at code 0 | Not found | Not kept |
 | With doubled wire loads the region slicer carried its last decisions into the next one at ss, so the 2x block runs stopped: threshold after three lows less threshold after three highs +1.71 mV at 2x, -0.73 mV at 1x and -0.59 mV at tt (`benches/slicer_memory.sp`) | At 2x the 2-fin output precharge left outp - outn at -7.9 mV 5 ps before ck rose. At 1x the 5-fin q pull-ups, whose gate load on outn and outp follows the state of q, and the 2-fin summing-node precharge left a memory of the other sign, which hid the first. An equaliser alone left -1.64 and -1.74 mV at 1x and 2x | A 2-fin PMOS equaliser between the outputs on ck, 4-fin summing-node precharge, and 1-fin PMOS gate capacitors that give each output the load of the other q driver leave -0.15 mV at ss 1x and 2x and +0.16 mV at tt, with clock-to-q at 5 mV of overdrive at ss rising from 31.6 to 33.1 ps. The block runs' regeneration run decided 0.03 mV above the DC threshold after three lows, which the new cell, whose memory has the other sign, never resolves, so the run now takes its threshold after its own three lows (a bisection that ends in the slicer's metastable window). A first try gave cursor_error_mv 1.03 mV at ss; with the clocked run repeated at the corrected lock (Block runs and model) the lane decides every symbol at tt, ss and ff with 0.80, 0.79 and 0.34 mV (revision 47090ed) |
 | The candidate slicer's threshold per reference volt was 0.963 at tt, 0.934 at ss and 0.960 at ff, against 1.004 to 1.006 for the region slicer, so one d code could not put both the region thresholds and the candidate boundaries in place | The idle pairs' tails float near 0.3 V and discharge through the idle pairs into the summing nodes as these fall during the decision, against the enabled pair (2.3 % at tt, 5.0 % at ss with every pair at the same reference). The reference tail also carries the two idle enable switches (another 1.4 %). The trim weights on the signal tail are not the cause: moving their switches off that tail lowers the figure to 0.945 at tt | The signal pair's tail switch narrowed from 16 to 9 fins, so the signal pair loses as much gain as the reference pair, most at ss, where the idle tails cost most. Each of the three pairs measures 1.009 at tt, 1.004 at ss and 0.992 at ff (14-step bisection of the block runs' threshold instances); 10 fins leave ff 2.5 % short and 8 fins put tt 3 % high |
+| One trim code could not correct a candidate slicer's three reference pairs, whose offsets differ by about 20 mV (second review, case 1) | The trim weights hung on the signal pair's tail and were driven by one code | Tried: each pair has its own trim weights, bit switches and decode on that pair's enabled tail (`doc/attempts/trim_per_pair.patch`). Not installed, see the next three rows |
+| With one trim a pair, 8 of 20 candidate seeds at ss read beyond the +-24 mV residual span once all three pairs' codes were set | A disabled pair whose trim bits are on linked sump and sumn through its trim weights, its floating tail and its own reference pair | Each pair's trim returns through a 12-fin switch on that pair's enable, so a disabled pair's trim carries no current and joins nothing |
+| With the leak closed, the slicer trim bench read the worst candidate pair at 17.0, 25.0 and 12.6 mV at tt, ss and ff, and its codes and residuals moved by up to 11 mV with the number of decisions before the one read | The candidate remembers its last decisions, as the region slicer did (finding 31) | Open. The region slicer's mend on the candidate leaves every pair within 9.0 mV at ss and 8.2 mV at tt, but adds about 5 ps of clock to q at ss, so a candidate decides wrongly at 20 mV overdrive in review-hold_window and the lane at ss decides 2 of 127 symbols wrong. The mend needs a faster q stage first |
+| Without that mend, the training on the lane's ss plant timed out in stage 5 (PRBS check) with the per-pair cell, so the lane at ss did not run | Not traced. The block runs' cursor corrections are within 0.4 mV of the mended run's; the ss eye is marginal (model.ser 3.7e-5 at the trained code) | The per-pair cell is kept as `doc/attempts/trim_per_pair.patch` |
+| The slicer trim bench with the candidate's pairs took 226 s a seed at tt, about 75 CPU minutes for 20 seeds | A fresh operating point and four clock cycles for each of 78 decisions, on a cell of about 270 transistors | One continued transient a seed that pauses before each decision, two cycles after a code or enable change and one after an input step, at a 2 ps step: 412 to 434 CPU s a corner for both slicers. Part of the attempt patch |
 
 ## Decision logic and demultiplexer
 
@@ -98,8 +103,9 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | Max step 6.0 ps at ff | The pairs saturated, so the output crossing jumped from the I edge to the Q edge | ckin capacitors from 30 to 40 fF and retuned pair density |
 | Max step 3.6 ps at ss at the quadrant ends | A shared pair's current density changed with the code | One pair per weight slice with 8 fins per unit; ss 2.84 ps, ff 3.58 ps |
 | ckin rise at ff on the 35 ps limit | 600 Ohm and 40 fF | 800 Ohm and 40 fF; 40.7 ps |
-| An earlier retimed interpolator (16 unit slices, one moving a step, a code register on its own output clock) failed its operating point at some codes and stepped 4.8 ps at ff | Not analysed before the cell was dropped | The present cell holds the code and the controls on dynamic pass gates, whose nodes follow their inputs at the operating point, so every code has one |
-| The retimed interpolator stepped 4.61 ps at ff from code 7 to 8 (`signoff sim` pi at ff, stopped at code 8) | With the quadrant mux gone, one 6-fin sign gate fed the 8-fin unit pairs, so the ckin edges reached the pair gates less filtered and the pairs switched hard in the middle of each quadrant | 4-fin sign gates and 6-fin unit pairs: 3.69 ps at ff over all 64 codes in the final cell. 3-fin gates with the 8-fin pairs gave 3.53 ps at ff (codes 5 to 9) but only 0.27 to 0.29 V peak-to-peak differential at ss (codes 5 to 9), against 0.29 to 0.33 V with the 4-fin gates and 6-fin pairs and 0.32 to 0.36 V in the combinational cell |
+| An earlier retimed interpolator (16 unit slices, one moving a step, a code register on its own output clock) failed its operating point at some codes and stepped 4.8 ps at ff | Not analysed before the cell was dropped | The retimed cell of `doc/attempts/pi_retimed.patch` holds the code and the controls on dynamic pass gates, whose nodes follow their inputs at the operating point, so every code has one |
+| The retimed interpolator stepped 4.61 ps at ff from code 7 to 8 (`signoff sim` pi at ff, stopped at code 8) | With the quadrant mux gone, one 6-fin sign gate fed the 8-fin unit pairs, so the ckin edges reached the pair gates less filtered and the pairs switched hard in the middle of each quadrant | 4-fin sign gates and 6-fin unit pairs: 3.69 ps at ff over all 64 codes in the retimed cell. 3-fin gates with the 8-fin pairs gave 3.53 ps at ff (codes 5 to 9) but only 0.27 to 0.29 V peak-to-peak differential at ss (codes 5 to 9), against 0.29 to 0.33 V with the 4-fin gates and 6-fin pairs and 0.32 to 0.36 V in the combinational cell |
+| The retimed interpolator counted every clock edge on the code-step bench at tt, ss and ff, but one code of the block runs' interpolator run took 6.6 CPU s against 1.2 s and the clocked front-end run 196 against 142 CPU s | 405 devices against the cell's 88, every one of them evaluated at each 0.5 ps step of a run that includes the clock path, and CI makes about fifteen such runs | Not installed, kept as `doc/attempts/pi_retimed.patch`; a leaner retiming is needed (`case-pi-code-glitch`) |
 
 ## Training logic
 
