@@ -163,14 +163,17 @@ Cases of the second review
        (``benches/pi_code_step.sp`` on ckin, pi and ckbuf) launches the code from clk2g_a 70 ps after its rising
        edge, with 20 ps edges and pi5 20 ps ahead of pi0 to pi3, steps it through all 64 codes and from 63 to 0,
        and sorts every gap between rising edges of ck_a, ck_b, clk2g_a, clk2g_b and clk1g into missing, extra
-       and slipped. The cell in use decodes its code combinationally. A retimed cell
-       (``doc/attempts/pi_retimed.patch``: sixteen 80 uA units steered between the I and Q buses, one moving a
-       step, the code held in a window after the output rises and the unit and sign controls outside a window
-       after it falls) counts no missing, extra or slipped edge at tt, ss and ff, with largest steps of 2.45,
-       2.32 and 3.68 ps in that run and 2.46, 2.35 and 3.69 ps on ``benches/pi.sp`` (schematic, revisions 57d783b
-       and 2eda6ef). It is not installed: with 405 devices against 88, one code of the block runs'
-       interpolator run costs 6.6 CPU s against 1.2 s and the clocked front-end run 196 against 142 CPU s, which
-       the CI budget of 200 CPU minutes cannot carry. Held in ``signoff/pending`` as ``case-pi-code-glitch``.
+       and slipped. The cell in use decodes its code combinationally and fails: 15 missing ck edges and 21
+       slipped cycles at tt, 16 and 21 at ff, and at ss the bench's own launch fails because clk2g_a slips
+       (revision 77f6012). A lean retimed cell (``doc/attempts/pi_retimed.patch``: five units steered between the I
+       and Q buses with their tails always on, the low bits folded by pi4, only the six code bits held in a
+       window just after the output rises, 134 devices) counts no missing, extra or slipped edge at tt, ss and ff,
+       with largest steps of 2.48, 2.20 and 3.73 ps there and 2.48, 2.24 and 3.75 ps on ``benches/pi.sp``
+       (schematic, branch revision a5358c7). An earlier retiming with sixteen units, one moving a step, met the
+       bench too, with 405 devices. Neither is installed: the lean cell's 64-code pi run costs 168 CPU s at tt
+       against 79 s for the cell in use, most of it in a hard operating point, and CI makes that run in every
+       block-run set, which the budget of 200 CPU minutes cannot carry; it also leaves only 1.3 ps of code setup
+       at ss. Held in ``signoff/pending`` as ``case-pi-code-glitch``.
    * - 4
      - Freezing an undecided region slicer does not give a consistent decision
      - serious

@@ -61,7 +61,7 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | One trim code could not correct a candidate slicer's three reference pairs, whose offsets differ by about 20 mV (second review, case 1) | The trim weights hung on the signal pair's tail and were driven by one code | Tried: each pair has its own trim weights, bit switches and decode on that pair's enabled tail (`doc/attempts/trim_per_pair.patch`). Not installed, see the next three rows |
 | With one trim a pair, 8 of 20 candidate seeds at ss read beyond the +-24 mV residual span once all three pairs' codes were set | A disabled pair whose trim bits are on linked sump and sumn through its trim weights, its floating tail and its own reference pair | Each pair's trim returns through a 12-fin switch on that pair's enable, so a disabled pair's trim carries no current and joins nothing |
 | With the leak closed, the slicer trim bench read the worst candidate pair at 17.0, 25.0 and 12.6 mV at tt, ss and ff, and its codes and residuals moved by up to 11 mV with the number of decisions before the one read | The candidate remembers its last decisions, as the region slicer did (finding 31) | Open. The region slicer's mend on the candidate leaves every pair within 9.0 mV at ss and 8.2 mV at tt, but adds about 5 ps of clock to q at ss, so a candidate decides wrongly at 20 mV overdrive in review-hold_window and the lane at ss decides 2 of 127 symbols wrong. The mend needs a faster q stage first |
-| Without that mend, the training on the lane's ss plant timed out in stage 5 (PRBS check) with the per-pair cell, so the lane at ss did not run | Not traced. The block runs' cursor corrections are within 0.4 mV of the mended run's; the ss eye is marginal (model.ser 3.7e-5 at the trained code) | The per-pair cell is kept as `doc/attempts/trim_per_pair.patch` |
+| Without that mend, the training on the lane's ss plant timed out in stage 5 (PRBS check) with the per-pair cell, so the lane at ss did not run | Adaptation ended at interpolator code 5, one code later than the mended run's 4, where model.ser is 5.7e-4 against 3.7e-5 at 4 (CI run of 1547b6a's parameters), so every PRBS window saw errors. The ss eye is narrower than the loop's one code of dither around the Mueller-Muller zero (`review-lock-dither`) | The per-pair cell is kept as `doc/attempts/trim_per_pair.patch` |
 | The slicer trim bench with the candidate's pairs took 226 s a seed at tt, about 75 CPU minutes for 20 seeds | A fresh operating point and four clock cycles for each of 78 decisions, on a cell of about 270 transistors | One continued transient a seed that pauses before each decision, two cycles after a code or enable change and one after an input step, at a 2 ps step: 412 to 434 CPU s a corner for both slicers. Part of the attempt patch |
 
 ## Decision logic and demultiplexer
@@ -105,7 +105,10 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | ckin rise at ff on the 35 ps limit | 600 Ohm and 40 fF | 800 Ohm and 40 fF; 40.7 ps |
 | An earlier retimed interpolator (16 unit slices, one moving a step, a code register on its own output clock) failed its operating point at some codes and stepped 4.8 ps at ff | Not analysed before the cell was dropped | The retimed cell of `doc/attempts/pi_retimed.patch` holds the code and the controls on dynamic pass gates, whose nodes follow their inputs at the operating point, so every code has one |
 | The retimed interpolator stepped 4.61 ps at ff from code 7 to 8 (`signoff sim` pi at ff, stopped at code 8) | With the quadrant mux gone, one 6-fin sign gate fed the 8-fin unit pairs, so the ckin edges reached the pair gates less filtered and the pairs switched hard in the middle of each quadrant | 4-fin sign gates and 6-fin unit pairs: 3.69 ps at ff over all 64 codes in the retimed cell. 3-fin gates with the 8-fin pairs gave 3.53 ps at ff (codes 5 to 9) but only 0.27 to 0.29 V peak-to-peak differential at ss (codes 5 to 9), against 0.29 to 0.33 V with the 4-fin gates and 6-fin pairs and 0.32 to 0.36 V in the combinational cell |
-| The retimed interpolator counted every clock edge on the code-step bench at tt, ss and ff, but one code of the block runs' interpolator run took 6.6 CPU s against 1.2 s and the clocked front-end run 196 against 142 CPU s | 405 devices against the cell's 88, every one of them evaluated at each 0.5 ps step of a run that includes the clock path, and CI makes about fifteen such runs | Not installed, kept as `doc/attempts/pi_retimed.patch`; a leaner retiming is needed (`case-pi-code-glitch`) |
+| The retimed interpolator (sixteen units, one moving a step) counted every clock edge on the code-step bench at tt, ss and ff, but one code of the block runs' interpolator run took 6.6 CPU s against 1.2 s and the clocked front-end run 196 against 142 CPU s | 405 devices against the cell's 88, every one evaluated at each 0.5 ps step of a run that includes the clock path, and CI makes about fifteen such runs | A lean retiming with 134 devices, next rows |
+| A first lean cell, the old cell's binary units switched on and off through their bias with the six code bits held after the output rises, lost 8 edges of ck_a and ck_b and slipped the dividers at tt | Switching a unit's tail moved the shared bias node at each step | The units' tails stay on and each unit is steered between the I and Q buses |
+| The lean cell stepped 4.76 ps at ff in the middle of each quadrant | One sign gate filters the ckin edges less than the old two gates in series | 6-fin pairs a weight step and 4-fin sign gates: 3.75 ps at ff |
+| The lean cell's 64-code pi run took 168 CPU s at tt against 79 s for the cell in use, and it leaves 1.3 ps of code setup at ss on the code-step bench | Its operating point takes about 1300 iterations against 363, because the hold gates hang on a window gate whose input sits at its trip point | Not installed, kept as `doc/attempts/pi_retimed.patch` (`case-pi-code-glitch`) |
 
 ## Training logic
 
