@@ -407,9 +407,10 @@ second host and from reading the benches.
        ``build/wires2/slicer.spice`` for 2x) gives -0.15 mV at ss at 1x and at 2x and +0.16 mV at tt, against
        -0.73, +1.71 and -0.59 mV before. The block runs' regeneration run takes its threshold after its own three
        lows, since a cell whose memory has the other sign never resolves 0.03 mV above the DC threshold. Lane
-       bench on revision 47090ed (``signoff sim signoff/rx.toml lane`` at each corner, schematic): every symbol
-       decided at tt, ss and ff, cursor_error_mv 0.80, 0.79 and 0.34 mV. The 2x sign-off run is in
-       ``doc/wire_loads.md``.
+       bench in the CI run of 37846dc (schematic): every symbol decided at tt, ss and ff, cursor_error_mv 0.80,
+       0.58 and 0.34 mV, and the slicer trim bench's worst seed at tt falls from 20.9 to 7.5 mV. The 2x sign-off
+       run is in ``doc/wire_loads.md``: its block runs at ss now pass the slicer runs and stop at the hold run
+       instead (``report-wire-loads``).
    * - 32
      - The model's cursors are not the lane's: at ss the lane's h1 is about -1 mV and its h2 a third of the
        model's
@@ -428,9 +429,9 @@ second host and from reading the benches.
        corner on revision 4184771). Since the corrections follow the sampling phase, the clocked run (now 36
        symbols) runs a second time at the lock of the corrected cursors when that lies more than one code from
        the first; at ss it moves from code 6 to 4. With that and the region slicer of finding 31 the lane bench
-       on revision 47090ed gives cursor_error_mv 0.80, 0.79 and 0.34 mV at tt, ss and ff, every symbol decided,
-       model_error_pct 1.79, 0.94 and 0.73 %, and the trained h1 at ss is code 1 (0.9 mV), where the lane's own
-       h1 is 0.08 mV and the model's 0.69 mV. ``tests/test_measure.py`` checks the fit on samples made from known
+       in the CI run of 37846dc gives cursor_error_mv 0.80, 0.58 and 0.34 mV at tt, ss and ff, every symbol
+       decided, model_error_pct 1.80, 0.28 and 0.72 %, and the trained h1 at ss is code 1 (0.9 mV), where the
+       lane's own h1 is 0.07 mV and the model's 0.68 mV. ``tests/test_measure.py`` checks the fit on samples made from known
        cursors, and a garbled or short record fails.
 
 After findings 20 to 22 and the candidate's change, the model bench gave model.ser 3.1e-6 at tt, 4.5e-3 at ss

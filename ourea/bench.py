@@ -71,17 +71,17 @@ def train(folder, parameters_path, parameters):
 
 def tracked_ppm(folder, parameters_path):
     """Largest frequency offset of TRACKING_PPM at which training reaches DONE at both signs, 0 if none. The
-    largest is tried first, so a plant that tracks it takes two trainings."""
+    smallest is tried first, because a training that fails runs to its time-out."""
     tracked, tried = 0, []
-    for ppm in sorted(TRACKING_PPM, reverse=True):
+    for ppm in sorted(TRACKING_PPM):
 
         # Train at both signs at once, each in its own process
         tried.append(ppm)
         with ThreadPoolExecutor(max_workers=2) as pool:
             runs = [pool.submit(training_run, folder / f"ppm{sign * ppm:+d}", parameters_path, sign * ppm) for sign in (1, -1)]
-            if all(run.result() for run in runs):
-                tracked = ppm
+            if not all(run.result() for run in runs):
                 break
+        tracked = ppm
     print(f"bench: the CDR tracks {tracked} ppm at both signs (tried {', '.join(str(ppm) for ppm in tried)})", flush=True)
     return tracked
 

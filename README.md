@@ -70,80 +70,82 @@ it in Icarus, and hand the codes it ends with to the transistor runs. No code is
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/rx.toml` of 2026-12-21 by `bash .ci/run` on a clean
-clone of revision 1547b6a with an empty HOME (`build/signoff/rx/spec/values.csv` and the benches' logs), unless
-its row names another run. The revisions after it change the drawings of the slicer and the interpolator, whose
-netlists stay the same device for device (`tests/test_redraw.py`), the cursor fit's code without changing its
-results, and the documents; the CI run of 678e92e gave every figure again to the last digit. Schematic figures are ngspice
-runs of the leaf cells netlisted from xschem with a 0.15 fF wire load on every net, with the ASAP7 BSIM-CMG
-models. Model figures come from the statistical eye built from that corner's block runs. No layout exists, so
-nothing is extracted.
+Every figure below comes from the whole `signoff run signoff/rx.toml` of 2026-12-22 by `bash .ci/run` on a clean
+clone of revision 37846dc with an empty HOME (`build/signoff/rx/spec/values.csv` and the benches' logs), unless
+its row names another run; the commits after it change documents and `signoff/pending` only. Schematic figures
+are ngspice runs of the leaf cells netlisted from xschem with a 0.15 fF wire load on every net, with the ASAP7
+BSIM-CMG models. Model figures come from the statistical eye built from that corner's block runs. No layout
+exists, so nothing is extracted.
 
 | Figure | tt | ss | ff | Limit | Kind | Run |
 |---|---|---|---|---|---|---|
-| Symbol errors, 127-symbol PRBS7 through the 10 dB channel, trained codes | 0 | 0 | 0 | 0 | schematic | lane bench, CI of 1547b6a |
-| Symbols compared | 127 | 127 | 127 | at least 127 | schematic | lane bench, CI of 1547b6a |
-| Energy of the analog path with clock buffers | 0.173 pJ/bit | 0.133 pJ/bit | 0.238 pJ/bit | at most 0.6 at tt | schematic | lane bench, CI of 1547b6a |
-| Inner eye at the candidates' inputs, lane held node | 76.9 mV | 73.8 mV | 63.7 mV | | schematic | lane bench, CI of 1547b6a |
-| The same from the model, noiseless | 76.9 mV | 73.5 mV | 64.4 mV | | model | lane bench, CI of 1547b6a |
-| Model against transistors on that eye | 0.005 % | 0.50 % | 1.16 % | at most 20 % | model and schematic | lane bench, CI of 1547b6a |
-| Largest cursor of the lane's held samples less the model's, h(-1) to h(3) | 0.66 mV | 0.99 mV | 0.35 mV | at most 1 mV (the project's own) | model and schematic | lane bench, CI of 1547b6a |
-| Worst inner eye at the trained code | | 69.9 mV | | at least 40 mV at ss | schematic | eye bench, five interpolator codes, CI of 1547b6a |
-| Inner eye width | | 0.506 UI | | at least 0.25 UI at ss | schematic | eye bench, CI of 1547b6a |
-| Trained code against the transistor eye's centre | | 0.21 codes | | one code (design review) | schematic | eye bench, CI of 1547b6a |
-| SER within 0.15 UI of the trained phase, 10 dB channel | 2.4e-9 | 3.7e-5 (not met, out of reach) | 5.3e-11 | at most 1e-6 | model | model bench, CI of 1547b6a |
-| The same on the 13 dB channel (stretch) | 7.3e-3 | 0.020 | 0.13 | at most 1e-6 | model | model bench, CI of 1547b6a |
-| Frequency offset tracked at both signs (stretch) | 800 ppm | 800 ppm | 400 ppm | at least 200 ppm | model, RTL on the plant | model bench, CI of 1547b6a |
-| CTLE boost at 8 GHz over DC, code 5 | 9.94 dB | 9.89 dB | 8.31 dB | at least 6 dB | schematic | `benches/ctle.sp`, CI of 1547b6a |
-| Largest interpolator step | 2.54 ps | 2.84 ps | 3.58 ps | at most 4 ps | schematic | `benches/pi.sp`, CI of 1547b6a |
-| Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | schematic | `benches/pi.sp`, CI of 1547b6a |
-| Slicer offset after trim, 20 seeds | 20.9 mV | 21.8 mV | 7.2 mV | at most 12 mV (not met) | schematic | `benches/slicer_trim.py`, CI of 1547b6a |
-| Logic bench failures, cases, unknown bits after reset | 0, 22, 0 | | | 0, at least 8, 0 | RTL in Icarus on the plant's nominal equations | logic bench, CI of 1547b6a |
+| Symbol errors, 127-symbol PRBS7 through the 10 dB channel, trained codes | 0 | 0 | 0 | 0 | schematic | lane bench, CI of 37846dc |
+| Symbols compared | 127 | 127 | 127 | at least 127 | schematic | lane bench, CI of 37846dc |
+| Energy of the analog path with clock buffers | 0.173 pJ/bit | 0.134 pJ/bit | 0.239 pJ/bit | at most 0.6 at tt | schematic | lane bench, CI of 37846dc |
+| Inner eye at the candidates' inputs, lane held node | 74.5 mV | 75.5 mV | 64.1 mV | | schematic | lane bench, CI of 37846dc |
+| The same from the model, noiseless | 73.1 mV | 75.3 mV | 64.5 mV | | model | lane bench, CI of 37846dc |
+| Model against transistors on that eye | 1.80 % | 0.28 % | 0.72 % | at most 20 % | model and schematic | lane bench, CI of 37846dc |
+| Largest cursor of the lane's held samples less the model's, h(-1) to h(3) | 0.80 mV | 0.58 mV | 0.34 mV | at most 1 mV (the project's own) | model and schematic | lane bench, CI of 37846dc |
+| Worst inner eye at the trained code | | 72.7 mV | | at least 40 mV at ss | schematic | eye bench, five interpolator codes, CI of 37846dc |
+| Inner eye width | | 0.511 UI | | at least 0.25 UI at ss | schematic | eye bench, CI of 37846dc |
+| Trained code against the transistor eye's centre | | -0.17 codes | | one code (design review) | schematic | eye bench, CI of 37846dc |
+| SER within 0.15 UI of the trained phase, 10 dB channel | 4.1e-4 (not met) | 5.7e-6 (not met, out of reach) | 3.9e-11 | at most 1e-6 | model | model bench, CI of 37846dc |
+| The same on the 13 dB channel (stretch) | 0.020 | 0.025 | 0.15 | at most 1e-6 | model | model bench, CI of 37846dc |
+| Frequency offset tracked at both signs (stretch) | 800 ppm | 400 ppm | 400 ppm | at least 200 ppm | model, RTL on the plant | model bench, CI of 37846dc |
+| CTLE boost at 8 GHz over DC, code 5 | 9.94 dB | 9.89 dB | 8.31 dB | at least 6 dB | schematic | `benches/ctle.sp`, CI of 37846dc |
+| Largest interpolator step | 2.54 ps | 2.84 ps | 3.58 ps | at most 4 ps | schematic | `benches/pi.sp`, CI of 37846dc |
+| Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | schematic | `benches/pi.sp`, CI of 37846dc |
+| Slicer offset after trim, 20 seeds | 7.5 mV | 21.8 mV (not met) | 6.3 mV | at most 12 mV | schematic | `benches/slicer_trim.py`, CI of 37846dc |
+| Logic bench failures, cases, unknown bits after reset | 0, 23, 0 | | | 0, at least 8, 0 | RTL in Icarus on the plant's nominal equations | logic bench, CI of 37846dc |
 | Logic bench seeds that reach DONE at +-200 ppm | 15 of 16 | | | (the project's own) | RTL in Icarus on the plant's nominal equations | the same run |
-| Channel loss at 8 GHz, SPICE model | 10.003 dB (13.006 dB for the 13 dB channel) | | | 10.0 +- 0.1 dB | model (the channel's fitted SPICE netlist in ngspice) | `tests/test_channel.py`, CI of 1547b6a |
+| Channel loss at 8 GHz, SPICE model | 10.003 dB (13.006 dB for the 13 dB channel) | | | 10.0 +- 0.1 dB | model (the channel's fitted SPICE netlist in ngspice) | `tests/test_channel.py`, CI of 37846dc |
 
-The codes that the RTL trained on each corner's plant, and that the lane ran with, were (CI of 1547b6a):
+The codes that the RTL trained on each corner's plant, and that the lane ran with, were (CI of 37846dc):
 
 | Corner | ctle | vga | vga_offset | d | h1 | error | pi |
 |---|---|---|---|---|---|---|---|
-| tt | 2 | 10 | 0 | 26 | 0 | 34 | 12 |
-| ss | 2 | 11 | 0 | 29 | 2 | 36 | 4 |
-| ff | 3 | 15 | -1 | 23 | 1 | 29 | 22 |
+| tt | 2 | 10 | 0 | 27 | 0 | 33 | 11 |
+| ss | 2 | 9 | 0 | 29 | 1 | 35 | 4 |
+| ff | 3 | 15 | -1 | 24 | 1 | 31 | 22 |
+
+The SER row is missed at tt by the training's last code, not by the eye. The clock recovery's Mueller-Muller
+zero at tt sits at interpolator code 11.6, and the loop ends on either side of it. At code 11 the early edge of
+the 0.15 UI margin gives 4.1e-4, at 12 it gives 2.5e-7 and at 13 4.5e-12 (model, same parameters), so the eye at
+1e-6 spans about three codes and the row depends on which code the loop ends at. The CI run of 1547b6a ended at
+code 12 and met it. The same holds at ff one code late (code 23 gives 2.8e-4). An eye-centring stage is not
+built (`review-lock-dither` in `signoff/pending`). At ss no code meets the row (3.5e-6 at the best, code 5), and
+no CTLE code or sampling phase did in the attempts of `doc/attempts/model_ser.md`: the pre-cursor of the ss
+pulse grows as the phase moves late, beyond a one-tap DFE, so that row stands as out of reach for this front end.
 
 The CTLE resets to code 2, not 5, because code 5 over-equalises the 10 dB channel on transistors, and the
 unsigned h1 code then trained to zero against a tap of about -5 mV (schematic block runs, attempt 1 of
-`doc/attempts/model_ser.md`). At code 2 h1 trains to code 0 at tt and code 2 at ss (CI of 1547b6a).
-At ff the CTLE's zero moves up with the smaller passives and the VGA runs out of gain, so the training raises the
-CTLE to code 3 (model.ser 5.3e-11 there in the CI of 1547b6a, against 0.034 at code 2 in the CTLE scan of
-`doc/attempts/model_ser.md`, made before the model's corrections; both from the model). At ss no CTLE code and no sampling phase meets model_ser (`doc/attempts/model_ser.md`): the
-pre-cursor of the ss pulse grows as the phase moves late, beyond a one-tap DFE, so that row stands in
-`signoff/pending` as out of reach for this front end.
+`doc/attempts/model_ser.md`). At ff the CTLE's zero moves up with the smaller passives and the VGA runs out of
+gain, so the training raises the CTLE to code 3.
 
-Every model.ser figure before revision 2e550b9, the CI run of 65c9e9c and the first attempts of
-`doc/attempts/model_ser.md` included, carries three faults of the model: the candidates' boundaries were taken
-with the region slicer's reference gain, the two candidates' offsets were averaged, and a metastable region
-slicer was counted as an error. The plant carried the first, so the trained codes and the frequency tracking
-figures before that revision carry it too. Figures before revision adf93cb also take the cursors of a pulse run
-with one T/H held in track and the slicers idle, which misses the running lane's h(1) and h(2) at ss by 2.6 and
-2.8 mV. The block runs now correct them by a short PRBS through the front end with both phases clocked
-(`doc/failures.md`). The lane's symbol counts and energy do not depend on either.
+The block runs correct the pulse's cursors by a short PRBS7 through the front end with both phases clocked and
+every slicer firing, and run it a second time at the lock of the corrected cursors when that lies more than one
+code away (at ss it moves from code 6 to 4). The region and error slicer equalise their outputs in precharge, so
+they no longer remember their last decisions (design review finding 31), which also brought the slicer offset
+after trim at tt from 20.9 to 7.5 mV.
 
-The lane decides every symbol at tt, ss and ff. At ss it used to miss 12 (lane bench, schematic, before the
-mends of `doc/failures.md`), because the candidates resolved after the
-T/H had reconnected to the live node; the hold now ends on a later tap of the clock path, which slows with ckd,
-and the candidate regenerates sooner with a trim that draws current from one summing node only
-(`doc/failures.md`).
-
-The 2 GHz bus changes 13.7 to 77.6 ps after an edge of the 1 GHz logic clock at tt, 18.7 to 457.7 ps at ss and
-10.8 to 449.4 ps at ff (lane bench, CI of 1547b6a), so at ss and ff a bus bit can change 42 to 51 ps before a capture edge.
+The 2 GHz bus changes 13.6 to 77.7 ps after an edge of the 1 GHz logic clock at tt, 18.7 to 457.8 ps at ss and
+10.8 to 449.4 ps at ff (lane bench, CI of 37846dc), so at ss and ff a bus bit can change 42 to 51 ps before a
+capture edge.
 
 The logic bench lists two misses that do not count as failures, each with its reason in `signoff/pending`: the
 case `calibration_pinned_tap` (h1 pinned at 16 times out in stage 5) and seed 4 at +200 ppm.
 
+Two parts of the second review's cases are built and measured but not installed, each kept as a patch under
+`doc/attempts/` with its figures: a candidate slicer with one trim code per reference pair, whose memory of its
+last decisions sets its trim residual (17.0, 25.0 and 12.6 mV at tt, ss and ff) and with which the ss training
+ends one code late, and a retimed interpolator that counts every clock edge on `make pi-code-step` but doubles
+the CPU time of every clock-path run. The interpolator in the lane still decodes its code combinationally, and
+the candidates take their middle pair's trim.
+
 A lane run of 127 symbols is a short run: it shows those symbols decided, and proves no error rate. The model's
-SER is an estimate with the noise and jitter that the model bench prints on every run (at tt 2.36 mV rms at the
-slicer input and 0.0026 UI rms, from the schematic block runs of the CI of 1547b6a). The trained codes at each corner are printed by the lane bench. Rows not met
-stand in `signoff/pending` with their reason; the recorded attempts on missed rows are under `doc/attempts/`.
+SER is an estimate with the noise and jitter that the model bench prints on every run (at tt 2.29 mV rms at the
+slicer input and 0.0026 UI rms, from the schematic block runs of the CI of 37846dc). Rows not met stand in
+`signoff/pending` with their reason; the recorded attempts on missed rows are under `doc/attempts/`.
 
 The design review runs (`make review-NAME`) are recorded in `doc/design_review.rst`.
 
@@ -176,7 +178,7 @@ These runs are longer than CI allows, or record a figure for the documents. Each
 | `make crossed-corners` | Each block's shortest bench at the crossed corners, recorded in `doc/crossed_corners.md` |
 | `make rtl-check` | Yosys (read_slang) synthesis of the RTL, failing on a latch, an initial value or a delay |
 | `make wire-loads WIRES_ONE=FOLDER` | The specification rows on netlists with twice the wire load on every net (`signoff run signoff/rx.toml -D netlists=build/wires2`), then `doc/wire_loads.md` beside the whole 1x run in FOLDER |
-| `python3 scripts/run_deck.py benches/pi_code_step.sp --corner ss --dir build/pi_step/ss` | The clock path stepped through every interpolator code, counting clock edges (about 7 minutes a corner; fails today, see `case-pi-code-glitch`) |
+| `make pi-code-step CORNER=ss` | The clock path with the code launched from clk2g_a and stepped through every interpolator code and from 63 to 0, counting missing, extra and slipped clock edges (fails on the cell in use, see `case-pi-code-glitch`) |
 | `python3 scripts/run_deck.py benches/slicer_memory.sp --corner ss --dir build/slicer_memory/ss` | The region slicer's threshold after three low and after three high decisions, and their difference (memory_mv) |
 | `make schematic-pngs` | Pictures of the CTLE, slicer and candidate slicer drawings in `doc/` (needs `xvfb-run` and `xauth`) |
 
@@ -225,7 +227,7 @@ the rows it misses.
 | `doc/registers.md` | The logic's register map and training sequence |
 | `doc/crossed_corners.md` | Every block's shortest bench at the crossed corners |
 | `doc/lane_run_time.md` | The lane's simulator settings, with the runs that chose them |
-| `doc/attempts/` | The recorded attempts on the missed rows (slicer offset, model SER) and the slicer memory mend, which is not installed |
+| `doc/attempts/` | The recorded attempts on the missed rows (slicer offset, model SER), and the per-pair candidate trim and the retimed interpolator, which are not installed |
 | `doc/channel_loss.png` | Loss of the 10 dB and 13 dB channels (generated by `python3 -m ourea.channel --plot`) |
 | `doc/model_bathtub_ss.png`, `doc/model_eye_ss.png` | Model bathtub and eye at ss (generated by `make model-plots`) |
 | `doc/training_trace.png` | Codes against cycles of one training (generated by `make training-trace`) |
