@@ -179,6 +179,15 @@ def other_cells(runs):
     return sorted(name for name in one.keys() & two.keys() if one[name] != two[name])
 
 
+def pending_row(key):
+    """The reason that signoff/pending gives for one of the project's own keys."""
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0] == key:
+            return words[1].strip()
+    sys.exit(f"wire_loads: signoff/pending has no row {key}, which holds the 2x run's causes")
+
+
 def document(limits, runs):
     corners = [corner["name"] for corner in limits["corner"]]
     rows = [row for row in limits["spec"] if not row["figure"].startswith("flow.")]
@@ -228,6 +237,8 @@ def document(limits, runs):
         lines += ["Rows with no figure in a run:", ""]
         lines += [f"- {name}, {factor}: {text}" for (name, factor), text in missing.items()]
         lines.append("")
+    lines += ["## Causes", "", "The rows that the 2x run misses or cannot measure, with their causes, stand in signoff/pending under",
+              "report-wire-loads:", "", f"> {pending_row('report-wire-loads')}", ""]
     lines += ["## Trained codes", "",
               "The lane, model and eye benches train the RTL on the plant that the block runs measure, and the lane",
               "then runs on transistors with the codes below. A code that moves between 1x and 2x shows where the",

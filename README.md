@@ -72,7 +72,8 @@ it in Icarus, and hand the codes it ends with to the transistor runs. No code is
 
 Every figure below comes from the whole `signoff run signoff/rx.toml` of 2026-12-22 by `bash .ci/run` on a clean
 clone of revision 37846dc with an empty HOME (`build/signoff/rx/spec/values.csv` and the benches' logs), unless
-its row names another run; the commits after it change documents and `signoff/pending` only. Schematic figures
+its row names another run. The CI run of 4794d6b, whose only code change is the order in which the model bench
+tries frequency offsets, gave every specification figure again to the last digit. Schematic figures
 are ngspice runs of the leaf cells netlisted from xschem with a 0.15 fF wire load on every net, with the ASAP7
 BSIM-CMG models. Model figures come from the statistical eye built from that corner's block runs. No layout
 exists, so nothing is extracted.
@@ -195,28 +196,31 @@ The configuration plants three faults, each of which its row must catch: `tests/
 wires the switches of the largest CTLE capacitor to the wrong code bit (ctle_boost),
 `tests/faults/logic_detector_sign.patch` swaps the sign of the Mueller-Muller detector (logic_failures), and
 `tests/faults/vga_tail_mirror_ratio.patch` makes the VGA tail mirror's diode ten times too wide (model_ser). The
-first two are caught. In the CI run of 1547b6a the third raises model.ser to 7.4e-3 at tt, 5.8e-3 at ss and
-8.4e-6 at ff, over the limit at the two corners where the row is met without it, but signoff cannot count it as
-caught while model_ser fails at ss without it, so it stands in `signoff/pending`.
+first two are caught. In the CI run of 4794d6b the third raises model.ser to 0.017 at tt, 0.011 at ss and
+9.7e-6 at ff, but signoff cannot count it as caught while model_ser fails without it, so it stands in
+`signoff/pending`.
 
-The CI run of revision 1547b6a, `bash .ci/run` on a clean clone with an empty HOME on 2026-12-21, ended
-`SIGNOFF OPEN` with exit 0: 364 tests passed, the spec stage took 1157 s and the faults stage 782 s, and every
-miss stands in `signoff/pending`. It took 1996 s (33 minutes) of wall time on eight cores and 10177 CPU seconds
-(170 CPU minutes), which `.ci/run` prints as it ends; on two cores that is about 85 minutes of wall time, inside
-CI's 120. The same run on revision 3dfb8d8 (the redrawn slicer and interpolator, same netlists) gave the same
-figures to the last digit, with 367 tests passed, in 2652 s of wall time and 11303 CPU seconds (188 CPU
-minutes), while other simulations shared the machine. On revision 678e92e, with nothing else running, it again
-gave the same figures and ended `SIGNOFF OPEN` with exit 0 (spec 1419 s, faults 917 s), in 2398 s of wall time
-and 12277 CPU seconds (205 CPU minutes). That is over the budget of 200 CPU minutes, and `signoff/pending` holds
-it as `ci-cpu-budget`; on two cores it would take about 102 minutes of wall time. Each of the lane, model and eye benches makes its own block runs at its corner (about 9 CPU minutes,
-the clocked front-end run included), a lane takes about 19 CPU minutes with its block runs, the eye bench's five
-front-end runs about 5 each, and each fault runs its row's bench at every corner again.
+The CI run of revision 37846dc, `bash .ci/run` on a clean clone with an empty HOME on 2026-12-22, ended
+`SIGNOFF OPEN` with exit 0: 376 tests passed, the spec stage took 1784 s and the faults stage 1317 s, and every
+miss stands in `signoff/pending`. It took 3177 s of wall time on eight cores and 13880 CPU seconds (231 CPU
+minutes), which `.ci/run` prints as it ends, while the doubled wire-load run shared the machine for its last
+seven minutes. That is over the budget of 200 CPU minutes (`ci-cpu-budget` in `signoff/pending`). The faults
+stage took 400 s longer than before because the model bench then tried the largest frequency offset first, and
+on the faulted plant every training ran to its time-out; revision 4794d6b tries the smallest first again.
+The CI run of revision 4794d6b on 2026-12-22, the same way, ended `SIGNOFF OPEN` with exit 0: 376 tests
+passed, spec 1694 s, faults 876 s, 2713 s of wall time and 12129 CPU seconds (202 CPU minutes), with the doubled
+wire-load run sharing the machine for its first 33 minutes. That is still 2 CPU minutes over the budget, so
+`ci-cpu-budget` stands; on two cores it would take about 100 minutes of wall time, inside CI's 120.
+Each of the lane, model and eye benches makes its own block runs at its corner (about 11 CPU minutes, two
+clocked front-end runs at ss included), a lane takes about 12 CPU minutes after its block runs, the eye bench's
+five front-end runs about 6 each, and each fault runs its row's bench at every corner again.
 
-The doubled wire-load run (`make wire-loads`) does not fit CI's time and is not part of it. Its last run, on
-2026-12-22 on revision 0c68889 (the cells of the CI run of 3dfb8d8), took 1074 s of wall time and 95 CPU minutes
-and stopped at ss in the block runs, because the region slicer remembers its last decisions at 2x.
-`doc/wire_loads.md` puts its figures beside those of the CI run, and `signoff/pending` (`report-wire-loads`) gives
-the rows it misses.
+The doubled wire-load run does not fit CI's time and is not part of it. Its last run, on 2026-12-22 on revision
+515bc6c (the cells of the CI run of 37846dc), took 2024 s of wall time. It gives no figure at ss, because the
+block runs stop at the hold run there (the T/H tracks for 24.7 ps at 2x against 34.6 ps at 1x), and at tt and
+ff it misses slicer_offset (15.4 and 13.0 mV). `doc/wire_loads.md` (generated by `make wire-loads`, or by
+`scripts/wire_loads.py` on two run folders) puts every row at both loads side by side, and `signoff/pending`
+(`report-wire-loads`) gives the causes.
 
 ## Documents
 

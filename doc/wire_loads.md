@@ -29,8 +29,8 @@ not touched.
 
 | Wire load | Command | Folder | Verdict |
 |---|---|---|---|
-| 1x | `signoff run signoff/rx.toml (by bash .ci/run on a clean clone of 3dfb8d8, 2026-12-21)` | build/signoff/rx | OPEN |
-| 2x | `signoff run signoff/rx.toml -D netlists=build/wires2 --only spec --out build/signoff/wires2 (make wire-loads on 0c68889, 2026-12-22, 1074 s of wall time)` | build/signoff/wires2 | FAIL |
+| 1x | `signoff run signoff/rx.toml (by bash .ci/run on a clean clone of 37846dc, 2026-12-22)` | build/signoff/rx | OPEN |
+| 2x | `signoff run signoff/rx.toml -D netlists=build/wires2 --only spec --out build/signoff/wires2 (on 515bc6c, the cells of 37846dc, 2026-12-22, 2024 s of wall time)` | build/signoff/wires2 | FAIL |
 
 Every figure comes from the schematic netlists with wire loads, or from the model and the RTL where the
 Source column says so. A margin is the distance to the limit in the row's unit, and a negative margin
@@ -40,9 +40,9 @@ means that the row is missed. The log path is the same under each run's folder.
 
 Rows that change between met and missed:
 
+- slicer_offset at tt is met at 1x and missed at 2x
 - slicer_offset at ff is met at 1x and missed at 2x
-- model_ser at tt is met at 1x and missed at 2x
-- model_ser at ff is met at 1x and missed at 2x
+- model_ser at tt is missed at 1x and met at 2x
 
 | Row | Limit | Corner | Figure at 1x | Margin at 1x | Figure at 2x | Margin at 2x | Source | Log in each run |
 |---|---|---|---|---|---|---|---|---|
@@ -53,18 +53,18 @@ Rows that change between met and missed:
 | prbs_symbols | at least 127 | tt | 127 | 0 | 127 (log) | 0 | schematic | spec/lane/tt/command.log |
 | prbs_symbols | at least 127 | ss | 127 | 0 | none | none | schematic | spec/lane/ss/command.log |
 | prbs_symbols | at least 127 | ff | 127 | 0 | 127 (log) | 0 | schematic | spec/lane/ff/command.log |
-| inner_eye_height | at least 40 mV | ss | 69.93 | 29.93 | none | none | schematic | spec/eye/ss/command.log |
-| inner_eye_width | at least 0.25 UI | ss | 0.5056 | 0.2556 | none | none | schematic | spec/eye/ss/command.log |
-| energy | at most 0.6 pJ/bit | tt | 0.1728 | 0.4272 | 0.179 | 0.421 | schematic | spec/lane/tt/command.log |
-| model_agreement | at most 20 % | tt | 0.00469 | 20 | 0.9045 (log) | 19.1 | schematic and model | spec/lane/tt/command.log |
-| model_agreement | at most 20 % | ss | 0.5003 | 19.5 | none | none | schematic and model | spec/lane/ss/command.log |
-| model_agreement | at most 20 % | ff | 1.158 | 18.84 | 0.5431 (log) | 19.46 | schematic and model | spec/lane/ff/command.log |
+| inner_eye_height | at least 40 mV | ss | 72.73 | 32.73 | none | none | schematic | spec/eye/ss/command.log |
+| inner_eye_width | at least 0.25 UI | ss | 0.5114 | 0.2614 | none | none | schematic | spec/eye/ss/command.log |
+| energy | at most 0.6 pJ/bit | tt | 0.1733 | 0.4267 | 0.1795 | 0.4205 | schematic | spec/lane/tt/command.log |
+| model_agreement | at most 20 % | tt | 1.805 | 18.2 | 1.229 (log) | 18.77 | schematic and model | spec/lane/tt/command.log |
+| model_agreement | at most 20 % | ss | 0.2789 | 19.72 | none | none | schematic and model | spec/lane/ss/command.log |
+| model_agreement | at most 20 % | ff | 0.7229 | 19.28 | 1.247 (log) | 18.75 | schematic and model | spec/lane/ff/command.log |
 | ctle_boost | at least 6 dB | tt | 9.941 | 3.941 | 9.924 | 3.924 | schematic | spec/ctle/tt/run.log |
 | ctle_boost | at least 6 dB | ss | 9.886 | 3.886 | 9.864 | 3.864 | schematic | spec/ctle/ss/run.log |
 | ctle_boost | at least 6 dB | ff | 8.313 | 2.313 | 8.303 | 2.303 | schematic | spec/ctle/ff/run.log |
-| slicer_offset | at most 12 mV | tt | 20.95 | -8.947 | 29.44 | -17.44 | schematic | spec/slicer_trim/tt/command.log |
-| slicer_offset | at most 12 mV | ss | 21.83 | -9.826 | 38.52 | -26.52 | schematic | spec/slicer_trim/ss/command.log |
-| slicer_offset | at most 12 mV | ff | 7.178 | 4.822 | 14.79 | -2.795 | schematic | spec/slicer_trim/ff/command.log |
+| slicer_offset | at most 12 mV | tt | 7.471 | 4.529 | 15.38 | -3.381 | schematic | spec/slicer_trim/tt/command.log |
+| slicer_offset | at most 12 mV | ss | 21.83 | -9.826 | 30.32 | -18.32 | schematic | spec/slicer_trim/ss/command.log |
+| slicer_offset | at most 12 mV | ff | 6.299 | 5.701 | 13.04 | -1.037 | schematic | spec/slicer_trim/ff/command.log |
 | slicer_seeds | at least 20 | tt | 20 | 0 | 20 | 0 | schematic | spec/slicer_trim/tt/command.log |
 | slicer_seeds | at least 20 | ss | 20 | 0 | 20 | 0 | schematic | spec/slicer_trim/ss/command.log |
 | slicer_seeds | at least 20 | ff | 20 | 0 | 20 | 0 | schematic | spec/slicer_trim/ff/command.log |
@@ -77,17 +77,17 @@ Rows that change between met and missed:
 | pi_codes | at least 64 | tt | 64 | 0 | 64 | 0 | schematic | spec/pi/tt/run.log |
 | pi_codes | at least 64 | ss | 64 | 0 | 64 | 0 | schematic | spec/pi/ss/run.log |
 | pi_codes | at least 64 | ff | 64 | 0 | 64 | 0 | schematic | spec/pi/ff/run.log |
-| model_ser | at most 1e-06 | tt | 2.364e-09 | 9.976e-07 | 1.425e-06 (log) | -4.252e-07 | model | spec/model/tt/command.log |
-| model_ser | at most 1e-06 | ss | 3.677e-05 | -3.577e-05 | none | none | model | spec/model/ss/command.log |
-| model_ser | at most 1e-06 | ff | 5.322e-11 | 9.999e-07 | 5.677e-06 (log) | -4.677e-06 | model | spec/model/ff/command.log |
-| model_ser_13db (stretch) | at most 1e-06 | tt | 0.007253 | -0.007252 | 0.03449 (log) | -0.03449 | model | spec/model/tt/command.log |
-| model_ser_13db (stretch) | at most 1e-06 | ss | 0.01955 | -0.01955 | none | none | model | spec/model/ss/command.log |
-| model_ser_13db (stretch) | at most 1e-06 | ff | 0.1335 | -0.1335 | 0.1433 (log) | -0.1433 | model | spec/model/ff/command.log |
+| model_ser | at most 1e-06 | tt | 0.0004107 | -0.0004097 | 1.614e-07 (log) | 8.386e-07 | model | spec/model/tt/command.log |
+| model_ser | at most 1e-06 | ss | 5.713e-06 | -4.713e-06 | none | none | model | spec/model/ss/command.log |
+| model_ser | at most 1e-06 | ff | 3.879e-11 | 1e-06 | 1.979e-11 (log) | 1e-06 | model | spec/model/ff/command.log |
+| model_ser_13db (stretch) | at most 1e-06 | tt | 0.01954 | -0.01954 | 0.009062 (log) | -0.009061 | model | spec/model/tt/command.log |
+| model_ser_13db (stretch) | at most 1e-06 | ss | 0.02455 | -0.02455 | none | none | model | spec/model/ss/command.log |
+| model_ser_13db (stretch) | at most 1e-06 | ff | 0.1478 | -0.1478 | 0.1286 (log) | -0.1286 | model | spec/model/ff/command.log |
 | model_cdr_ppm (stretch) | at least 200 ppm | tt | 800 | 600 | 800 (log) | 600 | model | spec/model/tt/command.log |
-| model_cdr_ppm (stretch) | at least 200 ppm | ss | 800 | 600 | none | none | model | spec/model/ss/command.log |
-| model_cdr_ppm (stretch) | at least 200 ppm | ff | 400 | 200 | 400 (log) | 200 | model | spec/model/ff/command.log |
+| model_cdr_ppm (stretch) | at least 200 ppm | ss | 400 | 200 | none | none | model | spec/model/ss/command.log |
+| model_cdr_ppm (stretch) | at least 200 ppm | ff | 400 | 200 | 800 (log) | 600 | model | spec/model/ff/command.log |
 | logic_failures | at most 0 | tt | 0 | 0 | 0 | 0 | RTL | spec/logic/tt/command.log |
-| logic_cases | at least 8 | tt | 22 | 14 | 22 | 14 | RTL | spec/logic/tt/command.log |
+| logic_cases | at least 8 | tt | 23 | 15 | 23 | 15 | RTL | spec/logic/tt/command.log |
 | logic_reset | at most 0 | tt | 0 | 0 | 0 | 0 | RTL | spec/logic/tt/command.log |
 
 A figure marked (log) was printed by its bench but left out of the run's values.csv, because another
@@ -95,14 +95,21 @@ corner of the same row gave no value. It is read from the log named in its row.
 
 Rows with no figure in a run:
 
-- prbs_corners, 2x: 1 of 3 runs gave no value: at ss, the command of bench lane exited with 1: ourea.blocks.BlockRunError: timing run over0: the slicer or its enables never resolved within a clock period; see build/signoff/wires2/spec/lane/ss/command.log
-- prbs_symbols, 2x: 1 of 3 runs gave no value: at ss, the command of bench lane exited with 1: ourea.blocks.BlockRunError: timing run over0: the slicer or its enables never resolved within a clock period; see build/signoff/wires2/spec/lane/ss/command.log
-- inner_eye_height, 2x: 1 of 1 runs gave no value: at ss, the command of bench eye exited with 1: ourea.blocks.BlockRunError: timing run over0: the slicer or its enables never resolved within a clock period; see build/signoff/wires2/spec/eye/ss/command.log
-- inner_eye_width, 2x: 1 of 1 runs gave no value: at ss, the command of bench eye exited with 1: ourea.blocks.BlockRunError: timing run over0: the slicer or its enables never resolved within a clock period; see build/signoff/wires2/spec/eye/ss/command.log
-- model_agreement, 2x: 1 of 3 runs gave no value: at ss, the command of bench lane exited with 1: ourea.blocks.BlockRunError: timing run over0: the slicer or its enables never resolved within a clock period; see build/signoff/wires2/spec/lane/ss/command.log
-- model_ser, 2x: 1 of 3 runs gave no value: at ss, the command of bench model exited with 1: ourea.blocks.BlockRunError: timing run over0: the slicer or its enables never resolved within a clock period; see build/signoff/wires2/spec/model/ss/command.log
-- model_ser_13db, 2x: 1 of 3 runs gave no value: at ss, the command of bench model exited with 1: ourea.blocks.BlockRunError: timing run over0: the slicer or its enables never resolved within a clock period; see build/signoff/wires2/spec/model/ss/command.log
-- model_cdr_ppm, 2x: 1 of 3 runs gave no value: at ss, the command of bench model exited with 1: ourea.blocks.BlockRunError: timing run over0: the slicer or its enables never resolved within a clock period; see build/signoff/wires2/spec/model/ss/command.log
+- prbs_corners, 2x: 1 of 3 runs gave no value: at ss, the command of bench lane exited with 1: ourea.blocks.BlockRunError: hold run: held values miss the tracked node by 6.20 mV rms at the best offset; see build/signoff/wires2/spec/lane/ss/command.log
+- prbs_symbols, 2x: 1 of 3 runs gave no value: at ss, the command of bench lane exited with 1: ourea.blocks.BlockRunError: hold run: held values miss the tracked node by 6.20 mV rms at the best offset; see build/signoff/wires2/spec/lane/ss/command.log
+- inner_eye_height, 2x: 1 of 1 runs gave no value: at ss, the command of bench eye exited with 1: ourea.blocks.BlockRunError: hold run: held values miss the tracked node by 6.20 mV rms at the best offset; see build/signoff/wires2/spec/eye/ss/command.log
+- inner_eye_width, 2x: 1 of 1 runs gave no value: at ss, the command of bench eye exited with 1: ourea.blocks.BlockRunError: hold run: held values miss the tracked node by 6.20 mV rms at the best offset; see build/signoff/wires2/spec/eye/ss/command.log
+- model_agreement, 2x: 1 of 3 runs gave no value: at ss, the command of bench lane exited with 1: ourea.blocks.BlockRunError: hold run: held values miss the tracked node by 6.20 mV rms at the best offset; see build/signoff/wires2/spec/lane/ss/command.log
+- model_ser, 2x: 1 of 3 runs gave no value: at ss, the command of bench model exited with 1: ourea.blocks.BlockRunError: hold run: held values miss the tracked node by 6.20 mV rms at the best offset; see build/signoff/wires2/spec/model/ss/command.log
+- model_ser_13db, 2x: 1 of 3 runs gave no value: at ss, the command of bench model exited with 1: ourea.blocks.BlockRunError: hold run: held values miss the tracked node by 6.20 mV rms at the best offset; see build/signoff/wires2/spec/model/ss/command.log
+- model_cdr_ppm, 2x: 1 of 3 runs gave no value: at ss, the command of bench model exited with 1: ourea.blocks.BlockRunError: hold run: held values miss the tracked node by 6.20 mV rms at the best offset; see build/signoff/wires2/spec/model/ss/command.log
+
+## Causes
+
+The rows that the 2x run misses or cannot measure, with their causes, stand in signoff/pending under
+report-wire-loads:
+
+> the doubled run (signoff run -D netlists=build/wires2 --only spec on 515bc6c, the cells of the CI run of 37846dc, 2026-12-22, 2024 s of wall time; doc/wire_loads.md) gives no figure at ss: the block runs stop at the hold run, because the T/H tracks for 24.7 ps at 2x against 34.6 ps at 1x (the hold ends on a tap of the clock path that slows with ckd, and every stage of it slows with the doubled loads), so each held sample keeps too much of the one before and misses its tracked copy by 6.2 mV rms; the region slicer's memory, which stopped the earlier 2x run, is mended (finding 31). At tt and ff slicer_offset is missed at 2x (15.4 and 13.0 mV, against 7.5 and 6.3 mV at 1x), not analysed; every other row with a figure keeps its verdict, and model_ser at tt is met at 2x (1.6e-7) because that training ended at code 9
 
 ## Trained codes
 
@@ -112,9 +119,9 @@ loop absorbed the extra load.
 
 | Corner | Wire load | ctle | vga | vga_offset | zero | d | h1 | error | pi | Codes file |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1x | 2 | 10 | 0 | 0 | 26 | 0 | 34 | 12 | build/signoff/rx/spec/lane/tt/train/codes.toml |
+| tt | 1x | 2 | 10 | 0 | 0 | 27 | 0 | 33 | 11 | build/signoff/rx/spec/lane/tt/train/codes.toml |
 | tt | 2x | 2 | 10 | 1 | 0 | 27 | 1 | 34 | 9 | build/signoff/wires2/spec/lane/tt/train/codes.toml |
-| ss | 1x | 2 | 11 | 0 | 0 | 29 | 2 | 36 | 4 | build/signoff/rx/spec/lane/ss/train/codes.toml |
+| ss | 1x | 2 | 9 | 0 | 0 | 29 | 1 | 35 | 4 | build/signoff/rx/spec/lane/ss/train/codes.toml |
 | ss | 2x | none | none | none | none | none | none | none | none | none |
-| ff | 1x | 3 | 15 | -1 | 0 | 23 | 1 | 29 | 22 | build/signoff/rx/spec/lane/ff/train/codes.toml |
-| ff | 2x | 3 | 15 | -1 | 0 | 23 | 1 | 30 | 22 | build/signoff/wires2/spec/lane/ff/train/codes.toml |
+| ff | 1x | 3 | 15 | -1 | 0 | 24 | 1 | 31 | 22 | build/signoff/rx/spec/lane/ff/train/codes.toml |
+| ff | 2x | 3 | 15 | 0 | 0 | 24 | 1 | 29 | 21 | build/signoff/wires2/spec/lane/ff/train/codes.toml |
