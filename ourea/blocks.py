@@ -897,7 +897,6 @@ def measure(folder, header, cells, codes=None, corner=None, workers=3, log=print
         runs.append(found)
         correct(parameters, found)
     parameters.notes["cpu_seconds"] = f"{cpu + sum(run['cpu_seconds'] for run in runs):.0f}"
-    parameters.check()
     log("blocks: " + parameters.notes["cursors"], flush=True)
     return parameters
 
@@ -951,6 +950,8 @@ def clocked_run(folder, header, cells, parameters, codes):
     """
     from ourea import bench, eye, lane, model
 
+    if parameters.cursor_correction_mv:
+        raise ValueError("the clocked run compares with the uncorrected pulse, so its parameters must carry no corrections")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     front = folder / "front_end_cells.spice"

@@ -279,3 +279,11 @@ def test_bisect_finds_a_known_flip_and_ends_in_an_undecided_window(flip, tmp_pat
 def test_phase_distance_takes_the_short_way_round_one_ui(first, second, codes):
     print(f"codes {first} and {second}: {blocks.phase_distance(first, second)} apart")
     assert blocks.phase_distance(first, second) == codes
+
+
+def test_clocked_run_refuses_corrected_parameters(tmp_path):
+    parameters = plant.nominal()
+    parameters.cursor_correction_mv = {"0": 1.0}
+    print("a clocked run asked to compare with a corrected pulse")
+    with pytest.raises(ValueError, match="no corrections"):
+        blocks.clocked_run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", parameters, plant.Codes())
