@@ -25,11 +25,11 @@ SLICER_COMMON_MODE = 0.375
 TIME_STEP = 1e-12
 PULSE_STEP = 1e-12
 
-# Hold run: settle, then a sine through the front end
+# Hold run: settle, then two tones through the front end
 CLOCK_SETTLE = 1.5e-9
 HOLD_SPAN = 1.5e-9
-SINE_HZ = 2.3e9
-SINE_VOLTS = 0.4
+# Two tones, so that the hold fit's instant, gain and memory are told apart (one tone can't)
+TONES = ((0.3, 2.3e9), (0.15, 0.9e9))
 
 # Clocked front-end run: both phases on their real clocks, a short PRBS7
 CLOCKED_SETTLE = 1.6e-9
@@ -478,13 +478,15 @@ def interpolator_run(folder, header, cells, vdd):
 
 
 def hold_run(folder, header, cells, pins, vdd):
-    """The whole clock path at the code in use, the held node against a tracking copy, a sine through the front end."""
+    """The whole clock path at the code in use, the held node against a tracking copy, two tones through the front end."""
     folder = Path(folder)
     static = front_end(pins, cells) + ["Xtrack vgap vgan vdd 0 trackp trackn vdd 0 th"]
     nodes = start_nodes(folder, header, cells, static)
     stop = CLOCK_SETTLE + HOLD_SPAN
     lines = header_lines("held against tracked node", header, cells)
-    lines += [f"Vsource sourcep sourcen SIN(0 {SINE_VOLTS} {SINE_HZ:.4g})", "Rsourcep sourcep rxp 50", "Rsourcen sourcen rxn 50"]
+    (first, first_hz), (second, second_hz) = TONES
+    lines += [f"Vfirst sourcep sourcem SIN(0 {first} {first_hz:.4g})", f"Vsecond sourcem sourcen SIN(0 {second} {second_hz:.4g})",
+              "Rsourcep sourcep rxp 50", "Rsourcen sourcen rxn 50"]
     lines += front_end(pins, cells, clocked=True) + ["Xtrack vgap vgan vdd 0 trackp trackn vdd 0 th"] + \
         wire_loads(["trackp", "trackn"], cells)
     lines += clock_lines(pins, cells)
@@ -540,18 +542,25 @@ def clock_figures(crossings, table, code, vdd):
         start = hold + PERIOD / 2
     if np.ptp(delays) > 0.5e-12:
         raise BlockRunError(f"hold run: ckbuf delay varies by {np.ptp(delays) * 1e12:.2f} ps over the run; it has not settled")
-    shift, pedestal, residual = hold_offset(table, vdd)
+    fit = hold_offset(table, vdd)
+    shift = fit["shift"]
     delay = float(np.median(delays))
     instants = (np.asarray(crossings) + delay + shift) % PERIOD
     steps = np.diff(np.unwrap(instants / PERIOD * 2 * np.pi)) / (2 * np.pi) * PERIOD
     return {"pi_time": [float(value) for value in instants], "ckbuf_delay_ps": delay * 1e12, "hold_offset_ps": shift * 1e12,
-            "pedestal_mv": pedestal, "fit_residual_mv": residual, "ckd_delay_ps": float(np.median(ckd_delays)) * 1e12,
+            "pedestal_mv": fit["pedestal"], "fit_residual_mv": fit["residual"], "hold_gain": fit["gain"],
+            "hold_memory": fit["memory"], "ckd_delay_ps": float(np.median(ckd_delays)) * 1e12,
             "ck_to_hold_ps": float(np.median(hold_delays)) * 1e12, "max_step_ps": float(np.max(np.abs(steps))) * 1e12,
             "pi_slew_v_per_ps": float(np.mean(slews)) * 1e-12, "code": code}
 
 
 def hold_offset(table, vdd):
-    """Offset from the hold start at which the tracked node equals the held value, with the pedestal, fitted over every hold."""
+    """Offset from the hold start at which the held value follows the tracked node, fitted over every hold with the
+    T/H's gain, its memory of its own previous held value and its pedestal.
+
+    A T/H that tracks too briefly to settle holds gain x(t) + memory y(k-1) + pedestal, with gain + memory near 1;
+    the clocked run carries both terms into the plant, so the fit only has to find the instant.
+    """
     time = table["time"]
     held = (table["v(heldp)"] - table["v(heldn)"]) * 1e3
     tracked = (table["v(trackp)"] - table["v(trackn)"]) * 1e3
@@ -569,15 +578,20 @@ def hold_offset(table, vdd):
     values = np.interp(holds + 20e-12, time, held)
     best = None
     for shift in np.arange(-25e-12, 15e-12, 0.05e-12):
-        estimate = np.interp(holds + shift, time, tracked)
-        pedestal = float(np.mean(values - estimate))
-        residual = float(np.sqrt(np.mean((values - estimate - pedestal) ** 2)))
-        if best is None or residual < best[0]:
-            best = (residual, shift, pedestal)
-    residual, shift, pedestal = best
-    if residual > 2.0:
-        raise BlockRunError(f"hold run: held values miss the tracked node by {residual:.2f} mV rms at the best offset")
-    return shift, pedestal, residual
+        estimate = np.interp(holds[1:] + shift, time, tracked)
+        terms = np.column_stack([estimate, values[:-1], np.ones(len(estimate))])
+        (gain, memory, pedestal), *_ = np.linalg.lstsq(terms, values[1:], rcond=None)
+        residual = float(np.sqrt(np.mean((terms @ (gain, memory, pedestal) - values[1:]) ** 2)))
+        if best is None or residual < best["residual"]:
+            best = {"residual": residual, "shift": float(shift), "gain": float(gain), "memory": float(memory),
+                    "pedestal": float(pedestal)}
+    if best["residual"] > 2.0:
+        raise BlockRunError(f"hold run: held values miss the tracked node by {best['residual']:.2f} mV rms at the best "
+                            "offset, gain and memory")
+    if not 0.5 < best["gain"] < 1.1 or abs(best["memory"]) > 0.5:
+        raise BlockRunError(f"hold run: the held values follow the tracked node with gain {best['gain']:.3f} and memory "
+                            f"{best['memory']:.3f} of the previous hold, not a sampler")
+    return best
 
 
 def clock_noise_run(folder, header, cells, pins, vdd):
@@ -1059,8 +1073,9 @@ def assemble(results, codes, kelvin, cpu, folder, corner=None):
                   f"the pi output slew of {clock['pi_slew_v_per_ps'] * 1e3:.2f} mV/ps; ckbuf and the bench clocks "
                   "are taken as noiseless",
         "pulse": "held node of a T/H held in track, loaded as in a phase; phase A samples it at the hold start "
-                 f"plus {clock['hold_offset_ps']:.2f} ps (hold run at code {clock['code']}, fit residual "
-                 f"{clock['fit_residual_mv']:.3f} mV, pedestal {clock['pedestal_mv']:.3f} mV)",
+                 f"plus {clock['hold_offset_ps']:.2f} ps (hold run at code {clock['code']}, held value {clock['hold_gain']:.4f} "
+                 f"of the tracked node plus {clock['hold_memory']:+.4f} of the previous hold, pedestal "
+                 f"{clock['pedestal_mv']:.3f} mV, fit residual {clock['fit_residual_mv']:.3f} mV)",
         "reference_gain": f"region slicer {reference_gain:.4f}, candidate slicer {candidate_gain:.4f} (threshold per "
                           "reference volt), applied to the DAC steps",
         "regeneration": f"tau {slicer['regeneration_ps']:.2f} ps, enable tau {slicer['enable_tau_ps']:.2f} ps, "

@@ -100,7 +100,7 @@ def test_compression_recovers_a_known_tanh(limit):
 
 # Clock path
 
-def hold_table(shift, pedestal_mv, phase=30e-12):
+def hold_table(shift, pedestal_mv, phase=30e-12, gain=1.0, memory=0.0):
     step = 0.25e-12
     time = np.arange(0, blocks.CLOCK_SETTLE + blocks.HOLD_SPAN, step)
 
@@ -114,15 +114,19 @@ def hold_table(shift, pedestal_mv, phase=30e-12):
     trk = VDD - square(10.5e-12)
     ckd = square(47e-12)
     output = 0.3 * np.sin(2 * np.pi * 8e9 * (time - phase + 20e-12))
-    tracked = 100.0 * np.sin(2 * np.pi * 2.3e9 * time)
+    tracked = 100.0 * np.sin(2 * np.pi * 2.3e9 * time) + 50.0 * np.sin(2 * np.pi * 0.9e9 * time)
 
-    # Hold the tracked value at each hold start plus the shift
+    # Hold gain times the tracked value at each hold start plus the shift, with memory of the last hold
     falls = np.flatnonzero((trk[:-1] >= VDD / 2) & (trk[1:] < VDD / 2))
     holds = time[falls] + (trk[falls] - VDD / 2) / (trk[falls] - trk[falls + 1]) * step
+    samples, previous = [], 0.0
+    for hold in holds:
+        previous = gain * np.interp(hold + shift, time, tracked) + memory * previous + pedestal_mv
+        samples.append(previous)
     held = tracked.copy()
     last = np.searchsorted(holds, time) - 1
     inside = last >= 0
-    held[inside] = np.interp(holds[last[inside]] + shift, time, tracked) + pedestal_mv
+    held[inside] = np.array(samples)[last[inside]]
     return {"time": time, "v(trk_a)": trk, "v(ck_a)": ck, "v(ckd_a)": ckd, "v(heldp)": 0.4 + held / 2e3,
             "v(heldn)": 0.4 - held / 2e3, "v(trackp)": 0.4 + tracked / 2e3, "v(trackn)": 0.4 - tracked / 2e3,
             "v(pip)": 0.5 + output / 2, "v(pin)": 0.5 - output / 2}
@@ -131,12 +135,14 @@ def hold_table(shift, pedestal_mv, phase=30e-12):
 CROSSINGS = 260e-12 + np.arange(plant.PI_CODES) * plant.PERIOD / plant.PI_CODES
 
 
-@pytest.mark.parametrize("shift", [-6e-12, 3e-12])
-def test_clock_figures_give_the_sampling_instant(shift):
-    result = blocks.clock_figures(CROSSINGS, hold_table(shift, 0.4), 11, VDD)
+@pytest.mark.parametrize("shift, gain, memory", [(-6e-12, 1.0, 0.0), (3e-12, 1.0, 0.0), (-2e-12, 0.915, 0.072)])
+def test_clock_figures_give_the_sampling_instant(shift, gain, memory):
+    result = blocks.clock_figures(CROSSINGS, hold_table(shift, 0.4, gain=gain, memory=memory), 11, VDD)
     print({key: value for key, value in result.items() if key != "pi_time"})
     assert result["hold_offset_ps"] == pytest.approx(shift * 1e12, abs=0.1)
     assert result["pedestal_mv"] == pytest.approx(0.4, abs=0.05)
+    assert result["hold_gain"] == pytest.approx(gain, abs=0.005)
+    assert result["hold_memory"] == pytest.approx(memory, abs=0.005)
     assert result["ckbuf_delay_ps"] == pytest.approx(32.5, abs=0.05)
     assert result["ckd_delay_ps"] == pytest.approx(47.0, abs=0.05)
     assert result["ck_to_hold_ps"] == pytest.approx(10.5, abs=0.05)
