@@ -147,6 +147,7 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | The model and the plant put the candidates' ±2d boundaries 7 mV above the circuit's at ss (98.4 against 91.4 mV at d = 29) | Both took every reference level with the region slicer's reference gain, and the candidate's was 0.934 there | The candidates' boundaries take their own d step (`candidate_d_step_mv`); the candidate's gain was then matched in the circuit |
 | The model's SER at tt was 16 times too low with unequal candidate offsets | It averaged the two candidates' offsets, though the mux takes candidate 0 after a -3 and candidate 1 after a +3 | Each slot's error probability with its own offset, weighted by the previous symbols that select it |
 | The model counted 6.3e-3 of errors for samples on the region thresholds, where the plant made none | A region slicer inside its metastable window was counted as an error, though the pair decode resolves either outcome | The window is a coin toss that feeds the raw level |
+| With doubled wire loads the block runs at ss stopped at the hold run: held values missed the tracked node by 6.20 mV rms at the best offset (-6.15 ps), against 0.70 mV at 1x | At 2x the T/H tracks for 24.2 ps of every 125 ps at ss, too briefly to settle, so it holds 0.914 of the tracked node and 0.082 of its own previous hold. The fit took the held value as the tracked node plus a pedestal, with unit gain and no memory, so it pulled the instant away to soak up the difference. With one tone, instant, gain and memory can't be told apart | The hold run drives two tones (0.3 V at 2.3 GHz and 0.15 V at 0.9 GHz) and fits gain, memory of the previous hold and pedestal at each offset. Hold runs alone on the cells of 97b8da0 (schematic, code 16): instant -1.80, -1.50 and -1.25 ps at tt, ss and ff at 1x (the one-tone fit gave -1.90, -2.00 and -1.55), -2.25 ps at tt and -1.50 ps at ss at 2x; memory 0.0001, 0.0074 and 0.0000 at 1x, 0.0002 and 0.082 at 2x; residual at most 0.025 mV. The clocked run carries gain and memory into the plant |
 | With the region slicer of finding 31 the lane's h(0) and h(1) at ss missed the model's by 1.0 mV (cursor_error_mv 1.03) | The clocked run took its corrections at interpolator code 6, the lock that the uncorrected pulse gives, while the training locked at 4; the corrections follow the sampling phase | The block runs run the clocked front end a second time at the lock of the corrected cursors when it lies more than one code from the first, within one UI: at ss code 4 gives h(0) +2.26 and h(1) -2.95 mV against +2.06 and -2.61 mV at code 6, and cursor_error_mv becomes 0.79 mV (revision 47090ed) |
 
 ## Bench runs at the corners
