@@ -72,8 +72,27 @@ def test_finished_log_gives_the_results():
     untrimmed, code, residual = slicer_trim.results(log, 0.7)
     print(f"untrimmed {untrimmed} mV, code {code}, residual {residual} mV")
     assert code == -1
-    assert untrimmed == pytest.approx(7.76, abs=0.01)
-    assert residual == pytest.approx(-6.88, abs=0.01)
+    assert untrimmed == pytest.approx(8.35, abs=0.01)
+    assert residual == pytest.approx(-5.71, abs=0.01)
+
+
+def test_continued_log_gives_the_results():
+    log = (CASES / "slicer_trim_continued.log").read_text()
+    slicer_trim.check(log, 0)
+    untrimmed, code, residual = slicer_trim.results(log, 0.7, slicer_trim.CONTINUED)
+    print(f"untrimmed {untrimmed} mV, code {code}, residual {residual} mV")
+    assert code == -1
+    assert untrimmed == pytest.approx(8.35, abs=0.01)
+    assert residual == pytest.approx(-6.01, abs=0.01)
+
+
+def test_logs_of_the_other_method_are_refused():
+    fresh = (CASES / "slicer_trim_finished.log").read_text()
+    continued = (CASES / "slicer_trim_continued.log").read_text()
+    with pytest.raises(slicer_trim.SimulationError, match="was read at"):
+        slicer_trim.results(fresh, 0.7, slicer_trim.CONTINUED)
+    with pytest.raises(slicer_trim.SimulationError, match="was read at"):
+        slicer_trim.results(continued, 0.7)
 
 
 @pytest.mark.parametrize("case, message", [("slicer_trim_truncated.log", "no end marker"),
@@ -96,9 +115,65 @@ def test_missing_decision_is_caught():
 
 
 def test_decision_off_the_rails_is_caught():
-    log = re.sub(r"(?m)^(decision search \S+ \S+) \S+$", r"\1 3.5", (CASES / "slicer_trim_finished.log").read_text(), count=1)
+    log = re.sub(r"(?m)^(decision search \S+ \S+) \S+ (\S+)$", r"\1 3.5 \2", (CASES / "slicer_trim_finished.log").read_text(),
+                 count=1)
     with pytest.raises(slicer_trim.SimulationError, match="reads 3.5 V"):
         slicer_trim.results(log, 0.7)
+
+
+@pytest.mark.parametrize("moment", ["3.3852e-09", "3.6352e-09", "4.54125e-09"])
+def test_continued_decision_read_at_the_wrong_time_is_refused(moment):
+    log = re.sub(r"(?m)^(decision trimmed \S+ -0.075 \S+) \S+$", rf"\1 {moment}",
+                 (CASES / "slicer_trim_continued.log").read_text(), count=1)
+    print(f"second residual decision read at {moment} s")
+    with pytest.raises(slicer_trim.SimulationError, match="was read at"):
+        slicer_trim.results(log, 0.7, slicer_trim.CONTINUED)
+
+
+def test_fresh_decision_cut_short_is_refused():
+    log = re.sub(r"(?m)^(decision search \S+ \S+ \S+) \S+$", r"\1 3.85e-10", (CASES / "slicer_trim_finished.log").read_text(),
+                 count=1)
+    with pytest.raises(slicer_trim.SimulationError, match="was read at 3.85000e-10 s"):
+        slicer_trim.results(log, 0.7)
+
+
+def test_decision_of_another_phase_is_refused():
+    log = re.sub(r"(?m)^decision search ", "decision trimmed ", (CASES / "slicer_trim_finished.log").read_text(), count=1)
+    with pytest.raises(slicer_trim.SimulationError, match="decision trimmed where search was planned"):
+        slicer_trim.results(log, 0.7)
+
+
+# Continued schedule
+
+def test_continued_schedule_settles_after_code_changes():
+    method = slicer_trim.Method(continued=True, time_step=2e-12, settle_cycles=2, step_cycles=1)
+    plan = slicer_trim.schedule(method)
+    times = slicer_trim.decision_times(method)
+    first = slicer_trim.CLOCK_RISE + (slicer_trim.CYCLES - 1) * slicer_trim.PERIOD + slicer_trim.DECISION_DELAY
+    print(" ".join(f"{tag}:{cycles}" for tag, cycles in plan))
+    assert [tag for tag, _ in plan] == ["untrimmed"] * 10 + ["search"] * 6 + ["trimmed"] * 10
+    assert [cycles for _, cycles in plan] == [0] + [1] * 9 + [2] * 6 + [2] + [1] * 9
+    assert times[0] == pytest.approx(first)
+    assert np.allclose(np.diff(times) / slicer_trim.PERIOD, [cycles for _, cycles in plan[1:]])
+    assert times[-1] == pytest.approx(first + 32 * slicer_trim.PERIOD)
+
+
+def test_fresh_decisions_all_read_at_the_end_of_their_run():
+    times = slicer_trim.decision_times(slicer_trim.FRESH)
+    assert len(times) == 2 * slicer_trim.BISECTIONS + slicer_trim.TRIM_BITS
+    assert set(times) == {slicer_trim.CLOCK_RISE + (slicer_trim.CYCLES - 1) * slicer_trim.PERIOD + slicer_trim.DECISION_DELAY}
+
+
+def test_continued_deck_pauses_at_the_planned_times():
+    lines = [".subckt slicer_seed1 inp inn refp refn ck trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss", ".ends slicer_seed1"]
+    text = slicer_trim.deck("header.spice", "cells.spice", lines, "slicer_seed1", 0.7, slicer_trim.CONTINUED)
+    plan = re.search(r"(?m)^compose plan values (.*)$", text).group(1).split()
+    runs = re.findall(r"(?m)^\s*tran (\S+) (\S+)$", text)
+    print(f"{len(plan)} planned times, transients {runs}")
+    assert np.allclose([float(value) for value in plan], slicer_trim.decision_times(slicer_trim.CONTINUED), rtol=1e-5)
+    assert len(runs) == 3 and all(float(step) == slicer_trim.CONTINUED_TIME_STEP for step, _ in runs)
+    assert all(float(stop) > float(plan[-1]) for _, stop in runs)
+    assert text.count("resume") == 3 and "destroy" not in text
 
 
 # Control logic in ngspice
@@ -131,6 +206,21 @@ def test_search_on_a_behavioural_slicer(tmp_path):
     cells = CASES / "slicer_trim_behavioural.spice"
     print("running the trim search on a slicer with a 7.3 mV offset and 2.5 mV steps")
     untrimmed, code, residual = slicer_trim.run_seed(tmp_path, header, cells, cells.read_text(), 0.7, 0.01, 1)
+    print(f"untrimmed {untrimmed} mV, code {code}, residual {residual} mV")
+    resolution = 1000 * slicer_trim.SPAN / 2 ** slicer_trim.BISECTIONS
+    assert untrimmed == pytest.approx(7.3, abs=resolution)
+    assert code == -3
+    assert residual == pytest.approx(-0.2, abs=resolution)
+
+
+@needs_ngspice
+def test_continued_run_on_a_behavioural_slicer(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    cells = CASES / "slicer_trim_behavioural.spice"
+    print("running the trim search as one continued transient on a slicer with a 7.3 mV offset and 2.5 mV steps")
+    untrimmed, code, residual = slicer_trim.run_seed(tmp_path, header, cells, cells.read_text(), 0.7, 0.01, 1,
+                                                     slicer_trim.CONTINUED)
     print(f"untrimmed {untrimmed} mV, code {code}, residual {residual} mV")
     resolution = 1000 * slicer_trim.SPAN / 2 ** slicer_trim.BISECTIONS
     assert untrimmed == pytest.approx(7.3, abs=resolution)
