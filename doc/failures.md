@@ -62,7 +62,7 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | With one trim a pair, 8 of 20 candidate seeds at ss read beyond the +-24 mV residual span once all three pairs' codes were set | A disabled pair whose trim bits are on linked sump and sumn through its trim weights, its floating tail and its own reference pair | Each pair's trim returns through a 12-fin switch on that pair's enable, so a disabled pair's trim carries no current and joins nothing |
 | With the leak closed, the slicer trim bench read the worst candidate pair at 17.0, 25.0 and 12.6 mV at tt, ss and ff, and its codes and residuals moved by up to 11 mV with the number of decisions before the one read | The candidate remembers its last decisions, as the region slicer did (finding 31) | Open. The region slicer's mend on the candidate leaves every pair within 9.0 mV at ss and 8.2 mV at tt, but adds about 5 ps of clock to q at ss, so a candidate decides wrongly at 20 mV overdrive in review-hold_window and the lane at ss decides 2 of 127 symbols wrong. The mend needs a faster q stage first |
 | Without that mend, the training on the lane's ss plant timed out in stage 5 (PRBS check) with the per-pair cell, so the lane at ss did not run | Adaptation ended at interpolator code 5, one code later than the mended run's 4, where model.ser is 5.7e-4 against 3.7e-5 at 4 (CI run of 1547b6a's parameters), so every PRBS window saw errors. The ss eye is narrower than the loop's one code of dither around the Mueller-Muller zero (`review-lock-dither`) | The per-pair cell is kept as `doc/attempts/trim_per_pair.patch` |
-| The slicer trim bench with the candidate's pairs took 226 s a seed at tt, about 75 CPU minutes for 20 seeds | A fresh operating point and four clock cycles for each of 78 decisions, on a cell of about 270 transistors | One continued transient a seed that pauses before each decision, two cycles after a code or enable change and one after an input step, at a 2 ps step: 412 to 434 CPU s a corner for both slicers. Part of the attempt patch |
+| The slicer trim bench with the candidate's pairs took 226 s a seed at tt, about 75 CPU minutes for 20 seeds | A fresh operating point and four clock cycles for each of 78 decisions, on a cell of about 270 transistors | One continued transient a seed that pauses before each decision, two cycles after a code or enable change and one after an input step, at a 2 ps step: 412 to 434 CPU s a corner for both slicers. Part of the attempt patch. On the region slicer these continued runs do not agree with fresh ones (Bench runs at the corners) |
 
 ## Decision logic and demultiplexer
 
@@ -159,3 +159,5 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | decode_demux printed PASS with no data at a failed start | The bench's own check counts only the words it read | The bench prints FAIL when it checks fewer than its 7 words |
 | The eye's settling check compared each sample with the wrong repeat | 127 is odd, so a sample's repeat one pattern later falls on the other phase, whose edge can come earlier | The repeat is the nearest sample in time |
 | The CI run of 65c9e9c ended SIGNOFF FAIL in its faults check: the CTLE and VGA fault patches no longer applied | The patches carried the line context of the old device-grid drawings of cells/ctle.sch and cells/vga.sch, which the redraw moved | Both patches are made again against the redrawn cells; the faulted netlists equal those of the old patches on the old drawings, and the CTLE fault gives 4.88 dB of boost at ff (`signoff sim signoff/rx.toml ctle --corner ff` on a patched copy), under the 6 dB of ctle_boost |
+| The slicer trim bench at a 0.5 ps step took 279, 266 and 300 CPU s at tt, ss and ff (two jobs, outside signoff on a shared machine), one of the largest parts of a CI run | A fresh operating point and four clock cycles at 0.5 ps for each of the 26 decisions of a seed | The fresh decisions run at 1 ps: 163, 157 and 171 CPU s (signoff sim at 1a50d91, `/usr/bin/time -v`) with the same worst figures, 7.471 mV at tt (seed 11), 21.826 mV at ss (seed 10) and 6.299 mV at ff (seed 11). Against 0.5 ps every code and every residual within 0.30 mV at tt and ff, and at ss every seed but seed 6, whose search at 0.5 ps read code 11 at 0.414 V of 0.665 V, still resolving, and kept it (residual -0.15 mV), where 1 ps and 0.75 ps chose code 10 (-3.08 mV). At 2 ps ff chose other codes at seeds 17 and 18 and its worst figure became 6.59 mV |
+| One continued transient a seed (`--continued`, the method of the per-pair attempt: two cycles after a code change, one after an input step, 2 ps) chose other trim codes than fresh decisions at 0.5 ps: at tt seeds 4, 9 and 20 (seed 20 -1 for 0, residual -8.35 against -0.44 mV), at ss seeds 4, 6, 13, 17 and 18, at ff seeds 14, 17 and 20. Residuals at the same code moved by up to 1.17, 1.75 and 1.17 mV, and the worst figures were 8.35, 22.41 and 6.88 mV. The runs took 36, 31 and 30 CPU s | The region slicer keeps deciding as it did before while its input lies near the threshold. At tt seed 4, code 4 at zero input stayed low for 16 cycles after four low decisions at code 8 and high after code 0, while a fresh start at code 4 decides high (residual -0.44 mV); the trim bias and trim sources of both histories were within 0.35 mV of each other, so the memory is the latch's own. A fresh start begins with q and qb balanced near 0.35 V | Not used. Steps of 0.5 and 1 ps and 2, 4 or 8 cycles before every decision left seeds 4 and 9 at tt on their other codes, so the bench keeps fresh decisions and the continued run stays for checks |
