@@ -409,8 +409,10 @@ second host and from reading the benches.
        lows, since a cell whose memory has the other sign never resolves 0.03 mV above the DC threshold. Lane
        bench in the CI run of 37846dc (schematic): every symbol decided at tt, ss and ff, cursor_error_mv 0.80,
        0.58 and 0.34 mV, and the slicer trim bench's worst seed at tt falls from 20.9 to 7.5 mV. The 2x sign-off
-       run is in ``doc/wire_loads.md``: its block runs at ss now pass the slicer runs and stop at the hold run
-       instead (``report-wire-loads``).
+       run is in ``doc/wire_loads.md``. Its block runs at ss pass the slicer runs, and with the hold run's fit of
+       the T/H's gain and memory they pass the hold run too. The 2x lane at ss then decides 55 of 127 symbols
+       wrong, because the decode's candidate-bit latch closes before the slower candidates and mux reach it
+       (``make review-decode_window`` on 2x copies, ``report-wire-loads``).
    * - 32
      - The model's cursors are not the lane's: at ss the lane's h1 is about -1 mV and its h2 a third of the
        model's

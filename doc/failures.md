@@ -72,6 +72,7 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | The pair-2 lsb came an inverter late (32 ps) | Only the complement of q was stored | A second, true copy of q with its own AOI22 and pass gate |
 | Demux capture at ss had 6.8 ps of setup against 81 ps of hold | The shift register took the ckd fall directly | Four rvt inverters of delay on ckd and ckdb inside the demux |
 | The capture bench did not converge at ff | The cross-coupled decode latches have no unique operating point | The bench ramps the supply over the first 40 ps |
+| With doubled wire loads the lane at ss decided 55 of 127 symbols wrong with its held-node inner eyes 41 to 54 mV open (signoff sim lane at ss on build/wires2, revision 1cfa580) | The candidates' clock to q grows from 25.6 to 33.0 ps and the mux output reaches the decode's candidate-bit latch 45.6 ps (worst 58.6 ps) after ckd rises, while the latch closes at the ckd fall 54.2 ps after the rise and needs 10 to 13 ps, so in 55 of 148 cycles it keeps the previous bit, which also selects the other phase's mux. The demux capture, four inverters after ckd, moves 21 ps later, past the decode's reopening | Open (`report-wire-loads`). On copies of the cells, that latch on ckd delayed by about 15 ps and the demux capture two inverters after ckd leave 7 errors, from reference-pair enables that still move 14 to 33 ps after ckd rises. `benches/review/decode_window.sp` shows the latch misses (36 of 76 at 2x ss, none at 1x ss) |
 
 ## Reference levels (refdac, refsel)
 
