@@ -34,19 +34,28 @@ cloadp outp 0 2f
 cloadn outn 0 2f
 
 .control
+* Hold code 0 for 2 ns, then set each code for three periods. The window tap of the cell settles over about
+* 2 ns, so a run from an operating point would read some crossings up to 0.6 ps early at ss. Each code is set
+* 5 ps after a clock period begins, because a stop on a clock source's corner can be missed.
+let settle = 2n
+let span = 375p
+let code = 1
+while code < 64
+  let start = settle + span*code + 5p
+  stop when time = $&start
+  let code = code + 1
+end
+let finish = settle + span*64
+tran 0.5p $&finish
+
 * Read the supply for the code levels
-op
-let supply = v(vdd)
-set supplyv = "$&supply"
-setplot new
-set resultplot = $curplot
-let supply = $supplyv
+let supply = v(vdd)[0]
 let phase = vector(64)
 let count = 0
 let failures = 0
 
-* Measure the output phase at every code
-let code = 0
+* Step the code at each stop
+let code = 1
 while code < 64
   let rest = code
   let bit = 0
@@ -56,23 +65,41 @@ while code < 64
     let rest = floor(rest/2)
     let bit = bit + 1
   end
-  tran 0.5p 400p
-  let reference = v(srcip) - v(srcin)
-  let output = v(outp) - v(outn)
+  resume
+  let code = code + 1
+end
+
+* Measure the output phase at every code, from 250 ps into the period in which the code was set
+let reference = v(srcip) - v(srcin)
+let output = v(outp) - v(outn)
+let code = 0
+while code < 64
+  let from = settle + span*code + 250p
   let tref = -1
   let tout = -1
-  meas tran tref when reference=0 rise=1 td=250p
-  meas tran tout when output=0 rise=1 td=250p
-  set trefv = "$&tref"
-  set toutv = "$&tout"
-  set finished = $curplot
-  setplot $resultplot
-  destroy $finished
-  if $trefv < 0 or $toutv < 0
+  meas tran tref when reference=0 rise=1 td=$&from
+  meas tran tout when output=0 rise=1 td=$&from
+
+  * Read the code back from the pins
+  let found = 0
+  let bit = 0
+  while bit < 6
+    let level = -1
+    meas tran level find v(pi$&bit) at=$&from
+    if level > supply/2
+      let found = found + 2^bit
+    end
+    let bit = bit + 1
+  end
+  if found <> code
+    echo Error: code $&found on the pins where $&code was set
+    let failures = failures + 1
+  end
+  if tref < 0 or tout < 0
     echo Error: no output crossing at code $&code
     let failures = failures + 1
   else
-    let delay = 1e12*($toutv - $trefv)
+    let delay = 1e12*(tout - tref)
     let value = delay - 125*floor(delay/125)
     let phase[code] = value
     let count = count + 1

@@ -157,23 +157,23 @@ Cases of the second review
    * - 3
      - A PI code change can invert the 8 GHz clock briefly and slip the dividers
      - serious
-     - Retime the decoded interpolator controls inside the PI, one unit changing a step, and limit the CDR to
-       +-1 code an update; a transient bench that steps through every code and counts edges
+     - Retime the interpolator's code inside the PI and limit the CDR to +-1 code an update; a transient bench
+       that steps through every code and counts edges. The cell holds its six code bits on pass gates outside
+       a window that opens just after its output rises, so every unit and sign control moves in the high half of
+       the period, away from both crossings. Its five units (80 uA, then binary weights 1, 2, 4 and 8) stay on
+       and are steered between the I and Q buses, so several units can move in one step, not one as the review
+       proposed.
      - The CDR moves the code by at most one step a cycle (``rx_cdr``). ``make pi-code-step CORNER=CORNER``
        (``benches/pi_code_step.sp`` on ckin, pi and ckbuf) launches the code from clk2g_a 70 ps after its rising
        edge, with 20 ps edges and pi5 20 ps ahead of pi0 to pi3, steps it through all 64 codes and from 63 to 0,
        and sorts every gap between rising edges of ck_a, ck_b, clk2g_a, clk2g_b and clk1g into missing, extra
-       and slipped. The cell in use decodes its code combinationally and fails: 15 missing ck edges and 21
-       slipped cycles at tt, 16 and 21 at ff, and at ss the bench's own launch fails because clk2g_a slips
-       (revision 77f6012). A lean retimed cell (``doc/attempts/pi_retimed.patch``: five units steered between the I
-       and Q buses with their tails always on, the low bits folded by pi4, only the six code bits held in a
-       window just after the output rises, 134 devices) counts no missing, extra or slipped edge at tt, ss and ff,
-       with largest steps of 2.48, 2.20 and 3.73 ps there and 2.48, 2.24 and 3.75 ps on ``benches/pi.sp``
-       (schematic, branch revision a5358c7). An earlier retiming with sixteen units, one moving a step, met the
-       bench too, with 405 devices. Neither is installed: the lean cell's 64-code pi run costs 168 CPU s at tt
-       against 79 s for the cell in use, most of it in a hard operating point, and CI makes that run in every
-       block-run set, which the budget of 200 CPU minutes cannot carry; it also leaves only 1.3 ps of code setup
-       at ss. Held in ``signoff/pending`` as ``case-pi-code-glitch``.
+       and slipped. With the retimed cell it counts none at tt, ss and ff, with largest steps of 2.47, 2.20 and
+       3.73 ps. The code settles 44.0, 5.3 and 63.3 ps before the window opens, and starts to change 23.9, 50.1
+       and 6.6 ps after the previous window has closed. ``benches/pi.sp`` gives largest steps of 2.481, 2.21
+       and 3.75 ps with no reversal, and the lane at ss decides all 127 symbols at interpolator code 5 (lane
+       bench by ``signoff sim``). All are schematic runs of the installing change on revision 97b8da0. The
+       combinational cell it replaced counted 15 missing ck edges and 21 slipped cycles at tt and 16 and 21 at
+       ff, and at ss the bench's own launch failed because clk2g_a slipped (revision 77f6012).
    * - 4
      - Freezing an undecided region slicer does not give a consistent decision
      - serious

@@ -31,6 +31,10 @@ HOLD_SPAN = 1.5e-9
 SINE_HZ = 2.3e9
 SINE_VOLTS = 0.4
 
+# Interpolator run: every code in turn in one transient
+PI_SETTLE = 2e-9
+PI_SPAN = 3 * PERIOD
+
 # Clocked front-end run: both phases on their real clocks, a short PRBS7
 CLOCKED_SETTLE = 1.6e-9
 CLOCKED_SYMBOLS = 36
@@ -444,10 +448,11 @@ def clock_lines(pins, cells):
 
 
 def interpolator_run(folder, header, cells, vdd):
-    """Output crossing of ckin and pi at every code, one run a code from its operating point as in the pi bench.
+    """Output crossing of ckin and pi at every code, the codes stepped in turn through one transient.
 
-    Stepping the code inside one transient drops and adds ck edges in ckbuf (the open code-glitch case of
-    the design review), so ckbuf is left out here and its delay is taken at the code in use.
+    Each crossing is the first rise 250 ps or more into the clock period in which its code is set, as in the pi
+    bench. ckbuf is left out, because a code step drops and adds ck edges in it with a combinational cell
+    (second review, case 3), and its delay is taken at the code in use.
     """
     folder = Path(folder)
     lines = header_lines("interpolator output at every code", header, cells)
@@ -457,16 +462,27 @@ def interpolator_run(folder, header, cells, vdd):
     for name, delay, high in (("ckip", 0, True), ("ckin", 0, False), ("ckqp", UI / 2, True), ("ckqn", UI / 2, False)):
         first, second = (0.3, 0.6) if high else (0.6, 0.3)
         lines += [f"V{name} {name}_source 0 PULSE({first} {second} {delay:.4e} 15p 15p 47.5p 125p)", f"R{name} {name}_source {name} 50"]
-    lines += [f"Vpi{bit} pi{bit} 0 0" for bit in range(6)]
+
+    # Hold code 0 for PI_SETTLE, then step the code every PI_SPAN, 5 to 15 ps into a clock period. The window
+    # tap of the retimed cell (5 fF and 50 kOhm) settles over about 2 ns, so a run from an operating point reads
+    # crossings up to 0.6 ps early at ss. Only the first code pays for the operating point.
+    starts = [PI_SETTLE + code * PI_SPAN for code in range(plant.PI_CODES)]
+    for bit in range(6):
+        levels = [bits(code, 6)[bit] for code in range(plant.PI_CODES)]
+        points = [f"0 {vdd * levels[0]}"]
+        for code in range(1, plant.PI_CODES):
+            if levels[code] != levels[code - 1]:
+                points += [f"{starts[code] + 5e-12:.6e} {vdd * levels[code - 1]}", f"{starts[code] + 15e-12:.6e} {vdd * levels[code]}"]
+        lines.append(f"Vpi{bit} pi{bit} 0 PWL({' '.join(points)})")
     lines += ["Xckin ckip ckin ckqp ckqn ib_ckin clock_ip clock_in clock_qp clock_qn vdd 0 ckin",
               f"Xpi clock_ip clock_in clock_qp clock_qn {' '.join(PI_PINS)} ib_pi pip pin vdd 0 pi",
               "Cloadp pip 0 2f", "Cloadn pin 0 2f"]
     lines += wire_loads(["clock_ip", "clock_in", "clock_qp", "clock_qn", "pip", "pin", "ib_ckin", "ib_pi"], cells)
-    control = [*solver_lines(cells), ".control"]
-    for code in range(plant.PI_CODES):
-        control += [f"alter vpi{bit} dc = {vdd * level}" for bit, level in enumerate(bits(code, 6))]
-        control += ["tran 0.5p 400p", "let output = v(pip) - v(pin)", "let crossing = -1",
-                    "meas tran crossing when output=0 rise=1 td=250p", f"echo crossing{code} = $&crossing", "destroy all"]
+    control = [*solver_lines(cells), ".control", "save v(pip) v(pin)", f"tran 0.5p {starts[-1] + PI_SPAN:.6e}",
+               "let output = v(pip) - v(pin)"]
+    for code, start in enumerate(starts):
+        control += ["let crossing = -1", f"meas tran crossing when output=0 rise=1 td={start + 250e-12:.6e}",
+                    f"let crossing = crossing - {start:.6e}", f"echo crossing{code} = $&crossing"]
     control += ["echo END_MARKER", ".endc", ".end", ""]
     log = simulate(folder, "interpolator", "\n".join(lines + control))
     values = figures(log, [f"crossing{code}" for code in range(plant.PI_CODES)], folder / "interpolator.log")
@@ -1070,7 +1086,7 @@ def assemble(results, codes, kelvin, cpu, folder, corner=None):
         "aperture": f"region slicer samples {slicer['sampling_instant_ps']:.2f} ps after its clock crossing, "
                     f"20 to 80 percent width {slicer['aperture_ps']:.2f} ps",
         "compression": f"tanh fit of the DC transfer, {fit_rms:.2f} mV rms residual, small-signal {small_gain:.3f}",
-        "interpolator": f"pi_time is the ckin and pi output crossing of each code (one run a code) plus the ckbuf delay "
+        "interpolator": f"pi_time is the ckin and pi output crossing of each code (the codes stepped in one run) plus the ckbuf delay "
                         f"{clock['ckbuf_delay_ps']:.2f} ps to the hold start at code {clock['code']}; largest step "
                         f"{clock['max_step_ps']:.2f} ps, ck to hold start {clock['ck_to_hold_ps']:.2f} ps",
         "trim": f"{abs(trim_slope):.3f} mV a code from codes {', '.join(str(code) for code in TRIM_CODES)}; {polarity}",

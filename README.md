@@ -94,8 +94,8 @@ exists, so nothing is extracted.
 | The same on the 13 dB channel (stretch) | 0.020 | 0.025 | 0.15 | at most 1e-6 | model | model bench, CI of 37846dc |
 | Frequency offset tracked at both signs (stretch) | 800 ppm | 400 ppm | 400 ppm | at least 200 ppm | model, RTL on the plant | model bench, CI of 37846dc |
 | CTLE boost at 8 GHz over DC, code 5 | 9.94 dB | 9.89 dB | 8.31 dB | at least 6 dB | schematic | `benches/ctle.sp`, CI of 37846dc |
-| Largest interpolator step | 2.54 ps | 2.84 ps | 3.58 ps | at most 4 ps | schematic | `benches/pi.sp`, CI of 37846dc |
-| Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | schematic | `benches/pi.sp`, CI of 37846dc |
+| Largest interpolator step | 2.481 ps | 2.21 ps | 3.75 ps | at most 4 ps | schematic | `benches/pi.sp` by `signoff sim`, retimed cell on 97b8da0 |
+| Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | schematic | the same runs |
 | Slicer offset after trim, 20 seeds | 7.5 mV | 21.8 mV (not met) | 6.3 mV | at most 12 mV | schematic | `benches/slicer_trim.py`, CI of 37846dc |
 | Logic bench failures, cases, unknown bits after reset | 0, 23, 0 | | | 0, at least 8, 0 | RTL in Icarus on the plant's nominal equations | logic bench, CI of 37846dc |
 | Logic bench seeds that reach DONE at +-200 ppm | 15 of 16 | | | (the project's own) | RTL in Icarus on the plant's nominal equations | the same run |
@@ -136,12 +136,18 @@ capture edge.
 The logic bench lists two misses that do not count as failures, each with its reason in `signoff/pending`: the
 case `calibration_pinned_tap` (h1 pinned at 16 times out in stage 5) and seed 4 at +200 ppm.
 
-Two parts of the second review's cases are built and measured but not installed, each kept as a patch under
+One part of the second review's cases is built and measured but not installed, kept as a patch under
 `doc/attempts/` with its figures: a candidate slicer with one trim code per reference pair, whose memory of its
-last decisions sets its trim residual (17.0, 25.0 and 12.6 mV at tt, ss and ff, schematic, on its own trim bench) and with which the ss training
-ends one code late, and a retimed interpolator that counts every clock edge on `make pi-code-step` (schematic) but doubles
-the CPU time of every clock-path run. The interpolator in the lane still decodes its code combinationally, and
-the candidates take their middle pair's trim.
+last decisions sets its trim residual (17.0, 25.0 and 12.6 mV at tt, ss and ff, schematic, on its own trim bench)
+and with which the ss training ends one code late. The candidates take their middle pair's trim.
+
+The interpolator is the lean retimed cell, installed after the CI run of 4794d6b. It holds its code outside a
+window just after its output rises and counts no missing, extra or slipped clock edge on `make pi-code-step` at
+tt, ss and ff (schematic). The interpolator rows above come from `signoff sim` pi runs of that change. Every
+other figure of this section comes from the CI run its row names, made with the combinational cell before it.
+With the retimed cell the lane at ss (`signoff sim signoff/rx.toml lane --corner
+ss`) decides all 127 symbols, trained to CTLE 2, VGA 10, d 29, h1 2, error 36 and interpolator code 5, with
+0.1327 pJ/bit and 0.22 % between the model and the transistors (schematic and model).
 
 A lane run of 127 symbols is a short run: it shows those symbols decided, and proves no error rate. The model's
 SER is an estimate with the noise and jitter that the model bench prints on every run (at tt 2.29 mV rms at the
@@ -179,7 +185,7 @@ These runs are longer than CI allows, or record a figure for the documents. Each
 | `make crossed-corners` | Each block's shortest bench at the crossed corners, recorded in `doc/crossed_corners.md` |
 | `make rtl-check` | Yosys (read_slang) synthesis of the RTL, failing on a latch, an initial value or a delay |
 | `make wire-loads WIRES_ONE=FOLDER` | The specification rows on netlists with twice the wire load on every net (`signoff run signoff/rx.toml -D netlists=build/wires2`), then `doc/wire_loads.md` beside the whole 1x run in FOLDER |
-| `make pi-code-step CORNER=ss` | The clock path with the code launched from clk2g_a and stepped through every interpolator code and from 63 to 0, counting missing, extra and slipped clock edges (fails on the cell in use, see `case-pi-code-glitch`) |
+| `make pi-code-step CORNER=ss` | The clock path with the code launched from clk2g_a and stepped through every interpolator code and from 63 to 0, counting missing, extra and slipped clock edges (none with the retimed cell) |
 | `python3 scripts/run_deck.py benches/slicer_memory.sp --corner ss --dir build/slicer_memory/ss` | The region slicer's threshold after three low and after three high decisions, and their difference (memory_mv) |
 | `make schematic-pngs` | Pictures of the CTLE, slicer and candidate slicer drawings in `doc/` (needs `xvfb-run` and `xauth`) |
 
@@ -232,7 +238,7 @@ ff it misses slicer_offset (15.4 and 13.0 mV, schematic). `doc/wire_loads.md` (g
 | `doc/crossed_corners.md` | Every block's shortest bench at the crossed corners |
 | `doc/lane_run_time.md` | The lane's simulator settings, with the runs that chose them |
 | `doc/wire_loads.md` | Every row at the estimated and at doubled wire loads, at tt, ss and ff (generated by `scripts/wire_loads.py`) |
-| `doc/attempts/` | The recorded attempts on the missed rows (slicer offset, model SER), and the per-pair candidate trim and the retimed interpolator, which are not installed |
+| `doc/attempts/` | The recorded attempts on the missed rows (slicer offset, model SER), and the per-pair candidate trim, which is not installed |
 | `doc/channel_loss.png` | Loss of the 10 dB and 13 dB channels (generated by `python3 -m ourea.channel --plot`) |
 | `doc/model_bathtub_ss.png`, `doc/model_eye_ss.png` | Model bathtub and eye at ss (generated by `make model-plots`) |
 | `doc/training_trace.png` | Codes against cycles of one training (generated by `make training-trace`) |

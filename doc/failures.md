@@ -103,12 +103,15 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | Max step 6.0 ps at ff | The pairs saturated, so the output crossing jumped from the I edge to the Q edge | ckin capacitors from 30 to 40 fF and retuned pair density |
 | Max step 3.6 ps at ss at the quadrant ends | A shared pair's current density changed with the code | One pair per weight slice with 8 fins per unit; ss 2.84 ps, ff 3.58 ps |
 | ckin rise at ff on the 35 ps limit | 600 Ohm and 40 fF | 800 Ohm and 40 fF; 40.7 ps |
-| An earlier retimed interpolator (16 unit slices, one moving a step, a code register on its own output clock) failed its operating point at some codes and stepped 4.8 ps at ff | Not analysed before the cell was dropped | The retimed cell of `doc/attempts/pi_retimed.patch` holds the code and the controls on dynamic pass gates, whose nodes follow their inputs at the operating point, so every code has one |
+| An earlier retimed interpolator (16 unit slices, one moving a step, a code register on its own output clock) failed its operating point at some codes and stepped 4.8 ps at ff | Not analysed before the cell was dropped | The lean retimed cell now in use holds the code and the controls on dynamic pass gates, whose nodes follow their inputs at the operating point, so every code has one |
 | The retimed interpolator stepped 4.61 ps at ff from code 7 to 8 (`signoff sim` pi at ff, stopped at code 8) | With the quadrant mux gone, one 6-fin sign gate fed the 8-fin unit pairs, so the ckin edges reached the pair gates less filtered and the pairs switched hard in the middle of each quadrant | 4-fin sign gates and 6-fin unit pairs: 3.69 ps at ff over all 64 codes in the retimed cell. 3-fin gates with the 8-fin pairs gave 3.53 ps at ff (codes 5 to 9) but only 0.27 to 0.29 V peak-to-peak differential at ss (codes 5 to 9), against 0.29 to 0.33 V with the 4-fin gates and 6-fin pairs and 0.32 to 0.36 V in the combinational cell |
 | The retimed interpolator (sixteen units, one moving a step) counted every clock edge on the code-step bench at tt, ss and ff, but one code of the block runs' interpolator run took 6.6 CPU s against 1.2 s and the clocked front-end run 196 against 142 CPU s | 405 devices against the cell's 88, every one evaluated at each 0.5 ps step of a run that includes the clock path, and CI makes about fifteen such runs | A lean retiming with 134 devices, next rows |
 | A first lean cell, the old cell's binary units switched on and off through their bias with the six code bits held after the output rises, lost 8 edges of ck_a and ck_b and slipped the dividers at tt | Switching a unit's tail moved the shared bias node at each step | The units' tails stay on and each unit is steered between the I and Q buses |
 | The lean cell stepped 4.76 ps at ff in the middle of each quadrant | One sign gate filters the ckin edges less than the old two gates in series | 6-fin pairs a weight step and 4-fin sign gates: 3.75 ps at ff |
-| The lean cell's 64-code pi run took 168 CPU s at tt against 79 s for the cell in use, and it leaves 1.3 ps of code setup at ss on the code-step bench | Its operating point takes about 1300 iterations against 363, because the hold gates hang on a window gate whose input sits at its trip point | Not installed, kept as `doc/attempts/pi_retimed.patch` (`case-pi-code-glitch`) |
+| The interpolator decoded its code combinationally, and `make pi-code-step` counted 15 missing ck edges and 21 slipped cycles at tt and 16 and 21 at ff. At ss clk2g_a itself slipped, so the bench's launch measure failed (revision 77f6012) | A code step moved the unit and sign controls while the output was crossing, which could invert the 8 GHz clock for a moment | The lean retimed cell of the next rows is installed: its six code bits are held on pass gates outside a window just after the output rises, and the bench counts no missing, extra or slipped edge at tt, ss and ff |
+| The lean cell's 64-code pi run took 168 CPU s at tt against 79 s for the combinational cell (CI machine) | Its operating point takes about 1300 iterations against 363, because the hold gates hang on a window gate whose input sits at its trip point, and every code paid for one | The interpolator run of the block runs and `benches/pi.sp` hold code 0 for 2 ns and then step the codes in one transient, so only the first code pays for the operating point. The block runs' run takes 107 to 115 CPU s at tt against 149 s code by code, and 115 and 120 s at ss and ff against 159 and 168 s. `signoff sim` pi takes 98 to 112 CPU s at the three corners against 128 to 145 s (schematic, this machine, where the combinational cell's run takes 84 s at tt code by code) |
+| Run from their own operating points, the lean cell's codes read crossings up to 0.58 ps early at ss, 0.09 ps at tt and 0.03 ps at ff, against the same codes stepped in one transient | The window tap couples the output through 5 fF into a 50 kOhm self-bias, which settles over several hundred picoseconds once the clocks start, and each crossing was read 250 ps after the start. Read one period later, the runs from an operating point moved by up to 0.08 ps at tt, and by 0.51 ps at ss before Ropen was added | The 2 ns hold of code 0 above; stepping every four periods instead of three moves no crossing by more than 0.005 ps at tt and ss |
+| The lean cell left 1.27 ps of code setup at ss on `make pi-code-step`, with 7.03 ps of hold at ff | The code launched from clk2g_a arrives about 60 ps later against the window at ss than at ff, and the window opened 16.6 ps after the output's rising crossing at ss | A 5 kOhm resistor (Ropen) between tap_out and the window NOR's two tap gates delays the opening and not the closing, by 4.4 ps at ss and 2.2 ps at ff at code 0 (probe of the window at tt, ss and ff). The setup at ss is 5.34 ps and the hold at ff 6.63 ps; 10 kOhm would open it 5.8 ps later at ss but leaves a window of only 0.58 V and 7.9 ps at ff |
 
 ## Training logic
 
@@ -142,7 +145,7 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | The front end's DC and noise runs went into source stepping at every point | The idle slicer loads | They are left out of those two runs, so the noise bandwidth can only be wider |
 | The hold run at ss read the wrong edges | The clock path was still settling 1 ns after a uic start | It settles for 1.5 ns |
 | The slicer's integrating capacitance read 0.74 fF at tt and 0.40 fF at ss | Instantaneous current over slope | A charge-based estimate, 2.4 fF at both |
-| Stepping all 64 interpolator codes through ckbuf in one run lost and added ck edges | ckbuf drops and adds edges at a code change (second review, case 3) | One run a code for the interpolator, and the ckbuf delay from one code |
+| Stepping all 64 interpolator codes through ckbuf in one run lost and added ck edges | ckbuf drops and adds edges at a code change of the combinational interpolator (second review, case 3) | The interpolator run leaves ckbuf out, and the ckbuf delay comes from one code |
 | The model's cursors missed the lane's at ss by up to 2.8 mV (lane less model h(-1) +0.43, h(0) +1.65, h(1) -2.52, h(2) +2.80 mV in the front-end deck at the trained codes, the same to 0.04 mV as the lane run), so the plant trained h1 against a tap the lane does not have | The pulse run holds both T/Hs in track with the slicers idle, and misses three effects of the running lane. Each T/H dumps its sample of two UI before onto the VGA output when it reconnects (the live node steps by 16 % of the difference, and with 34.2 ps of tracking at ss 5.5 % is left on the held node at the next hold, against 1 %): h(0) -2.2, h(1) -0.6, h(2) +2.9 mV. The VGA output drives at most one hold capacitor in the lane, and none for 28 ps before each reconnect: h(-1) +0.5, h(0) +1.3, h(1) -2.4 mV. The candidate and error slicers are still leaving evaluation as the hold starts (ckd falls 16.6 ps before it): h(0) +1.9 to +2.3 mV. The region slicers and the other phase's reconnect add at most 0.3 mV. With both T/Hs in track and every slicer idle the running front end reads within 0.52 mV of the model | The block runs add a short PRBS7 through the front end with both phases on their real clocks and every slicer firing (48 symbols after 1.6 ns, at the VGA and interpolator codes the training is expected to reach), fit its held samples less the pulse's on a(k+1) to a(k-3), and give the plant and the model those cursor corrections. The T/H's memory stays over its 1 % budget (`review-th-memory`) |
 | The model and the plant put the candidates' ±2d boundaries 7 mV above the circuit's at ss (98.4 against 91.4 mV at d = 29) | Both took every reference level with the region slicer's reference gain, and the candidate's was 0.934 there | The candidates' boundaries take their own d step (`candidate_d_step_mv`); the candidate's gain was then matched in the circuit |
 | The model's SER at tt was 16 times too low with unequal candidate offsets | It averaged the two candidates' offsets, though the mux takes candidate 0 after a -3 and candidate 1 after a +3 | Each slot's error probability with its own offset, weighted by the previous symbols that select it |
