@@ -66,24 +66,16 @@ def test_shift_already_present_is_refused():
 
 # Log checks
 
-def test_finished_log_gives_the_results():
-    log = (CASES / "slicer_trim_finished.log").read_text()
+@pytest.mark.parametrize("case, method, residual_mv", [("slicer_trim_finished.log", slicer_trim.FRESH, -5.71),
+                                                        ("slicer_trim_continued.log", slicer_trim.CONTINUED, -6.01)])
+def test_finished_log_gives_the_results(case, method, residual_mv):
+    log = (CASES / case).read_text()
     slicer_trim.check(log, 0)
-    untrimmed, code, residual = slicer_trim.results(log, 0.7)
+    untrimmed, code, residual = slicer_trim.results(log, 0.7, method)
     print(f"untrimmed {untrimmed} mV, code {code}, residual {residual} mV")
     assert code == -1
     assert untrimmed == pytest.approx(8.35, abs=0.01)
-    assert residual == pytest.approx(-5.71, abs=0.01)
-
-
-def test_continued_log_gives_the_results():
-    log = (CASES / "slicer_trim_continued.log").read_text()
-    slicer_trim.check(log, 0)
-    untrimmed, code, residual = slicer_trim.results(log, 0.7, slicer_trim.CONTINUED)
-    print(f"untrimmed {untrimmed} mV, code {code}, residual {residual} mV")
-    assert code == -1
-    assert untrimmed == pytest.approx(8.35, abs=0.01)
-    assert residual == pytest.approx(-6.01, abs=0.01)
+    assert residual == pytest.approx(residual_mv, abs=0.01)
 
 
 def test_logs_of_the_other_method_are_refused():
