@@ -71,52 +71,50 @@ it in Icarus, and hand the codes it ends with to the transistor runs. No code is
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/rx.toml` of 2026-12-22 by `bash .ci/run` on a clean
-clone of revision 37846dc with an empty HOME (`build/signoff/rx/spec/values.csv` and the benches' logs), unless
-its row names another run. The CI run of 4794d6b, whose only code change is the order in which the model bench
-tries frequency offsets, gave every specification figure again to the last digit. Schematic figures
+clone of revision 465a80e with an empty HOME (`build/signoff/rx/spec/values.csv` and the benches' logs), unless
+its row names another run. Schematic figures
 are ngspice runs of the leaf cells netlisted from xschem with a 0.15 fF wire load on every net, with the ASAP7
 BSIM-CMG models. Model figures come from the statistical eye built from that corner's block runs. No layout
 exists, so nothing is extracted.
 
 | Figure | tt | ss | ff | Limit | Kind | Run |
 |---|---|---|---|---|---|---|
-| Symbol errors, 127-symbol PRBS7 through the 10 dB channel, trained codes | 0 | 0 | 0 | 0 | schematic | lane bench, CI of 37846dc |
-| Symbols compared | 127 | 127 | 127 | at least 127 | schematic | lane bench, CI of 37846dc |
-| Energy of the analog path with clock buffers | 0.173 pJ/bit | 0.134 pJ/bit | 0.239 pJ/bit | at most 0.6 at tt | schematic | lane bench, CI of 37846dc |
-| Inner eye at the candidates' inputs, lane held node | 74.5 mV | 75.5 mV | 64.1 mV | | schematic | lane bench, CI of 37846dc |
-| The same from the model, noiseless | 73.1 mV | 75.3 mV | 64.5 mV | | model | lane bench, CI of 37846dc |
-| Model against transistors on that eye | 1.80 % | 0.28 % | 0.72 % | at most 20 % | model and schematic | lane bench, CI of 37846dc |
-| Largest cursor of the lane's held samples less the model's, h(-1) to h(3) | 0.80 mV | 0.58 mV | 0.34 mV | at most 1 mV (the project's own) | model and schematic | lane bench, CI of 37846dc |
-| Worst inner eye at the trained code | | 72.7 mV | | at least 40 mV at ss | schematic | eye bench, five interpolator codes, CI of 37846dc |
-| Inner eye width | | 0.511 UI | | at least 0.25 UI at ss | schematic | eye bench, CI of 37846dc |
-| Trained code against the transistor eye's centre | | -0.17 codes | | one code (design review) | schematic | eye bench, CI of 37846dc |
-| SER within 0.15 UI of the trained phase, 10 dB channel | 4.1e-4 (not met) | 5.7e-6 (not met, out of reach) | 3.9e-11 | at most 1e-6 | model | model bench, CI of 37846dc |
-| The same on the 13 dB channel (stretch) | 0.020 | 0.025 | 0.15 | at most 1e-6 | model | model bench, CI of 37846dc |
-| Frequency offset tracked at both signs (stretch) | 800 ppm | 400 ppm | 400 ppm | at least 200 ppm | model, RTL on the plant | model bench, CI of 37846dc |
-| CTLE boost at 8 GHz over DC, code 5 | 9.94 dB | 9.89 dB | 8.31 dB | at least 6 dB | schematic | `benches/ctle.sp`, CI of 37846dc |
-| Largest interpolator step | 2.481 ps | 2.21 ps | 3.75 ps | at most 4 ps | schematic | `benches/pi.sp` by `signoff sim`, retimed cell on 97b8da0 |
-| Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | schematic | the same runs |
-| Slicer offset after trim, 20 seeds | 7.5 mV | 21.8 mV (not met) | 6.3 mV | at most 12 mV | schematic | `benches/slicer_trim.py`, signoff sim at 1a50d91 |
-| Logic bench failures, cases, unknown bits after reset | 0, 23, 0 | | | 0, at least 8, 0 | RTL in Icarus on the plant's nominal equations | logic bench, CI of 37846dc |
+| Symbol errors, 127-symbol PRBS7 through the 10 dB channel, trained codes | 0 | 0 | 0 | 0 | schematic | lane bench, CI of 465a80e |
+| Symbols compared | 127 | 127 | 127 | at least 127 | schematic | lane bench, CI of 465a80e |
+| Energy of the analog path with clock buffers | 0.173 pJ/bit | 0.133 pJ/bit | 0.238 pJ/bit | at most 0.6 at tt | schematic | lane bench, CI of 465a80e |
+| Inner eye at the candidates' inputs, lane held node | 72.4 mV | 69.5 mV | 65.4 mV | | schematic | lane bench, CI of 465a80e |
+| The same from the model, noiseless | 74.1 mV | 70.2 mV | 67.3 mV | | model | lane bench, CI of 465a80e |
+| Model against transistors on that eye | 2.41 % | 0.94 % | 2.95 % | at most 20 % | model and schematic | lane bench, CI of 465a80e |
+| Largest cursor of the lane's held samples less the model's, h(-1) to h(3) | 0.76 mV | 0.49 mV | 0.38 mV | at most 1 mV (the project's own) | model and schematic | lane bench, CI of 465a80e |
+| Worst inner eye at the trained code | | 66.8 mV | | at least 40 mV at ss | schematic | eye bench, five interpolator codes, CI of 465a80e |
+| Inner eye width | | 0.507 UI | | at least 0.25 UI at ss | schematic | eye bench, CI of 465a80e |
+| Trained code against the transistor eye's centre | | 0.71 codes | | one code (design review) | schematic | eye bench, CI of 465a80e |
+| SER within 0.15 UI of the trained phase, 10 dB channel | 3.5e-10 | 1.0e-4 (not met, out of reach) | 3.2e-16 | at most 1e-6 | model | model bench, CI of 465a80e |
+| The same on the 13 dB channel (stretch) | 0.015 | 0.019 | 0.15 | at most 1e-6 | model | model bench, CI of 465a80e |
+| Frequency offset tracked at both signs (stretch) | 800 ppm | 800 ppm | 200 ppm | at least 200 ppm | model, RTL on the plant | model bench, CI of 465a80e |
+| CTLE boost at 8 GHz over DC, code 5 | 9.94 dB | 9.89 dB | 8.31 dB | at least 6 dB | schematic | `benches/ctle.sp`, CI of 465a80e |
+| Largest interpolator step | 2.48 ps | 2.21 ps | 3.75 ps | at most 4 ps | schematic | `benches/pi.sp`, CI of 465a80e |
+| Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | schematic | `benches/pi.sp`, CI of 465a80e |
+| Slicer offset after trim, 20 seeds | 7.5 mV | 21.8 mV (not met) | 6.3 mV | at most 12 mV | schematic | `benches/slicer_trim.py`, CI of 465a80e |
+| Logic bench failures, cases, unknown bits after reset | 0, 23, 0 | | | 0, at least 8, 0 | RTL in Icarus on the plant's nominal equations | logic bench, CI of 465a80e |
 | Logic bench seeds that reach DONE at +-200 ppm | 15 of 16 | | | (the project's own) | RTL in Icarus on the plant's nominal equations | the same run |
-| Channel loss at 8 GHz, SPICE model | 10.003 dB (13.006 dB for the 13 dB channel) | | | 10.0 +- 0.1 dB | model (the channel's fitted SPICE netlist in ngspice) | `tests/test_channel.py`, CI of 37846dc |
+| Channel loss at 8 GHz, SPICE model | 10.003 dB (13.006 dB for the 13 dB channel) | | | 10.0 +- 0.1 dB | model (the channel's fitted SPICE netlist in ngspice) | `tests/test_channel.py`, CI of 465a80e |
 
-The codes that the RTL trained on each corner's plant, and that the lane ran with, were (CI of 37846dc):
+The codes that the RTL trained on each corner's plant, and that the lane ran with, were (CI of 465a80e):
 
 | Corner | ctle | vga | vga_offset | d | h1 | error | pi |
 |---|---|---|---|---|---|---|---|
-| tt | 2 | 10 | 0 | 27 | 0 | 33 | 11 |
-| ss | 2 | 9 | 0 | 29 | 1 | 35 | 4 |
-| ff | 3 | 15 | -1 | 24 | 1 | 31 | 22 |
+| tt | 2 | 10 | -1 | 26 | 1 | 34 | 12 |
+| ss | 2 | 8 | 0 | 27 | 1 | 35 | 5 |
+| ff | 3 | 15 | 0 | 23 | 1 | 28 | 22 |
 
-The SER row is missed at tt by the training's last code, not by the eye. The clock recovery's Mueller-Muller
-zero at tt sits at interpolator code 11.6, and the loop ends on either side of it. At code 11 the early edge of
-the 0.15 UI margin gives 4.1e-4, at 12 it gives 2.5e-7 and at 13 4.5e-12 (model, on the tt block runs of the CI of 37846dc), so the eye at
-1e-6 spans about three codes and the row depends on which code the loop ends at. The CI run of 1547b6a ended at
-code 12 and met it. The same holds at ff one code late (code 23 gives 2.8e-4, model, same run). An eye-centring stage is not
-built (`review-lock-dither` in `signoff/pending`). At ss no code meets the row (3.5e-6 at the best, code 5, model, same run), and
-no CTLE code or sampling phase did in the attempts of `doc/attempts/model_ser.md`: the pre-cursor of the ss
-pulse grows as the phase moves late, beyond a one-tap DFE, so that row stands as out of reach for this front end.
+The SER row is met at tt and ff and missed at ss (CI of 465a80e). At tt and ff it depends on the code the clock
+recovery ends at: the Mueller-Muller zero at tt sat at interpolator code 11.6 in the CI run of 37846dc, which ended
+at 11 with 4.1e-4 where 12 gives 2.5e-7 and 13 4.5e-12 (model, on that run's tt block runs), and this run ended at 12. The
+eye at 1e-6 spans about three codes, and an eye-centring stage is not built (`review-lock-dither` in `signoff/pending`).
+At ss no code meets the row (3.5e-6 at the best, code 5, model, CI of 37846dc), and no CTLE code or sampling phase did
+in the attempts of `doc/attempts/model_ser.md`: the pre-cursor of the ss pulse grows as the phase moves late, beyond
+a one-tap DFE, so that row stands as out of reach for this front end.
 
 The CTLE resets to code 2, not 5, because code 5 over-equalises the 10 dB channel on transistors, and the
 unsigned h1 code then trained to zero against a tap of about -5 mV (schematic block runs, attempt 1 of
@@ -125,13 +123,14 @@ gain, so the training raises the CTLE to code 3.
 
 The block runs correct the pulse's cursors by a short PRBS7 through the front end with both phases clocked and
 every slicer firing, and run it a second time at the lock of the corrected cursors when that lies more than one
-code away (at ss it moves from code 6 to 4, CI of 37846dc). The region and error slicer equalise their outputs in precharge, so
+code away (at ss it moved from code 6 to 4 in the CI run of 37846dc). The region and error slicer equalise their outputs in precharge, so
 they no longer remember their last decisions (design review finding 31), which also brought the slicer offset
-after trim at tt from 20.9 mV (CI of 1547b6a) to 7.5 mV (CI of 37846dc), both schematic.
+after trim at tt from 20.9 mV (CI of 1547b6a) to 7.5 mV (CI of 465a80e), both schematic. The hold run fits the T/H's
+gain and its memory of its previous hold together with its sampling instant, on two tones, because with doubled
+wire loads at ss the T/H tracks too briefly to settle.
 
-The 2 GHz bus changes 13.6 to 77.7 ps after an edge of the 1 GHz logic clock at tt, 18.7 to 457.8 ps at ss and
-10.8 to 449.4 ps at ff (lane bench, CI of 37846dc), so at ss and ff a bus bit can change 42 to 51 ps before a
-capture edge.
+The 2 GHz bus changes 13.6 to 77.6 ps after an edge of the 1 GHz logic clock at tt, 18.7 to 457.7 ps at ss and
+10.8 to 74.4 ps at ff (lane bench, CI of 465a80e), so at ss a bus bit can change 42 ps before a capture edge.
 
 The logic bench lists two misses that do not count as failures, each with its reason in `signoff/pending`: the
 case `calibration_pinned_tap` (h1 pinned at 16 times out in stage 5) and seed 4 at +200 ppm.
@@ -141,17 +140,13 @@ One part of the second review's cases is built and measured but not installed, k
 last decisions sets its trim residual (17.0, 25.0 and 12.6 mV at tt, ss and ff, schematic, on its own trim bench)
 and with which the ss training ends one code late. The candidates take their middle pair's trim.
 
-The interpolator is the lean retimed cell, installed after the CI run of 4794d6b. It holds its code outside a
-window just after its output rises and counts no missing, extra or slipped clock edge on `make pi-code-step` at
-tt, ss and ff (schematic). The interpolator rows above come from `signoff sim` pi runs of that change. Every
-other figure of this section comes from the CI run its row names, made with the combinational cell before it.
-With the retimed cell the lane at ss (`signoff sim signoff/rx.toml lane --corner
-ss`) decides all 127 symbols, trained to CTLE 2, VGA 10, d 29, h1 2, error 36 and interpolator code 5, with
-0.1327 pJ/bit and 0.22 % between the model and the transistors (schematic and model).
+The interpolator is the lean retimed cell. It holds its code outside a window just after its output rises and
+counts no missing, extra or slipped clock edge on `make pi-code-step` at tt, ss and ff (schematic, `signoff sim`
+runs of the change before the CI run of 465a80e, which runs every figure of this section with it).
 
 A lane run of 127 symbols is a short run: it shows those symbols decided, and proves no error rate. The model's
 SER is an estimate with the noise and jitter that the model bench prints on every run (at tt 2.29 mV rms at the
-slicer input and 0.0026 UI rms, from the schematic block runs of the CI of 37846dc). Rows not met stand in
+slicer input, from the schematic block runs of the CI of 465a80e). Rows not met stand in
 `signoff/pending` with their reason; the recorded attempts on missed rows are under `doc/attempts/`.
 
 The design review runs (`make review-NAME`) are recorded in `doc/design_review.rst`.
@@ -202,31 +197,25 @@ The configuration plants three faults, each of which its row must catch: `tests/
 wires the switches of the largest CTLE capacitor to the wrong code bit (ctle_boost),
 `tests/faults/logic_detector_sign.patch` swaps the sign of the Mueller-Muller detector (logic_failures), and
 `tests/faults/vga_tail_mirror_ratio.patch` makes the VGA tail mirror's diode ten times too wide (model_ser). The
-first two are caught. In the CI run of 4794d6b the third raises model.ser to 0.017 at tt, 0.011 at ss and
-9.7e-6 at ff, but signoff cannot count it as caught while model_ser fails without it, so it stands in
+first two are caught. In the CI run of 465a80e the third raises model.ser to 4.5e-3 at tt, 9.3e-3 at ss and
+6.7e-6 at ff, but signoff cannot count it as caught while model_ser fails at ss without it, so it stands in
 `signoff/pending`.
 
-The CI run of revision 37846dc, `bash .ci/run` on a clean clone with an empty HOME on 2026-12-22, ended
-`SIGNOFF OPEN` with exit 0: 376 tests passed, the spec stage took 1784 s and the faults stage 1317 s, and every
-miss stands in `signoff/pending`. It took 3177 s of wall time on eight cores and 13880 CPU seconds (231 CPU
-minutes), which `.ci/run` prints as it ends, while the doubled wire-load run shared the machine for its last
-seven minutes. That is over the budget of 200 CPU minutes (`ci-cpu-budget` in `signoff/pending`). The faults
-stage took 400 s longer than before because the model bench then tried the largest frequency offset first, and
-on the faulted plant every training ran to its time-out; revision 4794d6b tries the smallest first again.
-The CI run of revision 4794d6b on 2026-12-22, the same way, ended `SIGNOFF OPEN` with exit 0: 376 tests
-passed, spec 1694 s, faults 876 s, 2713 s of wall time and 12129 CPU seconds (202 CPU minutes), with the doubled
-wire-load run sharing the machine for its first 33 minutes. That is still 2 CPU minutes over the budget, so
-`ci-cpu-budget` stands; on two cores it would take about 100 minutes of wall time, inside CI's 120.
-Each of the lane, model and eye benches makes its own block runs at its corner (about 11 CPU minutes, two
-clocked front-end runs at ss included), a lane takes about 12 CPU minutes after its block runs, the eye bench's
-five front-end runs about 6 each, and each fault runs its row's bench at every corner again.
+The CI run of revision 465a80e, `bash .ci/run` on a clean clone with an empty HOME on 2026-12-22, ended
+`SIGNOFF OPEN` with exit 0: 390 tests passed, the spec stage took 2374 s and the faults stage 762 s, and every
+miss stands in `signoff/pending`. It took 3286 s of wall time on eight cores and 11829 CPU seconds (197 CPU
+minutes, under the budget of 200), which `.ci/run` prints as it ends, while the doubled wire-load run shared the
+machine for its first 41 minutes. Each of the lane, model and eye benches makes its own block runs at its corner
+(about 11 CPU minutes, two clocked front-end runs at ss included), a lane takes about 12 CPU minutes after its block
+runs, the eye bench's five front-end runs about 6 each, and each fault runs its row's bench at every corner again.
+`make pi-code-step` (about 2.5 CPU minutes a corner) is not part of CI, because it would take the run over the budget.
 
 The doubled wire-load run does not fit CI's time and is not part of it. Its last run, on 2026-12-22 on revision
-515bc6c (the cells of the CI run of 37846dc), took 2024 s of wall time. It gives no figure at ss, because the
-block runs stop at the hold run there (the T/H tracks for 24.7 ps at 2x against 34.6 ps at 1x, schematic hold runs), and at tt and
-ff it misses slicer_offset (15.4 and 13.0 mV, schematic). `doc/wire_loads.md` (generated by `make wire-loads`, or by
-`scripts/wire_loads.py` on two run folders) puts every row at both loads side by side, and `signoff/pending`
-(`report-wire-loads`) gives the causes.
+465a80e beside the CI run, took 2470 s of wall time. At 2x the lane at ss decides 53 of 127 symbols wrong, because
+the decode's candidate-bit latch closes before the slower candidates and mux reach it (`make review-decode_window`),
+the ss eye falls to 34.2 mV, and slicer_offset is missed at tt and ff (15.4 and 13.0 mV), all schematic.
+`doc/wire_loads.md` (generated by `make wire-loads`, or by `scripts/wire_loads.py` on two run folders) puts every
+row at both loads side by side, and `signoff/pending` (`report-wire-loads`) gives the causes.
 
 ## Documents
 

@@ -29,8 +29,8 @@ not touched.
 
 | Wire load | Command | Folder | Verdict |
 |---|---|---|---|
-| 1x | `signoff run signoff/rx.toml (by bash .ci/run on a clean clone of 37846dc, 2026-12-22)` | build/signoff/rx | OPEN |
-| 2x | `signoff run signoff/rx.toml -D netlists=build/wires2 --only spec --out build/signoff/wires2 (on 515bc6c, the cells of 37846dc, 2026-12-22, 2024 s of wall time)` | build/signoff/wires2 | FAIL |
+| 1x | `bash .ci/run on a clean clone of 465a80e` | build/signoff/rx | OPEN |
+| 2x | `signoff run signoff/rx.toml -D netlists=build/wires2 --only spec --out build/signoff/wires2` | build/signoff/wires2 | FAIL |
 
 Every figure comes from the schematic netlists with wire loads, or from the model and the RTL where the
 Source column says so. A margin is the distance to the limit in the row's unit, and a negative margin
@@ -40,25 +40,28 @@ means that the row is missed. The log path is the same under each run's folder.
 
 Rows that change between met and missed:
 
+- prbs_corners at ss is met at 1x and missed at 2x
+- inner_eye_height at ss is met at 1x and missed at 2x
+- model_agreement at ss is met at 1x and missed at 2x
 - slicer_offset at tt is met at 1x and missed at 2x
 - slicer_offset at ff is met at 1x and missed at 2x
-- model_ser at tt is missed at 1x and met at 2x
+- model_ser at tt is met at 1x and missed at 2x
 
 | Row | Limit | Corner | Figure at 1x | Margin at 1x | Figure at 2x | Margin at 2x | Source | Log in each run |
 |---|---|---|---|---|---|---|---|---|
 | prbs_typical | at most 0 | tt | 0 | 0 | 0 | 0 | schematic | spec/lane/tt/command.log |
-| prbs_corners | at most 0 | tt | 0 | 0 | 0 (log) | 0 | schematic | spec/lane/tt/command.log |
-| prbs_corners | at most 0 | ss | 0 | 0 | none | none | schematic | spec/lane/ss/command.log |
-| prbs_corners | at most 0 | ff | 0 | 0 | 0 (log) | 0 | schematic | spec/lane/ff/command.log |
-| prbs_symbols | at least 127 | tt | 127 | 0 | 127 (log) | 0 | schematic | spec/lane/tt/command.log |
-| prbs_symbols | at least 127 | ss | 127 | 0 | none | none | schematic | spec/lane/ss/command.log |
-| prbs_symbols | at least 127 | ff | 127 | 0 | 127 (log) | 0 | schematic | spec/lane/ff/command.log |
-| inner_eye_height | at least 40 mV | ss | 72.73 | 32.73 | none | none | schematic | spec/eye/ss/command.log |
-| inner_eye_width | at least 0.25 UI | ss | 0.5114 | 0.2614 | none | none | schematic | spec/eye/ss/command.log |
-| energy | at most 0.6 pJ/bit | tt | 0.1733 | 0.4267 | 0.1795 | 0.4205 | schematic | spec/lane/tt/command.log |
-| model_agreement | at most 20 % | tt | 1.805 | 18.2 | 1.229 (log) | 18.77 | schematic and model | spec/lane/tt/command.log |
-| model_agreement | at most 20 % | ss | 0.2789 | 19.72 | none | none | schematic and model | spec/lane/ss/command.log |
-| model_agreement | at most 20 % | ff | 0.7229 | 19.28 | 1.247 (log) | 18.75 | schematic and model | spec/lane/ff/command.log |
+| prbs_corners | at most 0 | tt | 0 | 0 | 0 | 0 | schematic | spec/lane/tt/command.log |
+| prbs_corners | at most 0 | ss | 0 | 0 | 53 | -53 | schematic | spec/lane/ss/command.log |
+| prbs_corners | at most 0 | ff | 0 | 0 | 0 | 0 | schematic | spec/lane/ff/command.log |
+| prbs_symbols | at least 127 | tt | 127 | 0 | 127 | 0 | schematic | spec/lane/tt/command.log |
+| prbs_symbols | at least 127 | ss | 127 | 0 | 127 | 0 | schematic | spec/lane/ss/command.log |
+| prbs_symbols | at least 127 | ff | 127 | 0 | 127 | 0 | schematic | spec/lane/ff/command.log |
+| inner_eye_height | at least 40 mV | ss | 66.78 | 26.78 | 34.16 | -5.836 | schematic | spec/eye/ss/command.log |
+| inner_eye_width | at least 0.25 UI | ss | 0.5067 | 0.2567 | 0.455 | 0.205 | schematic | spec/eye/ss/command.log |
+| energy | at most 0.6 pJ/bit | tt | 0.1725 | 0.4275 | 0.1787 | 0.4213 | schematic | spec/lane/tt/command.log |
+| model_agreement | at most 20 % | tt | 2.408 | 17.59 | 5.508 | 14.49 | schematic and model | spec/lane/tt/command.log |
+| model_agreement | at most 20 % | ss | 0.9449 | 19.06 | 54.35 | -34.35 | schematic and model | spec/lane/ss/command.log |
+| model_agreement | at most 20 % | ff | 2.951 | 17.05 | 1.067 | 18.93 | schematic and model | spec/lane/ff/command.log |
 | ctle_boost | at least 6 dB | tt | 9.941 | 3.941 | 9.924 | 3.924 | schematic | spec/ctle/tt/run.log |
 | ctle_boost | at least 6 dB | ss | 9.886 | 3.886 | 9.864 | 3.864 | schematic | spec/ctle/ss/run.log |
 | ctle_boost | at least 6 dB | ff | 8.313 | 2.313 | 8.303 | 2.303 | schematic | spec/ctle/ff/run.log |
@@ -68,48 +71,34 @@ Rows that change between met and missed:
 | slicer_seeds | at least 20 | tt | 20 | 0 | 20 | 0 | schematic | spec/slicer_trim/tt/command.log |
 | slicer_seeds | at least 20 | ss | 20 | 0 | 20 | 0 | schematic | spec/slicer_trim/ss/command.log |
 | slicer_seeds | at least 20 | ff | 20 | 0 | 20 | 0 | schematic | spec/slicer_trim/ff/command.log |
-| pi_step | at most 4 ps | tt | 2.538 | 1.462 | 2.531 | 1.469 | schematic | spec/pi/tt/run.log |
-| pi_step | at most 4 ps | ss | 2.843 | 1.157 | 2.895 | 1.105 | schematic | spec/pi/ss/run.log |
-| pi_step | at most 4 ps | ff | 3.575 | 0.425 | 3.516 | 0.484 | schematic | spec/pi/ff/run.log |
+| pi_step | at most 4 ps | tt | 2.481 | 1.519 | 2.48 | 1.52 | schematic | spec/pi/tt/run.log |
+| pi_step | at most 4 ps | ss | 2.21 | 1.79 | 2.25 | 1.75 | schematic | spec/pi/ss/run.log |
+| pi_step | at most 4 ps | ff | 3.75 | 0.25 | 3.7 | 0.3 | schematic | spec/pi/ff/run.log |
 | pi_monotonic | at most 0 | tt | 0 | 0 | 0 | 0 | schematic | spec/pi/tt/run.log |
 | pi_monotonic | at most 0 | ss | 0 | 0 | 0 | 0 | schematic | spec/pi/ss/run.log |
 | pi_monotonic | at most 0 | ff | 0 | 0 | 0 | 0 | schematic | spec/pi/ff/run.log |
 | pi_codes | at least 64 | tt | 64 | 0 | 64 | 0 | schematic | spec/pi/tt/run.log |
 | pi_codes | at least 64 | ss | 64 | 0 | 64 | 0 | schematic | spec/pi/ss/run.log |
 | pi_codes | at least 64 | ff | 64 | 0 | 64 | 0 | schematic | spec/pi/ff/run.log |
-| model_ser | at most 1e-06 | tt | 0.0004107 | -0.0004097 | 1.614e-07 (log) | 8.386e-07 | model | spec/model/tt/command.log |
-| model_ser | at most 1e-06 | ss | 5.713e-06 | -4.713e-06 | none | none | model | spec/model/ss/command.log |
-| model_ser | at most 1e-06 | ff | 3.879e-11 | 1e-06 | 1.979e-11 (log) | 1e-06 | model | spec/model/ff/command.log |
-| model_ser_13db (stretch) | at most 1e-06 | tt | 0.01954 | -0.01954 | 0.009062 (log) | -0.009061 | model | spec/model/tt/command.log |
-| model_ser_13db (stretch) | at most 1e-06 | ss | 0.02455 | -0.02455 | none | none | model | spec/model/ss/command.log |
-| model_ser_13db (stretch) | at most 1e-06 | ff | 0.1478 | -0.1478 | 0.1286 (log) | -0.1286 | model | spec/model/ff/command.log |
-| model_cdr_ppm (stretch) | at least 200 ppm | tt | 800 | 600 | 800 (log) | 600 | model | spec/model/tt/command.log |
-| model_cdr_ppm (stretch) | at least 200 ppm | ss | 400 | 200 | none | none | model | spec/model/ss/command.log |
-| model_cdr_ppm (stretch) | at least 200 ppm | ff | 400 | 200 | 800 (log) | 600 | model | spec/model/ff/command.log |
+| model_ser | at most 1e-06 | tt | 3.508e-10 | 9.996e-07 | 6.785e-05 | -6.685e-05 | model | spec/model/tt/command.log |
+| model_ser | at most 1e-06 | ss | 0.0001018 | -0.0001008 | 0.003671 | -0.00367 | model | spec/model/ss/command.log |
+| model_ser | at most 1e-06 | ff | 3.232e-16 | 1e-06 | 7.806e-13 | 1e-06 | model | spec/model/ff/command.log |
+| model_ser_13db (stretch) | at most 1e-06 | tt | 0.01504 | -0.01504 | 0.02573 | -0.02572 | model | spec/model/tt/command.log |
+| model_ser_13db (stretch) | at most 1e-06 | ss | 0.01883 | -0.01882 | 0.07982 | -0.07982 | model | spec/model/ss/command.log |
+| model_ser_13db (stretch) | at most 1e-06 | ff | 0.1485 | -0.1485 | 0.1175 | -0.1175 | model | spec/model/ff/command.log |
+| model_cdr_ppm (stretch) | at least 200 ppm | tt | 800 | 600 | 800 | 600 | model | spec/model/tt/command.log |
+| model_cdr_ppm (stretch) | at least 200 ppm | ss | 800 | 600 | 800 | 600 | model | spec/model/ss/command.log |
+| model_cdr_ppm (stretch) | at least 200 ppm | ff | 200 | 0 | 800 | 600 | model | spec/model/ff/command.log |
 | logic_failures | at most 0 | tt | 0 | 0 | 0 | 0 | RTL | spec/logic/tt/command.log |
 | logic_cases | at least 8 | tt | 23 | 15 | 23 | 15 | RTL | spec/logic/tt/command.log |
 | logic_reset | at most 0 | tt | 0 | 0 | 0 | 0 | RTL | spec/logic/tt/command.log |
-
-A figure marked (log) was printed by its bench but left out of the run's values.csv, because another
-corner of the same row gave no value. It is read from the log named in its row.
-
-Rows with no figure in a run:
-
-- prbs_corners, 2x: 1 of 3 runs gave no value: at ss, the command of bench lane exited with 1: ourea.blocks.BlockRunError: hold run: held values miss the tracked node by 6.20 mV rms at the best offset; see build/signoff/wires2/spec/lane/ss/command.log
-- prbs_symbols, 2x: 1 of 3 runs gave no value: at ss, the command of bench lane exited with 1: ourea.blocks.BlockRunError: hold run: held values miss the tracked node by 6.20 mV rms at the best offset; see build/signoff/wires2/spec/lane/ss/command.log
-- inner_eye_height, 2x: 1 of 1 runs gave no value: at ss, the command of bench eye exited with 1: ourea.blocks.BlockRunError: hold run: held values miss the tracked node by 6.20 mV rms at the best offset; see build/signoff/wires2/spec/eye/ss/command.log
-- inner_eye_width, 2x: 1 of 1 runs gave no value: at ss, the command of bench eye exited with 1: ourea.blocks.BlockRunError: hold run: held values miss the tracked node by 6.20 mV rms at the best offset; see build/signoff/wires2/spec/eye/ss/command.log
-- model_agreement, 2x: 1 of 3 runs gave no value: at ss, the command of bench lane exited with 1: ourea.blocks.BlockRunError: hold run: held values miss the tracked node by 6.20 mV rms at the best offset; see build/signoff/wires2/spec/lane/ss/command.log
-- model_ser, 2x: 1 of 3 runs gave no value: at ss, the command of bench model exited with 1: ourea.blocks.BlockRunError: hold run: held values miss the tracked node by 6.20 mV rms at the best offset; see build/signoff/wires2/spec/model/ss/command.log
-- model_ser_13db, 2x: 1 of 3 runs gave no value: at ss, the command of bench model exited with 1: ourea.blocks.BlockRunError: hold run: held values miss the tracked node by 6.20 mV rms at the best offset; see build/signoff/wires2/spec/model/ss/command.log
-- model_cdr_ppm, 2x: 1 of 3 runs gave no value: at ss, the command of bench model exited with 1: ourea.blocks.BlockRunError: hold run: held values miss the tracked node by 6.20 mV rms at the best offset; see build/signoff/wires2/spec/model/ss/command.log
 
 ## Causes
 
 The rows that the 2x run misses or cannot measure, with their causes, stand in signoff/pending under
 report-wire-loads:
 
-> the doubled run (signoff run -D netlists=build/wires2 --only spec on 515bc6c, the cells of the CI run of 37846dc, 2026-12-22, 2024 s of wall time; doc/wire_loads.md) gives no figure at ss: the block runs stop at the hold run, because the T/H tracks for 24.7 ps at 2x against 34.6 ps at 1x (the hold ends on a tap of the clock path that slows with ckd, and every stage of it slows with the doubled loads), so each held sample keeps too much of the one before and misses its tracked copy by 6.2 mV rms; the region slicer's memory, which stopped the earlier 2x run, is mended (finding 31). At tt and ff slicer_offset is missed at 2x (15.4 and 13.0 mV, against 7.5 and 6.3 mV at 1x), not analysed; every other row with a figure keeps its verdict, and model_ser at tt is met at 2x (1.6e-7) because that training ended at code 9
+> the doubled run (signoff run -D netlists=build/wires2 --only spec on 465a80e, 2026-12-22, 2470 s of wall time beside the CI run; doc/wire_loads.md) misses prbs_corners at ss (53 of 127 symbols wrong, with held-node inner eyes 37.8 to 52.4 mV open), inner_eye_height at ss (34.2 mV), model_agreement at ss (54.4 %), slicer_offset at tt and ff (15.4 and 13.0 mV against 7.5 and 6.3 mV at 1x, not analysed) and model_ser at tt (6.8e-5, the training ending at interpolator code 9, review-lock-dither). The ss errors are timing: the candidates' clock to q grows from 25.6 to 33.0 ps (worst 50.4) and the mux output reaches the decode's candidate-bit latch 45.6 ps after ckd rises (worst 58.6), while that latch closes at the ckd fall 54.2 ps after the rise, so in 55 of 148 cycles it keeps the previous bit, which also selects the other phase's mux (lane at ss on 1cfa580, 55 errors; make review-decode_window on 2x copies, 36 of 76 latch misses, none at 1x). The demux capture, four inverters after ckd, also moves 21 ps later, past the decode's reopening. On copies of the cells, that latch clocked on ckd delayed by about 15 ps and the demux capture two inverters after ckd leave 7 errors, the rest from reference-pair enables still moving 14 to 33 ps after ckd rises (the refsel path); neither mend is installed, and the latch's later close takes 11.8 ps off its hold margin, not run at ff. The T/H at 2x ss tracks for 24.2 ps and holds 0.914 of the tracked node plus 0.082 of its previous hold (hold run fit), which the clocked run carries into the plant
 
 ## Trained codes
 
@@ -119,9 +108,9 @@ loop absorbed the extra load.
 
 | Corner | Wire load | ctle | vga | vga_offset | zero | d | h1 | error | pi | Codes file |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1x | 2 | 10 | 0 | 0 | 27 | 0 | 33 | 11 | build/signoff/rx/spec/lane/tt/train/codes.toml |
-| tt | 2x | 2 | 10 | 1 | 0 | 27 | 1 | 34 | 9 | build/signoff/wires2/spec/lane/tt/train/codes.toml |
-| ss | 1x | 2 | 9 | 0 | 0 | 29 | 1 | 35 | 4 | build/signoff/rx/spec/lane/ss/train/codes.toml |
-| ss | 2x | none | none | none | none | none | none | none | none | none |
-| ff | 1x | 3 | 15 | -1 | 0 | 24 | 1 | 31 | 22 | build/signoff/rx/spec/lane/ff/train/codes.toml |
-| ff | 2x | 3 | 15 | 0 | 0 | 24 | 1 | 29 | 21 | build/signoff/wires2/spec/lane/ff/train/codes.toml |
+| tt | 1x | 2 | 10 | -1 | 0 | 26 | 1 | 34 | 12 | build/signoff/rx/spec/lane/tt/train/codes.toml |
+| tt | 2x | 2 | 10 | 0 | 0 | 27 | 0 | 34 | 9 | build/signoff/wires2/spec/lane/tt/train/codes.toml |
+| ss | 1x | 2 | 8 | 0 | 0 | 27 | 1 | 35 | 5 | build/signoff/rx/spec/lane/ss/train/codes.toml |
+| ss | 2x | 2 | 15 | 0 | 0 | 27 | 2 | 35 | 62 | build/signoff/wires2/spec/lane/ss/train/codes.toml |
+| ff | 1x | 3 | 15 | 0 | 0 | 23 | 1 | 28 | 22 | build/signoff/rx/spec/lane/ff/train/codes.toml |
+| ff | 2x | 3 | 15 | -1 | 0 | 23 | 0 | 30 | 22 | build/signoff/wires2/spec/lane/ff/train/codes.toml |
