@@ -192,27 +192,13 @@ def test_trim_bits_follow_twos_complement(tmp_path):
 
 
 @needs_ngspice
-def test_search_on_a_behavioural_slicer(tmp_path):
+@pytest.mark.parametrize("method", [slicer_trim.FRESH, slicer_trim.CONTINUED], ids=["fresh", "continued"])
+def test_search_on_a_behavioural_slicer(tmp_path, method):
     header = tmp_path / "header.spice"
     header.write_text(HEADER)
     cells = CASES / "slicer_trim_behavioural.spice"
     print("running the trim search on a slicer with a 7.3 mV offset and 2.5 mV steps")
-    untrimmed, code, residual = slicer_trim.run_seed(tmp_path, header, cells, cells.read_text(), 0.7, 0.01, 1)
-    print(f"untrimmed {untrimmed} mV, code {code}, residual {residual} mV")
-    resolution = 1000 * slicer_trim.SPAN / 2 ** slicer_trim.BISECTIONS
-    assert untrimmed == pytest.approx(7.3, abs=resolution)
-    assert code == -3
-    assert residual == pytest.approx(-0.2, abs=resolution)
-
-
-@needs_ngspice
-def test_continued_run_on_a_behavioural_slicer(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(HEADER)
-    cells = CASES / "slicer_trim_behavioural.spice"
-    print("running the trim search as one continued transient on a slicer with a 7.3 mV offset and 2.5 mV steps")
-    untrimmed, code, residual = slicer_trim.run_seed(tmp_path, header, cells, cells.read_text(), 0.7, 0.01, 1,
-                                                     slicer_trim.CONTINUED)
+    untrimmed, code, residual = slicer_trim.run_seed(tmp_path, header, cells, cells.read_text(), 0.7, 0.01, 1, method)
     print(f"untrimmed {untrimmed} mV, code {code}, residual {residual} mV")
     resolution = 1000 * slicer_trim.SPAN / 2 ** slicer_trim.BISECTIONS
     assert untrimmed == pytest.approx(7.3, abs=resolution)
