@@ -451,8 +451,7 @@ def interpolator_run(folder, header, cells, vdd):
     """Output crossing of ckin and pi at every code, the codes stepped in turn through one transient.
 
     Each crossing is the first rise 250 ps or more into the clock period in which its code is set, as in the pi
-    bench. ckbuf is left out, because a code step drops and adds ck edges in it with a combinational cell
-    (second review, case 3), and its delay is taken at the code in use.
+    bench. ckbuf is left out, and the hold run takes its delay at the code in use.
     """
     folder = Path(folder)
     lines = header_lines("interpolator output at every code", header, cells)
