@@ -35,8 +35,8 @@ TONES = ((0.3, 2.3e9), (0.15, 0.9e9))
 PI_SETTLE = 2e-9
 PI_SPAN = 3 * PERIOD
 
-# Clocked front-end run: both phases on their real clocks, a short PRBS7
-CLOCKED_SETTLE = 1.6e-9
+# Clocked front-end run: both phases on their real clocks, a short PRBS7, through the lane's shortened channel
+CLOCKED_SETTLE = 0.6e-9
 CLOCKED_SYMBOLS = 36
 
 # Slicer runs
@@ -477,7 +477,8 @@ def interpolator_run(folder, header, cells, vdd):
               f"Xpi clock_ip clock_in clock_qp clock_qn {' '.join(PI_PINS)} ib_pi pip pin vdd 0 pi",
               "Cloadp pip 0 2f", "Cloadn pin 0 2f"]
     lines += wire_loads(["clock_ip", "clock_in", "clock_qp", "clock_qn", "pip", "pin", "ib_ckin", "ib_pi"], cells)
-    control = [*solver_lines(cells), ".control", "save v(pip) v(pin)", f"tran 0.5p {starts[-1] + PI_SPAN:.6e}",
+    # A largest step of 1 ps moves no crossing by more than 0.01 ps from a run at 0.5 ps at ss, in half the CPU time
+    control = [*solver_lines(cells), ".control", "save v(pip) v(pin)", f"tran 0.5p {starts[-1] + PI_SPAN:.6e} 0 1p",
                "let output = v(pip) - v(pin)"]
     for code, start in enumerate(starts):
         control += ["let crossing = -1", f"meas tran crossing when output=0 rise=1 td={start + 250e-12:.6e}",
@@ -992,8 +993,8 @@ def clocked_run(folder, header, cells, parameters, codes):
     start = lane.slow_nodes(folder, header, front, codes)
     levels = bench.spice_levels(folder / "levels", cells)
     try:
-        path, seconds = eye.run_code(folder / "run", header, front, channel_path(10), source, codes, stop, start["xrx.vcm"],
-                                     start, levels)
+        path, seconds = eye.run_code(folder / "run", header, front, lane.short_channel(channel_path(10), folder), source,
+                                     codes, stop, start["xrx.vcm"], start, levels)
     except RuntimeError as error:
         raise BlockRunError(str(error)) from None
 

@@ -381,6 +381,20 @@ def read_spice_channel(path):
     return ChannelFile(path, top[0], ports[top[0]], loss_db, length, delay, text)
 
 
+
+def shortened(path, out, cut):
+    """A copy of a written channel with cut seconds less of line delay, for runs that would only wait through the
+    flight time. Cut whole clock periods, so that the data keep their phase to the clocks."""
+    channel = read_spice_channel(path)
+    if not 0 < cut < channel.delay:
+        raise ChannelFileError(f"channel file {path}: a cut of {cut:.4g} s does not fit its {channel.delay:.4g} s of delay")
+    old, new = f"{channel.delay:.9g}", f"{channel.delay - cut:.9g}"
+    if channel.text.count(f"TD={old} ") != 2 or channel.text.count(f"delay={old} ") != 1:
+        raise ChannelFileError(f"channel file {path}: its two delay lines and header do not all give {old} s")
+    text = channel.text.replace(f"TD={old} ", f"TD={new} ").replace(f"delay={old} ", f"delay={new} ")
+    Path(out).write_text(text)
+    return Path(out)
+
 def plot(path):
     import matplotlib
     matplotlib.use("Agg")

@@ -318,6 +318,7 @@ def scan(folder, header, cells, channel, codes, pi_codes, vdd, jobs=MAX_JOBS, sp
     front.write_text(front_end_cells(cells_text))
     sent = transmitter.pattern()
     stop = SETTLE + len(sent) * UI + MARGIN
+    channel = lane.short_channel(channel, folder)
     source = folder / "transmitter.sp"
     transmitter.write_source(source, [sent[i % len(sent)] for i in range(int(stop / UI) + 2)])
     start = lane.slow_nodes(folder, header, front, codes)

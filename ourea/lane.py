@@ -13,7 +13,10 @@ from ourea import measure, plant, transmitter, waveform
 ROOT = Path(__file__).resolve().parent.parent
 UI = 62.5e-12
 PERIOD = 2 * UI
-SETTLE = 2.4e-9
+# Cut a whole 1 GHz period of flight time from the channel, so the data keep their phase to every clock of the
+# lane. The first symbol then arrives 0.52 ns in, and the clocks have run 0.9 ns past that at SETTLE.
+FLIGHT_CUT = 1e-9
+SETTLE = 1.4e-9
 TAIL = 1.6e-9
 SLICERS = ("region0", "region1", "region2", "candidate0", "candidate1", "error")
 BUS = [f"{kind}{index}" for kind in ("msb", "lsb", "err") for index in range(4)]
@@ -236,6 +239,16 @@ def bus_timing(waves, vdd):
     return measure.change_window(changes, edges, 0.5e-9)
 
 
+def short_channel(channel, folder):
+    """The channel with FLIGHT_CUT less delay, written into the run's folder."""
+    from ourea.channel import ChannelFileError, shortened
+
+    try:
+        return shortened(channel, Path(folder) / Path(channel).name, FLIGHT_CUT)
+    except ChannelFileError as error:
+        sys.exit(f"lane: {error}")
+
+
 def run(folder, header, cells, channel, codes, corner, vdd, h1_mv=None, clock_delay=0.0, probes=(), spice_levels=LEVELS):
     """The lane at one corner with these codes: figures, and the held-node samples for the model's agreement."""
     folder = Path(folder)
@@ -246,6 +259,7 @@ def run(folder, header, cells, channel, codes, corner, vdd, h1_mv=None, clock_de
     levels = [sent[i % len(sent)] for i in range(count)]
     transmitter.write_source(folder / "transmitter.sp", levels)
     print(f"lane: {corner}, {len(sent)}-symbol pattern, {stop * 1e9:.2f} ns, interpolator code {codes.pi}", flush=True)
+    channel = short_channel(channel, folder)
     start = slow_nodes(folder, header, cells, codes)
     common_mode = start["xrx.vcm"]
     print(f"lane: {len(start)} slow nodes start at their operating point, pad common mode {common_mode:.4f} V", flush=True)

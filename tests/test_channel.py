@@ -140,6 +140,50 @@ def test_spice_pulse(written, loss_db, tmp_path):
         assert abs(ratio - 1) > 0.02 and rms > 0.02
 
 
+# Shortened flight time
+
+def test_shortened_channel_gives_the_same_pulse_earlier(written, tmp_path):
+    cut = 1e-9
+    short = channel.shortened(written[10.0], tmp_path / "channel_10db.sp", cut)
+    assert read_spice_channel(short).delay == pytest.approx(read_spice_channel(written[10.0]).delay - cut, abs=1e-18)
+    rise = "15p 15p 47.5p 1"
+    responses = []
+    for path in (written[10.0], short):
+        circuit = bench(path, f"PULSE(0 0.5 {PULSE_START * 1e12:g}p {rise})", f"PULSE(0 -0.5 {PULSE_START * 1e12:g}p {rise})")
+        data = run_ngspice(tmp_path, path.parent.name, circuit, "tran 0.25p 3n 0 0.25p\nlet out = v(outp)-v(outn)", "out")
+        responses.append(data)
+    (time, full), (short_time, early) = ((data[:, 0], data[:, 1]) for data in responses)
+
+    # Compare on the full channel's time axis, the shortened run moved late by the cut
+    window = (time > 1.4e-9) & (time < 2.9e-9)
+    moved = np.interp(time[window] - cut, short_time, early)
+    peak = abs(full[window]).max()
+    error = abs(moved - full[window]).max() / peak
+    print(f"shortened by {cut * 1e12:.0f} ps: largest difference {error * 100:.3f} % of the {peak * 1e3:.1f} mV peak", flush=True)
+    assert error < 0.005
+
+    # Check that a cut taken one clock period wrong would fail
+    wrong = np.interp(time[window] - cut - 125e-12, short_time, early)
+    assert abs(wrong - full[window]).max() / peak > 0.1
+
+
+@pytest.mark.parametrize("cut", [0.0, -1e-10, 1.6e-9])
+def test_shortened_channel_refuses_a_cut_that_does_not_fit(written, tmp_path, cut):
+    with pytest.raises(ChannelFileError) as caught:
+        channel.shortened(written[10.0], tmp_path / "short.sp", cut)
+    print(f"  {caught.value}", flush=True)
+    assert "does not fit" in str(caught.value)
+
+
+def test_shortened_channel_refuses_disagreeing_delays(written, tmp_path):
+    text = written[10.0].read_text()
+    delay = read_spice_channel(written[10.0]).delay
+    edited = tmp_path / "channel_10db.sp"
+    edited.write_text(text.replace(f"TD={delay:.9g} ", f"TD={delay * 1.01:.9g} ", 1))
+    with pytest.raises(ChannelFileError) as caught:
+        channel.shortened(edited, tmp_path / "short.sp", 1e-9)
+    assert "do not all give" in str(caught.value)
+
 def test_reads_written_file(written):
     read = read_spice_channel(written[10.0])
     assert read.name == "channel_10db"

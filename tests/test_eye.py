@@ -285,7 +285,7 @@ def test_behavioural_front_end_scan(tmp_path):
 def test_missing_channel_fails(tmp_path):
     done = run_eye(tmp_path, "--pi-codes", "8,14", "--channel", str(tmp_path / "absent.sp"))
     assert done.returncode != 0
-    assert "ngspice failed" in done.stderr
+    assert "absent.sp is missing" in done.stdout + done.stderr
 
 
 def test_command_fails_on_a_missing_codes_file(tmp_path):

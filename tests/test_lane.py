@@ -49,7 +49,7 @@ def test_wrong_sampling_phase_shows_errors(tmp_path):
 def test_missing_channel_fails(tmp_path):
     done = run_lane(tmp_path, "--channel", str(tmp_path / "absent.sp"))
     assert done.returncode != 0
-    assert "ngspice failed" in done.stdout + done.stderr
+    assert "absent.sp is missing" in done.stdout + done.stderr
 
 
 def test_lane_reports_each_tenth_of_its_run(clean_run):

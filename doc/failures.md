@@ -11,7 +11,7 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | slicer_candidate was instantiated with one port too many | xschem wraps a long port list onto a `*+` line, which the wire-load step dropped | scripts/wireload.py joins the `*+` lines into the subcircuit line |
 | Pads sat at 0.27 V instead of the 0.5 V termination common mode | The coupling capacitors were at the transmitter end, so the pads took their DC level through the vector-fitted channel, whose DC path is only approximate with an open far end | The coupling capacitors sit at the receiver end of the channel |
 | With behavioural cells in the deck the operating point failed and the transient start left the 100 nF coupling capacitors uncharged, so the CTLE input sat at 0.26 V | A transient operating point charges 100 nF through the 7 kOhm divider far too slowly | A source in series with each coupling capacitor holds its starting charge, set from the operating point of the slow nodes at the corner |
-| The first compared symbols were garbage | The comparison window opened at 1.0 ns, before the first symbol had crossed the 1.5 ns channel | The window opens at 2.4 ns |
+| The first compared symbols were garbage | The comparison window opened at 1.0 ns, before the first symbol had crossed the 1.5 ns channel | The window opens 0.9 ns after the first symbol arrives (2.4 ns on the whole channel, 1.4 ns on the lane's channel, which is 1 ns shorter) |
 | The whole transistor lane failed its operating point (all nodes NaN, then 'Transient op failed') | The slicer latches, the cross-coupled decode latches, the dynamic demux and the dividers give the operating point many solutions, and the OSDI model has no voltage limiting | The lane starts with uic from the operating point of the slow nodes alone (termination, bias, front end and reference levels, about 120 nodes), computed in a separate run at the same corner |
 | 24, then 13 symbol errors at tt on transistors | ckd came 25.5 ps after ck, while the boundary enables settled up to 41 ps after ck (region slicer 18 to 25 ps, then refsel), so the candidates fired on the previous symbol's pair | Two slow rvt inverters in each ckd delay line put ckd 47 ps after ck at tt (65 ps at ss, 36 ps at ff); 0 errors in 127 symbols |
 | The lane bench reported ngspice failures on a good run | Its error filter matched node names such as trim_a_error_0 and the operating point's singular-matrix warnings | The filter matches only ngspice's error lines |
@@ -147,7 +147,7 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | The hold run at ss read the wrong edges | The clock path was still settling 1 ns after a uic start | It settles for 1.5 ns |
 | The slicer's integrating capacitance read 0.74 fF at tt and 0.40 fF at ss | Instantaneous current over slope | A charge-based estimate, 2.4 fF at both |
 | Stepping all 64 interpolator codes through ckbuf in one run lost and added ck edges | ckbuf drops and adds edges at a code change of the combinational interpolator (second review, case 3) | The interpolator run leaves ckbuf out, and the ckbuf delay comes from one code |
-| The model's cursors missed the lane's at ss by up to 2.8 mV (lane less model h(-1) +0.43, h(0) +1.65, h(1) -2.52, h(2) +2.80 mV in the front-end deck at the trained codes, the same to 0.04 mV as the lane run), so the plant trained h1 against a tap the lane does not have | The pulse run holds both T/Hs in track with the slicers idle, and misses three effects of the running lane. Each T/H dumps its sample of two UI before onto the VGA output when it reconnects (the live node steps by 16 % of the difference, and with 34.2 ps of tracking at ss 5.5 % is left on the held node at the next hold, against 1 %): h(0) -2.2, h(1) -0.6, h(2) +2.9 mV. The VGA output drives at most one hold capacitor in the lane, and none for 28 ps before each reconnect: h(-1) +0.5, h(0) +1.3, h(1) -2.4 mV. The candidate and error slicers are still leaving evaluation as the hold starts (ckd falls 16.6 ps before it): h(0) +1.9 to +2.3 mV. The region slicers and the other phase's reconnect add at most 0.3 mV. With both T/Hs in track and every slicer idle the running front end reads within 0.52 mV of the model | The block runs add a short PRBS7 through the front end with both phases on their real clocks and every slicer firing (48 symbols after 1.6 ns, at the VGA and interpolator codes the training is expected to reach), fit its held samples less the pulse's on a(k+1) to a(k-3), and give the plant and the model those cursor corrections. The T/H's memory stays over its 1 % budget (`review-th-memory`) |
+| The model's cursors missed the lane's at ss by up to 2.8 mV (lane less model h(-1) +0.43, h(0) +1.65, h(1) -2.52, h(2) +2.80 mV in the front-end deck at the trained codes, the same to 0.04 mV as the lane run), so the plant trained h1 against a tap the lane does not have | The pulse run holds both T/Hs in track with the slicers idle, and misses three effects of the running lane. Each T/H dumps its sample of two UI before onto the VGA output when it reconnects (the live node steps by 16 % of the difference, and with 34.2 ps of tracking at ss 5.5 % is left on the held node at the next hold, against 1 %): h(0) -2.2, h(1) -0.6, h(2) +2.9 mV. The VGA output drives at most one hold capacitor in the lane, and none for 28 ps before each reconnect: h(-1) +0.5, h(0) +1.3, h(1) -2.4 mV. The candidate and error slicers are still leaving evaluation as the hold starts (ckd falls 16.6 ps before it): h(0) +1.9 to +2.3 mV. The region slicers and the other phase's reconnect add at most 0.3 mV. With both T/Hs in track and every slicer idle the running front end reads within 0.52 mV of the model | The block runs add a short PRBS7 through the front end with both phases on their real clocks and every slicer firing (36 symbols after the first symbol has arrived, at the VGA and interpolator codes the training is expected to reach), fit its held samples less the pulse's on a(k+1) to a(k-3), and give the plant and the model those cursor corrections. The T/H's memory stays over its 1 % budget (`review-th-memory`) |
 | The model and the plant put the candidates' ±2d boundaries 7 mV above the circuit's at ss (98.4 against 91.4 mV at d = 29) | Both took every reference level with the region slicer's reference gain, and the candidate's was 0.934 there | The candidates' boundaries take their own d step (`candidate_d_step_mv`); the candidate's gain was then matched in the circuit |
 | The model's SER at tt was 16 times too low with unequal candidate offsets | It averaged the two candidates' offsets, though the mux takes candidate 0 after a -3 and candidate 1 after a +3 | Each slot's error probability with its own offset, weighted by the previous symbols that select it |
 | The model counted 6.3e-3 of errors for samples on the region thresholds, where the plant made none | A region slicer inside its metastable window was counted as an error, though the pair decode resolves either outcome | The window is a coin toss that feeds the raw level |

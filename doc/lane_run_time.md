@@ -1,7 +1,8 @@
 # Lane run time
 
-The lane bench simulates the whole transistor lane for 11.94 ns, which covers 2.4 ns of settling, the 127
-compared PRBS7 symbols (254 bits) and a 1.6 ns tail. With the deck as `ourea/lane.py` writes it
+The lane bench simulates the whole transistor lane for 10.94 ns, which covers 1.4 ns of settling, the 127
+compared PRBS7 symbols (254 bits) and a 1.6 ns tail. The runs below were made before the channel's flight time
+was cut (Flight time), on 11.94 ns with 2.4 ns of settling. With the deck as `ourea/lane.py` writes it
 (`.tran 0.5p STOP 0 1p uic` on the default SPARSE solver), this took 1,243 CPU seconds at tt on a shared
 machine, or 4.9 CPU s a bit. Nearly all of it is spent evaluating the BSIM-CMG devices, so the run time follows
 the number of Newton iterations, and the iterations follow the number of time points.
@@ -47,6 +48,31 @@ The sign-off `.spiceinit` sets `norefvalue`, which stops ngspice's progress line
 does not turn them back on. The lane deck therefore runs the transient in ten parts (`stop when time > T`, then
 `resume`) and echoes the time reached after each, and ngspice runs under `stdbuf -oL`, so that the lane, eye and
 clocked runs report each tenth as they go. The stops add a few time points to the run.
+
+## Flight time
+
+The lane, the eye bench's front-end runs and the block runs' clocked run feed the channel from a transmitter
+that starts at time zero, so on the whole 10 dB channel the receiver sees nothing for the first 1.52 ns of line
+delay while its clocks run. These runs now take a copy of the channel whose two delay lines are 1 ns shorter
+(`ourea.channel.shortened`), which is exactly one period of the 1 GHz logic clock, eight of the 8 GHz clocks
+and two of the 2 GHz word clocks, so the data keep their phase to every clock of the lane. Each run settles as
+long after the first symbol arrives as before, so the lane opens its comparison window at 1.4 ns and the
+clocked run fits its samples from 0.6 ns. The pulse and hold runs keep the whole channel. A test compares the
+pulse through both channels, moved by the cut.
+
+| Run at ss | Whole channel | Shortened channel | Source |
+|---|---|---|---|
+| Clocked run, fitted cursors h(-1) to h(3) | +1.062, +1.185, -2.568, +2.325, +0.319 mV | +1.068, +1.146, -2.577, +2.307, +0.344 mV | the clocked run alone, on the block runs of one ss model bench, codes of its first run |
+| Clocked run, CPU time | 152 s | 114 s | the same runs, side by side |
+| Lane, symbol errors and energy | 0 in 127, 0.133 pJ/bit | 0 in 127, 0.1325 pJ/bit | CI of 465a80e, and `signoff sim signoff/rx.toml lane --corner ss` on the change |
+| Lane, held inner eye and model agreement | 69.5 mV, 0.94 % | 69.54 mV, 0.87 % | the same runs |
+| Bus change after a clk1g edge | 18.7 to 457.7 ps | 18.7 to 457.7 ps | the same runs |
+
+The two lane runs trained on block runs that differ by the shortened clocked run and the interpolator run's
+1 ps step (below), so the training ended on VGA offset code -1 and error code 34 in place of 0 and 35, and
+their cursor corrections differ by up to 0.05 mV. The interpolator run takes a largest step of 1 ps in place
+of 0.5 ps, which moves no crossing by more than 0.01 ps at ss and halves its CPU time (62.6 against 120.0 s
+on an idle machine). These changes cut about a fifth of the CPU time of a block-run set.
 
 ## Runs
 

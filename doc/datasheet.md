@@ -1,13 +1,93 @@
-# Lane registers
+# ourea-rx datasheet
 
-The lane logic (rx_logic) is controlled through a register port on the 1 GHz clock. You present an address on
-reg_addr, and for a write you also set reg_wdata and assert reg_write for one cycle. A write takes effect at the
-next rising edge. Read data for the address on reg_addr appears on reg_rdata one cycle later. Every register is
-16 bits wide, unused bits read as zero and writes to read-only registers are ignored. Reset is asserted
-asynchronously by rst_n and released on the clock two cycles after rst_n rises, so you should wait two cycles
-before the first access.
+ourea-rx is a 16 GBd PAM4 receiver lane (32 Gb/s) on the ASAP7 predictive FinFET kit. It takes a PAM4 signal
+from a package and board channel of about 10 dB loss at 8 GHz and delivers the decided symbols as a 32-bit word
+at 1 GHz. The analog path is built in transistors from the pad to a 2 GHz bus, and a training logic in
+SystemVerilog sets every code of it. The lane has been designed and verified before layout: its figures come
+from schematic netlists with estimated wire loads and from a statistical model built on them, never from an
+extracted layout.
+
+```
+ rxp/rxn - term - ctle - vga -+- region slicers x3 (live node, ck) ---------- raw level t0 t1 t2
+                              +- th -+- candidate slicers x2 (held, ckd) - decode - demux 1:4 - 2 GHz bus
+                                     +- error slicer (held, ckd) ----------------'
+                 refdac (16 levels) - refsel x2 per phase (level choice, boundary enables)
+ ck I/Q 8 GHz - ckin - pi (64 codes) - ckbuf - ck, ckd, trk, 2 GHz, 1 GHz
+ 2 GHz bus - rx_logic (1 GHz): deserialiser, training, offset calibration, LMS, CDR loop, PRBS checker, registers
+```
+
+A 100 Ohm termination feeds a source-degenerated CTLE with a 3-bit boost code and a VGA with a 4-bit gain code
+and a signed offset trim. The lane is half rate. Each of its two phases has a track-and-hold and a partially
+unrolled one-tap DFE on the held sample. Three region slicers on the live node decide which two of the four
+previous-symbol candidates can still apply, so each phase needs only two candidate slicers, a 2:1 mux selected by
+the other phase's decision, and one error slicer for the baud-rate Mueller-Muller clock recovery. Every slicer is
+a StrongARM latch with a current-offset trim. A 64-code phase interpolator on quadrature 8 GHz clocks sets the
+sampling phase, and the clock buffer derives the sampling, decision and hold clocks of both phases, the 2 GHz
+word clocks and the 1 GHz logic clock.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 0.7 V, 0.665 V at the slow corner and 0.735 V at the fast corner |
+| Junction temperature | 0 to 105 C |
+| Corners judged | tt (0.7 V, 25 C), ss (0.665 V, 105 C, passives 1.2 times), ff (0.735 V, 0 C, passives 0.8 times) |
+| Passives | ideal, with 20 % spread over the corners |
+| Wire load | 0.15 fF on every local net, scaled with the passives |
+| Mismatch | 10 mV sigma of threshold offset on every device, in the slicer trim run |
+| Symbol rate | 16 GBd PAM4, Gray coded |
+| Transmitter | 800 mVppd differential, 50 Ohm a side, 15 ps edges |
+| Channel | 10 dB loss at 8 GHz (RLGC ladder with skin and dielectric loss, 150 fF of pad at each end), AC coupled at the receiver |
+| Clocks | quadrature 8 GHz from the bench through 50 Ohm, 15 ps edges, 0.3 to 0.6 V |
+| Logic clock | 1 GHz (clk1g, from the lane) |
+
+The channel is the project's own model, and no compliance with a standard is claimed.
+
+## Ports
+
+The lane's top level is the subcircuit `rx_top` in `spice/rx_top.sp`. Codes are static logic levels (0 V or
+vdd), LSB first.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| rxp, rxn | in | Pads, after the channel and its coupling capacitors |
+| ckip, ckin, ckqp, ckqn | in | Quadrature 8 GHz clocks from the bench, through 50 Ohm |
+| ctle0..ctle2 | in | CTLE boost code |
+| vga0..vga3, vofs0..vofs5, zero | in | VGA gain code, signed VGA offset trim, calibration short |
+| d0..d5, h0..h5, e0..e6 | in | Reference DAC codes: d, h1, and the signed error level |
+| pi0..pi5 | in | Interpolator code, captured just after the interpolator's output rises |
+| a_msb0..3, a_lsb0..3, a_err0..3 | out | Phase A's 2 GHz word: Gray MSB, LSB and error bit, index 3 the newest symbol |
+| b_msb0..3, b_lsb0..3, b_err0..3 | out | Phase B's 2 GHz word |
+| clk2g_a, clk2g_b, clk1g | out | The 2 GHz word clocks of each phase and the 1 GHz logic clock |
+| vdd, vss | supply | 0.7 V |
+
+The slicers' signed trim codes (`trim_a_region0_0` and so on) and the sixteen reference levels are global nets,
+because ngspice takes at most 100 ports on a subcircuit.
+
+The logic's top level is `rx_logic` in `rtl/rx_logic.sv`. It takes both phases' 2 GHz words, captured on the
+falling and the rising edge of its clock, and drives every code above.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk, rst_n | in | 1 GHz logic clock (clk1g) and asynchronous reset, active low |
+| a_msb, a_lsb, a_err, b_msb, b_lsb, b_err | in | The 2 GHz words of both phases, index 3 the newest |
+| reg_addr, reg_wdata, reg_write, reg_rdata | in, out | Register port |
+| ctle, vga, vga_offset, zero, d, h1, error, pi | out | Codes, as on rx_top |
+| trim | out | 20 six-bit signed trims: per phase the region, error and each candidate pair's slicer |
+| cal_sel | out | Slicer routed onto its phase's error bit during offset calibration, 0 for none |
+| done, timeout, cal_fail, stage | out | Training status |
+
+The logic changes its bus inputs' capture and its code outputs inside the window that the transistor lane gives
+the 2 GHz bus, away from both edges of clk1g. The SDC of the logic's flow (`flow/rx_logic.sdc`) holds that
+window, and the flow section below gives its slack.
 
 ## Training
+
+The lane trains itself. After reset the logic calibrates every slicer's offset with the VGA's zero switch on,
+sets the VGA gain, acquires the clock with the Mueller-Muller detector on the error slicer, adapts the data level
+d, the DFE tap h1 and the front end's offset by sign-sign LMS, and ends in DONE only on a PRBS31 window with no
+error. The CTLE code is a register, which the training raises by one code when adaptation ends with the VGA out
+of gain, as it does at ff.
 
 After reset the training sequencer starts on its own, because CONTROL.enable resets to 1. It runs the five stages
 below in order. Each stage has its own time-out in cycles. A stage that reaches its time-out stops the sequencer in
@@ -83,7 +163,14 @@ time-out never reads as a clean lane.
 h1 is an unsigned code. On a lane whose h1 is negative the h1 code holds at zero, while the end test of stage 4
 still uses the signed estimate, so the stage ends normally.
 
-## Register map
+## Registers
+
+The lane logic (rx_logic) is controlled through a register port on the 1 GHz clock. You present an address on
+reg_addr, and for a write you also set reg_wdata and assert reg_write for one cycle. A write takes effect at the
+next rising edge. Read data for the address on reg_addr appears on reg_rdata one cycle later. Every register is
+16 bits wide, unused bits read as zero and writes to read-only registers are ignored. Reset is asserted
+asynchronously by rst_n and released on the clock two cycles after rst_n rises, so you should wait two cycles
+before the first access.
 
 | Address | Name | Access | Reset | Fields |
 |---|---|---|---|---|
@@ -136,8 +223,10 @@ which leave d about 8 percent low on the circuit. You must change both scales if
 
 ## Training trace
 
-The training trace figure beside this guide (training_trace.png) and its data (training_trace.csv) are generated.
+The training trace figure (doc/training_trace.png) and its data (doc/training_trace.csv) are generated.
 `make training-trace` trains the RTL with ourea.train at seed 1 on the plant of the recorded tt model bench
 (`make model-record CORNER=ss` records ss; `CORNER=tt` records the tt plant it uses), which the model built from
 schematic block runs at tt, records the codes every eight cycles and draws them against the cycle count. You
 should rerun it whenever the RTL or the plant changes.
+
+PERFORMANCE
