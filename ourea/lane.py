@@ -18,6 +18,13 @@ TAIL = 1.6e-9
 SLICERS = ("region0", "region1", "region2", "candidate0", "candidate1", "error")
 BUS = [f"{kind}{index}" for kind in ("msb", "lsb", "err") for index in range(4)]
 
+# Blocks of the energy figures, by instance of rx_top and of rx_phase
+BLOCKS = {"front_end": ("term", "ctle", "vga"), "bias": ("bias",), "refdac": ("refdac",), "clock": ("ckin", "pi", "ckbuf"),
+          "phase_a": ("phase_a",), "phase_b": ("phase_b",)}
+PHASE_BLOCKS = {"hold": ("hold",), "region": ("region0", "region1", "region2"), "candidate": ("candidate0", "candidate1"),
+                "error": ("error",), "refsel": ("select0", "select1"), "decode": ("decode", "demux")}
+SUM_TOLERANCE_PCT = 0.5
+
 
 def bits(value, width, signed=False):
     """Code bits, LSB first; a signed code is two's complement."""
@@ -59,8 +66,69 @@ def top_ports():
 LEVELS = (ROOT / "spice" / "rx_phase.sp", ROOT / "spice" / "rx_top.sp")
 
 
-def deck(header, cells, channel, source, codes, stop, clock_delay, common_mode, start, probes=(), spice_levels=LEVELS):
-    """The lane deck: transmitter, channel, clocks, codes and the receiver, with spice_levels above the cells."""
+def supply_current(*path):
+    """Current of the 0 V source that feeds the instance at path below Xrx, as ngspice names it."""
+    *above, instance = path
+    return "i(v." + ".".join(["xrx", *(f"x{name}" for name in above), f"vsupply_{instance}"]) + ")"
+
+
+def supply_groups():
+    """The instance paths of each block and of each part of a phase."""
+    groups = {block: [(name,) for name in names] for block, names in BLOCKS.items()}
+    for phase in ("phase_a", "phase_b"):
+        for part, names in PHASE_BLOCKS.items():
+            groups[f"{phase}_{part}"] = [(phase, name) for name in names]
+    return groups
+
+
+def split_supplies(folder, levels):
+    """Copies of the SPICE levels in folder, in which each instance inside a subcircuit takes vdd through its own
+    0 V source, Vsupply_NAME for instance XNAME, on the net supply_NAME."""
+    copies, fed = [], {}
+    for level in levels:
+        statements, subcircuit = [], None
+        for line in Path(level).read_text().splitlines():
+            if line.startswith("+") and statements:
+                statements[-1].append(line)
+            else:
+                statements.append([line])
+
+        # Rewire each instance's vdd pin
+        lines = []
+        for statement in statements:
+            words = statement[0].split()
+            keyword = words[0].lower() if words else ""
+            if keyword == ".subckt":
+                subcircuit = words[1].lower()
+                fed[subcircuit] = set()
+            elif keyword.startswith(".ends"):
+                subcircuit = None
+            elif subcircuit and keyword.startswith("x"):
+                name = keyword[1:]
+                rewired = [re.sub(r"(?i)(?<=\s)vdd(?=\s|$)", f"supply_{name}", line) for line in statement]
+                if rewired != statement:
+                    lines.append(f"Vsupply_{name} vdd supply_{name} 0")
+                    fed[subcircuit].add(name)
+                    statement = rewired
+            lines += statement
+        copy = Path(folder) / Path(level).name
+        copy.write_text("\n".join(lines) + "\n")
+        copies.append(copy)
+
+    # Every instance with a supply must belong to a block, and every block's instance must exist
+    for subcircuit, names in fed.items():
+        expected = BLOCKS if subcircuit == "rx_top" else PHASE_BLOCKS
+        wanted = {name for group in expected.values() for name in group}
+        if names != wanted:
+            raise ValueError(f"{subcircuit}: instances fed from vdd ({' '.join(sorted(names))}) differ from those of "
+                             f"the energy blocks ({' '.join(sorted(wanted))})")
+    return tuple(copies)
+
+
+def deck(header, cells, channel, source, codes, stop, clock_delay, common_mode, start, probes=(), spice_levels=LEVELS,
+         currents=()):
+    """The lane deck: transmitter, channel, clocks, codes and the receiver, with spice_levels above the cells.
+    currents are source currents to save beside the probes, such as i(v.xrx.vsupply_ctle)."""
     pins = code_levels(codes)
     ports = top_ports()
     header, cells, channel = (Path(path).resolve() for path in (header, cells, channel))
@@ -99,7 +167,7 @@ def deck(header, cells, channel, source, codes, stop, clock_delay, common_mode, 
     saved = [f"v({phase}_{name})" for phase in "ab" for name in BUS] + ["v(clk2g_a)", "v(clk2g_b)", "v(clk1g)", "i(vdd)",
              "v(xrx.vgap)", "v(xrx.vgan)", "v(xrx.ck_a)", "v(xrx.xphase_a.heldp)", "v(xrx.xphase_a.heldn)",
              "v(xrx.xphase_b.heldp)", "v(xrx.xphase_b.heldn)", "v(xrx.ckd_a)", "v(xrx.ckd_b)",
-             *(f"v({probe})" for probe in probes)]
+             *(f"v({probe})" for probe in probes), *currents]
     lines += ["", *(f".ic v({name})={value:.6f}" for name, value in start.items())]
     # A 1.5 ps largest step moves the held node by at most 0.39 mV at tt (Lane run time, Runs)
     lines += ["", *solver_lines(cells), f".tran 0.5p {stop:.4e} 0 1.5p uic", ".control", "set wr_singlescale",
@@ -203,9 +271,34 @@ def evaluate(folder, sent, vdd):
     result = measure.compare(settled, sent, skip=0, count=len(sent))
     print(f"lane: offset {result.offset}, {result.errors} errors in {result.compared}, at {result.positions[:20]}", flush=True)
     times = [time for time, _ in received if time > SETTLE][:result.compared]
-    start, end = times[0], times[0] + result.compared * UI
-    energy = measure.energy_pj_per_bit(waves.time, waves["i(vdd)"], vdd, start, end, 2 * result.compared)
-    return waves, result, energy
+    return waves, result, energies(waves, vdd, times[0], result.compared)
+
+
+def energies(waves, vdd, start, symbols):
+    """Energy per bit in pJ over the symbols from start: the whole supply as "total", then each block and each
+    part of a phase. A supply current missing from waves raises ValueError."""
+    end, bits = start + symbols * UI, 2 * symbols
+    found = {"total": measure.energy_pj_per_bit(waves.time, waves["i(vdd)"], vdd, start, end, bits)}
+    for group, paths in supply_groups().items():
+        charge = sum(measure.charge(waves.time, waves[supply_current(*path)], start, end) for path in paths)
+        found[group] = vdd * charge / bits * 1e12
+    return found
+
+
+def sum_error_pct(energy):
+    """The blocks' sum less the total, in % of the total. Each phase's parts must also add up to the phase, within
+    the same share of the total. A difference beyond SUM_TOLERANCE_PCT raises ValueError."""
+    checks = [("the blocks", [energy[block] for block in BLOCKS], "the total", energy["total"])]
+    for phase in ("phase_a", "phase_b"):
+        checks.append((f"the parts of {phase}", [energy[f"{phase}_{part}"] for part in PHASE_BLOCKS], phase, energy[phase]))
+    errors = []
+    for label, parts, whole_label, whole in checks:
+        error = 100 * (sum(parts) - whole) / energy["total"]
+        if abs(error) > SUM_TOLERANCE_PCT:
+            raise ValueError(f"{label} sum to {sum(parts):.5g} pJ/bit and {whole_label} is {whole:.5g} pJ/bit, "
+                             f"{error:+.3f} % of the total apart, beyond {SUM_TOLERANCE_PCT} %")
+        errors.append(error)
+    return errors[0]
 
 
 def held_samples(waves, vdd):
@@ -249,11 +342,26 @@ def run(folder, header, cells, channel, codes, corner, vdd, h1_mv=None, clock_de
     start = slow_nodes(folder, header, cells, codes)
     common_mode = start["xrx.vcm"]
     print(f"lane: {len(start)} slow nodes start at their operating point, pad common mode {common_mode:.4f} V", flush=True)
-    simulate(folder, deck(header, cells, channel, folder / "transmitter.sp", codes, stop, clock_delay,
-                          common_mode, start, probes, spice_levels))
 
-    waves, result, energy = evaluate(folder, sent, vdd)
-    figures = {"symbol_errors": result.errors, "symbols_compared": result.compared, "energy_pj_per_bit": energy}
+    # Feed every block from its own 0 V source to measure its energy
+    try:
+        spice_levels = split_supplies(folder, spice_levels)
+    except ValueError as error:
+        sys.exit(f"lane: {error}")
+    currents = [supply_current(*path) for paths in supply_groups().values() for path in paths]
+    simulate(folder, deck(header, cells, channel, folder / "transmitter.sp", codes, stop, clock_delay,
+                          common_mode, start, probes, spice_levels, currents))
+
+    try:
+        waves, result, energy = evaluate(folder, sent, vdd)
+        error_pct = sum_error_pct(energy)
+    except ValueError as error:
+        sys.exit(f"lane: {error}")
+    print("lane: energy by block in pJ/bit, logic excluded: " + ", ".join(
+        f"{block} {energy[block]:.4g}" for block in BLOCKS) + f"; their sum is {error_pct:+.3f} % off the total", flush=True)
+    figures = {"symbol_errors": result.errors, "symbols_compared": result.compared, "energy_pj_per_bit": energy.pop("total")}
+    figures.update({f"energy_{group}_pj_per_bit": value for group, value in energy.items()})
+    figures["energy_block_sum_error_pct"] = error_pct
     earliest, latest = bus_timing(waves, vdd)
     figures["bus_change_earliest_ps"] = earliest * 1e12
     figures["bus_change_latest_ps"] = latest * 1e12

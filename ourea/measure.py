@@ -264,6 +264,18 @@ def open_span(phases, heights):
     return float(low), float(high), (left > 0, right < len(heights) - 1)
 
 
+def charge(time, current, start, stop):
+    """Integral of current over [start, stop] in C, trapezoidal, with both ends interpolated."""
+    time, current = _pair(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:.4e} to {stop:.4e} s lies outside the run "
+                         f"({time[0]:.4e} to {time[-1]:.4e} s) or is empty")
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    flow = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
+    return float(np.sum(0.5 * (flow[1:] + flow[:-1]) * np.diff(span)))
+
+
 def energy_pj_per_bit(time, current, vdd, start, stop, bits):
     """Supply energy per bit in pJ, E = -vdd * integral of i(vdd) dt over [start, stop], over bits.
 
@@ -271,19 +283,9 @@ def energy_pj_per_bit(time, current, vdd, start, stop, bits):
     supply that delivers power shows a negative current and the sign is turned here.
     A window that takes in no energy raises ValueError, because it means a wrong net or sign.
     """
-    time, current = _pair(time, current)
-    if not time[0] <= start < stop <= time[-1]:
-        raise ValueError(f"window {start:.4e} to {stop:.4e} s lies outside the run "
-                         f"({time[0]:.4e} to {time[-1]:.4e} s) or is empty")
     if bits <= 0:
         raise ValueError(f"bit count {bits} must be positive")
-
-    # Integrate over the window, ends interpolated
-    inside = (time > start) & (time < stop)
-    span = np.concatenate(([start], time[inside], [stop]))
-    flow = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]))
-    charge = float(np.sum(0.5 * (flow[1:] + flow[:-1]) * np.diff(span)))
-    energy = -vdd * charge
+    energy = -vdd * charge(time, current, start, stop)
     if energy <= 0:
         raise ValueError(f"supply takes in {energy:.4e} J over the window, not delivers it; "
                          "pass the source current i(vdd) of the supply")

@@ -1,9 +1,13 @@
 # Lane bench end to end on behavioural cells
+import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
+
+from ourea import bench, lane, transmitter, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "tests" / "cases" / "behavioural_cells.spice"
@@ -22,8 +26,13 @@ def figures(text):
 
 
 @pytest.fixture(scope="module")
-def clean_run(tmp_path_factory):
-    return run_lane(tmp_path_factory.mktemp("lane"))
+def clean_folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("lane")
+
+
+@pytest.fixture(scope="module")
+def clean_run(clean_folder):
+    return run_lane(clean_folder)
 
 
 def test_behavioural_lane_is_error_free(clean_run):
@@ -34,8 +43,8 @@ def test_behavioural_lane_is_error_free(clean_run):
 
 
 def test_energy_of_the_known_supply_load(clean_run):
-    # 1 mA of load, six 20 uA bias outputs and the 20 uA divider at 0.7 V, over 32 Gb/s
-    expected = 0.7 * (1e-3 + 7 * 20e-6) / 32e9 * 1e12
+    # 1 mA of load, six 20 uA bias outputs, the 20 uA divider and 10 uA in each T/H at 0.7 V, over 32 Gb/s
+    expected = 0.7 * (1e-3 + 7 * 20e-6 + 2 * 10e-6) / 32e9 * 1e12
     assert figures(clean_run.stdout)["energy_pj_per_bit"] == pytest.approx(expected, rel=0.02)
 
 
@@ -56,3 +65,100 @@ def test_lane_reports_each_tenth_of_its_run(clean_run):
     progress = [line for line in clean_run.stdout.splitlines() if line.endswith("ns simulated")]
     print("\n".join(progress))
     assert len(progress) == 9
+
+
+# Energy by block
+
+def pj_per_bit(amperes):
+    return 0.7 * amperes / 32e9 * 1e12
+
+
+def test_block_energies_are_printed_and_add_up(clean_run):
+    values = figures(clean_run.stdout)
+    names = [f"energy_{group}_pj_per_bit" for group in lane.supply_groups()]
+    print("\n".join(f"{name} = {values.get(name)}" for name in names))
+    assert all(name in values for name in names)
+    total = sum(values[f"energy_{block}_pj_per_bit"] for block in lane.BLOCKS)
+    assert total == pytest.approx(values["energy_pj_per_bit"], rel=0.005)
+    assert abs(values["energy_block_sum_error_pct"]) <= 0.5
+
+    # The known loads, read from a source in Xrx and from one in Xrx.Xphase_a
+    assert values["energy_bias_pj_per_bit"] == pytest.approx(pj_per_bit(1e-3 + 6 * 20e-6), rel=0.02)
+    assert values["energy_front_end_pj_per_bit"] == pytest.approx(pj_per_bit(20e-6), rel=0.02)
+    for phase in ("a", "b"):
+        assert values[f"energy_phase_{phase}_hold_pj_per_bit"] == pytest.approx(pj_per_bit(10e-6), rel=0.02)
+        assert values[f"energy_phase_{phase}_pj_per_bit"] == pytest.approx(pj_per_bit(10e-6), rel=0.02)
+
+
+def test_missing_block_current_fails(clean_run, clean_folder, tmp_path):
+    assert clean_run.returncode == 0, clean_run.stdout + clean_run.stderr
+
+    # Copy the run's waveforms without the T/H current of phase A
+    missing = lane.supply_current("phase_a", "hold")
+    rows = [line.split() for line in (clean_folder / "lane.txt").read_text().splitlines() if line.strip()]
+    column = [name.lower() for name in rows[0]].index(missing)
+    (tmp_path / "lane.txt").write_text("\n".join(" ".join(row[:column] + row[column + 1:]) for row in rows) + "\n")
+
+    print(f"evaluating {tmp_path} without {missing}")
+    with pytest.raises(ValueError, match=re.escape(missing)):
+        lane.evaluate(tmp_path, transmitter.pattern(), 0.7)
+
+
+def made_up_waves(start, end):
+    """Every supply current zero but the bias and phase A's T/H, each stepping up outside [start, end]."""
+    time = np.union1d(np.linspace(0, 20e-9, 1601), [start, end])
+    inside = (time >= start) & (time <= end)
+    columns = {lane.supply_current(*path): np.zeros_like(time) for paths in lane.supply_groups().values() for path in paths}
+    columns["i(v.xrx.vsupply_bias)"] = np.where(inside, 1e-3, 5e-3)
+    hold = np.where(inside, 0.5e-3, 2e-3)
+    columns["i(v.xrx.vsupply_phase_a)"] = hold
+    columns["i(v.xrx.xphase_a.vsupply_hold)"] = hold
+    columns["i(vdd)"] = -(columns["i(v.xrx.vsupply_bias)"] + hold)
+    return waveform.Waves("made up", time, columns)
+
+
+def test_block_energy_known_answer():
+    # 1 mA at 0.7 V and 32 Gb/s is 0.021875 pJ/bit
+    start = 3.21e-9
+    symbols = 127
+    waves = made_up_waves(start, start + symbols * lane.UI)
+    energy = lane.energies(waves, 0.7, start, symbols)
+    print(", ".join(f"{name} {value:.6g}" for name, value in energy.items()))
+    assert energy["total"] == pytest.approx(0.0328125, rel=1e-9)
+    assert energy["bias"] == pytest.approx(0.021875, rel=1e-9)
+    assert energy["phase_a"] == pytest.approx(0.0109375, rel=1e-9)
+    assert energy["phase_a_hold"] == pytest.approx(0.0109375, rel=1e-9)
+    assert energy["front_end"] == 0.0
+    assert lane.sum_error_pct(energy) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_block_energies_that_do_not_add_up_fail():
+    start = 3.21e-9
+    waves = made_up_waves(start, start + 127 * lane.UI)
+    waves.columns["i(v.xrx.xphase_a.vsupply_hold)"] = -waves.columns["i(v.xrx.xphase_a.vsupply_hold)"]
+    with pytest.raises(ValueError, match="parts of phase_a"):
+        lane.sum_error_pct(lane.energies(waves, 0.7, start, 127))
+
+
+def test_split_keeps_the_doubled_wire_loads(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("Cwire_a a vss {2*cwire*cscale}\n")
+    scaled = bench.spice_levels(tmp_path / "levels", cells)
+    split = lane.split_supplies(tmp_path, scaled)
+    for before, after, count in zip(scaled, split, (11, 10)):
+        old, new = Path(before).read_text().splitlines(), Path(after).read_text().splitlines()
+        sources = [line for line in new if line.startswith("Vsupply_")]
+        print(f"{after}: {len(sources)} supply sources")
+        assert len(sources) == count
+        assert len(new) == len(old) + count
+        assert [line for line in old if "cwire" in line] == [line for line in new if "cwire" in line]
+        assert "{2*cwire*cscale}" in "\n".join(new)
+
+
+def test_instance_outside_every_block_is_refused(tmp_path):
+    level = tmp_path / "levels" / "rx_phase.sp"
+    level.parent.mkdir()
+    text = (ROOT / "spice" / "rx_phase.sp").read_text()
+    level.write_text(text.replace(".ends rx_phase", "Xspare inp inn trk trkb sparep sparen vdd vss th\n.ends rx_phase"))
+    with pytest.raises(ValueError, match="spare"):
+        lane.split_supplies(tmp_path, [level])

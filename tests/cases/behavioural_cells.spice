@@ -59,6 +59,8 @@ S1 inp outp trk vss behavioural_switch
 S2 inn outn trk vss behavioural_switch
 C1 outp vss 10f
 C2 outn vss 10f
+* a known supply load of 10 uA in each phase for the energy by block
+Rsupply vdd vss 70k
 .ends th
 
 * clocked comparator with an output latch
