@@ -67,9 +67,9 @@ LEVELS = (ROOT / "spice" / "rx_phase.sp", ROOT / "spice" / "rx_top.sp")
 
 
 def supply_current(*path):
-    """Current of the 0 V source that feeds the instance at path below Xrx, as ngspice names it."""
+    """Current of the resistor that feeds the instance at path below Xrx, as ngspice names it."""
     *above, instance = path
-    return "i(v." + ".".join(["xrx", *(f"x{name}" for name in above), f"vsupply_{instance}"]) + ")"
+    return "@r." + ".".join(["xrx", *(f"x{name}" for name in above), f"rsupply_{instance}"]) + "[i]"
 
 
 def supply_groups():
@@ -83,7 +83,12 @@ def supply_groups():
 
 def split_supplies(folder, levels):
     """Copies of the SPICE levels in folder, in which each instance inside a subcircuit takes vdd through its own
-    0 V source, Vsupply_NAME for instance XNAME, on the net supply_NAME."""
+    resistor, Rsupply_NAME for instance XNAME, on the net supply_NAME.
+
+    The resistor is 1 uohm, which drops a few nanovolts at the lane's currents. A 0 V source in its place would
+    add a branch current to ngspice's convergence test, and with one the lane stopped on a timestep too small
+    within its first 0.2 ns at tt.
+    """
     copies, fed = [], {}
     for level in levels:
         statements, subcircuit = [], None
@@ -107,7 +112,7 @@ def split_supplies(folder, levels):
                 name = keyword[1:]
                 rewired = [re.sub(r"(?i)(?<=\s)vdd(?=\s|$)", f"supply_{name}", line) for line in statement]
                 if rewired != statement:
-                    lines.append(f"Vsupply_{name} vdd supply_{name} 0")
+                    lines.append(f"Rsupply_{name} vdd supply_{name} 1u")
                     fed[subcircuit].add(name)
                     statement = rewired
             lines += statement
@@ -128,7 +133,7 @@ def split_supplies(folder, levels):
 def deck(header, cells, channel, source, codes, stop, clock_delay, common_mode, start, probes=(), spice_levels=LEVELS,
          currents=()):
     """The lane deck: transmitter, channel, clocks, codes and the receiver, with spice_levels above the cells.
-    currents are source currents to save beside the probes, such as i(v.xrx.vsupply_ctle)."""
+    currents are device currents to save beside the probes, such as @r.xrx.rsupply_ctle[i]."""
     pins = code_levels(codes)
     ports = top_ports()
     header, cells, channel = (Path(path).resolve() for path in (header, cells, channel))
@@ -343,7 +348,7 @@ def run(folder, header, cells, channel, codes, corner, vdd, h1_mv=None, clock_de
     common_mode = start["xrx.vcm"]
     print(f"lane: {len(start)} slow nodes start at their operating point, pad common mode {common_mode:.4f} V", flush=True)
 
-    # Feed every block from its own 0 V source to measure its energy
+    # Feed every block through its own resistor to measure its energy
     try:
         spice_levels = split_supplies(folder, spice_levels)
     except ValueError as error:

@@ -109,11 +109,12 @@ def made_up_waves(start, end):
     time = np.union1d(np.linspace(0, 20e-9, 1601), [start, end])
     inside = (time >= start) & (time <= end)
     columns = {lane.supply_current(*path): np.zeros_like(time) for paths in lane.supply_groups().values() for path in paths}
-    columns["i(v.xrx.vsupply_bias)"] = np.where(inside, 1e-3, 5e-3)
+    bias = np.where(inside, 1e-3, 5e-3)
     hold = np.where(inside, 0.5e-3, 2e-3)
-    columns["i(v.xrx.vsupply_phase_a)"] = hold
-    columns["i(v.xrx.xphase_a.vsupply_hold)"] = hold
-    columns["i(vdd)"] = -(columns["i(v.xrx.vsupply_bias)"] + hold)
+    columns[lane.supply_current("bias")] = bias
+    columns[lane.supply_current("phase_a")] = hold
+    columns[lane.supply_current("phase_a", "hold")] = hold
+    columns["i(vdd)"] = -(bias + hold)
     return waveform.Waves("made up", time, columns)
 
 
@@ -135,7 +136,8 @@ def test_block_energy_known_answer():
 def test_block_energies_that_do_not_add_up_fail():
     start = 3.21e-9
     waves = made_up_waves(start, start + 127 * lane.UI)
-    waves.columns["i(v.xrx.xphase_a.vsupply_hold)"] = -waves.columns["i(v.xrx.xphase_a.vsupply_hold)"]
+    name = lane.supply_current("phase_a", "hold")
+    waves.columns[name] = -waves.columns[name]
     with pytest.raises(ValueError, match="parts of phase_a"):
         lane.sum_error_pct(lane.energies(waves, 0.7, start, 127))
 
@@ -147,9 +149,9 @@ def test_split_keeps_the_doubled_wire_loads(tmp_path):
     split = lane.split_supplies(tmp_path, scaled)
     for before, after, count in zip(scaled, split, (11, 10)):
         old, new = Path(before).read_text().splitlines(), Path(after).read_text().splitlines()
-        sources = [line for line in new if line.startswith("Vsupply_")]
-        print(f"{after}: {len(sources)} supply sources")
-        assert len(sources) == count
+        resistors = [line for line in new if line.startswith("Rsupply_")]
+        print(f"{after}: {len(resistors)} supply resistors")
+        assert len(resistors) == count
         assert len(new) == len(old) + count
         assert [line for line in old if "cwire" in line] == [line for line in new if "cwire" in line]
         assert "{2*cwire*cscale}" in "\n".join(new)
