@@ -100,6 +100,43 @@ exists, so nothing is extracted.
 | Logic bench seeds that reach DONE at +-200 ppm | 15 of 16 | | | (the project's own) | RTL in Icarus on the plant's nominal equations | the same run |
 | Channel loss at 8 GHz, SPICE model | 10.003 dB (13.006 dB for the 13 dB channel) | | | 10.0 +- 0.1 dB | model (the channel's fitted SPICE netlist in ngspice) | `tests/test_channel.py`, CI of 465a80e |
 
+### Power by block at tt
+
+The lane bench splits the same energy by block. In its own copies of `spice/rx_top.sp` and `spice/rx_phase.sp`,
+every instance takes vdd through a 1 uohm resistor, and the bench integrates each resistor's current over the
+symbols that give the total. The figures below are schematic, from `signoff sim signoff/rx.toml lane --corner tt`
+on revision 9bae876, with the same trained codes as the CI run of 465a80e and 0 symbol errors. The synthesised
+logic is excluded, as it is from the total. Power is the energy per bit at 32 Gb/s.
+
+| Block | Instances | Energy | Power |
+|---|---|---|---|
+| Front end | term, ctle, vga | 0.0875 pJ/bit | 2.80 mW |
+| Bias | bias | 0.0031 pJ/bit | 0.099 mW |
+| Reference DAC | refdac | 0.0039 pJ/bit | 0.124 mW |
+| Clock path | ckin, pi, ckbuf | 0.0583 pJ/bit | 1.86 mW |
+| Phase A | rx_phase | 0.0102 pJ/bit | 0.327 mW |
+| Phase B | rx_phase | 0.0095 pJ/bit | 0.305 mW |
+| Total, from the supply source | | 0.1725 pJ/bit | 5.52 mW |
+
+The blocks add up to the total within 3.3e-6 %. Within the two phases together, the parts draw:
+
+| Part of both phases | Instances in each phase | Energy | Power |
+|---|---|---|---|
+| Region slicers | region0, region1, region2 | 0.0067 pJ/bit | 0.213 mW |
+| Candidate slicers | candidate0, candidate1 | 0.0053 pJ/bit | 0.169 mW |
+| Error slicer | error | 0.0021 pJ/bit | 0.067 mW |
+| Reference selection | select0, select1 | 0.00065 pJ/bit | 0.021 mW |
+| Decode and demux | decode, demux | 0.0051 pJ/bit | 0.162 mW |
+| T/H | hold | under 1e-8 pJ/bit | 0 mW |
+
+The T/H draws nothing at its own supply pin, which only biases its PMOS bodies. The clock path pays for
+switching its gates and the front end for charging its hold capacitors.
+
+You get these figures from every lane run as `energy_BLOCK_pj_per_bit` (`energy_front_end_pj_per_bit`,
+`energy_phase_a_region_pj_per_bit` and so on), with the blocks' sum less the total as `energy_block_sum_error_pct`.
+No row judges them, but the run fails when the blocks, or the parts of a phase, miss their total by more than
+0.5 % of the lane's energy.
+
 The codes that the RTL trained on each corner's plant, and that the lane ran with, were (CI of 465a80e):
 
 | Corner | ctle | vga | vga_offset | d | h1 | error | pi |
@@ -165,7 +202,7 @@ make test
 
 `make lane` installs the Python packages of `requirements.txt` (cocotb among them), netlists the leaf cells into
 `build/`, builds the channels, and runs the lane bench at tt (`CORNER=ss make lane` for another corner). It prints
-`symbol_errors`, `symbols_compared`, `energy_pj_per_bit` and `model_error_pct`.
+`symbol_errors`, `symbols_compared`, `energy_pj_per_bit` and `model_error_pct`, and the energy of each block.
 
 ## Recorded runs
 
