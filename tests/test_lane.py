@@ -82,7 +82,7 @@ def test_block_energies_are_printed_and_add_up(clean_run):
     assert total == pytest.approx(values["energy_pj_per_bit"], rel=0.005)
     assert abs(values["energy_block_sum_error_pct"]) <= 0.5
 
-    # The known loads, read from a source in Xrx and from one in Xrx.Xphase_a
+    # The known loads, read from a resistor in Xrx and from one in Xrx.Xphase_a
     assert values["energy_bias_pj_per_bit"] == pytest.approx(pj_per_bit(1e-3 + 6 * 20e-6), rel=0.02)
     assert values["energy_front_end_pj_per_bit"] == pytest.approx(pj_per_bit(20e-6), rel=0.02)
     for phase in ("a", "b"):
