@@ -162,6 +162,13 @@ wire-loads: $(PACKAGES) netlists channels wire-netlists
 	$(WIRES_RUN) || [ $$? = 1 ]
 	$(PYTHON) scripts/wire_loads.py --one $(WIRES_ONE) --two $(WIRES_TWO) --two-command '$(WIRES_RUN)' --out doc/wire_loads.md
 
+# Every row's worst figure and margin in a whole sign-off run, beside the doubled wire-load report (MARGINS_RUN=folder)
+MARGINS_RUN ?= build/signoff/rx
+MARGINS_COMMAND ?= signoff run signoff/rx.toml
+.PHONY: margins
+margins: | $(PACKAGES)
+	$(PYTHON) scripts/margins.py --run $(MARGINS_RUN) --command '$(MARGINS_COMMAND)' --out doc/margins.md
+
 # Pictures of the CTLE and slicer drawings for the documents (xschem on a virtual display)
 SCHEMATIC_PNGS := doc/ctle_schematic.png doc/slicer_candidate_schematic.png doc/slicer_schematic.png
 .PHONY: schematic-pngs
