@@ -441,3 +441,89 @@ and 5.0e-9 at ff (``make model-record CORNER=tt|ss|ff`` on revision 2e550b9, mod
 3.5e-7 in the sign-off run of 2026-12-21, whose figures carried all three faults. With the cursor correction of
 finding 32 and the logic of findings 23 to 27 it gives 2.4e-9, 3.7e-5 and 5.3e-11 (revision 4184771).
 ``doc/attempts/model_ser.md`` gives the breakdown.
+
+Fifth round: the lane before its last parts
+-------------------------------------------
+
+Reviewers worked on the landed project at revision 64b9eb6 with a clean clone's sign-off run, the model run
+again on that run's parameters with phase, d and h1 scans, four held-out trained lanes and the netlists of the
+T/H, VGA and slicers. Findings 40 to 44 come from working the planned changes through on the plant and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 33
+     - model_ser at ss is met one step away from the trained codes (code 5 with d 29 and h1 1 gives 1e-7), so it
+       is not out of reach; the Mueller-Muller zero sits 1 to 2 codes early of the eye's centre
+     - serious
+     - An eye-centring stage after adaptation, with the front-end pulse budget of finding 30
+     - Not built. ``rx:spec:model_ser`` in ``signoff/pending`` no longer calls the row out of reach, and
+       ``review-lock-dither`` holds the stage.
+   * - 34
+     - A held-out pattern at ss gives a held inner eye 21 percent away from the model's
+     - serious
+     - Fit the clocked run's corrections on a pattern with long runs and every transition
+     - Not built (``review-second-pattern``).
+   * - 35
+     - The two's complement trim jumps at code -1, so slicer_offset is 21.8 mV at ss on seed 10
+     - serious
+     - A trim whose offset is monotonic through zero with even steps, with the cause of the third attempt's lane
+       errors found
+     - Not built (``rx:spec:slicer_offset``).
+   * - 36
+     - With doubled wire loads the decode's candidate-bit latch closes before the mux output arrives
+     - serious
+     - A latch clock that tracks the candidates, the demux capture moved with it, the enables settled before CKD
+     - Not built (``report-wire-loads``).
+   * - 37
+     - Each T/H keeps 5.5 percent of its previous sample at ss with 34.2 ps of tracking
+     - moderate
+     - A T/H that tracks at least 40 ps at every corner, or a switch and hold capacitor that settle within it
+     - Not built (``review-th-memory``).
+   * - 38
+     - CI took 205.6 CPU minutes on a clean clone, over its 200-minute cap
+     - moderate
+     - The lane, the eye bench's front-end runs and the block runs' clocked run take a channel with 1 ns less
+       flight time, one period of the 1 GHz logic clock, and settle as long after the first symbol as before.
+       The block runs' interpolator run takes a 1 ps largest step. No figure is dropped
+     - ``doc/lane_run_time.md`` (Flight time): at ss the clocked run's fitted cursors move by at most 0.04 mV
+       and its CPU time falls from 152 to 114 s, the interpolator run's crossings move by at most 0.01 ps in half
+       the time, and the lane decides every symbol with the same energy, eye and bus timing.
+       ``tests/test_channel.py`` compares the pulse through both channels. CI_TIME_PLACEHOLDER
+   * - 39
+     - cal_sel reaches no slicer, and the candidate's three pairs share one trim code
+     - serious
+     - cal_sel onto the phase's error bit in transistors, and a trim code per candidate pair
+     - Not built (``case-trim-per-pair``).
+   * - 40
+     - A phase offset added to the interpolator code is pulled back by the Mueller-Muller loop
+     - serious
+     - The offset goes into the detector as an early/late target, with the proportional path held at each scan
+       point
+     - Not built (``review-lock-dither``).
+   * - 41
+     - The stage's d trim and the LMS both write d, so adaptation in DONE undoes the centring
+     - serious
+     - A boundary correction in its own register, added after the LMS's d
+     - Not built (``review-lock-dither``).
+   * - 42
+     - At ss single cells of phase and d meet the row while the loop dithers over two codes
+     - serious
+     - A proportional dead band of one code after the stage, and model_ser judged at every code the loop visits
+     - Not built (``review-lock-dither``).
+   * - 43
+     - A boundary converted through LEVEL_SCALE's tt reset value rounds to the wrong d at ss
+     - serious
+     - Find each boundary by stepping d itself
+     - Not built (``review-lock-dither``).
+   * - 44
+     - A second pattern judged on its inner eye cannot catch a wrong cursor correction
+     - moderate
+     - Judge the second pattern on its fitted cursors, each within 1 mV of the model's
+     - Not built (``review-second-pattern``).

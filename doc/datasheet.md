@@ -230,3 +230,18 @@ schematic block runs at tt, records the codes every eight cycles and draws them 
 should rerun it whenever the RTL or the plant changes.
 
 PERFORMANCE
+
+## What has not been shown
+
+You should read every figure above with these limits in mind.
+
+- No layout is drawn, so nothing is extracted. Every figure is schematic (the leaf cells netlisted from xschem
+  with 0.15 fF on every net and the ASAP7 BSIM-CMG models) or model, and each table says which.
+- A lane run of 127 symbols shows those symbols decided and proves no error rate. Rates come from the model and
+  are estimates with the noise and jitter that it states.
+- ngspice's devices are silent in a transient, so the lane and eye runs carry no noise. The model adds the noise
+  of a .noise run of the front end and the slicers' kT/C, and the random jitter of the clock path.
+- Mismatch is simulated only in the slicer trim run (20 fixed seeds) and in the recorded mismatch lane at ss.
+- The 13 dB channel row and the CDR's frequency tracking are stretch rows, from the model alone.
+- The routed logic misses its timing at 1 GHz, and its flow is not part of the sign-off run (Logic flow).
+- With doubled wire loads the lane at ss decides symbols wrongly (Margins).
