@@ -121,6 +121,15 @@ rtl-check: $(RTL)
 	@mkdir -p build/logic
 	yosys -q -l build/logic/rtl_check.log -p '$(RTL_CHECK)'
 
+# The logic through the stock OpenROAD flow for ASAP7 in build/flow, then its timing at both corners
+.PHONY: flow flow-layout
+flow: $(RTL)
+	$(PYTHON) flow/run.py
+
+# Picture of the routed logic from the last make flow (the klayout module is in $PYTHON_EXE)
+flow-layout:
+	$(or $(PYTHON_EXE),$(PYTHON)) flow/layout_png.py build/flow/results/asap7/rx_logic/base/6_final.gds doc/flow_layout.png
+
 # Record a training run on the plant of the recorded tt model bench (make model-record CORNER=tt), then draw its trace
 .PHONY: training-trace
 training-trace: $(RTL) ourea/train.py ourea/plant.py tests/cases/model_tt.json | $(PACKAGES)

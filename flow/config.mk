@@ -1,0 +1,42 @@
+# rx_logic on ASAP7
+
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+
+export PLATFORM    = asap7
+export DESIGN_NAME = rx_logic
+
+# Sources
+ifeq ($(strip $(RX_RTL)),)
+  $(error RX_RTL is empty: run the flow through flow/run.py, which reads the RTL list from the Makefile)
+endif
+export VERILOG_FILES      = $(RX_RTL)
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/rx_logic.sdc
+
+# Leave adders to ABC
+# The kit's full-adder cells make ripple chains that ABC cannot restructure, which doubled the clock
+# recovery's loop path at the slow corner.
+export ADDER_MAP_FILE =
+
+# Synthesis at the slow corner, repair at both
+export CORNER          = WC
+export CORNERS         = slow fast
+export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
+
+# Floorplan and placement
+export CORE_UTILIZATION = 40
+export CORE_MARGIN      = 2
+export PLACE_DENSITY    = 0.60
+
+# Repair once the tree is built
+# The clock recovery's loop path misses the period by several times over, so setup repair works through only the
+# worst 5 percent of failing endpoints, which keeps the run short. Hold repair is complete.
+export HOLD_SLACK_MARGIN      = 20
+export TNS_END_PERCENT        = 5
+export SKIP_LAST_GASP         = 1
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+
+# The SDC again after the tree, since the flow unsets SDC_FILE by then
+export RX_LOGIC_SDC = $(SDC_FILE)

@@ -1,0 +1,44 @@
+# rx_logic constraints (ps, fF)
+current_design rx_logic
+
+# Clock
+create_clock -name clk -period 1000 [get_ports clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
+# Derate
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Drive and load
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
+set_load 4 [all_outputs]
+
+# Bus from the lane
+# The 2 GHz words change 18.7 to 457.7 ps after an edge of clk at ss and 10.8 to 74.4 ps at ff (lane bench,
+# CI run of 465a80e). rx_deser captures them on both edges, so both edges launch them.
+set bus [get_ports {a_msb* a_lsb* a_err* b_msb* b_lsb* b_err*}]
+set_input_delay -clock clk -max 457.7 $bus
+set_input_delay -clock clk -min 10.8 $bus
+set_input_delay -clock clk -clock_fall -add_delay -max 457.7 $bus
+set_input_delay -clock clk -clock_fall -add_delay -min 10.8 $bus
+
+# Register port
+# The host that writes the registers is clocked by clk beside this block. Its register and wire are given
+# 200 ps, and no hold credit beyond the edge itself, because its own clock tree is not known here.
+set registers [get_ports {reg_addr* reg_wdata* reg_write}]
+set_input_delay -clock clk -max 200 $registers
+set_input_delay -clock clk -min 0 $registers
+
+# Reset
+# rst_n is asynchronous and is synchronised inside before it releases any other register, so its path into the
+# synchroniser is false.
+set_input_delay -clock clk 0 [get_ports rst_n]
+set_false_path -from [get_ports rst_n]
+
+# Codes and status
+# Every output must change inside the bus's window, 10.8 to 457.7 ps after a rising edge of clk, so that the
+# lane never sees a code move near a clock edge.
+set_output_delay -clock clk -max 542.3 [all_outputs]
+set_output_delay -clock clk -min -10.8 [all_outputs]
