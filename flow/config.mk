@@ -30,8 +30,8 @@ export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.60
 
 # Repair once the tree is built
-# The clock recovery's loop path misses the period by several times over, so setup repair works through only the
-# worst 5 percent of failing endpoints, which keeps the run short. Hold repair is complete.
+# The clock recovery's loop path misses the period several times over, so setup repair works through only the
+# worst 5 percent of failing endpoints, which keeps the run short. Hold repair is not limited.
 export HOLD_SLACK_MARGIN      = 20
 export TNS_END_PERCENT        = 5
 export SKIP_LAST_GASP         = 1
