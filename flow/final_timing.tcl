@@ -8,6 +8,9 @@ foreach corner {slow fast} {
   }
 }
 read_db $::env(RESULTS_DIR)/6_final.odb
+if {abs([sta::unit_scale time] / 1e-12 - 1) > 1e-6} {
+  error "Liberty's time unit is not 1 ps"
+}
 
 set ::clock_tree_built 1
 source $::env(RX_LOGIC_SDC)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic flow bench"""
 import json
+import math
 import os
 import re
 import resource
@@ -90,7 +91,8 @@ def main():
             fail(f"{check} slack at {corner} reads '{value}'")
     for corner in ("slow", "fast"):
         for check in ("setup", "hold"):
-            if (corner, check) not in slack or abs(slack[corner, check]) > 1e6:
+            value = slack.get((corner, check), math.nan)
+            if not math.isfinite(value) or abs(value) > 1e6:
                 fail(f"no finite {check} slack at the {corner} corner")
         print(f"flow: {corner} corner: setup slack {slack[corner, 'setup']:.1f} ps, "
               f"hold slack {slack[corner, 'hold']:.1f} ps", flush=True)
