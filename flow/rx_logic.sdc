@@ -17,7 +17,8 @@ set_load 4 [all_outputs]
 
 # Bus from the lane
 # The 2 GHz words change 18.7 to 457.7 ps after an edge of clk at ss and 10.8 to 74.4 ps at ff (lane bench,
-# CI run of 465a80e). rx_deser captures them on both edges, so both edges launch them.
+# CI run of 465a80e). They change after every edge and rx_deser captures them on both, so each edge launches
+# them, with the latest change at ss and the earliest at ff.
 set bus [get_ports {a_msb* a_lsb* a_err* b_msb* b_lsb* b_err*}]
 set_input_delay -clock clk -max 457.7 $bus
 set_input_delay -clock clk -min 10.8 $bus

@@ -153,8 +153,8 @@ The design review runs (`make review-NAME`) are recorded in `doc/design_review.r
 
 ## Set-up
 
-You need the machine's EDA tools on the PATH (ngspice 45 with OSDI, xschem, Icarus Verilog, Yosys, Python 3.11,
-make) and the kit under `$PDK_ROOT`. The sign-off tool `signoff` must also be on the PATH: the project does not
+You need the machine's EDA tools on the PATH (ngspice 45 with OSDI, xschem, Icarus Verilog, Yosys, OpenROAD,
+KLayout, Python 3.11, make), the kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`. The sign-off tool `signoff` must also be on the PATH: the project does not
 ship it. Two commands do all the set-up on a fresh machine. The first runs the block runs, the training and the
 lane at tt on the 10 dB channel, the second passes the tests:
 
@@ -183,6 +183,7 @@ These runs are longer than CI allows, or record a figure for the documents. Each
 | `make pi-code-step CORNER=ss` | The clock path with the code launched from clk2g_a and stepped through every interpolator code and from 63 to 0, counting missing, extra and slipped clock edges (none with the retimed cell) |
 | `python3 scripts/run_deck.py benches/slicer_memory.sp --corner ss --dir build/slicer_memory/ss` | The region slicer's threshold after three low and after three high decisions, and their difference (memory_mv) |
 | `make schematic-pngs` | Pictures of the CTLE, slicer and candidate slicer drawings in `doc/` (needs `xvfb-run` and `xauth`) |
+| `make flow`, then `make flow-layout` | The logic's flow bench in `build/flow`, then the routed metals in `doc/flow_layout.png` (KLayout's Python module from `$PYTHON_EXE`) |
 
 ## Sign-off
 
@@ -193,13 +194,39 @@ part and review case not met or not built yet, with its reason. CI (`.ci/run`) i
 everything from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`.
 
-The configuration plants three faults, each of which its row must catch: `tests/faults/ctle_switch_on_wrong_bit.patch`
+The bench `flow` (`flow/run.py`, or `make flow` into `build/flow`) lays out the logic. It runs `rx_logic` through
+the stock OpenROAD-flow-scripts flow for asap7 in `$FLOW_HOME`, with `flow/config.mk` and the constraints of
+`flow/rx_logic.sdc`, in the bench's own folder. Synthesis reads the RTL with slang at the slow corner, and the flow
+repairs timing at the slow and fast corners with a 5 % derate, once more right after the clock tree
+(`flow/post_cts.tcl`). The bench then reads `6_final.odb` and its extracted SPEF into OpenROAD with both corners'
+Liberty and the SDC, and prints the worst setup and hold slack over both corners and the detailed router's last
+count of violations. The SDC takes the 2 GHz bus's window from the lane bench (CI run of 465a80e) and asks every
+code to change inside it. The flow's own `make lvs` fails as installed, so it is not run, and nothing compares the
+layout with the netlist.
+
+In `signoff sim signoff/rx.toml flow` on revision 0e9309e, the routed logic holds 22,442 standard cells (1,154
+registers, and 16,853 cells after synthesis) in 5,050 um2 of core with no routing violation, and misses both
+timing rows. The worst setup slack is -4584.2 ps at the slow corner and -1581.9 ps at the fast one, on the clock
+recovery's loop in `rtl/rx_cdr.sv`: the Mueller-Muller detector, the loop filter and the drift check form one
+combinational path of about 5.5 ns at ss into `locked`. Paths in rx_lms, rx_prbs, rx_train and rx_ofscal miss by
+0.5 to 1.2 ns at ss, and some codes reach their outputs up to 276 ps late. The worst hold slack is -174.0 ps at the
+slow corner and -92.5 ps at the fast one, on the 48 registers that capture the bus. At the clk pin the bus is steady
+for only 53.1 ps, from 457.7 ps after one clk edge to 10.8 ps after the next, and their setup and hold (about 27
+and 19 ps at ss) together with the derate on their 130 to 200 ps of clock insertion delay need more. Setup and
+hold slack on each of them add to between -21 and -30 ps at ss, so no delay meets both. The run took 4957 CPU seconds (83
+minutes) and 1886 s of wall time at NUM_CORES=4, most of it in detailed routing, and a CI run with this bench and
+its fault no longer fits the budget of 200 CPU minutes. Both timing rows stand in `signoff/pending`.
+
+The configuration plants four faults, each of which its row must catch: `tests/faults/ctle_switch_on_wrong_bit.patch`
 wires the switches of the largest CTLE capacitor to the wrong code bit (ctle_boost),
-`tests/faults/logic_detector_sign.patch` swaps the sign of the Mueller-Muller detector (logic_failures), and
-`tests/faults/vga_tail_mirror_ratio.patch` makes the VGA tail mirror's diode ten times too wide (model_ser). The
-first two are caught. In the CI run of 465a80e the third raises model.ser to 4.5e-3 at tt, 9.3e-3 at ss and
-6.7e-6 at ff, but signoff cannot count it as caught while model_ser fails at ss without it, so it stands in
-`signoff/pending`.
+`tests/faults/logic_detector_sign.patch` swaps the sign of the Mueller-Muller detector (logic_failures),
+`tests/faults/vga_tail_mirror_ratio.patch` makes the VGA tail mirror's diode ten times too wide (model_ser), and
+`tests/faults/flow_router_stopped_early.patch` leaves a trial run's `DETAILED_ROUTE_END_ITERATION = 1` in the
+flow's configuration, so the detailed router stops after two iterations (flow_violations). The first two are
+caught. In the CI run of 465a80e the third raises model.ser to 4.5e-3 at tt, 9.3e-3 at ss and 6.7e-6 at ff, but
+signoff cannot count it as caught while model_ser fails at ss without it, so it stands in `signoff/pending`. On a
+patched copy of revision f910e21 the flow bench counted 475 routing violations with the fourth, against none
+without it, in 4118 CPU seconds.
 
 The CI run of revision 465a80e, `bash .ci/run` on a clean clone with an empty HOME on 2026-12-22, ended
 `SIGNOFF OPEN` with exit 0: 390 tests passed, the spec stage took 2374 s and the faults stage 762 s, and every
@@ -232,3 +259,4 @@ row at both loads side by side, and `signoff/pending` (`report-wire-loads`) give
 | `doc/model_bathtub_ss.png`, `doc/model_eye_ss.png` | Model bathtub and eye at ss (generated by `make model-plots`) |
 | `doc/training_trace.png` | Codes against cycles of one training (generated by `make training-trace`) |
 | `doc/ctle_schematic.png`, `doc/slicer_schematic.png`, `doc/slicer_candidate_schematic.png` | The CTLE, region slicer and candidate slicer drawings (generated by `make schematic-pngs`) |
+| `doc/flow_layout.png` | The routed logic, metals M1 to M7 (generated by `make flow-layout` after `make flow`) |
