@@ -188,8 +188,11 @@ Cases of the second review
      - Launch the bus half a 2 GHz period away from the logic's capture edges; measure its earliest and latest
        change against the 1 GHz clock at ss and ff and use them as the flow's input delays
      - Lane bench, bus changes after the last edge of clk1g (rx_deser captures on both edges): 13.7 to 77.6 ps at tt, 18.7 to 457.8 ps at ss and 10.8 to 449.4 ps
-       at ff, so at ss and ff a bus bit can change 42 to 51 ps before a capture edge. The
-       flow that takes them as input delays is not written (``bench-flow``).
+       at ff, so at ss and ff a bus bit can change 42 to 51 ps before a capture edge. The flow bench
+       takes 10.8 and 457.7 ps (CI run of 465a80e) as input delays against both clk edges
+       (``flow/rx_logic.sdc``). In its signoff sim of 0e9309e the bus is steady for 53.1 ps at the clk pin,
+       too little for the capture registers' setup and hold at ss with the derate on their clock insertion
+       delay, and hold misses by 174.0 ps at ss and 92.5 ps at ff (``rx:spec:flow_hold_slack``).
 
 Third round: training and corner closure
 ----------------------------------------
