@@ -229,7 +229,121 @@ The training trace figure (doc/training_trace.png) and its data (doc/training_tr
 schematic block runs at tt, records the codes every eight cycles and draws them against the cycle count. You
 should rerun it whenever the RTL or the plant changes.
 
-PERFORMANCE
+## Performance
+
+Every figure below comes from the release run, `signoff run signoff/rx.toml --release` on a clean clone of
+revision b585d03 on 2026-12-22, unless its row names another run. Schematic figures are ngspice runs of the leaf
+cells netlisted from xschem with wire loads and the ASAP7 BSIM-CMG models. Model figures come from the
+statistical eye that each corner's own block runs build. The codes are those that the RTL trained on each
+corner's plant.
+
+| Figure | tt | ss | ff | Limit | Kind |
+|---|---|---|---|---|---|
+| Symbol errors, 127-symbol PRBS7 through the 10 dB channel | 0 | 0 | 0 | 0 | schematic |
+| Symbols compared | 127 | 127 | 127 | at least 127 | schematic |
+| Energy of the analog path with clock buffers, logic excluded | 0.172 pJ/bit | 0.132 pJ/bit | 0.238 pJ/bit | at most 0.6 pJ/bit at tt | schematic |
+| Inner eye at the candidates' inputs, lane held node | 77.1 mV | 69.5 mV | 67.1 mV | | schematic |
+| The same from the model, noiseless | 75.9 mV | 70.2 mV | 68.0 mV | | model |
+| Model against transistors on that eye | 1.59 % | 0.87 % | 1.30 % | at most 20 % | model and schematic |
+| Largest cursor of the lane's held samples less the model's, h(-1) to h(3) | 0.69 mV | 0.54 mV | 0.34 mV | at most 1 mV (the project's own) | model and schematic |
+| Worst inner eye height at the trained code (eye bench) | | 66.8 mV | | at least 40 mV at ss | schematic |
+| Inner eye width (eye bench, five interpolator codes) | | 0.510 UI | | at least 0.25 UI at ss | schematic |
+| Trained code against the transistor eye's centre | | 0.72 codes | | one code (design review) | schematic |
+| SER within 0.15 UI of the trained phase, 10 dB channel | 5.6e-5 (not met) | 1.9e-5 (not met) | 4.6e-9 | at most 1e-6 | model |
+| The same on the 13 dB channel (stretch) | 0.014 (not met) | 0.014 (not met) | 0.125 (not met) | at most 1e-6 | model |
+| Frequency offset tracked at both signs (stretch) | 800 ppm | 800 ppm | 200 ppm | at least 200 ppm | model, RTL on the plant |
+| CTLE boost at 8 GHz over DC, code 5 | 9.94 dB | 9.89 dB | 8.31 dB | at least 6 dB | schematic |
+| Largest interpolator step | 2.48 ps | 2.21 ps | 3.75 ps | at most 4 ps | schematic |
+| Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | schematic |
+| Slicer offset after trim, worst of 20 seeds | 7.5 mV | 21.8 mV (not met) | 6.3 mV | at most 12 mV | schematic |
+| Bus change after a clk1g edge, earliest to latest | 13.7 to 77.6 ps | 18.7 to 457.7 ps | 10.9 to 74.4 ps | | schematic |
+| Logic bench failures, cases, unknown bits after reset | 0, 23, 0 | | | 0, at least 8, 0 | RTL in Icarus on the plant's nominal equations |
+| Logic bench seeds that reach DONE at +-200 ppm | 15 of 16 | | | (the project's own) | the same run |
+
+The trained codes were:
+
+| Corner | ctle | vga | vga_offset | d | h1 | error | pi |
+|---|---|---|---|---|---|---|---|
+| tt | 2 | 10 | 1 | 27 | 0 | 33 | 12 |
+| ss | 2 | 8 | -1 | 27 | 1 | 34 | 5 |
+| ff | 3 | 15 | -1 | 24 | 0 | 30 | 23 |
+
+The SER row depends on single codes of phase, d and h1 at tt and ss. On the same run's tt parameters, code 12
+with d 26 and h1 1 gives 4.2e-8 and code 13 with d 27 and h1 1 gives 1.5e-10 (model), where the training ended
+on d 27 and h1 0. In the CI run of 465a80e, whose block runs differ from these by at most 0.05 mV of cursor
+correction, the tt training ended on d 26 and h1 1 with 3.5e-10. An eye-centring stage that would put the lane
+at the eye's centre and hold it there is not built. The 13 dB channel's attempts are in
+`doc/attempts/model_ser_13db.md`.
+
+The two logic bench misses are listed cases that do not count as failures: with h1 pinned at 16 the PRBS check
+times out, because the nominal plant's eye is closed at that tap, and seed 4 at +200 ppm times out in stage 5.
+
+### Noise and jitter the model assumes
+
+The model adds the front end's noise from a .noise run of the termination, CTLE, VGA and tracking T/H, the
+slicers' kT/C, and random jitter from the noise of the clock input and interpolator over the interpolator's
+output slew. The clock buffers and the bench clocks are taken as noiseless.
+
+| Corner | Noise at the slicer input | Random jitter |
+|---|---|---|
+| tt | 2.29 mV rms | 0.0028 UI rms |
+| ss | 2.44 mV rms | 0.0051 UI rms |
+| ff | 2.22 mV rms | 0.0017 UI rms |
+
+### Power by block at tt
+
+The lane bench splits its energy by block. In its own copies of `spice/rx_top.sp` and `spice/rx_phase.sp` every
+instance takes vdd through a 1 uOhm resistor, and each resistor's current is integrated over the symbols that
+give the total. The figures are schematic, from the lane at tt of the release run. Power is the energy per bit at
+32 Gb/s.
+
+| Block | Instances | Energy | Power |
+|---|---|---|---|
+| Front end | term, ctle, vga | 0.0875 pJ/bit | 2.801 mW |
+| Bias | bias | 0.0031 pJ/bit | 0.099 mW |
+| Reference DAC | refdac | 0.0038 pJ/bit | 0.123 mW |
+| Clock path | ckin, pi, ckbuf | 0.0583 pJ/bit | 1.865 mW |
+| Phase A | rx_phase | 0.0100 pJ/bit | 0.321 mW |
+| Phase B | rx_phase | 0.0096 pJ/bit | 0.306 mW |
+| Total, from the supply source | | 0.1723 pJ/bit | 5.515 mW |
+
+| Part of a phase | Phase A | Phase B | Power of both |
+|---|---|---|---|
+| Region slicers | 0.0034 pJ/bit | 0.0033 pJ/bit | 0.213 mW |
+| Candidate slicers | 0.0027 pJ/bit | 0.0026 pJ/bit | 0.169 mW |
+| Error slicer | 0.0010 pJ/bit | 0.0010 pJ/bit | 0.065 mW |
+| Reference selection | 0.0003 pJ/bit | 0.0003 pJ/bit | 0.021 mW |
+| Decode and demux | 0.0026 pJ/bit | 0.0023 pJ/bit | 0.159 mW |
+
+The T/H draws nothing at its own supply pin, which only biases its PMOS bodies. The clock path pays for
+switching it and the front end for charging its hold capacitors.
+
+## Logic flow
+
+`make flow` takes rx_logic through the kit's stock OpenROAD flow for ASAP7 (`flow/run.py`, `flow/config.mk`,
+`flow/rx_logic.sdc`), synthesised at the slow corner and repaired at the slow and fast corners with a 5 %
+derate, then times the routed design at both corners. The SDC gives the bus inputs the change window that the
+lane measured at ss and ff (table above) against both edges of clk, and the code outputs the same window.
+
+| Figure | Slow | Fast | Limit |
+|---|---|---|---|
+| Setup slack | -4584 ps | -1582 ps | at least 0 |
+| Hold slack | -174 ps | -93 ps | at least 0 |
+| Routing violations | 0 | | 0 |
+
+These figures come from `signoff sim signoff/rx.toml flow` on revision 0e9309e (16,853 cells after synthesis,
+22,442 after routing in 5,050 um2 of core). The clock recovery's detector, loop filter and drift check form one
+combinational path of about 5.5 ns at ss, so the RTL must be pipelined. The bus is steady at the clock pin for
+only 53 ps of each half period, which no delay on the capture registers can serve at ss, so the bus capture must
+move. The flow's own `make lvs` fails as installed and is not run. `doc/flow_layout.png` shows the routed logic.
+The flow takes 83 CPU minutes, so it is not part of the sign-off run (`signoff/pending`).
+
+## Margins
+
+`doc/margins.md` gives every row's worst figure over its corners, the corner and the margin to the limit, at the
+estimated wire loads (the release run) and with every wire load doubled (`doc/wire_loads.md`, whose run is older,
+on revision 465a80e). At 2x the lane at ss decides 53 of 127 symbols wrong, because the decode's candidate-bit
+latch closes before the slower candidates reach it.
 
 ## What has not been shown
 
