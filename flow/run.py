@@ -52,6 +52,37 @@ def make(work, environment, target, log, *extra):
     return Path(log).read_text(errors="replace")
 
 
+def slacks(output):
+    """Setup and hold slack at the slow and fast corners from the timing script's lines, in ps."""
+    slack = {}
+    for corner, check, value in SLACK.findall(output):
+        try:
+            slack[corner, check] = float(value)
+        except ValueError:
+            fail(f"{check} slack at {corner} reads '{value}'")
+    for corner in ("slow", "fast"):
+        for check in ("setup", "hold"):
+            value = slack.get((corner, check), math.nan)
+            if not math.isfinite(value) or abs(value) > 1e6:
+                fail(f"no finite {check} slack at the {corner} corner")
+    return slack
+
+
+def worst(slack, check):
+    return min(slack[corner, check] for corner in ("slow", "fast"))
+
+
+def route_violations(metrics):
+    """The detailed router's last count of violations from its metrics file."""
+    try:
+        violations = json.loads(Path(metrics).read_text())["detailedroute__route__drc_errors"]
+    except (OSError, ValueError, KeyError) as error:
+        fail(f"no routing violation count in {metrics}: {error}")
+    if not isinstance(violations, int) or isinstance(violations, bool):
+        fail(f"the routing violation count in {metrics} reads {violations!r}")
+    return violations
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     environment = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "4"))
@@ -83,28 +114,13 @@ def main():
                   f"RUN_SCRIPT={ROOT / 'flow' / 'final_timing.tcl'}", "RUN_LOG_NAME_STEM=final_timing")
     if "unconstrained endpoint" in output:
         fail("the routed design has unconstrained endpoints")
-    slack = {}
-    for corner, check, value in SLACK.findall(output):
-        try:
-            slack[corner, check] = float(value)
-        except ValueError:
-            fail(f"{check} slack at {corner} reads '{value}'")
+    slack = slacks(output)
     for corner in ("slow", "fast"):
-        for check in ("setup", "hold"):
-            value = slack.get((corner, check), math.nan)
-            if not math.isfinite(value) or abs(value) > 1e6:
-                fail(f"no finite {check} slack at the {corner} corner")
         print(f"flow: {corner} corner: setup slack {slack[corner, 'setup']:.1f} ps, "
               f"hold slack {slack[corner, 'hold']:.1f} ps", flush=True)
 
     # Read the detailed router's last count
-    metrics = logs / "5_2_route.json"
-    try:
-        violations = json.loads(metrics.read_text())["detailedroute__route__drc_errors"]
-    except (OSError, ValueError, KeyError) as error:
-        fail(f"no routing violation count in {metrics}: {error}")
-    if not isinstance(violations, int):
-        fail(f"the routing violation count in {metrics} reads {violations!r}")
+    violations = route_violations(logs / "5_2_route.json")
 
     # Report the cell count
     try:
@@ -116,8 +132,8 @@ def main():
         print(f"flow: no cell count in 6_report.json ({error})", flush=True)
 
     print(f"flow: CPU time {cpu_seconds():.0f} s", flush=True)
-    print(f"setup_slack_ps = {min(slack[corner, 'setup'] for corner in ('slow', 'fast')):.1f}")
-    print(f"hold_slack_ps = {min(slack[corner, 'hold'] for corner in ('slow', 'fast')):.1f}")
+    print(f"setup_slack_ps = {worst(slack, 'setup'):.1f}")
+    print(f"hold_slack_ps = {worst(slack, 'hold'):.1f}")
     print(f"route_violations = {violations}")
 
 
