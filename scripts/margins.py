@@ -70,6 +70,8 @@ def worst(row, corners, figures):
     if not found:
         return None
     margin, corner, value = min(found)
+    if len(found) > 1 and all(entry[0] == margin for entry in found):
+        corner = "every corner"
     return value, corner, margin
 
 
@@ -96,8 +98,9 @@ def document(limits, run, command, doubled):
              "Each row of the specification is given with its worst figure over the corners at which it binds, the",
              "corner at which that figure falls, and its margin to the limit in the row's unit. A negative margin",
              "means that the row is missed there. The columns at 2x take the same row from the doubled wire-load",
-             "report, whose run doubles the estimated load on every net. The flow and logic rows are not run at 2x,",
-             "because no wire load of the analog cells bears on them.", "",
+             "report, whose run doubles the estimated load on every net. The logic rows do not depend on the wire",
+             "load. The flow rows have no bench in the sign-off configuration, and the datasheet (Logic flow) gives",
+             "the figures of `make flow`.", "",
              "| Figures | Run | Verdict |", "|---|---|---|",
              f"| 1x | `{command}`, folder {wire_loads.shown(run['folder'])} | {run['verdict']} |",
              f"| 2x | the figure table of {wire_loads.shown(doubled)} | |", "",

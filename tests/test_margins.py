@@ -100,6 +100,14 @@ def test_worst_corner_of_an_upper_bound(tmp_path, tt, ss, corner):
     assert row[5:7] == ["6.8e-05", "tt"]
 
 
+def test_equal_margins_name_every_corner(tmp_path):
+    folder = run_folder(tmp_path, {("errors", "tt"): 0.0, ("errors", "ss"): 0.0, ("errors", "ff"): 0.0})
+    doubled = doubled_report(tmp_path, [("errors", "tt", 0.0), ("errors", "ss", 53.0)])
+    done, out = margins(tmp_path, folder, doubled)
+    assert done.returncode == 0
+    assert table_row(out, "errors")[2:8] == ["0", "every corner", "0", "53", "ss", "-53"]
+
+
 def test_rows_not_run_at_2x_say_so(tmp_path):
     folder = run_folder(tmp_path, {("setup", "tt"): 120.0, ("errors", "ss"): 0.0})
     doubled = doubled_report(tmp_path, [("errors", "ss", 53.0)])

@@ -19,7 +19,8 @@ block runs, estimates the error rate.
 ## Results
 
 The release run, `signoff run signoff/rx.toml --release` on a clean clone of revision b585d03 on 2026-12-22,
-ended RELEASE_VERDICT. Schematic figures are ngspice runs of the xschem leaf cells with estimated wire loads,
+ended `SIGNOFF FAIL`, as a release run must while any item stands open: 15 of 20 specification items and 2 of
+3 faults passed, and every failed item is on the pending list. It took 3702 s of wall time beside other runs. Schematic figures are ngspice runs of the xschem leaf cells with estimated wire loads,
 model figures come from the statistical eye. Nothing is extracted, because no analog layout exists.
 
 | Row | tt | ss | ff | Limit | Kind |
@@ -103,7 +104,8 @@ The configuration plants three faults, each of which its row must catch: `tests/
 wires the switches of the largest CTLE capacitor to the wrong code bit (ctle_boost),
 `tests/faults/logic_detector_sign.patch` swaps the sign of the Mueller-Muller detector (logic_failures), and
 `tests/faults/vga_tail_mirror_ratio.patch` makes the VGA tail mirror's diode ten times too wide (model_ser). The
-first two are caught. The third raises model.ser (VGA_FAULT_FIGURES), but signoff cannot count it as caught while
+first two are caught. The third raises model.ser to 4.6e-3 at tt, 9.4e-3 at ss and 6.8e-6 at ff
+(release run of b585d03), but signoff cannot count it as caught while
 model_ser fails without it, so it stands in `signoff/pending`.
 
 The logic's flow (`make flow`, `flow/`) takes 83 CPU minutes, and a fault on it as much again, so neither is in
