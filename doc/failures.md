@@ -15,6 +15,7 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | The whole transistor lane failed its operating point (all nodes NaN, then 'Transient op failed') | The slicer latches, the cross-coupled decode latches, the dynamic demux and the dividers give the operating point many solutions, and the OSDI model has no voltage limiting | The lane starts with uic from the operating point of the slow nodes alone (termination, bias, front end and reference levels, about 120 nodes), computed in a separate run at the same corner |
 | 24, then 13 symbol errors at tt on transistors | ckd came 25.5 ps after ck, while the boundary enables settled up to 41 ps after ck (region slicer 18 to 25 ps, then refsel), so the candidates fired on the previous symbol's pair | Two slow rvt inverters in each ckd delay line put ckd 47 ps after ck at tt (65 ps at ss, 36 ps at ff); 0 errors in 127 symbols |
 | The lane bench reported ngspice failures on a good run | Its error filter matched node names such as trim_a_error_0 and the operating point's singular-matrix warnings | The filter matches only ngspice's error lines |
+| Each block's supply current was to be read from a 0 V source on its vdd pin, and the tt lane then stopped on "Timestep too small" at 0.18 ns (with sources on the ten rx_top instances alone, at its first step) | Not proven; each source adds a branch current to ngspice's convergence test | Each instance takes vdd through a 1 uOhm resistor in the lane bench's own copies of the two SPICE levels, and the bench integrates the resistors' currents; the tt lane then gives the same time points and figures as without them |
 
 ## Channel
 
@@ -138,6 +139,14 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | The beyond-reach case passed with PRBS_ERRORS at 0 | No window completed, so the count was never loaded | A stage-5 time-out loads all ones |
 | The bench's pinned cases passed whatever the logic did | They compared the port with the pinned value, which the override shows anyway | They check the stage that the pin should skip (at most 2 cycles) and the trims against an unpinned run. The negative_tap case now checks the h1 code against the plant's h1 at the trained phase within one code, because the mended loop locks at code 10, where that h1 is +1.84 mV, and no longer at code 11 |
 
+## Logic flow
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The clock recovery's loop path in the routed logic was about 11 ns at ss | The flow mapped adders onto the kit's full-adder cells, whose ripple chains ABC cannot restructure | ADDER_MAP_FILE is left empty, so ABC builds the adders; the path falls to about 5.5 ns (signoff sim of 0e9309e) |
+| Setup slack is -4584 ps at the slow corner and -1582 ps at the fast one | The Mueller-Muller detector's 16 chained additions, the loop filter and the drift check of rtl/rx_cdr.sv form one combinational path into locked, and paths of rx_lms, rx_prbs, rx_train and rx_ofscal are 0.5 to 1.2 ns too long at ss | Not mended: the RTL must be pipelined (rx:spec:flow_setup_slack) |
+| Hold slack is -174 ps at the slow corner and -93 ps at the fast one on the 48 bus capture registers | The lane's 2 GHz bus changes from 18.7 to 457.7 ps after each clk1g edge at ss and from 10.8 ps at ff, so it is steady for 53 ps at the clock pin, less than the registers' setup and hold with the derated clock insertion delay | Not mended: the bus capture must move, for example onto the lane's 2 GHz word clocks (rx:spec:flow_hold_slack) |
+
 ## Block runs and model
 
 | Failure | Cause | Fix |
@@ -153,6 +162,7 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | The model counted 6.3e-3 of errors for samples on the region thresholds, where the plant made none | A region slicer inside its metastable window was counted as an error, though the pair decode resolves either outcome | The window is a coin toss that feeds the raw level |
 | With doubled wire loads the block runs at ss stopped at the hold run: held values missed the tracked node by 6.20 mV rms at the best offset (-6.15 ps), against 0.70 mV at 1x | At 2x the T/H tracks for 24.2 ps of every 125 ps at ss, too briefly to settle, so it holds 0.914 of the tracked node and 0.082 of its own previous hold. The fit took the held value as the tracked node plus a pedestal, with unit gain and no memory, so it pulled the instant away to soak up the difference. With one tone, instant, gain and memory can't be told apart | The hold run drives two tones (0.3 V at 2.3 GHz and 0.15 V at 0.9 GHz) and fits gain, memory of the previous hold and pedestal at each offset. Hold runs alone on the cells of 97b8da0 (schematic, code 16): instant -1.80, -1.50 and -1.25 ps at tt, ss and ff at 1x (the one-tone fit gave -1.90, -2.00 and -1.55), -2.25 ps at tt and -1.50 ps at ss at 2x; memory 0.0001, 0.0074 and 0.0000 at 1x, 0.0002 and 0.082 at 2x; residual at most 0.025 mV. The clocked run carries gain and memory into the plant |
 | With the region slicer of finding 31 the lane's h(0) and h(1) at ss missed the model's by 1.0 mV (cursor_error_mv 1.03) | The clocked run took its corrections at interpolator code 6, the lock that the uncorrected pulse gives, while the training locked at 4; the corrections follow the sampling phase | The block runs run the clocked front end a second time at the lock of the corrected cursors when it lies more than one code from the first, within one UI: at ss code 4 gives h(0) +2.26 and h(1) -2.95 mV against +2.06 and -2.61 mV at code 6, and cursor_error_mv becomes 0.79 mV (revision 47090ed) |
+| model.ser at tt went from 3.5e-10 (CI of 465a80e) to 5.6e-5 (release run of b585d03), though the block runs' cursor corrections moved by at most 0.05 mV and the interpolator's phases by 0.01 ps | The adaptation ended on d 27 and h1 0 in place of d 26 and h1 1, and on that run's tt plant d 26 with h1 1 gives 4.2e-8, so the row depends on single codes of d and h1 as well as of phase | Not mended: an eye-centring stage that centres d and the phase and holds them (review-lock-dither) |
 
 ## Bench runs at the corners
 
