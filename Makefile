@@ -145,6 +145,21 @@ doc/model_bathtub_ss.png: $(MODEL_SS) ourea/model.py | $(PACKAGES)
 doc/model_eye_ss.png: $(MODEL_SS) ourea/model.py | $(PACKAGES)
 	$(PYTHON) -m ourea.model --params tests/cases/model_ss.json --codes tests/cases/model_ss_codes.toml --eye $@
 
+# The 13 dB channel's SER scanned over phase, d and h1 at one corner: first on the recorded parameters, then with
+# the 13 dB pulse run again at each CTLE code of SCAN_CTLE (two ngspice runs at a time)
+SCAN_CTLE ?= 2 3 4 5 6 7
+SCAN_DIR = build/ser_13db/$(CORNER)
+SCAN := $(PYTHON) scripts/ser_13db_scan.py
+.PHONY: ser-13db-scan
+ser-13db-scan: $(PACKAGES) netlists channels
+	$(SCAN) scan --params tests/cases/model_$(CORNER)_13db.json --codes tests/cases/model_$(CORNER)_codes.toml \
+		--out $(SCAN_DIR)/scan_recorded.json
+	$(SCAN) pulses --corner $(CORNER) --params tests/cases/model_$(CORNER)_13db.json --ctle $(SCAN_CTLE) --dir $(SCAN_DIR)
+	for code in $(SCAN_CTLE); do \
+	  $(SCAN) scan --params $(SCAN_DIR)/parameters_13db_ctle$$code.json --codes tests/cases/model_$(CORNER)_codes.toml \
+	    --out $(SCAN_DIR)/scan_ctle$$code.json || exit 1; \
+	done
+
 # Record one corner's model bench: block runs, the 13 dB pulse and the trained codes (CORNER=ss for the plots)
 model-record: $(PACKAGES) netlists channels
 	$(PYTHON) -m ourea.bench model --corner $(CORNER) --cells build/cells.spice --dir build/model/record-$(CORNER)
