@@ -245,8 +245,21 @@ def pulses(args):
 def scans(args):
     parameters, trained = load(args.params, args.codes)
     trained.ctle = parameters.ctle
+
+    # Override the trained VGA code and the noise for the VGA attempts
+    if args.vga is not None:
+        if not 0 <= args.vga < len(parameters.vga_gain):
+            fail(f"VGA code {args.vga} is outside 0 to {len(parameters.vga_gain) - 1}")
+        trained.vga = args.vga
+    if args.noise_mv is not None:
+        if not args.noise_mv > 0:
+            fail(f"noise {args.noise_mv} mV must be positive")
+        print(f"ser_13db_scan: noise {args.noise_mv:.3f} mV rms in place of {parameters.noise_mv:.3f} mV", flush=True)
+        parameters.noise_mv = args.noise_mv
+
     result = scan(parameters, trained, args.reach, args.h1_last)
     result["params"] = str(args.params)
+    result["noise_mv"] = parameters.noise_mv
     if args.out:
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         Path(args.out).write_text(json.dumps(result, indent=1))
@@ -262,6 +275,8 @@ def main():
     scan_parser.add_argument("--codes", required=True, help="codes trained on the 10 dB channel (TOML)")
     scan_parser.add_argument("--reach", type=float, default=REACH_UI, help="furthest window centre in UI")
     scan_parser.add_argument("--h1-last", type=int, default=H1_LAST)
+    scan_parser.add_argument("--vga", type=int, help="VGA code in place of the trained one")
+    scan_parser.add_argument("--noise-mv", type=float, help="noise at the slicer input in place of the recorded one")
     scan_parser.add_argument("--out", help="JSON of the scan to write")
     pulse_parser = commands.add_parser("pulses", help="13 dB pulse at each CTLE code on the recorded parameters")
     pulse_parser.add_argument("--corner", required=True)

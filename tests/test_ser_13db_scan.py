@@ -73,3 +73,8 @@ def test_garbled_codes_fail(tmp_path):
     codes.write_text((CASES / "model_tt_codes.toml").read_text().replace("d = 26", "d = 26\nslope = 3"))
     done = scan("--params", CASES / "model_tt_13db.json", "--codes", codes)
     assert done.returncode != 0 and "unknown codes: slope" in done.stderr
+
+
+def test_vga_code_out_of_range_fails():
+    done = scan("--params", CASES / "model_tt_13db.json", "--codes", CASES / "model_tt_codes.toml", "--vga", 16)
+    assert done.returncode != 0 and "VGA code 16 is outside 0 to 15" in done.stderr
