@@ -256,10 +256,14 @@ def scans(args):
             fail(f"noise {args.noise_mv} mV must be positive")
         print(f"ser_13db_scan: noise {args.noise_mv:.3f} mV rms in place of {parameters.noise_mv:.3f} mV", flush=True)
         parameters.noise_mv = args.noise_mv
+    if args.no_correction:
+        print("ser_13db_scan: cursor corrections of the 10 dB clocked run left out", flush=True)
+        parameters.cursor_correction_mv = {}
 
     result = scan(parameters, trained, args.reach, args.h1_last)
     result["params"] = str(args.params)
     result["noise_mv"] = parameters.noise_mv
+    result["cursor_correction_mv"] = parameters.cursor_correction_mv
     if args.out:
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         Path(args.out).write_text(json.dumps(result, indent=1))
@@ -277,6 +281,8 @@ def main():
     scan_parser.add_argument("--h1-last", type=int, default=H1_LAST)
     scan_parser.add_argument("--vga", type=int, help="VGA code in place of the trained one")
     scan_parser.add_argument("--noise-mv", type=float, help="noise at the slicer input in place of the recorded one")
+    scan_parser.add_argument("--no-correction", action="store_true",
+                             help="leave out the cursor corrections, which come from the 10 dB channel's clocked run")
     scan_parser.add_argument("--out", help="JSON of the scan to write")
     pulse_parser = commands.add_parser("pulses", help="13 dB pulse at each CTLE code on the recorded parameters")
     pulse_parser.add_argument("--corner", required=True)
