@@ -174,6 +174,7 @@ These runs are longer than CI allows, or record a figure for the documents. Each
 | Target | Run |
 |---|---|
 | `make model-record CORNER=ss`, then `make model-plots` | Model bench at ss, recorded into `tests/cases/model_ss*.json`; bathtub and eye PNGs in `doc/` |
+| `make ser-13db-scan CORNER=ss` | model.ser_13db scanned over phase, d and h1 on the recorded parameters, then with the 13 dB pulse run again at CTLE codes 2 to 7 (`doc/attempts/model_ser_13db.md`) |
 | `make training-trace` | RTL training on the recorded tt plant, trace in `doc/training_trace.png` |
 | `make eye-scan CORNER=ss CODES=FILE` | The front end's eye at all 64 interpolator codes |
 | `make lane-mismatch` | Lane at ss with one fixed mismatch seed on every device, trained on that seed's offsets |
