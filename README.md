@@ -79,6 +79,7 @@ These runs are longer than CI allows, or record a figure for the documents. Each
 | Target | Run |
 |---|---|
 | `make model-record CORNER=ss`, then `make model-plots` | Model bench at ss, recorded into `tests/cases/model_ss*.json`; bathtub and eye PNGs in `doc/` |
+| `make ser-13db-scan CORNER=ss` | model.ser_13db scanned over phase, d and h1 on the recorded parameters, then with the 13 dB pulse run again at CTLE codes 2 to 7 (`doc/attempts/model_ser_13db.md`) |
 | `make training-trace` | RTL training on the recorded tt plant, trace in `doc/training_trace.png` |
 | `make margins MARGINS_RUN=FOLDER` | `doc/margins.md`, every row's worst figure and margin in a whole sign-off run beside the doubled wire-load report |
 | `make ser-13db-scan` | The 13 dB channel's SER over phase, d and h1, and at other CTLE codes, for `doc/attempts/model_ser_13db.md` |
