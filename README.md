@@ -38,6 +38,10 @@ model figures come from the statistical eye. Nothing is extracted, because no an
 | Logic bench failures, cases, unknown bits after reset | 0, 23, 0 | | | 0, 8, 0 | RTL |
 | Routed logic, setup and hold slack, violations | -4584 ps, -174 ps, 0 | | | 0, 0, 0 | routed logic, `signoff sim` of the flow bench on 0e9309e |
 
+The 13 dB row is a stretch row at the codes that the 10 dB training gives. Its three recorded attempts
+(`doc/attempts/model_ser_13db.md`, model on recorded block runs) reach 5.1e-7 at tt with CTLE code 3, 3.0e-6 at
+ss with VGA code 15 and 3.9e-10 at ff with CTLE code 7, codes that the training does not choose.
+
 CI (`bash .ci/run`) on a clean clone of CI_REVISION took CI_WALL of wall time on eight cores and CI_CPU, and ended
 CI_VERDICT. The datasheet (`doc/datasheet.md`) gives every figure with its run, the trained codes, the
 noise and jitter the model assumes, and the power by block. Every row that is not met stands in
@@ -82,7 +86,6 @@ These runs are longer than CI allows, or record a figure for the documents. Each
 | `make ser-13db-scan CORNER=ss` | model.ser_13db scanned over phase, d and h1 on the recorded parameters, then with the 13 dB pulse run again at CTLE codes 2 to 7 (`doc/attempts/model_ser_13db.md`) |
 | `make training-trace` | RTL training on the recorded tt plant, trace in `doc/training_trace.png` |
 | `make margins MARGINS_RUN=FOLDER` | `doc/margins.md`, every row's worst figure and margin in a whole sign-off run beside the doubled wire-load report |
-| `make ser-13db-scan` | The 13 dB channel's SER over phase, d and h1, and at other CTLE codes, for `doc/attempts/model_ser_13db.md` |
 | `make eye-scan CORNER=ss CODES=FILE` | The front end's eye at all 64 interpolator codes |
 | `make lane-mismatch` | Lane at ss with one fixed mismatch seed on every device, trained on that seed's offsets |
 | `make crossed-corners` | Each block's shortest bench at the crossed corners, recorded in `doc/crossed_corners.md` |

@@ -272,8 +272,11 @@ The SER row depends on single codes of phase, d and h1 at tt and ss. On the same
 with d 26 and h1 1 gives 4.2e-8 and code 13 with d 27 and h1 1 gives 1.5e-10 (model), where the training ended
 on d 27 and h1 0. In the CI run of 465a80e, whose block runs differ from these by at most 0.05 mV of cursor
 correction, the tt training ended on d 26 and h1 1 with 3.5e-10. An eye-centring stage that would put the lane
-at the eye's centre and hold it there is not built. The 13 dB channel's attempts are in
-`doc/attempts/model_ser_13db.md`.
+at the eye's centre and hold it there is not built. The 13 dB channel's three recorded attempts
+(`doc/attempts/model_ser_13db.md`, model on the recorded block runs of an earlier revision) scan the phase, d,
+h1, the CTLE code and the VGA code. The best figures are 5.1e-7 at tt (CTLE 3, pi 39, d 24, h1 2), 3.0e-6 at ss
+(CTLE 2, VGA 15, pi 31, d 28, h1 2) and 3.9e-10 at ff (CTLE 7, pi 12, d 23, h1 0), with codes that the 10 dB
+training does not choose, and the tt figure rests on cursor corrections measured on the 10 dB channel.
 
 The two logic bench misses are listed cases that do not count as failures: with h1 pinned at 16 the PRBS check
 times out, because the nominal plant's eye is closed at that tap, and seed 4 at +200 ppm times out in stage 5.
