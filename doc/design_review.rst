@@ -498,7 +498,9 @@ T/H, VGA and slicers. Findings 40 to 44 come from working the planned changes th
      - ``doc/lane_run_time.md`` (Flight time): at ss the clocked run's fitted cursors move by at most 0.04 mV
        and its CPU time falls from 152 to 114 s, the interpolator run's crossings move by at most 0.01 ps in half
        the time, and the lane decides every symbol with the same energy, eye and bus timing.
-       ``tests/test_channel.py`` compares the pulse through both channels. CI_TIME_PLACEHOLDER
+       ``tests/test_channel.py`` compares the pulse through both channels. ``bash .ci/run`` on a
+       clean clone of f0ff2d4 took 10,739 CPU s (179.0 CPU minutes) and 1,997 s of wall time, against 205.6
+       CPU minutes at 64b9eb6.
    * - 39
      - cal_sel reaches no slicer, and the candidate's three pairs share one trim code
      - serious

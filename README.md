@@ -42,8 +42,9 @@ The 13 dB row is a stretch row at the codes that the 10 dB training gives. Its t
 (`doc/attempts/model_ser_13db.md`, model on recorded block runs) reach 5.1e-7 at tt with CTLE code 3, 3.0e-6 at
 ss with VGA code 15 and 3.9e-10 at ff with CTLE code 7, codes that the training does not choose.
 
-CI (`bash .ci/run`) on a clean clone of CI_REVISION took CI_WALL of wall time on eight cores and CI_CPU, and ended
-CI_VERDICT. The datasheet (`doc/datasheet.md`) gives every figure with its run, the trained codes, the
+CI (`bash .ci/run`) on a clean clone of revision f0ff2d4 with an empty HOME took 1997 s of wall time on eight cores
+and 10,739 CPU seconds (179 CPU minutes, under the budget of 200), and ended `SIGNOFF OPEN` with exit 0 and 423
+tests passed, with the same figures as the release run. The datasheet (`doc/datasheet.md`) gives every figure with its run, the trained codes, the
 noise and jitter the model assumes, and the power by block. Every row that is not met stands in
 `signoff/pending` with its reason.
 
