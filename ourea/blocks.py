@@ -993,9 +993,10 @@ def clocked_run(folder, header, cells, parameters, codes):
     start = lane.slow_nodes(folder, header, front, codes)
     levels = bench.spice_levels(folder / "levels", cells)
     try:
-        path, seconds = eye.run_code(folder / "run", header, front, lane.short_channel(channel_path(10), folder), source,
-                                     codes, stop, start["xrx.vcm"], start, levels)
-    except RuntimeError as error:
+        channel = lane.short_channel(channel_path(10), folder)
+        path, seconds = eye.run_code(folder / "run", header, front, channel, source, codes, stop, start["xrx.vcm"],
+                                     start, levels)
+    except (RuntimeError, ValueError) as error:
         raise BlockRunError(str(error)) from None
 
     # Held samples after the settling time, less the pulse's at the same codes
@@ -1016,12 +1017,16 @@ def channel_path(loss_db):
     return path
 
 
-def channel_parameters(folder, header, cells, parameters, loss_db=13):
-    """The same corner's parameters with the pulse of another channel, at the same CTLE and VGA reference codes."""
-    codes = plant.Codes(ctle=parameters.ctle)
-    pins = code_pins(codes, vga=parameters.vga_reference)
-    pulse = pulse_run(Path(folder) / f"pulse_{loss_db}db", header, cells, pins, channel_path(loss_db))
-    return with_pulse(parameters, pulse["held"], f"{loss_db} dB channel")
+def channel_parameters(folder, header, cells, parameters, loss_db=13, ctle=None):
+    """The same corner's parameters with the pulse of another channel at the VGA reference code, at the parameters'
+    CTLE code or at ctle. Only the pulse follows ctle; the gains and corrections stay those of the parameters."""
+    ctle = parameters.ctle if ctle is None else ctle
+    pins = code_pins(plant.Codes(ctle=ctle), vga=parameters.vga_reference)
+    name = f"pulse_{loss_db}db" if ctle == parameters.ctle else f"pulse_{loss_db}db_ctle{ctle}"
+    pulse = pulse_run(Path(folder) / name, header, cells, pins, channel_path(loss_db))
+    found = with_pulse(parameters, pulse["held"], f"{loss_db} dB channel")
+    found.ctle = ctle
+    return found
 
 
 def slicer_runs(folder, header, cells, vdd):

@@ -338,13 +338,11 @@ def bus_timing(waves, vdd):
 
 
 def short_channel(channel, folder):
-    """The channel with FLIGHT_CUT less delay, written into the run's folder."""
-    from ourea.channel import ChannelFileError, shortened
+    """The channel with FLIGHT_CUT less delay, written into the run's folder. A missing or garbled channel raises
+    ChannelFileError, a ValueError."""
+    from ourea.channel import shortened
 
-    try:
-        return shortened(channel, Path(folder) / Path(channel).name, FLIGHT_CUT)
-    except ChannelFileError as error:
-        sys.exit(f"lane: {error}")
+    return shortened(channel, Path(folder) / Path(channel).name, FLIGHT_CUT)
 
 
 def run(folder, header, cells, channel, codes, corner, vdd, h1_mv=None, clock_delay=0.0, probes=(), spice_levels=LEVELS):
@@ -357,7 +355,10 @@ def run(folder, header, cells, channel, codes, corner, vdd, h1_mv=None, clock_de
     levels = [sent[i % len(sent)] for i in range(count)]
     transmitter.write_source(folder / "transmitter.sp", levels)
     print(f"lane: {corner}, {len(sent)}-symbol pattern, {stop * 1e9:.2f} ns, interpolator code {codes.pi}", flush=True)
-    channel = short_channel(channel, folder)
+    try:
+        channel = short_channel(channel, folder)
+    except ValueError as error:
+        sys.exit(f"lane: {error}")
     start = slow_nodes(folder, header, cells, codes)
     common_mode = start["xrx.vcm"]
     print(f"lane: {len(start)} slow nodes start at their operating point, pad common mode {common_mode:.4f} V", flush=True)

@@ -201,10 +201,7 @@ def scan(parameters, trained, reach_ui=REACH_UI, h1_last=H1_LAST, log=print):
 # Pulse runs at other CTLE codes
 
 def pulse_parameters(folder, header, cells, parameters, code):
-    pins = blocks.code_pins(plant.Codes(ctle=code), vga=parameters.vga_reference)
-    pulse = blocks.pulse_run(Path(folder) / f"pulse_ctle{code}", header, cells, pins, blocks.channel_path(13))
-    found = blocks.with_pulse(parameters, pulse["held"])
-    found.ctle = code
+    found = blocks.channel_parameters(folder, header, cells, parameters, ctle=code)
     found.source = (f"{parameters.source}; 13 dB pulse at CTLE code {code} run on revision {revision()}, the rest "
                     f"recorded at CTLE code {parameters.ctle}")
     return found
