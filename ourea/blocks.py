@@ -963,8 +963,8 @@ def trained_guess(parameters, error_target):
     for vga in range(16):
         codes = model.development_codes(parameters, plant.Codes(ctle=parameters.ctle, vga=vga))
         h, main = model.cursors(parameters, codes)
-        inner, outer = model.front_end(parameters, codes, [h[main], 3 * h[main]])
-        codes.d = max(1, min(63, int(round((inner + outer) / 4 / parameters.d_step_mv))))
+        _, _, outer = model.level_split_mv(parameters, codes, h, main)
+        codes.d = model.split_code(parameters, codes, h, main)
         codes.error = int(round(3 * codes.d * parameters.d_step_mv / parameters.error_step_mv))
         if outer >= error_target * parameters.error_step_mv:
             break

@@ -304,6 +304,18 @@ def development_codes(parameters, base=None):
     return codes
 
 
+def level_split_mv(parameters, codes, h, main):
+    """d as the LMS sets it: the middle of the compressed inner and outer levels, per unit of d (mV)."""
+    inner, outer = front_end(parameters, codes, [h[main], 3 * h[main]])
+    return (inner + outer) / 4, inner, outer
+
+
+def split_code(parameters, codes, h, main):
+    """The d code nearest the level split, within the DAC's range."""
+    split, _, _ = level_split_mv(parameters, codes, h, main)
+    return max(1, min(63, int(round(split / parameters.d_step_mv))))
+
+
 def phase_scan(parameters, base, floor=0.7):
     """model.ser around every interpolator code whose main cursor is at least floor of the tallest, with d, h1 and
     the error level set from the cursors there: the best that any sampling phase can give at these CTLE and VGA
@@ -318,8 +330,7 @@ def phase_scan(parameters, base, floor=0.7):
     for code, codes, h, main in rows:
         if h[main] < floor * tallest:
             continue
-        inner, outer = front_end(parameters, codes, [h[main], 3 * h[main]])
-        codes.d = max(1, min(63, int(round((inner + outer) / 4 / parameters.d_step_mv))))
+        codes.d = split_code(parameters, codes, h, main)
         codes.h1 = max(0, min(63, int(round(h[main + 1] / parameters.h1_step_mv))))
         codes.error = int(round(3 * codes.d * parameters.d_step_mv / parameters.error_step_mv))
         scan.append((code, float(h[main - 1]), float(h[main]), float(h[main + 1]), ser(parameters, codes)))

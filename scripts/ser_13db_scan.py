@@ -90,8 +90,7 @@ def widest_run(centres, values, limit=LIMIT):
 def d_codes(parameters, codes):
     """d codes from D_SPAN of the compressed level split at the reference code."""
     h, main = model.cursors(parameters, codes)
-    inner, outer = model.front_end(parameters, codes, [h[main], 3 * h[main]])
-    split = (inner + outer) / 4
+    split, _, _ = model.level_split_mv(parameters, codes, h, main)
     first = max(1, int(math.floor(D_SPAN[0] * split / parameters.d_step_mv)))
     last = min(63, int(math.ceil(D_SPAN[1] * split / parameters.d_step_mv)))
     return list(range(first, last + 1))

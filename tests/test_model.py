@@ -349,3 +349,23 @@ def test_bad_cursor_correction_fails(key, value):
     parameters.cursor_correction_mv = {key: value}
     with pytest.raises(ValueError, match="cursor correction"):
         parameters.check()
+
+
+def test_level_split_is_the_middle_of_inner_and_outer_levels():
+    parameters = plant.nominal(ctle=2, noise_mv=0.0, jitter_ui=0.0)
+    parameters.compression_mv = 0.0
+    parameters.front_end_offset_mv = 0.0
+    codes = plant.Codes(ctle=2)
+    h, main = [0.0, 20.0, 0.0], 1
+
+    # Linear front end: inner 20 mV, outer 60 mV, so d is 20 mV
+    split, inner, outer = model.level_split_mv(parameters, codes, h, main)
+    print(f"linear: inner {inner:.2f}, outer {outer:.2f}, split {split:.2f} mV")
+    assert (inner, outer, split) == pytest.approx((20.0, 60.0, 20.0))
+    assert model.split_code(parameters, codes, h, main) == round(20.0 / parameters.d_step_mv)
+
+    # Compressed: the split follows the compressed outer level
+    parameters.compression_mv = 50.0
+    split, inner, outer = model.level_split_mv(parameters, codes, h, main)
+    print(f"compressed: inner {inner:.2f}, outer {outer:.2f}, split {split:.2f} mV")
+    assert split == pytest.approx((50 * np.tanh(0.4) + 50 * np.tanh(1.2)) / 4)
