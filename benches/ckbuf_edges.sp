@@ -177,6 +177,42 @@ foreach side a b
   end
 end
 
+* word clocks against each other and the logic clock
+echo "word clocks (ps): clk2g_b after clk2g_a, the next clk1g edge after clk2g_a, count1_a against the ckd_b rises"
+let a_rise = -1
+let b_rise = -1
+let logic_edge = -1
+let count_edge = -1
+let launch = -1
+let capture = -1
+let before = -1
+meas tran a_rise when v(clk2g_a)=$&half rise=1 td=3n
+meas tran b_rise when v(clk2g_b)=$&half rise=1 td=$&a_rise
+meas tran logic_edge when v(clk1g)=$&half cross=1 td=$&a_rise
+let start = a_rise - 100p
+meas tran count_edge when v(xckbuf.count1_a)=$&half rise=1 td=$&start
+let start = count_edge - period
+meas tran launch when v(ckd_a)=$&half rise=1 td=$&start
+meas tran before when v(ckd_b)=$&half rise=1 td=$&start
+meas tran capture when v(ckd_b)=$&half rise=1 td=$&count_edge
+if a_rise < 0 or b_rise < 0 or logic_edge < 0 or count_edge < 0 or launch < 0 or capture < 0 or before < 0
+  echo "FAIL: word clock edges not found"
+  let failures = failures + 1
+else
+  let lag_ps = (b_rise - a_rise) * 1e12
+  let logic_ps = (logic_edge - a_rise) * 1e12
+  let count_ps = (count_edge - launch) * 1e12
+  let setup_ps = (capture - count_edge) * 1e12
+  let hold_ps = (count_edge - before) * 1e12
+  echo "word clock b after a $&lag_ps clk1g after a $&logic_ps"
+  echo "retime count1_a after ckd_a $&count_ps before the next ckd_b rise $&setup_ps after the one before $&hold_ps"
+  * b's word clock must trail a's by half an input period, as the demux and rx_deser expect
+  if lag_ps < 0.25 * period * 1e12 or lag_ps > 0.75 * period * 1e12
+    echo "FAIL: clk2g_b is $&lag_ps ps after clk2g_a, not half an input period"
+    let failures = failures + 1
+  end
+end
+
 * supply power
 let supply_current = 1
 meas tran supply_current avg i(Vsupply) from=3n to=7n
