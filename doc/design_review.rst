@@ -187,12 +187,13 @@ Cases of the second review
      - moderate
      - Launch the bus half a 2 GHz period away from the logic's capture edges; measure its earliest and latest
        change against the 1 GHz clock at ss and ff and use them as the flow's input delays
-     - Lane bench, bus changes after the last edge of clk1g (rx_deser captures on both edges): 13.7 to 77.6 ps at tt, 18.7 to 457.8 ps at ss and 10.8 to 449.4 ps
-       at ff, so at ss and ff a bus bit can change 42 to 51 ps before a capture edge. The flow bench
-       takes 10.8 and 457.7 ps (CI run of 465a80e) as input delays against both clk edges
-       (``flow/rx_logic.sdc``). In its signoff sim of 0e9309e the bus is steady for 53.1 ps at the clk pin,
-       too little for the capture registers' setup and hold at ss with the derate on their clock insertion
-       delay, and hold misses by 174.0 ps at ss and 92.5 ps at ff (``rx:spec:flow_hold_slack``).
+     - Lane bench, bus changes after the last edge of clk1g (rx_deser captures on both edges): 384.9 to
+       446.6 ps at tt, 389.0 to 449.1 ps at ss and 383.0 to 445.0 ps at ff (``make lane`` at each corner on
+       d1a1be8), so the bus is steady from 51 ps before each capture edge to 383 ps after it. The flow's
+       SDC takes 449.1 and 383.0 ps as input delays against both clk edges (``flow/rx_logic.sdc``).
+       Before d1a1be8 phase b's divider ran free, its start-up state differed by corner, and the bus
+       changed 18.7 to 457.7 ps after an edge at ss, which left 53.1 ps of steady bus at the clk pin and
+       missed hold by 174.0 ps in the flow (signoff sim of 0e9309e, doc/failures.md).
 
 Third round: training and corner closure
 ----------------------------------------

@@ -16,14 +16,14 @@ set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
 set_load 4 [all_outputs]
 
 # Bus from the lane
-# The 2 GHz words change 18.7 to 457.7 ps after an edge of clk at ss and 10.8 to 74.4 ps at ff (lane bench,
-# CI run of 465a80e). They change after every edge and rx_deser captures them on both, so each edge launches
-# them, with the latest change at ss and the earliest at ff.
+# The 2 GHz words change 384.9 to 446.6 ps after an edge of clk at tt, 389.0 to 449.1 ps at ss and 383.0 to
+# 445.0 ps at ff (make lane at each corner on d1a1be8, schematic). They change after every edge and rx_deser
+# captures them on both, so each edge launches them, with the latest change at ss and the earliest at ff.
 set bus [get_ports {a_msb* a_lsb* a_err* b_msb* b_lsb* b_err*}]
-set_input_delay -clock clk -max 457.7 $bus
-set_input_delay -clock clk -min 10.8 $bus
-set_input_delay -clock clk -clock_fall -add_delay -max 457.7 $bus
-set_input_delay -clock clk -clock_fall -add_delay -min 10.8 $bus
+set_input_delay -clock clk -max 449.1 $bus
+set_input_delay -clock clk -min 383.0 $bus
+set_input_delay -clock clk -clock_fall -add_delay -max 449.1 $bus
+set_input_delay -clock clk -clock_fall -add_delay -min 383.0 $bus
 
 # Register port
 # The host that writes the registers is clocked by clk beside this block. Its register and wire are given
@@ -39,7 +39,7 @@ set_input_delay -clock clk 0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 
 # Codes and status
-# Every output must change inside the bus's window, 10.8 to 457.7 ps after a rising edge of clk, so that the
-# lane never sees a code move near a clock edge.
-set_output_delay -clock clk -max 542.3 [all_outputs]
-set_output_delay -clock clk -min -10.8 [all_outputs]
+# Every output must settle in the first half of the cycle after the rising edge that launches it, so that the
+# bits of a multi-bit code disagree for less than 500 ps.
+set_output_delay -clock clk -max 500 [all_outputs]
+set_output_delay -clock clk -min 0 [all_outputs]

@@ -256,7 +256,7 @@ corner's plant.
 | Largest interpolator step | 2.48 ps | 2.21 ps | 3.75 ps | at most 4 ps | schematic |
 | Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | schematic |
 | Slicer offset after trim, worst of 20 seeds | 7.5 mV | 21.8 mV (not met) | 6.3 mV | at most 12 mV | schematic |
-| Bus change after a clk1g edge, earliest to latest | 13.7 to 77.6 ps | 18.7 to 457.7 ps | 10.9 to 74.4 ps | | schematic |
+| Bus change after a clk1g edge, earliest to latest (`make lane` at each corner on d1a1be8) | 384.9 to 446.6 ps | 389.0 to 449.1 ps | 383.0 to 445.0 ps | | schematic |
 | Logic bench failures, cases, unknown bits after reset | 0, 23, 0 | | | 0, at least 8, 0 | RTL in Icarus on the plant's nominal equations |
 | Logic bench seeds that reach DONE at +-200 ppm | 15 of 16 | | | (the project's own) | the same run |
 

@@ -66,7 +66,7 @@ pulse through both channels, moved by the cut.
 | Clocked run, CPU time | 152 s | 114 s | the same runs, side by side |
 | Lane, symbol errors and energy | 0 in 127, 0.133 pJ/bit | 0 in 127, 0.1325 pJ/bit | CI of 465a80e, and `signoff sim signoff/rx.toml lane --corner ss` on the change |
 | Lane, held inner eye and model agreement | 69.5 mV, 0.94 % | 69.54 mV, 0.87 % | the same runs |
-| Bus change after a clk1g edge | 18.7 to 457.7 ps | 18.7 to 457.7 ps | the same runs |
+| Bus change after a clk1g edge | 18.7 to 457.7 ps | 18.7 to 457.7 ps | the same runs, before phase b's word clock was tied to phase a's (doc/failures.md) |
 
 The two lane runs trained on block runs that differ by the shortened clocked run and the interpolator run's
 1 ps step (below), so the training ended on VGA offset code -1 and error code 34 in place of 0 and 35, and
