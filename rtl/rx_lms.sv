@@ -40,7 +40,7 @@ module rx_lms (
   logic [9:0]  slot_cycle, slot_last;
   logic [3:0]  stable;
   logic [6:0]  error_next;
-  logic [9:0]  above, below;
+  logic signed [10:0] margin, margin_total;
   logic [1:0]  last_symbol;
   logic signed [10:0] sum_d, sum_h1, sum_offset;
   logic signed [10:0] last_sum_d, last_sum_h1;
@@ -49,7 +49,7 @@ module rx_lms (
   logic [2:0]  vga_hold;
   logic        adapting;
   logic signed [13:0] offset_sum, offset_total;
-  logic signed [13:0] average_d, average_h1, average_d_next, average_h1_next;
+  logic signed [13:0] average_d, average_h1;
 
   // R0 slots last r0_share windows, so that the clock recovery sees R0 on most cycles
   assign slot_last = slot[0] || r0_share == '0 ? 10'(window) - 1'b1 : 10'(window) * 10'(r0_share) - 1'b1;
@@ -59,56 +59,130 @@ module rx_lms (
   assign r0 = (9'(level[0]) + 9'(level[1]) + 9'sd1) >>> 1;
   assign error_next = slot[0] ? 7'(level[slot[2:1]]) : 7'(r0);
 
-  // Count matching symbols above and below the reference
-  logic [4:0] match_above, match_below;
+  // Count matching symbols above and below the reference as one score, the matches above plus the
+  // samples that are not matches below, which is the tally of above less below offset by 16. The score is a
+  // count of 32 bits, summed in a tree.
+  logic [5:0] score;
   logic [1:0] want_now, want_last;
+  logic       now_high, last_high;
   logic [1:0] symbols [17];
-  assign want_now  = slot[2:1] < 2'd2 ? 2'b10 : 2'b00;
-  assign want_last = (slot[2:1] == 2'd0 || slot[2:1] == 2'd3) ? 2'b10 : 2'b00;
+  logic [31:0] marks;
+  logic [1:0] pairs [16];
+  logic [2:0] quads [8];
+  logic [3:0] octets [4];
+  logic [4:0] halves [2];
+  assign want_now  = {now_high, 1'b0};
+  assign want_last = {last_high, 1'b0};
+
+  // Symbols of a slot's pattern, registered beside the slot: whether the present and the last symbol are +3
+  function automatic logic [1:0] pattern(input logic [2:0] slot_code);
+    return {slot_code[2:1] < 2'd2, slot_code[2:1] == 2'd0 || slot_code[2:1] == 2'd3};
+  endfunction
+
   always_comb begin
     symbols[0] = last_symbol;
     for (int j = 0; j < 16; j++) symbols[j + 1] = {data[2 * j], data[2 * j + 1]};
-    match_above = '0;
-    match_below = '0;
-    for (int j = 0; j < 16; j++)
-      if (symbols[j + 1] == want_now && symbols[j] == want_last) begin
-        if (err[j]) match_above = match_above + 1'b1;
-        else        match_below = match_below + 1'b1;
-      end
+    for (int j = 0; j < 16; j++) begin
+      marks[2 * j]     = symbols[j + 1] == want_now && symbols[j] == want_last && err[j];
+      marks[2 * j + 1] = !(symbols[j + 1] == want_now && symbols[j] == want_last && !err[j]);
+    end
+    for (int j = 0; j < 16; j++) pairs[j] = 2'(marks[2 * j]) + 2'(marks[2 * j + 1]);
+    for (int j = 0; j < 8; j++) quads[j] = 3'(pairs[2 * j]) + 3'(pairs[2 * j + 1]);
+    for (int j = 0; j < 4; j++) octets[j] = 4'(quads[2 * j]) + 4'(quads[2 * j + 1]);
+    for (int j = 0; j < 2; j++) halves[j] = 5'(octets[2 * j]) + 5'(octets[2 * j + 1]);
+    score = 6'(halves[0]) + 6'(halves[1]);
   end
 
-  // Gather votes once the reference has settled
-  logic       voting;
-  logic [9:0] above_total, below_total;
-  assign voting      = slot[0] && stable >= settle;
-  assign above_total = above + (voting ? 10'(match_above) : 10'd0);
-  assign below_total = below + (voting ? 10'(match_below) : 10'd0);
+  // Gather votes once the reference has settled. The window keeps its margin of votes below over votes above,
+  // and a step compares the margin with this cycle's score rather than adding them. One cycle's votes can only
+  // cross a margin within 16 of zero, so the low bits of the margin decide the rest.
+  logic voting, slot_end, above, below;
+  logic [5:0] counted;
+  logic signed [10:0] biased_margin;
+  assign voting        = slot[0] && stable >= settle;
+  assign slot_end      = slot_cycle >= slot_last;
+  assign counted       = voting ? score : 6'd16;
+  assign biased_margin = margin + 11'sd16;
+  assign margin_total  = biased_margin - 11'(counted);
+  assign above         = margin < -11'sd16 || (margin <= 11'sd15 && counted > 6'(biased_margin));
+  assign below         = margin > 11'sd16 || (margin >= -11'sd15 && counted < 6'(biased_margin));
+
+  // Each level one code up and one code down inside its range, and whether its slot ends now, ready before the
+  // votes settle
+  logic signed [7:0] raised [4], lowered [4];
+  logic [3:0] stepping;
+  always_comb
+    for (int i = 0; i < 4; i++) begin
+      raised[i]   = level[i] < 8'sd63 ? level[i] + 1'b1 : level[i];
+      lowered[i]  = level[i] > -8'sd64 ? level[i] - 1'b1 : level[i];
+      stepping[i] = !start && !lower && !shrink && adapt && slot_end && slot[0] && slot[2:1] == 2'(i);
+    end
 
   // Estimates from the four levels
   assign sum_d      = 11'(level[0]) + 11'(level[1]) - 11'(level[2]) - 11'(level[3]);
   assign sum_h1     = 11'(level[0]) - 11'(level[1]) - 11'(level[2]) + 11'(level[3]);
   assign sum_offset = 11'(level[0]) + 11'(level[1]) + 11'(level[2]) + 11'(level[3]);
-  assign offset_total = offset_sum + 14'(sum_offset);
 
-  function automatic logic [5:0] scaled(input logic signed [10:0] sum, input logic [7:0] scale);
-    logic signed [19:0] product;
-    product = (20'(sum) * $signed({12'd0, scale}) + 20'sd128) >>> 8;
+  function automatic logic signed [19:0] scaled(input logic signed [10:0] sum, input logic [7:0] scale);
+    return (20'(sum) * $signed({12'd0, scale}) + 20'sd128) >>> 8;
+  endfunction
+
+  function automatic logic [5:0] code(input logic signed [19:0] product);
     if (product < 0)  return 6'd0;
     if (product > 63) return 6'd63;
     return 6'(product);
   endfunction
 
-  // Direction of each estimate since the last rotation
+  // Codes and gain steps from the averages. The averages move only once a rotation, at least eight cycles
+  // apart, so the rounded averages, their products with the scales, the codes and the window tests are
+  // registered in turn ahead of the rotation that takes them.
+  logic signed [10:0] rounded_d, rounded_h1;
+  logic signed [19:0] product_d, product_h1;
   logic [5:0] d_next, h1_next;
-  logic signed [1:0] move_d, move_h1;
-  assign d_next  = scaled(11'((average_d + 14'sd4) >>> 3), d_scale);
-  assign h1_next = scaled(11'((average_h1 + 14'sd4) >>> 3), h1_scale);
+  logic       d_high, d_low;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      rounded_d  <= '0;
+      rounded_h1 <= '0;
+      product_d  <= '0;
+      product_h1 <= '0;
+      d_next     <= '0;
+      h1_next    <= '0;
+      d_high     <= 1'b0;
+      d_low      <= 1'b0;
+    end else begin
+      rounded_d  <= 11'((average_d + 14'sd4) >>> 3);
+      rounded_h1 <= 11'((average_h1 + 14'sd4) >>> 3);
+      product_d  <= scaled(rounded_d, d_scale);
+      product_h1 <= scaled(rounded_h1, h1_scale);
+      d_next     <= code(product_d);
+      h1_next    <= code(product_h1);
+      d_high     <= 7'(d_next) > 7'(d_target) + 7'(d_window);
+      d_low      <= 7'(d_next) + 7'(d_window) < 7'(d_target);
+    end
 
-  // Average the sums over about eight rotations to steady the codes
-  assign average_d_next  = average_d + 14'(sum_d) - (average_d >>> 3);
-  assign average_h1_next = average_h1 + 14'(sum_h1) - (average_h1 >>> 3);
-  assign move_d  = sum_d > last_sum_d ? 2'sd1 : (sum_d < last_sum_d ? -2'sd1 : 2'sd0);
-  assign move_h1 = sum_h1 > last_sum_h1 ? 2'sd1 : (sum_h1 < last_sum_h1 ? -2'sd1 : 2'sd0);
+  // Sums of the levels, registered every cycle. Only a pattern slot's end steps a level, and slots last a cycle
+  // or more, so the levels a rotation ends on have held for a cycle and the registered sums equal the present
+  // ones when a rotation ends or adaptation starts.
+  logic signed [10:0] rotation_d, rotation_h1, rotation_offset;
+  logic signed [1:0]  move_d, move_h1;
+  logic signed [13:0] average_d_next, average_h1_next;
+  assign offset_total    = offset_sum + 14'(rotation_offset);
+  assign average_d_next  = average_d + 14'(rotation_d) - (average_d >>> 3);
+  assign average_h1_next = average_h1 + 14'(rotation_h1) - (average_h1 >>> 3);
+  assign move_d  = rotation_d > last_sum_d ? 2'sd1 : (rotation_d < last_sum_d ? -2'sd1 : 2'sd0);
+  assign move_h1 = rotation_h1 > last_sum_h1 ? 2'sd1 : (rotation_h1 < last_sum_h1 ? -2'sd1 : 2'sd0);
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      rotation_d      <= '0;
+      rotation_h1     <= '0;
+      rotation_offset <= '0;
+    end else begin
+      rotation_d      <= sum_d;
+      rotation_h1     <= sum_h1;
+      rotation_offset <= sum_offset;
+    end
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -117,6 +191,7 @@ module rx_lms (
       level[2]     <= -8'sd34;
       level[3]     <= -8'sd34;
       slot         <= '0;
+      {now_high, last_high} <= pattern(3'd0);
       slot_cycle   <= '0;
       stable       <= '0;
       error        <= 7'd34;
@@ -126,8 +201,7 @@ module rx_lms (
       offset_sum   <= '0;
       average_d    <= '0;
       average_h1   <= '0;
-      above        <= '0;
-      below        <= '0;
+      margin       <= '0;
       last_symbol  <= '0;
       last_sum_d   <= '0;
       last_sum_h1  <= '0;
@@ -156,6 +230,7 @@ module rx_lms (
         level[2]     <= -8'(error_target);
         level[3]     <= -8'(error_target);
         slot         <= '0;
+        {now_high, last_high} <= pattern(3'd0);
         slot_cycle   <= '0;
         d            <= d_target;
         h1           <= '0;
@@ -181,23 +256,17 @@ module rx_lms (
         level[3] <= level[3] + 8'sd1;
       end else if (adapt) begin
         if (!adapting) begin
-          last_sum_d  <= sum_d;
-          last_sum_h1 <= sum_h1;
-          average_d   <= 14'(sum_d) <<< 3;
-          average_h1  <= 14'(sum_h1) <<< 3;
+          last_sum_d  <= rotation_d;
+          last_sum_h1 <= rotation_h1;
+          average_d   <= 14'(rotation_d) <<< 3;
+          average_h1  <= 14'(rotation_h1) <<< 3;
         end
 
-        if (slot_cycle >= slot_last) begin
+        if (slot_end) begin
           slot_cycle <= '0;
-          slot       <= slot + 1'b1;
-          above      <= '0;
-          below      <= '0;
-
-          // Step the level of this slot by one code
-          if (slot[0]) begin
-            if (above_total > below_total && level[slot[2:1]] < 8'sd63)  level[slot[2:1]] <= level[slot[2:1]] + 1'b1;
-            if (above_total < below_total && level[slot[2:1]] > -8'sd64) level[slot[2:1]] <= level[slot[2:1]] - 1'b1;
-          end
+          slot        <= slot + 1'b1;
+          {now_high, last_high} <= pattern(slot + 1'b1);
+          margin      <= '0;
 
           // Refresh the codes after each rotation
           if (slot == 3'd7) begin
@@ -205,8 +274,8 @@ module rx_lms (
             h1          <= h1_next;
             average_d   <= average_d_next;
             average_h1  <= average_h1_next;
-            last_sum_d  <= sum_d;
-            last_sum_h1 <= sum_h1;
+            last_sum_d  <= rotation_d;
+            last_sum_h1 <= rotation_h1;
 
             // Count direction changes of the unclamped estimates
             if (move_d != 2'sd0) begin
@@ -233,22 +302,22 @@ module rx_lms (
             // Step the gain when d leaves its window
             if (vga_hold != '0) begin
               vga_hold <= vga_hold - 1'b1;
-            end else if (7'(d_next) > 7'(d_target) + 7'(d_window)) begin
+            end else if (d_high) begin
               vga_down <= 1'b1;
               vga_hold <= 3'(HOLD_ROTATIONS);
-            end else if (7'(d_next) + 7'(d_window) < 7'(d_target)) begin
+            end else if (d_low) begin
               vga_up   <= 1'b1;
               vga_hold <= 3'(HOLD_ROTATIONS);
             end
           end
         end else begin
-          slot_cycle <= slot_cycle + 1'b1;
-          above      <= above_total;
-          below      <= below_total;
+          slot_cycle  <= slot_cycle + 1'b1;
+          margin      <= margin_total;
         end
       end else begin
         slot       <= '0;
         slot_cycle <= '0;
+        {now_high, last_high} <= pattern(3'd0);
       end
 
       // Count the reversals afresh when adaptation starts again
@@ -258,6 +327,14 @@ module rx_lms (
         turn_d       <= '0;
         turn_h1      <= '0;
       end
+
+      // Step the level of a pattern slot that ends by one code. The step is placed last, so that the votes,
+      // which settle late, only pick between the stepped and the present code.
+      for (int i = 0; i < 4; i++)
+        if (stepping[i]) begin
+          if (above)      level[i] <= raised[i];
+          else if (below) level[i] <= lowered[i];
+        end
     end
 
   assign r0_valid = !slot[0] && stable >= settle;

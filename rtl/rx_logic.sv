@@ -29,10 +29,11 @@ module rx_logic (
 
   logic        enable, prbs7;
   logic [79:0] timeouts;
-  logic [15:0] prbs_window;
+  logic [15:0] prbs_last;
   logic [5:0]  cdr_start;
-  logic [15:0] cdr_gain;
-  logic [7:0]  cdr_gear;
+  logic [15:0] cdr_gain_next;
+  logic [7:0]  cdr_gear_next;
+  logic        acquiring_next;
   logic [3:0]  hold_bound;
   logic [8:0]  lock_bound;
   logic [3:0]  settle;
@@ -80,7 +81,7 @@ module rx_logic (
     .train_cal_sel, .train_trim, .train_ctle_raise(ctle_raise),
     .stage, .state, .cal_fail, .fail_slicer, .prbs_locked, .prbs_errors, .levels,
     .ctle, .ctle_limit, .vga, .vga_offset, .zero, .d, .h1, .error, .pi, .cal_sel, .trim,
-    .enable, .prbs7, .timeouts, .prbs_window, .cdr_start, .cdr_gain, .cdr_gear, .hold_bound,
+    .enable, .prbs7, .timeouts, .prbs_last, .cdr_start, .cdr_gain_next, .cdr_gear_next, .hold_bound,
     .lock_bound, .settle, .window, .r0_share, .error_target, .acquisition_offset, .d_target, .d_window, .d_scale,
     .h1_scale, .pins, .trim_pins
   );
@@ -89,8 +90,8 @@ module rx_logic (
     .clk, .reset_n, .enable, .timeouts, .pins, .trim_pins, .settle, .err,
     .calibrated, .cal_failed, .cdr_locked, .adapted, .prbs_passed, .vga_up, .vga_down, .ctle, .ctle_limit,
     .d(lms_d), .d_target,
-    .stage, .state, .stage_start, .expiring, .training_start, .calibrating, .tracking, .adapting, .checking,
-    .zero(calibration), .vga(train_vga), .shrink(gain_shrink), .ctle_raise
+    .stage, .state, .done, .timeout, .stage_start, .expiring, .training_start, .calibrating, .tracking, .adapting,
+    .checking, .zero(calibration), .acquiring_next, .vga(train_vga), .shrink(gain_shrink), .ctle_raise
   );
 
   rx_ofscal ofscal (
@@ -110,19 +111,17 @@ module rx_logic (
   );
 
   rx_cdr cdr (
-    .clk, .reset_n, .start(training_start), .enable(tracking && !pins[6]), .acquiring(state == 2'd1 && stage == 3'd3),
-    .valid(r0_valid), .data, .err, .start_code(cdr_start), .gain(cdr_gain), .gear(cdr_gear), .lock_bound,
-    .hold_bound, .pi(train_pi), .locked(cdr_locked)
+    .clk, .reset_n, .start(training_start), .enable(tracking && !pins[6]), .acquiring_next,
+    .valid(r0_valid), .data, .err, .start_code(cdr_start), .gain_next(cdr_gain_next), .gear_next(cdr_gear_next),
+    .lock_bound, .hold_bound, .pi(train_pi), .locked(cdr_locked)
   );
 
   rx_prbs prbs (
-    .clk, .reset_n, .start(stage_start && stage == 3'd5), .enable(checking), .prbs7, .window(prbs_window),
+    .clk, .reset_n, .start(stage_start && stage == 3'd5), .enable(checking), .prbs7, .window_last(prbs_last),
     .expired(expiring && stage == 3'd5), .data, .locked(prbs_locked), .passed(prbs_passed), .window_done,
     .errors(prbs_errors)
   );
 
-  assign done     = state == 2'd2;
-  assign timeout  = state == 2'd3;
   assign cal_fail = cal_failed;
 
 endmodule

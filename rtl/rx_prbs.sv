@@ -5,7 +5,7 @@ module rx_prbs (
   input  logic        start,
   input  logic        enable,
   input  logic        prbs7,
-  input  logic [15:0] window,
+  input  logic [15:0] window_last,
   input  logic        expired,
   input  logic [31:0] data,
   output logic        locked,
@@ -16,11 +16,12 @@ module rx_prbs (
 
   localparam int LOCK_WORDS = 2;
 
-  logic [31:0] last_data, reference;
-  logic [31:0] predicted, expected;
+  logic [31:0] last_data, expected, predicted;
   logic [1:0]  clean_words;
   logic [15:0] words, count;
-  logic [5:0]  wrong;
+  logic        clean, mismatch;
+  logic [5:0]  wrong, wrong_next;
+  logic        wrong_live, wrong_last;
 
   // Next word of the sequence after a given word, bit 0 the oldest
   function automatic logic [31:0] successor(input logic [31:0] previous, input logic [31:0] current, input logic seven,
@@ -35,13 +36,15 @@ module rx_prbs (
     return result;
   endfunction
 
-  // Predict from the received bits, or run the generator on its own
+  // Predict from the received bits. Once locked, the generator runs on its own a word ahead.
   assign predicted = successor(last_data, data, prbs7, 1'b0);
-  assign expected  = successor(reference, '0, prbs7, 1'b1);
 
+  // Errors of the present word. They are counted on the next cycle, while the window's verdict needs only
+  // whether any bit was wrong.
+  assign mismatch = expected != data;
   always_comb begin
-    wrong = '0;
-    for (int i = 0; i < 32; i++) wrong = wrong + 6'(expected[i] ^ data[i]);
+    wrong_next = '0;
+    for (int i = 0; i < 32; i++) wrong_next = wrong_next + 6'(expected[i] ^ data[i]);
   end
 
   logic [16:0] total;
@@ -52,23 +55,25 @@ module rx_prbs (
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       last_data   <= '0;
-      reference   <= '0;
+      expected    <= '0;
       clean_words <= '0;
+      clean       <= 1'b0;
       locked      <= 1'b0;
       passed      <= 1'b0;
-      window_done <= 1'b0;
       words       <= '0;
-      count       <= '0;
-      errors      <= '0;
+      wrong       <= '0;
+      wrong_live  <= 1'b0;
+      wrong_last  <= 1'b0;
     end else begin
-      last_data   <= data;
-      window_done <= 1'b0;
+      last_data  <= data;
+      wrong      <= wrong_next;
+      wrong_live <= 1'b0;
+      wrong_last <= 1'b0;
       if (start) begin
         clean_words <= '0;
         locked      <= 1'b0;
         passed      <= 1'b0;
         words       <= '0;
-        count       <= '0;
       end else if (enable && !passed) begin
         if (!locked) begin
 
@@ -76,10 +81,10 @@ module rx_prbs (
           // recurrence, so it never counts towards lock.
           if (predicted == data && data != '0) begin
             if (clean_words == 2'(LOCK_WORDS - 1)) begin
-              locked    <= 1'b1;
-              reference <= data;
-              words     <= '0;
-              count     <= '0;
+              locked   <= 1'b1;
+              expected <= successor(data, '0, prbs7, 1'b1);
+              words    <= '0;
+              clean    <= 1'b1;
             end
             clean_words <= clean_words + 1'b1;
           end else begin
@@ -87,25 +92,45 @@ module rx_prbs (
           end
 
         end else begin
-          reference <= expected;
-          words     <= words + 1'b1;
-          count     <= saturated;
+          expected   <= successor(expected, '0, prbs7, 1'b1);
+          words      <= words + 1'b1;
+          clean      <= clean && !mismatch;
+          wrong_live <= 1'b1;
 
           // Close the window, then pass or lock again
-          if (words >= window - 1'b1) begin
-            errors      <= saturated;
-            window_done <= 1'b1;
+          if (words >= window_last) begin
+            wrong_last  <= 1'b1;
             clean_words <= '0;
             words       <= '0;
-            count       <= '0;
-            if (saturated == '0) passed <= 1'b1;
-            else                 locked <= 1'b0;
+            if (clean && !mismatch) passed <= 1'b1;
+            else                    locked <= 1'b0;
           end
         end
       end
+    end
 
-      // Leave a count after a time-out that completed no window, so that it cannot read as a clean lane
+  // Count the errors of each checked word, and hold the count of the last window closed
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      count       <= '0;
+      errors      <= '0;
+      window_done <= 1'b0;
+    end else begin
+      window_done <= 1'b0;
+
+      // Leave a count after a time-out that completed no window, so that it cannot read as a clean lane. A
+      // window closing on the same cycle is counted one cycle later and replaces it.
       if (expired && errors == '0) errors <= 16'hffff;
+
+      if (wrong_live) begin
+        count <= saturated;
+        if (wrong_last) begin
+          errors      <= saturated;
+          window_done <= 1'b1;
+          count       <= '0;
+        end
+      end
+      if (start) count <= '0;
     end
 
 endmodule

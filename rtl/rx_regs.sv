@@ -41,10 +41,10 @@ module rx_regs (
   output logic         enable,
   output logic         prbs7,
   output logic [79:0]  timeouts,
-  output logic [15:0]  prbs_window,
+  output logic [15:0]  prbs_last,
   output logic [5:0]   cdr_start,
-  output logic [15:0]  cdr_gain,
-  output logic [7:0]   cdr_gear,
+  output logic [15:0]  cdr_gain_next,
+  output logic [7:0]   cdr_gear_next,
   output logic [3:0]   hold_bound,
   output logic [8:0]   lock_bound,
   output logic [3:0]   settle,
@@ -96,14 +96,17 @@ module rx_regs (
   logic [15:0] timeout [5];
   logic [6:0]  override [8];
   logic [5:0]  trim_override [20];
+  logic [15:0] prbs_window;
+  logic [15:0] cdr_gain;
+  logic [7:0]  cdr_gear;
   logic [15:0] read_value;
-  logic [6:0]  live [8];
 
   // Write port
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       control     <= 2'b01;
       prbs_window <= 16'd512;
+      prbs_last   <= 16'd511;
       timeout[0]  <= 16'd8000;
       timeout[1]  <= 16'd1000;
       timeout[2]  <= 16'd4000;
@@ -129,7 +132,10 @@ module rx_regs (
     end else if (reg_write) begin
       case (reg_addr)
         CONTROL:      control <= reg_wdata[1:0];
-        PRBS_WINDOW:  prbs_window <= reg_wdata == '0 ? 16'd1 : reg_wdata;
+        PRBS_WINDOW: begin
+          prbs_window <= reg_wdata == '0 ? 16'd1 : reg_wdata;
+          prbs_last   <= reg_wdata == '0 ? 16'd0 : reg_wdata - 1'b1;
+        end
         CTLE:         {ctle_limit, ctle_base} <= {reg_wdata[6:4], reg_wdata[2:0]};
         CDR_START:    cdr_start <= reg_wdata[5:0];
         CDR_GAIN:     cdr_gain <= reg_wdata;
@@ -139,20 +145,25 @@ module rx_regs (
         ERROR_TARGET: {acquisition_offset, target} <= {reg_wdata[11:8], reg_wdata[6] ? 7'd63 : reg_wdata[6:0]};
         D_TARGET:     {d_window, d_target} <= {reg_wdata[11:8], reg_wdata[5:0]};
         LEVEL_SCALE:  scale <= reg_wdata;
-        default: begin
-          if (reg_addr >= TIMEOUT && reg_addr < TIMEOUT + 8'd5)
-            timeout[reg_addr - TIMEOUT] <= reg_wdata;
-          if (reg_addr >= OVERRIDE && reg_addr < OVERRIDE + 8'd8) begin
-            override[reg_addr - OVERRIDE] <= reg_wdata[6:0];
-            pins[reg_addr - OVERRIDE]     <= reg_wdata[15];
-          end
-          if (reg_addr >= TRIM_OVERRIDE && reg_addr < TRIM_OVERRIDE + 8'd20) begin
-            trim_override[reg_addr - TRIM_OVERRIDE] <= reg_wdata[5:0];
-            trim_pins[reg_addr - TRIM_OVERRIDE]     <= reg_wdata[15];
-          end
-        end
+        default: ;
       endcase
+      for (int i = 0; i < 5; i++)
+        if (reg_addr == TIMEOUT + 8'(i)) timeout[i] <= reg_wdata;
+      for (int i = 0; i < 8; i++)
+        if (reg_addr == OVERRIDE + 8'(i)) begin
+          override[i] <= reg_wdata[6:0];
+          pins[i]     <= reg_wdata[15];
+        end
+      for (int i = 0; i < 20; i++)
+        if (reg_addr == TRIM_OVERRIDE + 8'(i)) begin
+          trim_override[i] <= reg_wdata[5:0];
+          trim_pins[i]     <= reg_wdata[15];
+        end
     end
+
+  // Gains of the clock recovery after this cycle's write, which it registers ahead of use
+  assign cdr_gain_next = reg_write && reg_addr == CDR_GAIN ? reg_wdata : cdr_gain;
+  assign cdr_gear_next = reg_write && reg_addr == CDR_GEAR ? reg_wdata[7:0] : cdr_gear;
 
   // Control fields
   assign enable             = control[0];
@@ -183,14 +194,32 @@ module rx_regs (
     for (int i = 0; i < 20; i++)
       trim[6 * i +: 6] = trim_pins[i] ? trim_override[i] : train_trim[6 * i +: 6];
 
-  assign live[0] = 7'(vga);
-  assign live[1] = 7'(vga_offset);
-  assign live[2] = 7'(zero);
-  assign live[3] = 7'(d);
-  assign live[4] = 7'(h1);
-  assign live[5] = error;
-  assign live[6] = 7'(pi);
-  assign live[7] = 7'(cal_sel);
+  // Read words of the register arrays, from their low address bits
+  logic [15:0] override_word [8];
+  logic [15:0] live_word [8];
+  logic [15:0] level_word [4];
+  logic [15:0] trim_override_word [32];
+  logic [15:0] trim_word [32];
+  always_comb begin
+    live_word[0] = 16'(vga);
+    live_word[1] = 16'(vga_offset);
+    live_word[2] = 16'(zero);
+    live_word[3] = 16'(d);
+    live_word[4] = 16'(h1);
+    live_word[5] = 16'(error);
+    live_word[6] = 16'(pi);
+    live_word[7] = 16'(cal_sel);
+    for (int i = 0; i < 8; i++) override_word[i] = {pins[i], 8'd0, override[i]};
+    for (int i = 0; i < 4; i++) level_word[i] = 16'($signed(levels[8 * i +: 8]));
+    for (int i = 0; i < 32; i++) begin
+      trim_override_word[i] = '0;
+      trim_word[i]          = '0;
+    end
+    for (int i = 0; i < 20; i++) begin
+      trim_override_word[i] = {trim_pins[i], 9'd0, trim_override[i]};
+      trim_word[i]          = 16'(trim[6 * i +: 6]);
+    end
+  end
 
   // Read port
   always_comb begin
@@ -200,6 +229,11 @@ module rx_regs (
       STATUS:       read_value = {4'd0, fail_slicer, prbs_locked, cal_fail, state, stage};
       PRBS_ERRORS:  read_value = prbs_errors;
       PRBS_WINDOW:  read_value = prbs_window;
+      TIMEOUT:      read_value = timeout[0];
+      TIMEOUT + 1:  read_value = timeout[1];
+      TIMEOUT + 2:  read_value = timeout[2];
+      TIMEOUT + 3:  read_value = timeout[3];
+      TIMEOUT + 4:  read_value = timeout[4];
       CTLE:         read_value = {5'd0, ctle, 1'b0, ctle_limit, 1'b0, ctle_base};
       CDR_START:    read_value = 16'(cdr_start);
       CDR_GAIN:     read_value = cdr_gain;
@@ -210,18 +244,11 @@ module rx_regs (
       D_TARGET:     read_value = {4'd0, d_window, 2'd0, d_target};
       LEVEL_SCALE:  read_value = scale;
       default: begin
-        if (reg_addr >= TIMEOUT && reg_addr < TIMEOUT + 8'd5)
-          read_value = timeout[reg_addr - TIMEOUT];
-        if (reg_addr >= OVERRIDE && reg_addr < OVERRIDE + 8'd8)
-          read_value = {pins[reg_addr - OVERRIDE], 8'd0, override[reg_addr - OVERRIDE]};
-        if (reg_addr >= CODE && reg_addr < CODE + 8'd8)
-          read_value = 16'(live[reg_addr - CODE]);
-        if (reg_addr >= LEVEL && reg_addr < LEVEL + 8'd4)
-          read_value = 16'($signed(levels[8 * (reg_addr - LEVEL) +: 8]));
-        if (reg_addr >= TRIM_OVERRIDE && reg_addr < TRIM_OVERRIDE + 8'd20)
-          read_value = {trim_pins[reg_addr - TRIM_OVERRIDE], 9'd0, trim_override[reg_addr - TRIM_OVERRIDE]};
-        if (reg_addr >= TRIM_CODE && reg_addr < TRIM_CODE + 8'd20)
-          read_value = 16'(trim[6 * (reg_addr - TRIM_CODE) +: 6]);
+        if (reg_addr[7:3] == OVERRIDE[7:3])      read_value = override_word[reg_addr[2:0]];
+        if (reg_addr[7:3] == CODE[7:3])          read_value = live_word[reg_addr[2:0]];
+        if (reg_addr[7:2] == LEVEL[7:2])         read_value = level_word[reg_addr[1:0]];
+        if (reg_addr[7:5] == TRIM_OVERRIDE[7:5]) read_value = trim_override_word[reg_addr[4:0]];
+        if (reg_addr[7:5] == TRIM_CODE[7:5])     read_value = trim_word[reg_addr[4:0]];
       end
     endcase
   end

@@ -21,6 +21,8 @@ module rx_train (
   input  logic [5:0]  d_target,
   output logic [2:0]  stage,
   output logic [1:0]  state,
+  output logic        done,
+  output logic        timeout,
   output logic        stage_start,
   output logic        expiring,
   output logic        training_start,
@@ -29,6 +31,7 @@ module rx_train (
   output logic        adapting,
   output logic        checking,
   output logic        zero,
+  output logic        acquiring_next,
   output logic [3:0]  vga,
   output logic        shrink,
   output logic [2:0]  ctle_raise
@@ -47,12 +50,12 @@ module rx_train (
   logic [15:0] limit;
   logic        skip, finished;
   logic [4:0]  gain_cycle;
-  logic [8:0]  gain_count;
   logic signed [1:0] gain_heading;
   logic [1:0]  gain_turns;
   logic        gain_done;
   logic [3:0]  shrunk;
   logic [4:0]  ones;
+  logic signed [9:0] headroom, shortfall;
 
   always_comb
     case (stage)
@@ -94,7 +97,8 @@ module rx_train (
   assign expiring = state == RUN && !stage_start && !(stage == 3'd1 && cal_failed) && !raise && !skip &&
                     !finished && elapsed >= limit;
 
-  // Sequencer
+  // Sequencer, with DONE, TIMEOUT and the calibration flags also held in registers of their own, so that the
+  // status ports and the codes that calibration sets do not wait on a decode of the state
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       state          <= IDLE;
@@ -102,12 +106,20 @@ module rx_train (
       elapsed        <= '0;
       stage_start    <= 1'b0;
       training_start <= 1'b0;
+      done           <= 1'b0;
+      timeout        <= 1'b0;
+      zero           <= 1'b0;
+      calibrating    <= 1'b0;
     end else begin
       stage_start    <= 1'b0;
       training_start <= 1'b0;
       if (!enable) begin
-        state <= IDLE;
-        stage <= '0;
+        state       <= IDLE;
+        stage       <= '0;
+        done        <= 1'b0;
+        timeout     <= 1'b0;
+        zero        <= 1'b0;
+        calibrating <= 1'b0;
       end else
         case (state)
           IDLE: begin
@@ -116,58 +128,93 @@ module rx_train (
             elapsed        <= '0;
             stage_start    <= 1'b1;
             training_start <= 1'b1;
+            zero           <= 1'b1;
           end
           RUN: begin
             elapsed <= elapsed + 1'b1;
             if (stage_start) begin
-              elapsed <= '0;
+              elapsed     <= '0;
+              calibrating <= stage == 3'd1;
             end else if (stage == 3'd1 && cal_failed) begin
-              state <= TIMEOUT;
+              state       <= TIMEOUT;
+              timeout     <= 1'b1;
+              zero        <= 1'b0;
+              calibrating <= 1'b0;
             end else if (raise) begin
               elapsed     <= '0;
               stage_start <= 1'b1;
             end else if (skip || finished) begin
               if (stage == 3'd5) begin
                 state <= DONE;
+                done  <= 1'b1;
               end else begin
                 stage       <= stage + 1'b1;
                 elapsed     <= '0;
                 stage_start <= 1'b1;
+                zero        <= 1'b0;
+                calibrating <= 1'b0;
               end
             end else if (expiring) begin
-              state <= TIMEOUT;
+              state       <= TIMEOUT;
+              timeout     <= 1'b1;
+              zero        <= 1'b0;
+              calibrating <= 1'b0;
             end
           end
           default: ;
         endcase
     end
 
-  assign calibrating = state == RUN && stage == 3'd1 && !stage_start;
+  // Acquisition on the next cycle, following the sequencer's branches, so that the clock recovery can register
+  // its gains ahead of it
+  always_comb begin
+    acquiring_next = state == RUN && stage == 3'd3;
+    if (!enable || state == IDLE)
+      acquiring_next = 1'b0;
+    else if (state == RUN && !stage_start) begin
+      if (stage == 3'd1 && cal_failed) acquiring_next = 1'b0;
+      else if (raise)                  acquiring_next = stage == 3'd3;
+      else if (skip || finished)       acquiring_next = stage == 3'd2;
+      else if (expiring)               acquiring_next = 1'b0;
+    end
+  end
+
   assign tracking    = (state == RUN && stage >= 3'd3) || state == DONE;
   assign adapting    = (state == RUN && stage >= 3'd4) || state == DONE;
   assign checking    = state == RUN && stage == 3'd5 && !stage_start;
-  assign zero        = state == RUN && stage == 3'd1;
 
+  // Count the error bits of each cycle in a tree
+  logic [1:0] pairs [8];
+  logic [2:0] quads [4];
+  logic [3:0] octets [2];
   always_comb begin
-    ones = '0;
-    for (int i = 0; i < 16; i++) ones = ones + 5'(err[i]);
+    for (int i = 0; i < 8; i++) pairs[i] = 2'(err[2 * i]) + 2'(err[2 * i + 1]);
+    for (int i = 0; i < 4; i++) quads[i] = 3'(pairs[2 * i]) + 3'(pairs[2 * i + 1]);
+    for (int i = 0; i < 2; i++) octets[i] = 4'(quads[2 * i]) + 4'(quads[2 * i + 1]);
+    ones = 5'(octets[0]) + 5'(octets[1]);
   end
 
-  // Judge each block against the band
-  logic [8:0] total;
-  logic       high, low;
-  logic signed [1:0] way;
-  assign total = gain_count + 9'(ones);
-  assign high  = total > 9'(GAIN_TARGET + GAIN_TOLERANCE);
-  assign low   = total < 9'(GAIN_TARGET - GAIN_TOLERANCE);
-  assign way   = high ? -2'sd1 : 2'sd1;
+  // Judge each block against the band. The block's count is held as its distance below either edge of the
+  // band, so that the last cycle's count is compared rather than added.
+  logic high, low;
+  assign high = headroom < 0 || (headroom < 10'sd16 && ones > 5'(headroom));
+  assign low  = shortfall > 10'sd16 || (shortfall > 0 && ones < 5'(shortfall));
+
+  // Work out what a high and a low count would do from the registers alone, so that the count only picks one
+  logic turn_high, turn_low, stop_high, stop_low, shrinking;
+  assign turn_high = gain_heading == 2'sd1;
+  assign turn_low  = gain_heading == -2'sd1;
+  assign stop_high = (turn_high && gain_turns == 2'd1) || vga == 4'd0;
+  assign shrinking = !(turn_low && gain_turns == 2'd1) && vga == 4'd15 && shrunk != 4'(SHRINK_LIMIT);
+  assign stop_low  = (turn_low && gain_turns == 2'd1) || (vga == 4'd15 && !shrinking);
 
   // Coarse gain and the gain steps asked for by adaptation
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       vga          <= 4'd8;
       gain_cycle   <= '0;
-      gain_count   <= '0;
+      headroom     <= 10'(GAIN_TARGET + GAIN_TOLERANCE);
+      shortfall    <= 10'(GAIN_TARGET - GAIN_TOLERANCE);
       gain_heading <= '0;
       gain_turns   <= '0;
       gain_done    <= 1'b0;
@@ -176,7 +223,8 @@ module rx_train (
       ctle_raise   <= '0;
     end else if (stage_start && stage == 3'd2) begin
       gain_cycle   <= '0;
-      gain_count   <= '0;
+      headroom     <= 10'(GAIN_TARGET + GAIN_TOLERANCE);
+      shortfall    <= 10'(GAIN_TARGET - GAIN_TOLERANCE);
       gain_heading <= '0;
       gain_turns   <= '0;
       gain_done    <= 1'b0;
@@ -187,31 +235,41 @@ module rx_train (
       shrink <= 1'b0;
       if (gain_cycle >= 5'(settle) + 5'(GAIN_CYCLES - 1)) begin
         gain_cycle <= '0;
-        gain_count <= '0;
+        headroom   <= 10'(GAIN_TARGET + GAIN_TOLERANCE);
+        shortfall  <= 10'(GAIN_TARGET - GAIN_TOLERANCE);
 
         // End inside the band, on the second turn, or at either end of the range
         if (!high && !low) begin
           gain_done <= 1'b1;
-        end else begin
-          gain_heading <= way;
-          if (gain_heading != 2'sd0 && gain_heading != way && gain_turns == 2'd1) begin
+        end else if (high) begin
+          gain_heading <= -2'sd1;
+          if (stop_high) begin
             gain_done <= 1'b1;
-          end else if (low && vga == 4'd15 && shrunk != 4'(SHRINK_LIMIT)) begin
+          end else begin
+            if (turn_high) gain_turns <= gain_turns + 1'b1;
+            vga <= vga - 1'b1;
+          end
+        end else begin
+          gain_heading <= 2'sd1;
+          if (stop_low) begin
+            gain_done <= 1'b1;
+          end else if (shrinking) begin
 
             // Lower the reference one code a block once the VGA has no gain left, so that the clock recovery
             // still sees +3 samples above R0 on a front end whose gain falls short (ff)
             shrink <= 1'b1;
             shrunk <= shrunk + 1'b1;
-          end else if ((high && vga == 4'd0) || (low && vga == 4'd15)) begin
-            gain_done <= 1'b1;
           end else begin
-            if (gain_heading != 2'sd0 && gain_heading != way) gain_turns <= gain_turns + 1'b1;
-            vga <= high ? vga - 1'b1 : vga + 1'b1;
+            if (turn_low) gain_turns <= gain_turns + 1'b1;
+            vga <= vga + 1'b1;
           end
         end
       end else begin
         gain_cycle <= gain_cycle + 1'b1;
-        if (gain_cycle >= 5'(settle)) gain_count <= gain_count + 9'(ones);
+        if (gain_cycle >= 5'(settle)) begin
+          headroom  <= headroom - 10'(ones);
+          shortfall <= shortfall - 10'(ones);
+        end
       end
     end else if (adapting && !pins[PIN_VGA]) begin
       if (vga_up && vga != 4'd15) vga <= vga + 1'b1;
