@@ -5,6 +5,11 @@ FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 export PLATFORM    = asap7
 export DESIGN_NAME = rx_logic
 
+# Low-threshold cells
+# The training loops close in one 1 GHz cycle at the slow corner only on LVT cells. The logic's leakage is
+# not part of the lane's energy figure.
+export ASAP7_USE_VT = LVT
+
 # Sources
 ifeq ($(strip $(RX_RTL)),)
   $(error RX_RTL is empty: run the flow through flow/run.py, which reads the RTL list from the Makefile)
@@ -30,11 +35,7 @@ export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.60
 
 # Repair once the tree is built
-# The clock recovery's loop path misses the period several times over, so setup repair works through only the
-# worst 5 percent of failing endpoints, which keeps the run short. Hold repair is not limited.
 export HOLD_SLACK_MARGIN      = 20
-export TNS_END_PERCENT        = 5
-export SKIP_LAST_GASP         = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 

@@ -12,7 +12,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Drive and load
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [all_inputs -no_clocks]
 set_load 4 [all_outputs]
 
 # Bus from the lane
