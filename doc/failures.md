@@ -39,6 +39,7 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | The zero switch left 20 percent of the signal | An NMOS alone has 0.32 V of drive at a 0.37 V output | An NMOS and PMOS pair of 64 fins at the output and a 32-fin PMOS short at the input; 5.5 percent is left |
 | The VGA common mode would have followed rscale by +-20 percent of its 0.32 V drop | Fixed tail current into corner-scaled loads | The tail current comes from a local resistor into a diode; 0.371 to 0.384 V over corners |
 | The VGA gain span was 3.5 dB | Switch on-resistance ate the top codes | Fixed Rs 900 Ohm and switches doubled; 6.6 dB |
+| A faster front end at ss (VGA peaking capacitors, CTLE degeneration steps halved, T/H switches at 28 fins) met model_ser at tt (1.2e-14) but gave 2.3e-4 at ss and 0.14 at ff (signoff run of 5e5d9e2, not merged) | At ss the Mueller-Muller lock sits at the faster eye's early edge, several codes before its centre. At ff the peaking turns the pulse's edge into an 11.3 mV pre-cursor at +0.15 UI and the CTLE boost at code 5 falls to 6.66 dB | Not taken into the cells. The change is kept as doc/attempts/front_end_ss.patch for the eye-centring training stage, with less peaking at ff (doc/attempts/model_ser.md) |
 
 ## Track-and-hold and slicers
 

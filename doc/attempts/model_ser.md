@@ -122,3 +122,40 @@ late edge of the margin opens. What remains at +0.15 UI is the pre-cursor, which
 and the late edge stays beyond this front end (attempt 3). The frequency tracking figure model_cdr_ppm reads 800
 at tt and ss and 400 at ff in the same runs. The recorded model benches replace `tests/cases/model_*.json`, and
 `doc/model_bathtub_ss.png` and `doc/model_eye_ss.png` are drawn from the ss record (`make model-plots`).
+
+## A faster front end at ss
+
+The ss pulse at the held node rose in 41.6 ps and was 67.1 ps wide at half height at the trained CTLE code,
+against 39.0 ps of rise at tt. Three changes made it faster (`doc/attempts/front_end_ss.patch`):
+
+- a capacitor across each of the VGA's degeneration resistors, sized for a 20 ps zero at every gain code, which
+  cancels the VGA's load pole (hold capacitors and region slicers) at ss as well as at tt
+- the CTLE's degeneration capacitor steps halved (16, 32 and 64 fF a side), because the VGA now lifts the top end
+- the T/H switches widened from 18 to 28 fins and their dummies from 9 to 14, the next pole after the VGA
+
+Each lever was first tried alone on the pulse run (`ourea.blocks.pulse_run` at VGA code 8 and the trained CTLE
+code, schematic). Smaller calibration shorts, tail currents raised by 17 % at ss and smaller loads moved the rise
+by at most 0.3 ps, and smaller shorts left a calibration residual of 0.48 mV in place of 0.05 mV.
+
+| Corner | Rise, width before | Rise, width after | h(-1), h2 at +0.15 UI after |
+|---|---|---|---|
+| tt | 39.0, 64.4 ps | 35.5, 63.0 ps | 0.40, 0.38 mV |
+| ss | 41.6, 67.1 ps | 38.1, 63.7 ps | 0.44, -2.44 mV |
+| ff (CTLE code 3) | 36.6, 63.6 ps | 34.7, 64.1 ps | 11.3, 1.94 mV |
+
+The whole sign-off run on the changed cells (`signoff run signoff/rx.toml` on revision 5e5d9e2, a branch that
+was not merged) gave these model figures at the trained codes:
+
+| Corner | model.ser | Trained codes (ctle, vga, d, h1, pi) |
+|---|---|---|
+| tt | 1.2e-14 | 2, 12, 27, 1, 9 |
+| ss | 2.3e-4 | 2, 9, 28, 0, 61 |
+| ff | 0.14 | 3, 15, 22, 2, 24 |
+
+The lane decided every symbol at all three corners (0.173 pJ/bit at tt). At tt the row is met with ten decades to
+spare. At ss the Mueller-Muller lock now sits at the eye's early edge: the eye bench found the worst sub-eye
+78.0 mV open at the trained code 61, 65.9 mV at code 1 and 50.8 mV at code 5, and 7.0 mV at code 55, so the
+eye's centre lies several codes late and the bench stopped because the scan did not reach the late edge. At ff
+the peaking turns the edge of the pulse into an 11.3 mV pre-cursor at +0.15 UI, and the CTLE boost at code 5 falls
+from 8.31 to 6.66 dB. A faster front end therefore needs the eye-centring stage of the training at ss and less
+peaking at ff, and the cells stay as they were.
