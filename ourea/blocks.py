@@ -324,6 +324,29 @@ def pulse_from(table, delay, stop):
     return result
 
 
+def pulse_shape(pulse, step):
+    """Rise time from 10 to 90 % of the peak and width at half the peak of a pulse sampled every step, in s."""
+    pulse = np.asarray(pulse, dtype=float)
+    top = int(np.argmax(pulse))
+    peak = pulse[top]
+    if top == 0 or top == len(pulse) - 1 or peak <= 0:
+        raise BlockRunError("pulse has no peak inside its record")
+
+    # Interpolate each level on the rising and the falling side of the peak
+    def rising(level):
+        below = np.flatnonzero(pulse[:top + 1] < level)[-1]
+        return (below + (level - pulse[below]) / (pulse[below + 1] - pulse[below])) * step
+
+    def falling(level):
+        after = top + np.flatnonzero(pulse[top:] < level)
+        if not len(after):
+            raise BlockRunError("pulse does not fall below half its peak inside its record")
+        below = after[0]
+        return (below - 1 + (pulse[below - 1] - level) / (pulse[below - 1] - pulse[below])) * step
+
+    return rising(0.9 * peak) - rising(0.1 * peak), falling(0.5 * peak) - rising(0.5 * peak)
+
+
 # Front end DC, gain codes, offset, zero switch and noise
 
 def front_dc_run(folder, header, cells, pins, vdd):
@@ -539,12 +562,15 @@ def clock_figures(crossings, table, code, vdd):
     time = table["time"]
     half = vdd / 2
     output = table["v(pip)"] - table["v(pin)"]
-    delays, ckd_delays, hold_delays, slews = [], [], [], []
+    delays, ckd_delays, hold_delays, slews, tracking = [], [], [], [], []
     start = CLOCK_SETTLE
     while start < time[-1] - PERIOD - 30e-12:
         hold = crossing(time, table["v(trk_a)"], half, False, start, start + PERIOD)
         if hold is None:
             raise BlockRunError(f"hold run: no hold start between {start * 1e9:.3f} and {(start + PERIOD) * 1e9:.3f} ns")
+        track = crossing(time, table["v(trk_a)"], half, True, hold - PERIOD, hold)
+        if track is not None:
+            tracking.append(hold - track)
         edge = crossing(time, output, 0.0, True, hold - PERIOD, hold)
         ck = crossing(time, table["v(ck_a)"], half, True, hold - PERIOD, hold)
         ckd = crossing(time, table["v(ckd_a)"], half, True, ck, ck + PERIOD) if ck is not None else None
@@ -567,7 +593,8 @@ def clock_figures(crossings, table, code, vdd):
             "pedestal_mv": fit["pedestal"], "fit_residual_mv": fit["residual"], "hold_gain": fit["gain"],
             "hold_memory": fit["memory"], "ckd_delay_ps": float(np.median(ckd_delays)) * 1e12,
             "ck_to_hold_ps": float(np.median(hold_delays)) * 1e12, "max_step_ps": float(np.max(np.abs(steps))) * 1e12,
-            "pi_slew_v_per_ps": float(np.mean(slews)) * 1e-12, "code": code}
+            "pi_slew_v_per_ps": float(np.mean(slews)) * 1e-12, "code": code,
+            "tracking_ps": float(np.median(tracking)) * 1e12 if tracking else float("nan")}
 
 
 def hold_offset(table, vdd):
@@ -900,6 +927,10 @@ def measure(folder, header, cells, codes=None, corner=None, workers=3, log=print
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     results["clock"] = clock_figures(results.pop("interpolator"), results.pop("hold"), codes.pi, vdd)
+    rise, width = pulse_shape(results["pulse_10db"]["held"], PULSE_STEP)
+    log(f"blocks: {corner or 'this corner'}: held pulse rises in {rise * 1e12:.1f} ps (10 to 90 %) and is "
+        f"{width * 1e12:.1f} ps wide at half height; the T/H tracks for {results['clock']['tracking_ps']:.1f} ps and "
+        f"keeps {results['clock']['hold_memory'] * 100:+.2f} % of its previous sample", flush=True)
     others = {str(code): [round(float(value), 5) for value in results.pop(f"pulse_10db_ctle{code}")["held"]]
               for code in other_ctle}
     parameters = assemble(results, codes, kelvin, cpu, folder, corner)

@@ -293,3 +293,18 @@ def test_clocked_run_refuses_corrected_parameters(tmp_path):
     print("a clocked run asked to compare with a corrected pulse")
     with pytest.raises(ValueError, match="no corrections"):
         blocks.clocked_run(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", parameters, plant.Codes())
+
+
+def test_pulse_shape_of_a_triangle():
+    # Rise 40 ps to the peak and fall 60 ps back, sampled every picosecond
+    step = 1e-12
+    pulse = np.concatenate([np.zeros(20), np.linspace(0.0, 10.0, 41), np.linspace(10.0, 0.0, 61)[1:], np.zeros(20)])
+    rise, width = blocks.pulse_shape(pulse, step)
+    assert rise == pytest.approx(0.8 * 40e-12, abs=1e-15)
+    assert width == pytest.approx(0.5 * (40e-12 + 60e-12), abs=1e-15)
+
+
+def test_pulse_shape_refuses_a_pulse_cut_at_its_peak():
+    with pytest.raises(blocks.BlockRunError):
+        blocks.pulse_shape(np.linspace(0.0, 10.0, 50), 1e-12)
+
