@@ -5,10 +5,10 @@ FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 export PLATFORM    = asap7
 export DESIGN_NAME = rx_logic
 
-# Low-threshold cells
-# The training loops close in one 1 GHz cycle at the slow corner only on LVT cells. The logic's leakage is
-# not part of the lane's energy figure.
-export ASAP7_USE_VT = LVT
+# Threshold voltages
+# The training loops close in one 1 GHz cycle at the slow corner only on LVT cells, with SLVT cells where a path
+# needs them (about one cell in six after synthesis). The logic's leakage is not part of the lane's energy figure.
+export ASAP7_USE_VT = LVT SLVT
 
 # Sources
 ifeq ($(strip $(RX_RTL)),)
