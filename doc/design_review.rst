@@ -193,7 +193,8 @@ Cases of the second review
        SDC takes 449.1 and 383.0 ps as input delays against both clk edges (``flow/rx_logic.sdc``).
        Before d1a1be8 phase b's divider ran free, its start-up state differed by corner, and the bus
        changed 18.7 to 457.7 ps after an edge at ss, which left 53.1 ps of steady bus at the clk pin and
-       missed hold by 174.0 ps in the flow (signoff sim of 0e9309e, doc/failures.md).
+       missed hold by 174.0 ps in the flow (signoff sim of 0e9309e, doc/failures.md). With the new window
+       ``make flow`` on 7072607 gives 45.7 ps of hold slack at the slow corner and 22.4 ps at the fast one.
 
 Third round: training and corner closure
 ----------------------------------------
@@ -398,7 +399,11 @@ second host and from reading the benches.
      - model.ser at ss is out of reach for this front end at every CTLE code and phase
      - serious
      - A front-end pulse budget at ss (10-90 percent rise at most 38 ps, width at half height at most 61 ps)
-     - Not covered yet; ``rx:spec:model_ser`` in ``signoff/pending`` with its figures.
+     - Not met. The block runs print the held pulse's rise and width at their corner: 39.0 and 64.4 ps at tt,
+       41.6 and 67.1 ps at ss and 36.5 and 63.5 ps at ff (CTLE code 3), block runs with the recorded codes of
+       ``tests/cases`` on 43edd3d. A faster front end (``doc/attempts/front_end_ss.patch``) reached 38.1 and
+       63.7 ps at ss and met model_ser at tt, but not at ss or ff, and is not merged
+       (``doc/attempts/model_ser.md``, ``rx:spec:model_ser``).
    * - 31
      - With doubled wire loads the region slicer remembers its last decisions at ss
      - serious
@@ -489,7 +494,9 @@ T/H, VGA and slicers. Findings 40 to 44 come from working the planned changes th
      - Each T/H keeps 5.5 percent of its previous sample at ss with 34.2 ps of tracking
      - moderate
      - A T/H that tracks at least 40 ps at every corner, or a switch and hold capacitor that settle within it
-     - Not built (``review-th-memory``).
+     - Not built (``review-th-memory``). The block runs now print the tracking time and the hold fit's memory
+       of the previous sample: 42.6 ps and -0.06 % at tt, 34.0 ps and +0.60 % at ss, 47.5 ps and +0.01 % at ff
+       (the same block runs on 43edd3d). Tracking misses 40 ps at ss.
    * - 38
      - CI took 205.6 CPU minutes on a clean clone, over its 200-minute cap
      - moderate

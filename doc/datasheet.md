@@ -77,9 +77,10 @@ falling and the rising edge of its clock, and drives every code above.
 | cal_sel | out | Slicer routed onto its phase's error bit during offset calibration, 0 for none |
 | done, timeout, cal_fail, stage | out | Training status |
 
-The logic changes its bus inputs' capture and its code outputs inside the window that the transistor lane gives
-the 2 GHz bus, away from both edges of clk1g. The SDC of the logic's flow (`flow/rx_logic.sdc`) holds that
-window, and the flow section below gives its slack.
+The 2 GHz bus changes 383 to 449 ps after each edge of clk1g at every corner, so it is steady from about 50 ps
+before each capture edge to 383 ps after it. The logic's code outputs settle within 500 ps of the rising edge of
+clk1g that launches them. The SDC of the logic's flow (`flow/rx_logic.sdc`) holds both windows, and the flow
+section below gives their slack.
 
 ## Training
 
@@ -324,22 +325,22 @@ switching it and the front end for charging its hold capacitors.
 ## Logic flow
 
 `make flow` takes rx_logic through the kit's stock OpenROAD flow for ASAP7 (`flow/run.py`, `flow/config.mk`,
-`flow/rx_logic.sdc`), synthesised at the slow corner and repaired at the slow and fast corners with a 5 %
-derate, then times the routed design at both corners. The SDC gives the bus inputs the change window that the
-lane measured at ss and ff (table above) against both edges of clk, and the code outputs the same window.
+`flow/rx_logic.sdc`), synthesised at the slow corner on LVT cells with SLVT cells where a path needs them,
+repaired at the slow and fast corners with a 5 % derate, and timed routed at both corners. The SDC gives the bus
+inputs the change window that the lane measured at every corner (table above) against both edges of clk, and
+requires every code output to settle within 500 ps of the rising edge that launches it.
 
 | Figure | Slow | Fast | Limit |
 |---|---|---|---|
-| Setup slack | -4584 ps | -1582 ps | at least 0 |
-| Hold slack | -174 ps | -93 ps | at least 0 |
+| Setup slack | 21.5 ps | 99.7 ps | at least 0 |
+| Hold slack | 45.7 ps | 22.4 ps | at least 0 |
 | Routing violations | 0 | | 0 |
 
-These figures come from `signoff sim signoff/rx.toml flow` on revision 0e9309e (16,853 cells after synthesis,
-22,442 after routing in 5,050 um2 of core). The clock recovery's detector, loop filter and drift check form one
-combinational path of about 5.5 ns at ss, so the RTL must be pipelined. The bus is steady at the clock pin for
-only 53 ps of each half period, which no delay on the capture registers can serve at ss, so the bus capture must
-move. The flow's own `make lvs` fails as installed and is not run. `doc/flow_layout.png` shows the routed logic.
-The flow takes 83 CPU minutes, so it is not part of the sign-off run (`signoff/pending`).
+These figures come from `make flow` on revision 7072607 (17,701 cells and 1,330 registers after routing, in
+4,902 um2 of core). The flow's own `make lvs` fails as installed and is not run. `doc/flow_layout.png` shows
+the routed logic. The run took 4,075 CPU seconds (68 CPU minutes on four threads, most of it in detailed
+routing), so the flow is not part of the sign-off run, which must stay within 200 CPU minutes
+(`signoff/pending`).
 
 ## Margins
 
@@ -360,5 +361,5 @@ You should read every figure above with these limits in mind.
   of a .noise run of the front end and the slicers' kT/C, and the random jitter of the clock path.
 - Mismatch is simulated only in the slicer trim run (20 fixed seeds) and in the recorded mismatch lane at ss.
 - The 13 dB channel row and the CDR's frequency tracking are stretch rows, from the model alone.
-- The routed logic misses its timing at 1 GHz, and its flow is not part of the sign-off run (Logic flow).
+- The routed logic meets its timing at 1 GHz in `make flow`, but the flow is not part of the sign-off run (Logic flow).
 - With doubled wire loads the lane at ss decides symbols wrongly (Margins).

@@ -145,7 +145,7 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | Failure | Cause | Fix |
 |---|---|---|
 | The clock recovery's loop path in the routed logic was about 11 ns at ss | The flow mapped adders onto the kit's full-adder cells, whose ripple chains ABC cannot restructure | ADDER_MAP_FILE is left empty, so ABC builds the adders; the path falls to about 5.5 ns (signoff sim of 0e9309e) |
-| Setup slack is -4584 ps at the slow corner and -1582 ps at the fast one | The Mueller-Muller detector's 16 chained additions, the loop filter and the drift check of rtl/rx_cdr.sv form one combinational path into locked, and paths of rx_lms, rx_prbs, rx_train and rx_ofscal are 0.5 to 1.2 ns too long at ss | Not mended: the RTL must be pipelined (rx:spec:flow_setup_slack) |
+| Setup slack is -4584 ps at the slow corner and -1582 ps at the fast one | The Mueller-Muller detector's 16 chained additions, the loop filter and the drift check of rtl/rx_cdr.sv form one combinational path into locked, and paths of rx_lms, rx_prbs, rx_train and rx_ofscal are 0.5 to 1.2 ns too long at ss | The loops keep their cycle latency while their work moves off the critical path: the clock recovery works out its filter, wrap, drift and lock tests for an early, a late and no vote and lets the vote choose, the LMS compares one cycle's votes with the window's running margin, and the multiply of the codes, read eight cycles later at the earliest, takes two stages. The logic bench and the trained codes at tt, ss and ff are unchanged. On LVT cells with SLVT where a path needs them, `make flow` on 7072607 gives 21.5 ps of setup slack at the slow corner and 99.7 ps at the fast one |
 | Hold slack is -174 ps at the slow corner and -93 ps at the fast one on the 48 bus capture registers | The lane's 2 GHz bus changed from 18.7 to 457.7 ps after each clk1g edge at ss and from 10.8 ps at ff, so it was steady for 53 ps at the clock pin. Phase b's divide-by-4 counter in cells/ckbuf.sch ran free beside phase a's, so its start-up state, and with it the time of b's words, differed by corner (b's words 453 to 458 ps after a clk1g edge at ss, 62 ps after a's at tt and ff) | clk2g_b is phase a's count retimed at the ckd_b rise, and clk1g toggles on the count0_a fall. The bus now changes 383.0 to 449.1 ps after every clk1g edge at all three corners with no symbol error (`make lane` at tt, ss and ff on d1a1be8), and ckbuf_edges fails if clk2g_b is not half an input period after clk2g_a |
 
 ## Block runs and model
