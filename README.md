@@ -42,9 +42,14 @@ The 13 dB row is a stretch row at the codes that the 10 dB training gives. Its t
 (`doc/attempts/model_ser_13db.md`, model on the block runs recorded in `tests/cases/`) reach 5.1e-7 at tt with CTLE code 3, 3.0e-6 at
 ss with VGA code 15 and 3.9e-10 at ff with CTLE code 7, codes that the training does not choose.
 
-CI (`bash .ci/run`) on a clean clone of revision f0ff2d4 with an empty HOME took 1997 s of wall time on eight cores
-and 10,739 CPU seconds (179 CPU minutes, under the budget of 200), and ended `SIGNOFF OPEN` with exit 0 and 423
-tests passed, with the same figures as the release run. The datasheet (`doc/datasheet.md`) gives every figure with its run, the trained codes, the
+CI (`bash .ci/run`) on a clean clone of revision dab8819 with an empty HOME took 2514 s of wall time on eight cores
+and 13,759 CPU seconds (229 CPU minutes, over the budget of 200), and ended `SIGNOFF OPEN` with exit 0 and 441
+tests passed. Its figures are the release run's except at ff, where model.ser is 1.2e-9 and the model agrees
+with the transistors to 1.77 %. The same configuration took 179 and 197 CPU minutes in the CI runs of f0ff2d4
+and 8720107. In this run the logic bench took 596 CPU s. Run two at a time on an otherwise idle machine it took
+504 s on this revision's logic and 330 s on that of 8720107, so the logic rewritten for timing simulates about
+1.5 times slower in Icarus, and the rest of the rise comes with running every bench at once. CI is over its
+budget until a cut is made (`signoff/pending`, ci-budget). The datasheet (`doc/datasheet.md`) gives every figure with its run, the trained codes, the
 noise and jitter the model assumes, and the power by block. Every row that is not met stands in
 `signoff/pending` with its reason.
 
@@ -115,8 +120,8 @@ model_ser fails without it, so it stands in `signoff/pending`.
 
 The logic's flow (`make flow`, `flow/`) meets its three rows: on revision 7072607 the routed logic has 21.5 ps of
 setup slack at the slow corner and 22.4 ps of hold slack at the fast one, with no routing violation. That run
-took 68 CPU minutes, and a planted fault on the flow needs a second run, while the rest of CI takes about 180 to 197
-of its 200 CPU minutes, so neither is in the sign-off configuration and the three rows stand in `signoff/pending` with those
+took 68 CPU minutes, and a planted fault on the flow needs a second run, while the rest of CI already takes 179 to 229
+CPU minutes against its 200, so neither is in the sign-off configuration and the three rows stand in `signoff/pending` with those
 figures. A fourth fault, a trial run's `DETAILED_ROUTE_END_ITERATION = 1` left in `flow/config.mk`, gave 475
 routing violations on a patched copy (flow bench on f910e21) and waits for the flow to join the configuration.
 The flow's own `make lvs` fails as installed and is not run.
