@@ -345,7 +345,7 @@ routing), so the flow is not part of the sign-off run, which must stay within 20
 ## Margins
 
 `doc/margins.md` gives every row's worst figure over its corners, the corner and the margin to the limit, at the
-estimated wire loads (the release run) and with every wire load doubled (`doc/wire_loads.md`, whose run is older,
+estimated wire loads (the CI run of dab8819) and with every wire load doubled (`doc/wire_loads.md`, whose run is older,
 on revision 465a80e). At 2x the lane at ss decides 53 of 127 symbols wrong, because the decode's candidate-bit
 latch closes before the slower candidates reach it.
 
