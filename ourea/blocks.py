@@ -334,7 +334,10 @@ def pulse_shape(pulse, step):
 
     # Interpolate each level on the rising and the falling side of the peak
     def rising(level):
-        below = np.flatnonzero(pulse[:top + 1] < level)[-1]
+        before = np.flatnonzero(pulse[:top + 1] < level)
+        if not len(before):
+            raise BlockRunError("pulse starts above 10 % of its peak")
+        below = before[-1]
         return (below + (level - pulse[below]) / (pulse[below + 1] - pulse[below])) * step
 
     def falling(level):
@@ -582,6 +585,8 @@ def clock_figures(crossings, table, code, vdd):
         step = 0.5e-12
         slews.append(float((np.interp(edge + step, time, output) - np.interp(edge - step, time, output)) / (2 * step)))
         start = hold + PERIOD / 2
+    if not tracking:
+        raise BlockRunError("hold run: trk_a never rises before a hold start, so the tracking time is unknown")
     if np.ptp(delays) > 0.5e-12:
         raise BlockRunError(f"hold run: ckbuf delay varies by {np.ptp(delays) * 1e12:.2f} ps over the run; it has not settled")
     fit = hold_offset(table, vdd)
@@ -594,7 +599,7 @@ def clock_figures(crossings, table, code, vdd):
             "hold_memory": fit["memory"], "ckd_delay_ps": float(np.median(ckd_delays)) * 1e12,
             "ck_to_hold_ps": float(np.median(hold_delays)) * 1e12, "max_step_ps": float(np.max(np.abs(steps))) * 1e12,
             "pi_slew_v_per_ps": float(np.mean(slews)) * 1e-12, "code": code,
-            "tracking_ps": float(np.median(tracking)) * 1e12 if tracking else float("nan")}
+            "tracking_ps": float(np.median(tracking)) * 1e12}
 
 
 def hold_offset(table, vdd):

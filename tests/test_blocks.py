@@ -308,3 +308,8 @@ def test_pulse_shape_refuses_a_pulse_cut_at_its_peak():
     with pytest.raises(blocks.BlockRunError):
         blocks.pulse_shape(np.linspace(0.0, 10.0, 50), 1e-12)
 
+
+
+def test_pulse_shape_refuses_a_pulse_that_starts_high():
+    with pytest.raises(blocks.BlockRunError):
+        blocks.pulse_shape(np.concatenate([np.linspace(5.0, 10.0, 20), np.linspace(10.0, 0.0, 40)]), 1e-12)

@@ -77,8 +77,8 @@ falling and the rising edge of its clock, and drives every code above.
 | cal_sel | out | Slicer routed onto its phase's error bit during offset calibration, 0 for none |
 | done, timeout, cal_fail, stage | out | Training status |
 
-The 2 GHz bus changes 383 to 449 ps after each edge of clk1g at every corner, so it is steady from about 50 ps
-before each capture edge to 383 ps after it. The logic's code outputs settle within 500 ps of the rising edge of
+The 2 GHz bus changes 383 to 449 ps after each edge of clk1g at every corner (schematic, `make lane` at each
+corner on d1a1be8), so it is steady from about 50 ps before each capture edge to 383 ps after it. The logic's code outputs settle within 500 ps of the rising edge of
 clk1g that launches them. The SDC of the logic's flow (`flow/rx_logic.sdc`) holds both windows, and the flow
 section below gives their slack.
 
