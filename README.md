@@ -42,11 +42,11 @@ The 13 dB row is a stretch row at the codes that the 10 dB training gives. Its t
 (`doc/attempts/model_ser_13db.md`, model on the block runs recorded in `tests/cases/`) reach 5.1e-7 at tt with CTLE code 3, 3.0e-6 at
 ss with VGA code 15 and 3.9e-10 at ff with CTLE code 7, codes that the training does not choose.
 
-CI (`bash .ci/run`) on a clean clone of revision dab8819 with an empty HOME took 2514 s of wall time on eight cores
-and 13,759 CPU seconds (229 CPU minutes, over the budget of 200), and ended `SIGNOFF OPEN` with exit 0 and 441
-tests passed. Its figures are the release run's except at ff, where model.ser is 1.2e-9 (model) and the model agrees
+CI (`bash .ci/run`) on a clean clone of revision 52f11f0 with an empty HOME took 2443 s of wall time on eight cores
+and 12,520 CPU seconds (209 CPU minutes, over the budget of 200), and ended `SIGNOFF OPEN` with exit 0 and 442
+tests passed. The run of dab8819 before it, with the same figures, took 229 CPU minutes. Its figures are the release run's except at ff, where model.ser is 1.2e-9 (model) and the model agrees
 with the transistors to 1.77 % (model and schematic). The same configuration took 179 and 197 CPU minutes in the CI runs of f0ff2d4
-and 8720107. In this run the logic bench took 596 CPU s. Run two at a time on an otherwise idle machine it took
+and 8720107. In the run of dab8819 the logic bench took 596 CPU s. Run two at a time on an otherwise idle machine it took
 504 s on this revision's logic and 330 s on that of 8720107, so the logic rewritten for timing simulates about
 1.5 times slower in Icarus, and the rest of the rise comes with running every bench at once. CI is over its
 budget until a cut is made (`signoff/pending`, ci-budget). The datasheet (`doc/datasheet.md`) gives every figure with its run, the trained codes, the
