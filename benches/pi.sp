@@ -1,13 +1,17 @@
 pi phase step bench
+.include ../build/bias.spice
 .include ../build/ckin.spice
 .include ../build/pi.spice
+.include ../build/ckbuf.spice
 .param vdd=0.7 rscale=1 cscale=1 cwire=0.15f
 .param edge=15p
 
-* Supply the cells and their bias
+* Supply the cells
 vdd vdd 0 {vdd}
-iclock vdd ibias_clock 20u
-iinterp vdd ibias_interp 20u
+
+* Bias the clock path from the bias cell, as the lane does
+* The other bias outputs are left open, so their mirrors sit in triode at the supply.
+xbias ib_ctle ib_vga ib_refdac ib_ckin ib_pi ib_ckbuf vdd 0 bias
 
 * Drive quadrature clocks through 50 ohm, Q lagging by 31.25 ps
 vip srcip 0 pulse(0.3 0.6 0 {edge} {edge} {62.5p-edge} 125p)
@@ -27,11 +31,37 @@ vpi3 pi3 0 0
 vpi4 pi4 0 0
 vpi5 pi5 0 0
 
-* Place the cells with the ckbuf input load
-xckin ckip ckin ckqp ckqn ibias_clock ip in qp qn vdd 0 ckin
-xpi ip in qp qn pi0 pi1 pi2 pi3 pi4 pi5 ibias_interp outp outn vdd 0 pi
-cloadp outp 0 2f
-cloadn outn 0 2f
+* Place the clock path as in the lane
+xckin ckip ckin ckqp ckqn ib_ckin clock_ip clock_in clock_qp clock_qn vdd 0 ckin
+xpi clock_ip clock_in clock_qp clock_qn pi0 pi1 pi2 pi3 pi4 pi5 ib_pi outp outn vdd 0 pi
+xckbuf outp outn ib_ckbuf ck_a ck_b ckd_a ckdb_a ckd_b ckdb_b trk_a trkb_a trk_b trkb_b
++ clk2g_a clk2g_b clk1g vdd 0 ckbuf
+
+* Wire loads between the cells
+cwire_ib_ckin ib_ckin 0 {cwire*cscale}
+cwire_ib_pi ib_pi 0 {cwire*cscale}
+cwire_ib_ckbuf ib_ckbuf 0 {cwire*cscale}
+cwire_clock_ip clock_ip 0 {cwire*cscale}
+cwire_clock_in clock_in 0 {cwire*cscale}
+cwire_clock_qp clock_qp 0 {cwire*cscale}
+cwire_clock_qn clock_qn 0 {cwire*cscale}
+cwire_outp outp 0 {cwire*cscale}
+cwire_outn outn 0 {cwire*cscale}
+
+* Load each clock buffer output with a phase's input
+cload_ck_a ck_a 0 5f
+cload_ck_b ck_b 0 5f
+cload_ckd_a ckd_a 0 5f
+cload_ckdb_a ckdb_a 0 5f
+cload_ckd_b ckd_b 0 5f
+cload_ckdb_b ckdb_b 0 5f
+cload_trk_a trk_a 0 5f
+cload_trkb_a trkb_a 0 5f
+cload_trk_b trk_b 0 5f
+cload_trkb_b trkb_b 0 5f
+cload_clk2g_a clk2g_a 0 5f
+cload_clk2g_b clk2g_b 0 5f
+cload_clk1g clk1g 0 5f
 
 .control
 * Hold code 0 for 2 ns, then set each code for three periods. The window tap of the cell settles over about
