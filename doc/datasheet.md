@@ -36,7 +36,7 @@ word clocks and the 1 GHz logic clock.
 | Wire load | 0.15 fF on every local net, scaled with the passives |
 | Mismatch | 10 mV sigma of threshold offset on every device, in the slicer trim run |
 | Symbol rate | 16 GBd PAM4, Gray coded |
-| Transmitter | 800 mVppd differential, 50 Ohm a side, 15 ps edges |
+| Transmitter | 800 mVppd differential at a matched 100 Ohm load (1.6 Vppd open-circuit), 50 Ohm a side, 15 ps edges |
 | Channel | 10 dB loss at 8 GHz (RLGC ladder with skin and dielectric loss, 150 fF of pad at each end), AC coupled at the receiver |
 | Clocks | quadrature 8 GHz from the bench through 50 Ohm, 15 ps edges, 0.3 to 0.6 V |
 | Logic clock | 1 GHz (clk1g, from the lane) |
@@ -110,7 +110,8 @@ port when the stage ends. The slicers are calibrated one at a time in trim-bus o
 each block of 64 decisions towards an even split of ones and zeros. After the second reversal the search keeps
 whichever of the two reversal codes left its count nearer to 32. If a slicer would have to step beyond the ends of
 its trim range (-32 and +31), cal_fail is set and the stage times out at once. When only one phase of a slicer is
-pinned, the other phase is still calibrated.
+pinned, the other phase is still calibrated. The route from cal_sel to the slicers is not built in rx_top, which
+takes one trim per candidate slicer (the middle pair's), so offset calibration has run only on the model's plant.
 
 In stage 2, when the VGA is at code 15 and too few error bits are set, the error reference steps down one code a
 block instead, at most 12 codes, so that a front end whose gain falls short (ff) still puts +3 samples above R0
@@ -360,6 +361,8 @@ You should read every figure above with these limits in mind.
 - ngspice's devices are silent in a transient, so the lane and eye runs carry no noise. The model adds the noise
   of a .noise run of the front end and the slicers' kT/C, and the random jitter of the clock path.
 - Mismatch is simulated only in the slicer trim run (20 fixed seeds) and in the recorded mismatch lane at ss.
+- Offset calibration has run only on the model's plant. rx_top has no cal_sel route onto the error bit and takes
+  one trim per candidate slicer, which the lane drives with the middle pair's code.
 - The 13 dB channel row and the CDR's frequency tracking are stretch rows, from the model alone.
 - The routed logic meets its timing at 1 GHz in `make flow`, but the flow is not part of the sign-off run (Logic flow).
 - With doubled wire loads the lane at ss decides symbols wrongly (Margins).
