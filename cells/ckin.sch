@@ -25,7 +25,7 @@ N -920 -50 -1000 -50 {lab=in}
 C {lab_pin.sym} -1000 -50 0 0 {name=l2 lab=in}
 C {nfet.sym} -620 160 0 0 {name=Ntaili model=nmos_slvt l=20n nfin=47}
 C {lab_pin.sym} -920 10 0 0 {name=l3 lab=vss}
-T {with the pi mux load, 38 ps rise at ff} -940 -20 0 1 0.2 0.2 {}
+T {with the pi mux load, 41 ps rise at ff} -940 -20 0 1 0.2 0.2 {}
 C {nfet.sym} 580 160 0 0 {name=Ntailq model=nmos_slvt l=20n nfin=47}
 C {lab_pin.sym} -770 0 0 0 {name=l4 lab=ckip}
 C {lab_pin.sym} -730 0 0 1 {name=l5 lab=vss}
@@ -40,7 +40,7 @@ N -280 -50 -200 -50 {lab=ip}
 C {lab_pin.sym} -200 -50 0 1 {name=l7 lab=ip}
 C {nfet.sym} -450 0 0 1 {name=Ninpair model=nmos_slvt l=20n nfin=24}
 C {lab_pin.sym} -280 10 0 0 {name=l8 lab=vss}
-T {with the pi mux load, 38 ps rise at ff} -265 15 0 0 0.2 0.2 {}
+T {with the pi mux load, 41 ps rise at ff} -265 15 0 0 0.2 0.2 {}
 C {nfet.sym} 450 0 0 0 {name=Nqpair model=nmos_slvt l=20n nfin=24}
 C {lab_pin.sym} -430 0 0 1 {name=l9 lab=ckin}
 C {lab_pin.sym} -470 0 0 0 {name=l10 lab=vss}
@@ -65,7 +65,7 @@ N 280 -50 200 -50 {lab=qn}
 C {lab_pin.sym} 200 -50 0 0 {name=l15 lab=qn}
 C {res.sym} -730 -100 0 0 {name=Rin value="\{800*rscale\}" m=1}
 C {lab_pin.sym} 280 10 0 0 {name=l16 lab=vss}
-T {with the pi mux load, 38 ps rise at ff} 260 -20 0 1 0.2 0.2 {}
+T {with the pi mux load, 41 ps rise at ff} 260 -20 0 1 0.2 0.2 {}
 C {res.sym} 730 -100 0 1 {name=Rqp value="\{800*rscale\}" m=1}
 C {lab_pin.sym} 430 0 0 0 {name=l17 lab=ckqp}
 C {lab_pin.sym} 470 0 0 1 {name=l18 lab=vss}
@@ -78,10 +78,10 @@ N 730 -50 730 -30 {lab=qp}
 N 730 -50 920 -50 {lab=qp}
 N 920 -50 1000 -50 {lab=qp}
 C {lab_pin.sym} 1000 -50 0 1 {name=l20 lab=qp}
-C {capa.sym} -280 -20 0 0 {name=Cip value="\{40f*cscale\}" m=1}
+C {capa.sym} -280 -20 0 0 {name=Cip value="\{50f*cscale\}" m=1}
 C {lab_pin.sym} 920 10 0 0 {name=l21 lab=vss}
-T {with the pi mux load, 38 ps rise at ff} 935 15 0 0 0.2 0.2 {}
-C {capa.sym} -920 -20 0 0 {name=Cin value="\{40f*cscale\}" m=1}
+T {with the pi mux load, 41 ps rise at ff} 935 15 0 0 0.2 0.2 {}
+C {capa.sym} -920 -20 0 0 {name=Cin value="\{50f*cscale\}" m=1}
 C {lab_pin.sym} 770 0 0 1 {name=l22 lab=ckqn}
 C {lab_pin.sym} 730 0 0 0 {name=l23 lab=vss}
 T {matches the I pair} 760 15 0 0 0.2 0.2 {}
@@ -91,11 +91,11 @@ N 600 80 730 80 {lab=tailq}
 N 730 80 730 30 {lab=tailq}
 N 600 80 600 130 {lab=tailq}
 C {lab_wire.sym} 550 80 0 0 {name=l24 lab=tailq}
-C {capa.sym} 920 -20 0 0 {name=Cqp value="\{40f*cscale\}" m=1}
+C {capa.sym} 920 -20 0 0 {name=Cqp value="\{50f*cscale\}" m=1}
 C {lab_pin.sym} 600 190 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 600 160 0 1 {name=l26 lab=vss}
 T {Q tail near 0.43 mA} 710 150 0 0 0.2 0.2 {}
-C {capa.sym} 280 -20 0 0 {name=Cqn value="\{40f*cscale\}" m=1}
+C {capa.sym} 280 -20 0 0 {name=Cqn value="\{50f*cscale\}" m=1}
 C {lab_pin.sym} 0 190 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 0 160 0 1 {name=l28 lab=vss}
 T {mirror diode, 10 uA a fin} 105 150 0 0 0.2 0.2 {}

@@ -12,10 +12,10 @@ Rip vdd ip {800*rscale} m=1
 Rin vdd in {800*rscale} m=1
 Rqp vdd qp {800*rscale} m=1
 Rqn vdd qn {800*rscale} m=1
-Cip ip vss {40f*cscale} m=1
-Cin in vss {40f*cscale} m=1
-Cqp qp vss {40f*cscale} m=1
-Cqn qn vss {40f*cscale} m=1
+Cip ip vss {50f*cscale} m=1
+Cin in vss {50f*cscale} m=1
+Cqp qp vss {50f*cscale} m=1
+Cqn qn vss {50f*cscale} m=1
 * wire loads
 Cwire_ibias ibias vss {cwire*cscale}
 Cwire_taili taili vss {cwire*cscale}
