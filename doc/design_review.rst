@@ -90,7 +90,8 @@ Findings of the first review
      - With 15 ps clock edges the interpolator's mid-quadrant step reaches about 8 ps
      - serious
      - ckin slows the edges to near-sine (10-90 percent at least 35 ps at ff)
-     - ``benches/pi.sp`` (the pi_step row): 2.54 ps at tt, 2.84 ps at ss, 3.58 ps at ff.
+     - ``benches/pi.sp`` (the pi_step row), with the clock path biased from the bias cell and ckbuf loading
+       the interpolator: 2.29 ps at tt, 2.19 ps at ss, 3.14 ps at ff (``signoff sim`` on 90f8b02).
        ``make review-pi_edges`` with 10 ps bench edges: 2.53 ps at tt, 2.88 ps at ss, 3.51 ps at ff.
        ckin rise 42.7 ps at tt and 40.7 ps at ff.
    * - 9

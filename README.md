@@ -21,7 +21,9 @@ block runs, estimates the error rate.
 The release run, `signoff run signoff/rx.toml --release` on a clean clone of revision b585d03 on 2026-12-22,
 ended `SIGNOFF FAIL`, as a release run must while any item stands open: 15 of 20 specification items and 2 of
 3 faults passed, and every failed item is on the pending list. It took 3702 s of wall time beside other runs. Schematic figures are ngspice runs of the xschem leaf cells with estimated wire loads,
-model figures come from the statistical eye. Nothing is extracted, because no analog layout exists.
+model figures come from the statistical eye. Nothing is extracted, because no analog layout exists. The
+interpolator row comes from `signoff sim signoff/rx.toml pi` at each corner on revision 90f8b02, whose bench
+biases ckin, the interpolator and ckbuf from the bias cell and loads the interpolator with ckbuf, as the lane does.
 
 | Row | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
@@ -31,7 +33,7 @@ model figures come from the statistical eye. Nothing is extracted, because no an
 | Model against transistors, inner eye | 1.6 % | 0.9 % | 1.3 % | at most 20 % | model and schematic |
 | CTLE boost at 8 GHz | 9.94 dB | 9.89 dB | 8.31 dB | at least 6 dB | schematic |
 | Slicer offset after trim, 20 seeds | 7.5 mV | 21.8 mV (missed) | 6.3 mV | at most 12 mV | schematic |
-| Largest interpolator step, reversals | 2.48 ps, 0 | 2.21 ps, 0 | 3.75 ps, 0 | 4 ps, 0 | schematic |
+| Largest interpolator step, reversals | 2.29 ps, 0 | 2.19 ps, 0 | 3.14 ps, 0 | 4 ps, 0 | schematic |
 | SER within 0.15 UI, 10 dB channel | 5.6e-5 (missed) | 1.9e-5 (missed) | 4.6e-9 | at most 1e-6 | model |
 | SER on the 13 dB channel (stretch) | 0.014 | 0.014 | 0.125 | at most 1e-6 | model |
 | Frequency offset tracked (stretch) | 800 ppm | 800 ppm | 200 ppm | at least 200 ppm | model |

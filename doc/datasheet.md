@@ -255,8 +255,8 @@ corner's plant.
 | The same on the 13 dB channel (stretch) | 0.014 (not met) | 0.014 (not met) | 0.125 (not met) | at most 1e-6 | model |
 | Frequency offset tracked at both signs (stretch) | 800 ppm | 800 ppm | 200 ppm | at least 200 ppm | model, RTL on the plant |
 | CTLE boost at 8 GHz over DC, code 5 | 9.94 dB | 9.89 dB | 8.31 dB | at least 6 dB | schematic |
-| Largest interpolator step | 2.48 ps | 2.21 ps | 3.75 ps | at most 4 ps | schematic |
-| Interpolator reversals, codes measured | 0, 64 | 0, 64 | 0, 64 | 0, 64 | schematic |
+| Largest interpolator step, clock path biased from the bias cell (`signoff sim` pi on 90f8b02) | 2.29 ps | 2.19 ps | 3.14 ps | at most 4 ps | schematic |
+| Interpolator reversals, codes measured (the same runs) | 0, 64 | 0, 64 | 0, 64 | 0, 64 | schematic |
 | Slicer offset after trim, worst of 20 seeds | 7.5 mV | 21.8 mV (not met) | 6.3 mV | at most 12 mV | schematic |
 | Bus change after a clk1g edge, earliest to latest (`make lane` at each corner on d1a1be8) | 384.9 to 446.6 ps | 389.0 to 449.1 ps | 383.0 to 445.0 ps | | schematic |
 | Logic bench failures, cases, unknown bits after reset | 0, 23, 0 | | | 0, at least 8, 0 | RTL in Icarus on the plant's nominal equations |
