@@ -509,8 +509,8 @@ T/H, VGA and slicers. Findings 40 to 44 come from working the planned changes th
        the time, and the lane decides every symbol with the same energy, eye and bus timing.
        ``tests/test_channel.py`` compares the pulse through both channels. ``bash .ci/run`` on a
        clean clone of f0ff2d4 took 10,739 CPU s (179.0 CPU minutes) and 1,997 s of wall time, against 205.6
-       CPU minutes at 64b9eb6. Not held: the CI runs of dab8819 and 52f11f0 took 229.3 and 208.7 CPU minutes
-       and 2,514 and 2,443 s of wall time (``ci-budget`` in ``signoff/pending``).
+       CPU minutes at 64b9eb6. Not held: the CI runs of dab8819, 52f11f0 and 74bff78 took 229.3, 208.7 and
+       232.4 CPU minutes and 2,514, 2,443 and 2,512 s of wall time (``ci-budget`` in ``signoff/pending``).
    * - 39
      - cal_sel reaches no slicer, and the candidate's three pairs share one trim code
      - serious

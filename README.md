@@ -18,25 +18,26 @@ block runs, estimates the error rate.
 
 ## Results
 
-The release run, `signoff run signoff/rx.toml --release` on a clean clone of revision b585d03 on 2026-12-22,
-ended `SIGNOFF FAIL`, as a release run must while any item stands open: 15 of 20 specification items and 2 of
-3 faults passed, and every failed item is on the pending list. It took 3702 s of wall time beside other runs. Schematic figures are ngspice runs of the xschem leaf cells with estimated wire loads,
-model figures come from the statistical eye. Nothing is extracted, because no analog layout exists. The
-interpolator row comes from `signoff sim signoff/rx.toml pi` at each corner on revision 90f8b02, whose bench
-biases ckin, the interpolator and ckbuf from the bias cell and loads the interpolator with ckbuf, as the lane does.
+The figures below come from the sign-off run of CI (`bash .ci/run`) on a clean clone of revision 74bff78 on
+2026-12-23, which ended `SIGNOFF OPEN`: 15 of 20 specification items and 2 of 3 faults passed, and every failed
+item is on the pending list. The last release run, on revision b585d03 before ckin's edge capacitors went from
+40 to 50 fF, ended `SIGNOFF FAIL`, as a release run must while any item stands open. Schematic figures are
+ngspice runs of the xschem leaf cells with estimated wire loads, model figures come from the statistical eye.
+Nothing is extracted, because no analog layout exists. The interpolator bench biases ckin, the interpolator and
+ckbuf from the bias cell and loads the interpolator with ckbuf, as the lane does.
 
 | Row | tt | ss | ff | Limit | Kind |
 |---|---|---|---|---|---|
 | Symbol errors, 127-symbol PRBS7, 10 dB channel, trained codes | 0 | 0 | 0 | 0 | schematic |
-| Inner eye at the candidates, height and width | | 66.8 mV, 0.510 UI | | 40 mV, 0.25 UI at ss | schematic |
+| Inner eye at the candidates, height and width | | 77.7 mV, 0.506 UI | | 40 mV, 0.25 UI at ss | schematic |
 | Energy, analog path with clock buffers | 0.172 pJ/bit | | | at most 0.6 at tt | schematic |
-| Model against transistors, inner eye | 1.6 % | 0.9 % | 1.3 % | at most 20 % | model and schematic |
+| Model against transistors, inner eye | 1.6 % | 2.3 % | 2.6 % | at most 20 % | model and schematic |
 | CTLE boost at 8 GHz | 9.94 dB | 9.89 dB | 8.31 dB | at least 6 dB | schematic |
 | Slicer offset after trim, 20 seeds | 7.5 mV | 21.8 mV (missed) | 6.3 mV | at most 12 mV | schematic |
 | Largest interpolator step, reversals | 2.29 ps, 0 | 2.19 ps, 0 | 3.14 ps, 0 | 4 ps, 0 | schematic |
-| SER within 0.15 UI, 10 dB channel | 5.6e-5 (missed) | 1.9e-5 (missed) | 4.6e-9 | at most 1e-6 | model |
-| SER on the 13 dB channel (stretch) | 0.014 | 0.014 | 0.125 | at most 1e-6 | model |
-| Frequency offset tracked (stretch) | 800 ppm | 800 ppm | 200 ppm | at least 200 ppm | model |
+| SER within 0.15 UI, 10 dB channel | 1.3e-5 (missed) | 1.6e-6 (missed) | 1.7e-13 | at most 1e-6 | model |
+| SER on the 13 dB channel (stretch) | 0.010 | 0.010 | 0.147 | at most 1e-6 | model |
+| Frequency offset tracked (stretch) | 800 ppm | 800 ppm | 400 ppm | at least 200 ppm | model |
 | Logic bench failures, cases, unknown bits after reset | 0, 23, 0 | | | 0, 8, 0 | RTL |
 | Routed logic, setup and hold slack, violations | 21.5 ps, 22.4 ps, 0 | | | 0, 0, 0 | routed logic, `make flow` on 7072607 (not in the sign-off run) |
 
@@ -44,12 +45,11 @@ The 13 dB row is a stretch row at the codes that the 10 dB training gives. Its t
 (`doc/attempts/model_ser_13db.md`, model on the block runs recorded in `tests/cases/`) reach 5.1e-7 at tt with CTLE code 3, 3.0e-6 at
 ss with VGA code 15 and 3.9e-10 at ff with CTLE code 7, codes that the training does not choose.
 
-CI (`bash .ci/run`) on a clean clone of revision 52f11f0 with an empty HOME took 2443 s of wall time on eight cores
-and 12,520 CPU seconds (209 CPU minutes, over the budget of 200), and ended `SIGNOFF OPEN` with exit 0 and 442
-tests passed. The run of dab8819 before it, with the same figures, took 229 CPU minutes. Its figures are the release run's except at ff, where model.ser is 1.2e-9 (model) and the model agrees
-with the transistors to 1.77 % (model and schematic). The same configuration took 179 and 197 CPU minutes in the CI runs of f0ff2d4
-and 8720107. In the run of dab8819 the logic bench took 596 CPU s. Run two at a time on an otherwise idle machine it took
-504 s on this revision's logic and 330 s on that of 8720107, so the logic rewritten for timing simulates about
+That CI run, with an empty HOME, took 2512 s of wall time on eight cores and 13,943 CPU seconds (232 CPU
+minutes, over the budget of 200), and ended `SIGNOFF OPEN` with exit 0 and 442 tests passed. The same
+configuration took 179, 197, 229 and 209 CPU minutes in the CI runs of f0ff2d4, 8720107, dab8819 and 52f11f0.
+The interpolator bench with ckbuf in it takes about 200 CPU s a corner against about 110 s before. In the run of dab8819 the logic bench took 596 CPU s. Run two at a time on an otherwise idle machine it took
+504 s on dab8819's logic and 330 s on that of 8720107, so the logic rewritten for timing simulates about
 1.5 times slower in Icarus, and the rest of the rise comes with running every bench at once. CI is over its
 budget until a cut is made (`signoff/pending`, ci-budget). The datasheet (`doc/datasheet.md`) gives every figure with its run, the trained codes, the
 noise and jitter the model assumes, and the power by block. Every row that is not met stands in
@@ -116,8 +116,8 @@ The configuration plants three faults, each of which its row must catch: `tests/
 wires the switches of the largest CTLE capacitor to the wrong code bit (ctle_boost),
 `tests/faults/logic_detector_sign.patch` swaps the sign of the Mueller-Muller detector (logic_failures), and
 `tests/faults/vga_tail_mirror_ratio.patch` makes the VGA tail mirror's diode ten times too wide (model_ser). The
-first two are caught. The third raises model.ser to 4.6e-3 at tt, 9.4e-3 at ss and 6.8e-6 at ff
-(model, release run of b585d03), but signoff cannot count it as caught while
+first two are caught. The third raises model.ser to 6.8e-3 at tt, 4.4e-2 at ss and 2.1e-5 at ff
+(model, CI run of 74bff78), but signoff cannot count it as caught while
 model_ser fails without it, so it stands in `signoff/pending`.
 
 The logic's flow (`make flow`, `flow/`) meets its three rows: on revision 7072607 the routed logic has 21.5 ps of

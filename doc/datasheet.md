@@ -234,7 +234,9 @@ should rerun it whenever the RTL or the plant changes.
 ## Performance
 
 Every figure below comes from the release run, `signoff run signoff/rx.toml --release` on a clean clone of
-revision b585d03 on 2026-12-22, unless its row names another run. Schematic figures are ngspice runs of the leaf
+revision b585d03 on 2026-12-22, unless its row names another run. ckin's edge capacitors went from 40 to 50 fF
+after that run, and the README's results table gives the specification rows of the CI run of 74bff78 on the
+present cells. Schematic figures are ngspice runs of the leaf
 cells netlisted from xschem with wire loads and the ASAP7 BSIM-CMG models. Model figures come from the
 statistical eye that each corner's own block runs build. The codes are those that the RTL trained on each
 corner's plant.
@@ -346,7 +348,7 @@ routing), so the flow is not part of the sign-off run, which must stay within 20
 ## Margins
 
 `doc/margins.md` gives every row's worst figure over its corners, the corner and the margin to the limit, at the
-estimated wire loads (the CI run of dab8819) and with every wire load doubled (`doc/wire_loads.md`, whose run is older,
+estimated wire loads (the CI run of 74bff78) and with every wire load doubled (`doc/wire_loads.md`, whose run is older,
 on revision 465a80e). At 2x the lane at ss decides 53 of 127 symbols wrong, because the decode's candidate-bit
 latch closes before the slower candidates reach it.
 

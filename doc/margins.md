@@ -12,7 +12,7 @@ the figures of `make flow`.
 
 | Figures | Run | Verdict |
 |---|---|---|
-| 1x | `bash .ci/run on a clean clone of dab8819`, folder build/signoff/rx | OPEN |
+| 1x | `bash .ci/run on a clean clone of 74bff78`, folder build/signoff/rx | OPEN |
 | 2x | the figure table of doc/wire_loads.md | |
 
 | Row | Limit | Worst at 1x | Corner | Margin | Worst at 2x | Corner | Margin at 2x | Kind |
@@ -20,19 +20,19 @@ the figures of `make flow`.
 | prbs_typical | at most 0 | 0 | tt | 0 | 0 | tt | 0 | schematic |
 | prbs_corners | at most 0 | 0 | every corner | 0 | 53 | ss | -53 | schematic |
 | prbs_symbols | at least 127 | 127 | every corner | 0 | 127 | every corner | 0 | schematic |
-| inner_eye_height | at least 40 mV | 66.78 | ss | 26.78 | 34.16 | ss | -5.84 | schematic |
-| inner_eye_width | at least 0.25 UI | 0.5101 | ss | 0.2601 | 0.455 | ss | 0.205 | schematic |
-| energy | at most 0.6 pJ/bit | 0.1722 | tt | 0.4278 | 0.1787 | tt | 0.4213 | schematic |
-| model_agreement | at most 20 % | 1.774 | ff | 18.23 | 54.35 | ss | -34.35 | schematic and model |
+| inner_eye_height | at least 40 mV | 77.67 | ss | 37.67 | 34.16 | ss | -5.84 | schematic |
+| inner_eye_width | at least 0.25 UI | 0.5057 | ss | 0.2557 | 0.455 | ss | 0.205 | schematic |
+| energy | at most 0.6 pJ/bit | 0.1725 | tt | 0.4275 | 0.1787 | tt | 0.4213 | schematic |
+| model_agreement | at most 20 % | 2.595 | ff | 17.4 | 54.35 | ss | -34.35 | schematic and model |
 | ctle_boost | at least 6 dB | 8.313 | ff | 2.313 | 8.303 | ff | 2.303 | schematic |
 | slicer_offset | at most 12 mV | 21.83 | ss | -9.826 | 30.32 | ss | -18.32 | schematic |
 | slicer_seeds | at least 20 | 20 | every corner | 0 | 20 | every corner | 0 | schematic |
-| pi_step | at most 4 ps | 3.75 | ff | 0.25 | 3.7 | ff | 0.3 | schematic |
+| pi_step | at most 4 ps | 3.14 | ff | 0.86 | 3.7 | ff | 0.3 | schematic |
 | pi_monotonic | at most 0 | 0 | every corner | 0 | 0 | every corner | 0 | schematic |
 | pi_codes | at least 64 | 64 | every corner | 0 | 64 | every corner | 0 | schematic |
-| model_ser | at most 1e-06 | 5.554e-05 | tt | -5.454e-05 | 0.003671 | ss | -0.00367 | model |
-| model_ser_13db (stretch) | at most 1e-06 | 0.1249 | ff | -0.1249 | 0.1175 | ff | -0.1175 | model |
-| model_cdr_ppm (stretch) | at least 200 ppm | 200 | ff | 0 | 800 | every corner | 600 | model |
+| model_ser | at most 1e-06 | 1.315e-05 | tt | -1.215e-05 | 0.003671 | ss | -0.00367 | model |
+| model_ser_13db (stretch) | at most 1e-06 | 0.147 | ff | -0.147 | 0.1175 | ff | -0.1175 | model |
+| model_cdr_ppm (stretch) | at least 200 ppm | 400 | ff | 200 | 800 | every corner | 600 | model |
 | logic_failures | at most 0 | 0 | tt | 0 | 0 | tt | 0 | RTL in Icarus |
 | logic_cases | at least 8 | 23 | tt | 15 | 23 | tt | 15 | RTL in Icarus |
 | logic_reset | at most 0 | 0 | tt | 0 | 0 | tt | 0 | RTL in Icarus |
