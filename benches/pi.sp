@@ -48,7 +48,7 @@ cwire_clock_qn clock_qn 0 {cwire*cscale}
 cwire_outp outp 0 {cwire*cscale}
 cwire_outn outn 0 {cwire*cscale}
 
-* Load each clock buffer output with a phase's input
+* Clock buffer output loads
 cload_ck_a ck_a 0 5f
 cload_ck_b ck_b 0 5f
 cload_ckd_a ckd_a 0 5f

@@ -48,7 +48,8 @@ ss with VGA code 15 and 3.9e-10 at ff with CTLE code 7, codes that the training 
 That CI run, with an empty HOME, took 2512 s of wall time on eight cores and 13,943 CPU seconds (232 CPU
 minutes, over the budget of 200), and ended `SIGNOFF OPEN` with exit 0 and 442 tests passed. The same
 configuration took 179, 197, 229 and 209 CPU minutes in the CI runs of f0ff2d4, 8720107, dab8819 and 52f11f0.
-The interpolator bench with ckbuf in it takes about 200 CPU s a corner against about 110 s before. In the run of dab8819 the logic bench took 596 CPU s. Run two at a time on an otherwise idle machine it took
+The interpolator bench with ckbuf in it took 196 to 213 CPU s a corner (`signoff sim` pi on the netlists of 90f8b02,
+beside other runs) against 98 to 112 s for the bench before it (`doc/failures.md`). In the run of dab8819 the logic bench took 596 CPU s. Run two at a time on an otherwise idle machine it took
 504 s on dab8819's logic and 330 s on that of 8720107, so the logic rewritten for timing simulates about
 1.5 times slower in Icarus, and the rest of the rise comes with running every bench at once. CI is over its
 budget until a cut is made (`signoff/pending`, ci-budget). The datasheet (`doc/datasheet.md`) gives every figure with its run, the trained codes, the

@@ -115,7 +115,7 @@ runs (build/*.spice with wire loads) unless an entry says otherwise.
 | The lean cell's 64-code pi run took 168 CPU s at tt against 79 s for the combinational cell (CI machine) | Its operating point takes about 1300 iterations against 363, because the hold gates hang on a window gate whose input sits at its trip point, and every code paid for one | The interpolator run of the block runs and `benches/pi.sp` hold code 0 for 2 ns and then step the codes in one transient, so only the first code pays for the operating point. The block runs' run takes 107 to 115 CPU s at tt against 149 s code by code, and 115 and 120 s at ss and ff against 159 and 168 s. `signoff sim` pi takes 98 to 112 CPU s at the three corners against 128 to 145 s (schematic, this machine, where the combinational cell's run takes 84 s at tt code by code) |
 | Run from their own operating points, the lean cell's codes read crossings up to 0.58 ps early at ss, 0.09 ps at tt and 0.03 ps at ff, against the same codes stepped in one transient | The window tap couples the output through 5 fF into a 50 kOhm self-bias, which settles over several hundred picoseconds once the clocks start, and each crossing was read 250 ps after the start. Read one period later, the runs from an operating point moved by up to 0.08 ps at tt, and by 0.51 ps at ss before Ropen was added | The 2 ns hold of code 0 above; stepping every four periods instead of three moves no crossing by more than 0.005 ps at tt and ss |
 | The lean cell left 1.27 ps of code setup at ss on `make pi-code-step`, with 7.03 ps of hold at ff | The code launched from clk2g_a arrives about 60 ps later against the window at ss than at ff, and the window opened 16.6 ps after the output's rising crossing at ss | A 5 kOhm resistor (Ropen) between tap_out and the window NOR's two tap gates delays the opening and not the closing, by 4.4 ps at ss and 2.2 ps at ff at code 0 (probe of the window at tt, ss and ff). The setup at ss is 5.34 ps and the hold at ff 6.63 ps; 10 kOhm would open it 5.8 ps later at ss but leaves a window of only 0.58 V and 7.9 ps at ff |
-| The interpolator stepped 4.04 ps at ff (codes 7 to 8 and their repeats in every quadrant, 0.73 ps at the quadrant ends) once `benches/pi.sp` biased ckin, the interpolator and ckbuf from the bias cell and loaded the interpolator with ckbuf. The bench had used ideal 20 uA sources and 2 fF, and gave 3.75 ps | The bias cell's resistor reference gives ckin 26.8 uA at ff against 20.1 uA at tt, and with the passives at 0.8 ckin's edges reach the interpolator's pairs faster and larger, so the pairs switch hard in mid-quadrant | ckin's edge capacitors from 40 to 50 fF: 2.29, 2.19 and 3.14 ps at tt, ss and ff (`signoff sim` pi on 90f8b02). With it the lanes at tt, ss and ff decide every symbol, the eye at ss is 77.7 mV and 0.506 UI, and model.ser is 1.3e-5, 1.6e-6 and 1.7e-13 against 5.6e-5, 1.9e-5 and 1.2e-9 for 40 fF (`signoff sim` lane, eye and model, this machine). Cutting ckin's tail from 47 to 36 or to 40 fins met the step too (3.14 and 3.46 ps at ff) but raised model.ser, to 4.0e-4 at tt and 2.2e-5 at ss with 36 fins and to 1.5e-4 at ss with 40, so neither is used. With 50 fF `make pi-code-step` still counts no missing, extra or slipped edge at tt, ss and ff, but the code's setup to the window at ss falls from 5.34 to 1.94 ps (42.58 ps at tt, 62.54 ps at ff) |
+| The interpolator stepped 4.04 ps at ff (codes 7 to 8 and their repeats in every quadrant, 0.73 ps at the quadrant ends) once `benches/pi.sp` biased ckin, the interpolator and ckbuf from the bias cell and loaded the interpolator with ckbuf. The bench had used ideal 20 uA sources and 2 fF, and gave 3.75 ps | The bias cell's resistor reference gives ckin 26.8 uA at ff against 20.1 uA at tt, and with the passives at 0.8 ckin's edges reach the interpolator's pairs faster and larger, so the pairs switch hard in mid-quadrant | ckin's edge capacitors from 40 to 50 fF: 2.29, 2.19 and 3.14 ps at tt, ss and ff (`signoff sim` pi on 90f8b02). In the CI run of 74bff78 the lanes at tt, ss and ff decide every symbol, the eye at ss is 77.7 mV and 0.506 UI, and model.ser is 1.3e-5, 1.6e-6 and 1.7e-13 (model), against 5.6e-5, 1.9e-5 and 1.2e-9 for 40 fF (`signoff sim` model on 51b44eb, this machine). Cutting ckin's tail from 47 to 36 or to 40 fins met the step too (3.14 and 3.46 ps at ff) but raised model.ser (schematic pi runs and `signoff sim` model on copies of the cell), to 4.0e-4 at tt and 2.2e-5 at ss with 36 fins and to 1.5e-4 at ss with 40, so neither is used. With 50 fF `make pi-code-step` still counts no missing, extra or slipped edge at tt, ss and ff, but the code's setup to the window at ss falls from 5.34 to 1.94 ps (42.58 ps at tt, 62.54 ps at ff) |
 
 ## Training logic
 
